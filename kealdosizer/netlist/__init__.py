@@ -1,0 +1,3 @@
+from .power_stage import power_stage
+
+__all__ = ["power_stage"]

@@ -1,0 +1,92 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+
+class SizesError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class PowerStage:
+    m1_length_um: float
+    finger_width_um: float
+    fingers: int
+    unit_side_um: float
+    units: int
+    rows: int
+    columns: int
+
+    @property
+    def m1_width_um(self):
+        return self.finger_width_um * self.fingers
+
+    @property
+    def slots(self):
+        return self.rows * self.columns
+
+    def unit_capacitance(self, corner="nom"):
+        area, offset = kit.mim_parameters(corner)
+        return area * (self.unit_side_um + offset) ** 2
+
+    def cc_farad(self, corner="nom"):
+        return self.units * self.unit_capacitance(corner)
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise SizesError(f"{where}: missing key {key!r}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizesError(f"{where}: {key!r} must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise SizesError(f"{where}: {key!r} must be positive, not {value!r}")
+    return float(value)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SizesError(f"{path}: not readable as YAML: {error}") from error
+    if not isinstance(data, dict) or not isinstance(data.get("power_stage"), dict):
+        raise SizesError(f"{path}: missing table 'power_stage'")
+    return data
+
+
+def plan_power_stage(table, finger_width_um=10.0, unit_side_um=25.0, where="power_stage"):
+    length = _number(table, "m1_length_um", where)
+    width = _number(table, "m1_width_um", where)
+    cc = _number(table, "cc_farad", where)
+    if length < 0.35:
+        raise SizesError(f"{where}: m1_length_um {length} is below the 0.35 um minimum of pfet_01v8_lvt")
+    if not 10.0 <= finger_width_um <= 100.0:
+        raise SizesError(f"finger width {finger_width_um} um is outside 10 to 100 um")
+    if not 2.0 <= unit_side_um <= 30.0:
+        raise SizesError(f"MIM unit side {unit_side_um} um is outside the 2 to 30 um of cap_mim_m3_1")
+
+    fingers = round(width / finger_width_um)
+    if fingers < 1 or abs(fingers * finger_width_um - width) > 0.001 * width:
+        raise SizesError(f"{where}: m1_width_um {width} is not a whole number of {finger_width_um} um fingers")
+
+    stage = PowerStage(length, finger_width_um, fingers, unit_side_um, 1, 1, 1)
+    rows, columns = array_shape(cc / stage.unit_capacitance())
+    return PowerStage(length, finger_width_um, fingers, unit_side_um, rows * columns, rows, columns)
+
+
+def array_shape(units):
+    """Rows and columns of a full C_C array nearest to units, with at least two columns and at most 2:1."""
+    if not math.isfinite(units) or units <= 0:
+        raise SizesError(f"C_C needs a positive number of units, not {units}")
+    best = None
+    for columns in range(2, max(2, math.ceil(math.sqrt(2 * units))) + 1):
+        for rows in range(max(1, math.ceil(columns / 2)), 2 * columns + 1):
+            key = (abs(rows * columns - units), abs(rows - columns), -columns)
+            if best is None or key < best[0]:
+                best = (key, rows, columns)
+    return best[1], best[2]

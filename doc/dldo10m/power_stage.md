@@ -1,0 +1,60 @@
+# Power stage of dldo10m
+
+The power stage holds the power PMOS M1, which connects VIN to VOUT, and the coupling capacitor C_C from its gate G to VOUT. G has no static driver, so C_C and the gate capacitance of M1 decide how far G follows a step on VOUT. Until the sizing solver exists the cell is built from the hand estimate in `sizes/dldo10m.yaml` (M1 L 0.35 um and W 640 um, C_C 20 pF).
+
+## Ports
+
+| Port | Metal | Function |
+|---|---|---|
+| VIN | met3 | input supply, source and n-well of M1 |
+| VOUT | met3 | regulated output, drain of M1 and bottom plate of C_C |
+| G | met4 | gate of M1 and top plate of C_C |
+| VSS | met1 | substrate tap ring around C_C |
+
+## Schematic
+
+`kealdosizer.netlist` writes `build/dldo10m/netlist/power_stage.spice`. M1 is a `sky130_fd_pr__pfet_01v8_lvt` of 64 fingers, each 10 um wide, written as one device with `m=64`. C_C is 16 equal `sky130_fd_pr__cap_mim_m3_1` units of 25 um by 25 um with the top plate on G. The unit count is the nearest full array to the requested C_C at the kit's nominal capacitance, so the hand estimate of 20 pF becomes a 4 by 4 array of 20.24 pF.
+
+## Layout
+
+`kealdosizer.layout` draws the cell through laygo2 with the project's SKY130 technology. Every device was placed through a laygo2 template, and no device had to be drawn directly with `klayout.db`. KLayout's Python module is used only to write the GDS.
+
+| Template | Contents |
+|---|---|
+| `pmos_lvt_array` | the lvt PMOS fingers on one diffusion, source and drain columns in licon, li1, mcon and met1, a contacted poly gate bar with npc below the fingers, and an n-tap ring in the n-well |
+| `mim_unit` | one capm plate with via3 cuts to a met4 cover |
+| `tap_ring` | a tap ring with its implant, licon, li1, mcon and met1 |
+| `via_stack` | metal pads and cuts from one metal to another over a box |
+
+M1 sits above the capacitor array. Its sources and drains alternate along the row. Six met2 straps cross the fingers, alternately on VIN and VOUT, and eight met3 straps cross those, again alternating. The VIN straps rise to a met3 VIN bus above the n-well and tie the n-tap ring on their way, and the VOUT straps fall to a met3 VOUT bus that runs into the common met3 bottom plate of C_C. The met2 straps are routed on a laygo2 routing grid over the source and drain columns, and the via1 and via2 cuts are templates in the via maps of two routing grids. The gate bar rises through a via stack at its left end to a met4 strap that enters the array through the gap between the two middle dummy units at the top edge and joins the met4 plate over the 16 active units.
+
+The active units are surrounded by a ring of dummy units. The dummies along each edge are as long as a unit and 5 um deep, and the corners are 5 um squares, so that every active unit sees a neighbouring plate at the same spacing on each side. Each dummy's top plate is tied by its own via3 landing to the VOUT bottom plate, so the dummies are shorted and LVS drops them. A p-tap ring on VSS surrounds the bottom plate. `kealdosizer.layout.checks.guard_ring_closed` checks at every build that this ring is closed and that all capm shapes lie inside it.
+
+## Straps for 10 mA
+
+The VIN and VOUT straps are sized from the specification's maximum load of 10 mA. A strap is made wide enough for both a drop of at most 3 mV when its load is spread evenly along it and a current density of at most 1 mA per um of width. The density figure is the project's own conservative design value, not a rule of the kit, and electromigration is not checked by sign-off. The sheet resistance of met3 is taken as 0.047 ohm per square.
+
+| Figure | Value |
+|---|---|
+| met3 straps | 8, each 2.5 um wide |
+| VIN bus | 52.71 um by 10 um |
+| VOUT bus | 52.71 um by 7.41 um, joined to the bottom plate along its width |
+| drop along the VIN straps | 0.309 mV |
+| drop along the VOUT straps | 0.325 mV |
+
+These figures are the hand estimates that `make build` writes to `build/dldo10m/power_stage.json`. No simulation with wire resistance was run, since signoff extracts capacitance only for this cell. The met1 source and drain columns carry up to 0.31 mA each in 0.29 um and are not held to the density figure.
+
+## Results
+
+The figures below come from `signoff run signoff/dldo10m.toml` on the build of this change.
+
+| Figure | Value |
+|---|---|
+| DRC in KLayout and Magic | no violation |
+| LVS | 2 devices and 4 ports match |
+| area (bounding box) | 18,526 um2 |
+| extracted wiring capacitance | 1,468 fF in all, of which 971 fF is from G to VOUT and 38.5 fF from G to VIN |
+| C_C in the extracted netlist | 16 units of 25 um by 25 um, which the kit's capacitor parameters give as 20.24 pF at the nominal corner and 17.88 pF at the low corner (`make build`) |
+| coupling_efficiency | 0.9314 to 0.9785 over the 24 points, least at ff_cold and ff_hot with 10 mA and VIN 1.8 V |
+
+The planted faults `cc_top_plate_open` (the met4 strap into the top plates left out) and `cc_quarter_coupling` (C_C sized at 5 pF) were both caught in the same run, by lvs and by the coupling_efficiency row.
