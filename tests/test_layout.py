@@ -3,7 +3,7 @@ import laygo2
 import pytest
 
 from kealdosizer import kit, sizes
-from kealdosizer.layout import checks, export
+from kealdosizer.layout import checks, export, templates
 from kealdosizer.layout import power_stage as generator
 from kealdosizer.layout.technology import SHEET_OHMS
 
@@ -158,3 +158,22 @@ def test_guard_ring_bad_inputs(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02garbled")
     with pytest.raises(checks.CheckError):
         checks.guard_ring_closed(garbled, "ring")
+
+
+def test_pmos_array_rules_just_past_each_limit():
+    templates.PmosArray(4, 10000, 350, source_drain=280, gate_gap=155)
+    with pytest.raises(templates.LayoutError, match="no room for licon"):
+        templates.PmosArray(4, 10000, 350, source_drain=275)
+    with pytest.raises(templates.LayoutError, match="too close"):
+        templates.PmosArray(4, 10000, 350, gate_gap=150)
+    with pytest.raises(templates.LayoutError):
+        templates.PmosArray(4, 10000, 345)
+
+
+def test_capacitor_gap_just_below_the_capm_rule(monkeypatch):
+    stage = sizes.plan_power_stage(HAND)
+    monkeypatch.setattr(generator.PowerStageLayout, "unit_gap", 840)
+    generator.PowerStageLayout(stage, generator.StrapRules(10e-3))
+    monkeypatch.setattr(generator.PowerStageLayout, "unit_gap", 835)
+    with pytest.raises(templates.LayoutError, match="capm"):
+        generator.PowerStageLayout(stage, generator.StrapRules(10e-3))

@@ -1,7 +1,5 @@
-import math
 from dataclasses import dataclass
 
-import numpy as np
 import laygo2
 
 from .export import GdsExporter
@@ -44,6 +42,8 @@ class PowerStageLayout:
     bus_gap = 2000
 
     def __init__(self, stage, straps, technology=None):
+        if self.unit_gap < RULES["capm_space"] or self.landing_gap < RULES["via3_capm_space"]:
+            raise LayoutError("C_C array spacing is below the capm rules")
         self.stage = stage
         self.straps = straps
         self.tech = technology or Technology()

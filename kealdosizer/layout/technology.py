@@ -19,23 +19,20 @@ def snap_up(value, step=RESOLUTION):
 
 @dataclass(frozen=True)
 class Cut:
+    """A via layer with the least enclosure by either metal on the narrow sides and on the wide ones."""
+
     layer: str
     size: int
     space: int
-    below: str
-    above: str
-    enclose_below: int
-    enclose_above: int
+    narrow: int
+    wide: int
 
 
-# Rule values from the kit's periphery rules, in nm. Where a rule allows a smaller enclosure on two sides
-# only, the larger one-direction value is used on all four sides.
+# Rule values from the kit's periphery rules, in nm. Some are kept above the rule where that costs nothing:
+# the licon enclosure at the ends of a column, and capm's enclosure of via3.
 RULES = {
-    "poly_space": 210,
     "poly_endcap": 130,
     "poly_diff_space": 75,
-    "diff_poly_extension": 250,
-    "diff_space": 270,
     "tap_width": 410,
     "licon": 170,
     "licon_space": 170,
@@ -43,34 +40,25 @@ RULES = {
     "licon_diff_enclosure": 60,
     "licon_tap_enclosure": 120,
     "licon_poly_enclosure": 80,
-    "licon_poly_diff_space": 190,
+    "licon_poly_diff_space": 235,
     "npc_licon_enclosure": 100,
     "implant_enclosure": 125,
     "nwell_enclosure": 180,
-    "nwell_width": 840,
     "lvtn_enclosure": 180,
     "li_width": 170,
-    "li_space": 170,
     "li_licon_enclosure": 80,
     "mcon": 170,
     "mcon_space": 190,
     "met1_mcon_enclosure": 60,
-    "met1_space": 140,
-    "met2_space": 140,
-    "met3_space": 300,
-    "met4_space": 300,
-    "wide_metal_space": 400,
     "capm_space": 840,
     "capm_via3_enclosure": 200,
-    "met3_capm_enclosure": 140,
-    "via3_capm_space": 200,
-    "ptap_nwell_space": 130,
+    "via3_capm_space": 140,
 }
 
 CUTS = {
-    ("met1", "met2"): Cut("via", 150, 170, "met1", "met2", 85, 85),
-    ("met2", "met3"): Cut("via2", 200, 200, "met2", "met3", 85, 65),
-    ("met3", "met4"): Cut("via3", 200, 200, "met3", "met4", 90, 65),
+    ("met1", "met2"): Cut("via", 150, 170, 55, 85),
+    ("met2", "met3"): Cut("via2", 200, 200, 65, 85),
+    ("met3", "met4"): Cut("via3", 200, 200, 65, 90),
 }
 
 METALS = ("met1", "met2", "met3", "met4")

@@ -75,11 +75,9 @@ def via_cuts(drawing, lower, upper, box):
     """Cuts between two adjacent metals inside box; the narrow side takes the smaller enclosure."""
     cut = CUTS[(lower, upper)]
     x0, y0, x1, y1 = box
-    wide = cut.enclose_below if lower == "met1" else max(cut.enclose_below, cut.enclose_above)
-    narrow = {"via": 55, "via2": 65, "via3": 65}[cut.layer]
     if x1 - x0 <= y1 - y0:
-        return cuts(drawing, cut.layer, box, cut.size, cut.space, max(narrow, 55), wide)
-    return cuts(drawing, cut.layer, box, cut.size, cut.space, wide, max(narrow, 55))
+        return cuts(drawing, cut.layer, box, cut.size, cut.space, cut.narrow, cut.wide)
+    return cuts(drawing, cut.layer, box, cut.size, cut.space, cut.wide, cut.narrow)
 
 
 def via_stack(drawing, lower, upper, box):
@@ -166,8 +164,13 @@ class PmosArray:
     ring_gap: int = 600
 
     def __post_init__(self):
+        r = RULES
         if self.fingers < 1 or self.width < 420 or self.length < 350:
             raise LayoutError(f"PMOS array with {self.fingers} fingers of {self.width} by {self.length} nm")
+        if self.source_drain < r["licon"] + 2 * r["licon_gate_space"]:
+            raise LayoutError(f"source and drain of {self.source_drain} nm leave no room for licon beside the gates")
+        if self.gate_gap < r["poly_diff_space"] or self.gate_gap + r["licon_poly_enclosure"] < r["licon_poly_diff_space"]:
+            raise LayoutError(f"gate bar {self.gate_gap} nm from the diffusion is too close")
 
     @property
     def pitch(self):
@@ -268,7 +271,7 @@ class MimUnit:
         d.rect("capm", 0, 0, self.width, self.height)
         cut = CUTS[("met3", "met4")]
         edge = r["capm_via3_enclosure"]
-        cuts(d, "via3", (0, 0, self.width, self.height), cut.size, cut.space, edge + self.metal_inset,
+        cuts(d, cut.layer, (0, 0, self.width, self.height), cut.size, cut.space, edge + self.metal_inset,
              edge + self.metal_inset, pitch=self.via_pitch)
         inset = self.metal_inset
         top = d.rect("met4", inset, inset, self.width - inset, self.height - inset)
