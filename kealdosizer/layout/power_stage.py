@@ -6,9 +6,6 @@ from .export import GdsExporter
 from .technology import RESOLUTION, RULES, SHEET_OHMS, Technology, snap, snap_up
 from .templates import LayoutError, PmosArray, ViaStack, template, templates
 
-NETS = {"S": "VIN", "D": "VOUT"}
-
-
 @dataclass(frozen=True)
 class StrapRules:
     """Current and drop that the VIN and VOUT straps are sized for."""
@@ -38,7 +35,7 @@ class PowerStageLayout:
     gate_strap = 800
     met2_straps = 6
     met2_gap = 400
-    met3_strap = 2000
+    met3_strap_min = 2000
     bus_gap = 2000
 
     def __init__(self, stage, straps, technology=None):
@@ -188,7 +185,7 @@ class PowerStageLayout:
         nwell_bottom = y + by0
         count3 = 2 * max(1, round(length / 12000))
         per_strap = self.straps.current_a / (count3 // 2)
-        self.met3_strap = max(2000, 2 * snap_up(500 * per_strap / self.straps.current_density_a_per_um))
+        self.met3_strap = max(self.met3_strap_min, 2 * snap_up(500 * per_strap / self.straps.current_density_a_per_um))
         vin_bus_top = nwell_top + self.bus_gap + self._bus_height(right - left)
         vout_bus_bottom = plate[3] - 2 * self.bus_gap
         straps3 = []

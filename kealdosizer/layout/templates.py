@@ -281,6 +281,7 @@ class MimUnit:
 
 def template(name, geometry_of):
     """A laygo2 template whose instances are drawn by geometry_of(params).draw()."""
+    cellname = name
 
     def draw(params):
         return geometry_of(params).draw()
@@ -296,13 +297,12 @@ def template(name, geometry_of):
         drawing = draw(params)
         x0, y0, x1, y1 = drawing.bbox()
         return laygo2.object.VirtualInstance(
-            name=name, libname="kealdosizer", cellname=template_name, xy=np.array([0, 0]),
+            name=name, libname="kealdosizer", cellname=cellname, xy=np.array([0, 0]),
             native_elements=drawing.laygo_elements(), shape=shape, pitch=pitch,
             unit_size=np.array([x1 - x0, y1 - y0]), pins=drawing.laygo_pins(), transform=transform,
             params=params,
         )
 
-    template_name = name
     return laygo2.object.template.UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate,
                                                       name=name)
 

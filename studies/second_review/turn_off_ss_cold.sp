@@ -1,0 +1,7 @@
+large branch turn-off on partial load steps, ss, -40 C, VIN 1.2 V
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.param vin=1.2 low_load=1m high_load=2m
+.csparam vin={vin}
+.include coarse_down.spice
+.end
