@@ -90,14 +90,14 @@ def test_guard_ring_of_the_built_cell(built):
     assert checks.guard_ring_closed(path, "power_stage") > 100 * 100
 
 
-def test_strap_width_by_hand():
+def test_strap_width_against_a_hand_calculation():
     # 50 um of met3, 10 mA, 3 mV: 0.047 * 50 * 0.01 / 0.006 = 3.917 um by drop, 10 um by density
     assert generator.strap_width(50000, 10e-3, 3e-3, SHEET_OHMS["met3"], 1e-3) == 10000
     assert generator.strap_width(50000, 10e-3, 3e-3, SHEET_OHMS["met3"], 1e-2) == 3920
     assert generator.strap_width(500000, 10e-3, 3e-3, SHEET_OHMS["met3"], 1e-3) == 39170
 
 
-def test_comb_drop_by_hand():
+def test_comb_drop_against_a_hand_calculation():
     layout = generator.PowerStageLayout(sizes.plan_power_stage(HAND), generator.StrapRules(10e-3))
     layout.met3_strap = 2000
     straps = [(0, "S"), (1, "D"), (2, "S"), (3, "D")]
