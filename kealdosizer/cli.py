@@ -34,6 +34,9 @@ def build(design, root=Path(".")):
     gds = out / "gds" / "power_stage.gds"
     drawn = layout.build(stage, current, gds)
     opening = checks.guard_ring_closed(gds, "power_stage")
+    failures = checks.implant_enclosures(gds, "power_stage")
+    if failures:
+        raise checks.CheckError("power_stage: " + "; ".join(failures))
     report = {
         "cell": "power_stage",
         "fingers": stage.fingers,

@@ -177,3 +177,52 @@ def test_capacitor_gap_just_below_the_capm_rule(monkeypatch):
     monkeypatch.setattr(generator.PowerStageLayout, "unit_gap", 835)
     with pytest.raises(templates.LayoutError, match="capm"):
         generator.PowerStageLayout(stage, generator.StrapRules(10e-3))
+
+
+def test_implant_enclosures_of_the_built_cell(built):
+    path, *_ = built
+    assert checks.implant_enclosures(path, "power_stage") == []
+
+
+def implant_cell(path, psdm=125, nsdm=125, lvtn=180, ptap=125):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("implants")
+
+    def draw(name, *box):
+        cell.shapes(layout.layer(*LAYERS[name])).insert(kdb.Box(*box))
+
+    draw("nwell.drawing", 0, 0, 20000, 10000)
+    draw("diff.drawing", 2000, 2000, 8000, 8000)
+    draw("poly.drawing", 4000, 1000, 4350, 9000)
+    draw("psdm.drawing", 2000 - psdm, 2000 - psdm, 8000 + psdm, 8000 + psdm)
+    draw("lvtn.drawing", 2000 - lvtn, 2000 - lvtn, 8000 + lvtn, 8000 + lvtn)
+    draw("tap.drawing", 12000, 2000, 14000, 8000)
+    draw("nsdm.drawing", 12000 - nsdm, 2000 - nsdm, 14000 + nsdm, 8000 + nsdm)
+    draw("tap.drawing", 24000, 2000, 26000, 8000)
+    draw("psdm.drawing", 24000 - ptap, 2000 - ptap, 26000 + ptap, 8000 + ptap)
+    layout.write(str(path))
+    return path
+
+
+def test_implant_enclosures_at_the_limits(tmp_path):
+    assert checks.implant_enclosures(implant_cell(tmp_path / "limits.gds"), "implants") == []
+
+
+@pytest.mark.parametrize("short, label", [({"psdm": 120}, "p diffusion in psdm"), ({"nsdm": 120}, "n tap in nsdm"),
+                                          ({"lvtn": 175}, "lvt gate in lvtn"), ({"ptap": 120}, "p tap in psdm"),
+                                          ({"psdm": -5}, "outside psdm")])
+def test_implant_enclosures_just_past_each_limit(tmp_path, short, label):
+    failures = checks.implant_enclosures(implant_cell(tmp_path / "short.gds", **short), "implants")
+    assert len(failures) == 1 and label in failures[0]
+
+
+def test_implant_enclosures_bad_inputs(tmp_path):
+    with pytest.raises(checks.CheckError, match="does not exist"):
+        checks.implant_enclosures(tmp_path / "missing.gds", "implants")
+    with pytest.raises(checks.CheckError, match="no cell"):
+        checks.implant_enclosures(implant_cell(tmp_path / "implants.gds"), "power_stage")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02garbled")
+    with pytest.raises(checks.CheckError):
+        checks.implant_enclosures(garbled, "implants")

@@ -30,9 +30,11 @@ M1 sits above the capacitor array. Its sources and drains alternate along the ro
 
 The active units are surrounded by a ring of dummy units. The dummies along each edge are as long as a unit and 5 um deep, and the corners are 5 um squares, so that every active unit sees a neighbouring plate at the same spacing on each side. Each dummy's top plate is tied by its own via3 landing to the VOUT bottom plate, so the dummies are shorted and LVS drops them. A p-tap ring on VSS surrounds the bottom plate. `kealdosizer.layout.checks.guard_ring_closed` checks at every build that this ring is closed and that all capm shapes lie inside it.
 
+Neither DRC deck that signoff runs checks how far psdm and nsdm enclose diffusion and taps (0.125 um) or how far lvtn encloses an lvt gate (0.18 um). A copy of the cell with those enclosures cut to 0.05 um and 0.04 um passed signoff's DRC. `kealdosizer.layout.checks.implant_enclosures` checks them at every build instead, and `signoff/pending` keeps the gap open as a tool item.
+
 ## Straps for 10 mA
 
-The VIN and VOUT straps are sized from the specification's maximum load of 10 mA. A strap is made wide enough for both a drop of at most 3 mV when its load is spread evenly along it and a current density of at most 1 mA per um of width. The density figure is the project's own conservative design value, not a rule of the kit, and electromigration is not checked by sign-off. The sheet resistance of met3 is taken as 0.047 ohm per square.
+The VIN and VOUT straps are sized from the specification's maximum load of 10 mA. A strap is made wide enough for both a drop of at most 3 mV when its load is spread evenly along it and a current density of at most 1 mA per um of width. The density figure is the project's own conservative design value, not a rule of the kit. Electromigration and antenna rules are not checked by signoff, and no own check of them was run. The sheet resistance of met3 is taken as 0.047 ohm per square.
 
 | Figure | Value |
 |---|---|
