@@ -9,6 +9,21 @@ class CheckError(RuntimeError):
     pass
 
 
+def _open(gds, cellname):
+    path = Path(gds)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not readable as GDS: {error}") from error
+    cell = layout.cell(cellname)
+    if cell is None:
+        raise CheckError(f"{path} has no cell {cellname}")
+    return layout, cell
+
+
 def _region(layout, cell, layers, name):
     if name not in layers:
         raise CheckError(f"layer {name} is not in the kit's layer map")
@@ -23,18 +38,8 @@ def guard_ring_closed(gds, cellname, ring="tap.drawing", inside="capm.drawing", 
 
     Returns the area of the opening in um2, and raises CheckError when the ring is open or missing.
     """
-    path = Path(gds)
-    if not path.is_file():
-        raise CheckError(f"{path} does not exist")
+    layout, cell = _open(gds, cellname)
     layers = layers if layers is not None else kit.layer_map()
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not readable as GDS: {error}") from error
-    cell = layout.cell(cellname)
-    if cell is None:
-        raise CheckError(f"{path} has no cell {cellname}")
     guarded = _region(layout, cell, layers, inside).merged()
     if guarded.is_empty():
         raise CheckError(f"{cellname} has no {inside} shapes to guard")
@@ -60,18 +65,8 @@ ENCLOSURES = (
 
 def implant_enclosures(gds, cellname, layers=None):
     """Returns a list of failures, one line each, for the enclosures in ENCLOSURES; empty when all hold."""
-    path = Path(gds)
-    if not path.is_file():
-        raise CheckError(f"{path} does not exist")
+    layout, cell = _open(gds, cellname)
     layers = layers if layers is not None else kit.layer_map()
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not readable as GDS: {error}") from error
-    cell = layout.cell(cellname)
-    if cell is None:
-        raise CheckError(f"{path} has no cell {cellname}")
 
     def region(name):
         return _region(layout, cell, layers, name).merged()
