@@ -13,7 +13,7 @@ The power stage holds the power PMOS M1, which connects VIN to VOUT, and the cou
 
 ## Schematic
 
-`kealdosizer.netlist` writes `build/dldo10m/netlist/power_stage.spice`. M1 is a `sky130_fd_pr__pfet_01v8_lvt` of 64 fingers, each 10 um wide, written as one device with `m=64`. C_C is 16 equal `sky130_fd_pr__cap_mim_m3_1` units of 25 um by 25 um with the top plate on G. The unit count is the nearest full array to the requested C_C at the kit's nominal capacitance, so the hand estimate of 20 pF becomes a 4 by 4 array of 20.24 pF.
+`kealdosizer.netlist` writes `build/dldo10m/netlist/power_stage.spice`. M1 is a `sky130_fd_pr__pfet_01v8_lvt` of 64 fingers, each 10 um wide, written as one device with `m=64`. C_C is 16 equal `sky130_fd_pr__cap_mim_m3_1` units of 25 um by 25 um with the top plate on G. The unit count is the nearest full array to the requested C_C at the kit's nominal capacitance, so the hand estimate of 20 pF becomes a 4 by 4 array of 20.24 pF (`cc_nominal_pf` in `build/dldo10m/power_stage.json`, written by `make build`).
 
 ## Layout
 
@@ -30,7 +30,7 @@ M1 sits above the capacitor array. Its sources and drains alternate along the ro
 
 The active units are surrounded by a ring of dummy units. The dummies along each edge are as long as a unit and 5 um deep, and the corners are 5 um squares, so that every active unit sees a neighbouring plate at the same spacing on each side. Each dummy's top plate is tied by its own via3 landing to the VOUT bottom plate, so the dummies are shorted and LVS drops them. A p-tap ring on VSS surrounds the bottom plate. `kealdosizer.layout.checks.guard_ring_closed` checks at every build that this ring is closed and that all capm shapes lie inside it.
 
-Neither DRC deck that signoff runs checks how far psdm and nsdm enclose diffusion and taps (0.125 um) or how far lvtn encloses an lvt gate (0.18 um). A copy of the cell with those enclosures cut to 0.05 um and 0.04 um passed signoff's DRC. `kealdosizer.layout.checks.implant_enclosures` checks them at every build instead, and `signoff/pending` keeps the gap open as a tool item.
+Neither DRC deck that signoff runs checks how far psdm and nsdm enclose diffusion and taps (0.125 um) or how far lvtn encloses an lvt gate (0.18 um). A copy of the cell with those enclosures cut to 0.05 um and 0.04 um (`implant_enclosure` 50 and `lvtn_enclosure` 40 in the technology's rule table, then `make build` and `signoff run signoff/dldo10m.toml --only drc`) passed signoff's DRC. `kealdosizer.layout.checks.implant_enclosures` checks them at every build instead, and `signoff/pending` keeps the gap open as a tool item.
 
 ## Straps for 10 mA
 
