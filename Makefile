@@ -4,7 +4,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all build test signoff lock
+JOBS ?= $(shell nproc)
+
+.PHONY: all build test signoff lock tables coupling
 
 all: build
 
@@ -22,6 +24,13 @@ test: $(BIN)/kealdosizer
 
 signoff: build
 	signoff run signoff/$(DESIGN).toml
+
+tables: $(BIN)/kealdosizer
+	$(BIN)/python -m kealdosizer tables --jobs $(JOBS)
+
+coupling: build
+	signoff extract signoff/$(DESIGN).toml power_stage
+	$(BIN)/python -m kealdosizer coupling $(DESIGN)
 
 # refreshes the committed copies of the locked specification and limits
 lock:

@@ -1,7 +1,94 @@
 Design review
 =============
 
-This page keeps the failing cases that the design reviews of the dldo10m plan found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 of the first reviews are entered by a later change.
+This page keeps the failing cases that the design reviews of the dldo10m plan found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews and cases S1 and S2 from the second. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
+
+First reviews
+-------------
+
+Three reviews of the first plan each worked from the requirements and the plan alone. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one against the budgets. They worked concrete cases with small ngspice decks of the real ``pfet_01v8_lvt`` and reduced loop models, in which the comparators are pure delays, the pumps are clamped current sources and the fine loop is left out unless a case says otherwise. Findings that more than one review made are merged, and no requirement was eased.
+
+The rules are those of the architecture. One fix of the first reviews did not hold. A coarse branch stopped at the VOUT turning point by a slope detector, given for R1 and R5, still overshoots on partial load steps (case S1 below). The architecture now leaves the coarse law to the loop-model study (section "Coarse law"), so the rows of R1 and R5 keep only the parts of their fixes that still stand and say which part was replaced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - R1
+     - A coarse pump stopped at re-entry into the deadzone leaves excess charge on the floating gate. At ss_cold, VIN 1.2 V, 3 mA and a 2 ns delay, VOUT dips to 0.839 V, rebounds to 1.058 V and then cycles between 0.76 V and 1.06 V. At tt_hot, VIN 1.8 V, with M1 saturated, the first peak is 1.19 V even with an instant stop and 1.43 V with a 2 ns turn-off delay. No pump current met both 180 mV of droop and no crossing.
+     - blocks droop, recovery, no_deadzone_crossing and the limit-cycle rows
+     - The small branch finishes each event with its current times its turn-off delay below C_C times 10 mV. The loop model carries the turn-off delays, and the solver holds a margin to the opposite bound at all 12 points. The reviews' slope-detector stop of the large branch did not hold (S1), and the coarse law is now left to the loop-model study (the architecture, section "Coarse law").
+     - planned loop-model runs at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V in ``plan:tool:sizing``, the partial steps of ``plan:case:s1_large_branch_turn_off``, then the load_step bench at every corner (``plan:bench:load_step``) for ``dldo10m:spec:droop``, ``dldo10m:spec:recovery`` and ``dldo10m:spec:no_deadzone_crossing``
+   * - R2
+     - Sizing at ss_cold alone misses the worst droop. At 125 C the gate travels 0.6 V to 0.8 V instead of 0.48 V, and at VIN 1.8 V the droop adds no current through VDS. The L 0.5 um point gives 161 mV at ss_cold but 216 mV at ss_hot, VIN 1.8 V.
+     - blocks droop
+     - The solver evaluates droop, overshoot and coupling at all 12 corner and VIN points. The first cut is L 0.35 um, W 640 um.
+     - the device tables in ``tables/`` (``make tables``), which hold ``pfet_01v8_lvt`` at tt, ss and ff and at -40, 27 and 125 C for the 12-point solver to read, then the planned solver tests in ``plan:tool:sizing`` and load_step at ss_hot and tt_hot first (``plan:bench:load_step``, ``dldo10m:spec:droop``)
+   * - R3
+     - The coupling row fails at the plan's points at 10 mA, VIN 1.8 V, where M1 is saturated and its gate-drain capacitance small. L 0.5 um with 22 pF gives 0.884 to 0.890, and L 0.35 um with 12 pF gives 0.899 to 0.903. The MIM at its low corner (ff) is 0.874 of nominal.
+     - blocks coupling_efficiency
+     - C_G is taken from the tables with M1 in saturation, plus a parasitic allowance checked against extraction. The worst point is 10 mA at VIN 1.8 V with the capacitance low. The first cut is C_C 20 pF.
+     - the coupling bench ``benches/dldo10m/coupling.sp`` in ``signoff run signoff/dldo10m.toml``, at the six corners, VIN 1.2 V and 1.8 V, 100 uA and 10 mA on the extracted power stage. Row coupling_efficiency is met, lowest 0.9314 at ff_hot and ff_cold with 10 mA and VIN 1.8 V in the CI run of commit dfe9688. The planted fault ``cc_quarter_coupling`` in ``signoff/dldo10m.toml`` fails the same row.
+   * - R4
+     - The coupling bench measures (C_C + Cgd)/(C_C + Cgg), while the formula C_C/(C_C + C_G) with C_C as the MIM alone gives 0.875 where the bench reads 0.923 (ss_cold, 10 mA).
+     - degrades margin, ambiguous check
+     - In the coupling assertion C_C is all capacitance from G to VOUT and C_G is the rest, so the assertion and the bench measure the same ratio. The MIM-only ratio is reported beside it.
+     - the coupling assertion ``kealdosizer.coupling`` and ``tests/test_coupling_assertion.py``, which compares the tool's C_C/(C_C+C_G) with the coupling bench on the extracted cell at ff_hot, 10 mA, VIN 1.8 V, with the MIM-only ratio beside it
+   * - R5
+     - After the 10 to 0.1 mA edge VOUT falls only at the load current (about 1 mV/ns). The up pump runs for 150 ns to 300 ns and overcharges G, and VOUT then falls through VrefL and cycles between 0.96 V and 1.09 V.
+     - blocks recovery and no_deadzone_crossing
+     - The bleeder's clamp branch sinks current from VOUT after the peak until VOUT is back in the deadzone. The reviews' stop of the up pump at the VOUT peak by a slope detector did not hold (S1), and how the up branch stops is now part of the coarse law, left to the loop-model study (the architecture, section "Coarse law").
+     - the falling edge of load_step with at least 1 us after the edge at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V (``plan:bench:load_step``, ``plan:cell:bleeder``), for ``dldo10m:spec:recovery`` and ``dldo10m:spec:no_deadzone_crossing``
+   * - R6
+     - A live ``subvt`` flag clears as soon as the small branch raises M1 current, which turns the large branch on within the same light-load event. At tt_cold, 10 uA, from 0.965 V, VOUT overshoots to 1.116 V and makes 4 excursions in 4 us.
+     - blocks no_limit_cycle_min_load
+     - ``subvt`` is latched at the start of each event, with hysteresis. The small branch is sized against C_L/(gm times efficiency).
+     - the steady bench at 10 uA from a disturbed start at tt_cold and ss_hot (``plan:bench:steady``, ``plan:cell:subvt_detector``), for ``dldo10m:spec:no_limit_cycle_min_load``
+   * - R7
+     - A steady bench started at the predicted operating point never fires a CT comparator. It shows no limit cycle, so the tied-off detector fault cannot fail its row. Started at 0.965 V, 10 mV below VrefL, the tied-off case makes 4 excursions between 0.88 V and 1.20 V.
+     - blocks a planted fault and the limit-cycle row
+     - The steady bench starts from a defined disturbance and counts crossings from 1 us later. The limit-cycle row is split into no_limit_cycle_min_load and no_limit_cycle, so that the fault reruns only 10 uA.
+     - the tied-off detector fault against the clean build in signoff's faults check (``plan:fault:subvt_tied_off``, ``plan:bench:steady``)
+   * - R8
+     - The quarter C_C lowers the droop in the reduced model (ss_cold 133 mV to 101 mV) because the gate slews faster, so its planted fault may not fail droop.
+     - blocks a planted fault
+     - The entry against droop stays, beside a second entry against coupling_efficiency. If the droop entry is not caught it stays a listed miss with its figures, and the design is not weakened to catch it.
+     - the entry ``cc_quarter_coupling`` against coupling_efficiency, which is in ``signoff/dldo10m.toml`` and caught. The entry against droop is ``plan:fault:cc_quarter_droop``.
+   * - R9
+     - At ff_hot, VIN 1.8 V the short M1 leaks about 190 uA, above the 0.1 mA step level. Fine packets raise the bleeder too slowly (about 30 clocks) after the falling edge. A start-up with VOUT charged toward VIN by that leakage never enters the deadzone from below, so the comparators are never armed.
+     - blocks recovery or ripple at ff_hot, and start-up
+     - A VrefH event with ``rail`` set drives the bleeder through its clamp branch, B is parked just below conduction, and start-up works from either side.
+     - load_step and steady at 50 uA at ff_hot, VIN 1.8 V, and start_up at ff_hot with 10 uA and VOUT precharged to VIN (``plan:bench:load_step``, ``plan:bench:steady``, ``plan:bench:start_up``, ``plan:cell:bleeder``)
+   * - R10
+     - At ff_hot the coarse up branch leaks 1.5 uA to 3.1 uA into G (pfet_01v8) or 27 uA to 38 uA (lvt). Fine packets sized for 20 mV ripple correct at most 2.2 uA at 10 MHz, so VOUT leaves the deadzone within about 0.4 us.
+     - blocks regulation, no_limit_cycle and ripple at the hot corners
+     - Off devices on G are stacked or long-L, never lvt. Net leakage onto G stays below 30% of the largest packet charge times f_CLK. Ripple is modelled as packet charge over C_C.
+     - steady at ff_hot, VIN 1.8 V, 1 mA and 10 mA, with the fine loop's up and down duty printed (``plan:bench:steady``, ``plan:cell:coarse_pump``), for ``dldo10m:spec:regulation``, ``dldo10m:spec:no_limit_cycle`` and ``dldo10m:spec:ripple``
+   * - R11
+     - A bias set by VREF over xhigh_po doubles between ss_cold and ff_hot (1.348 against 0.676 of nominal resistance). A stand-in comparator needs about 2 uA a stage for a 2.5 ns delay at ss_cold, which becomes 16 uA at ff_hot, and the Iq total reaches 38 uA to 46 uA.
+     - blocks droop or quiescent
+     - The bias is held within about 1.3 to 1 over the corners by a V_GS/R or constant-gm cell. The solver checks the delay at ss_cold and Iq at ff_hot.
+     - the bias DC sweep at six corners (``plan:bench:bias_sweep``), the comparator delay bench at ss_cold (``plan:bench:comparator_delay``) and steady Iq at ff_hot, VIN 1.8 V (``plan:bench:steady``, ``dldo10m:spec:quiescent``), on the cell ``plan:cell:bias``
+   * - R12
+     - A minimum PMOS reset switch leaks 4.8 nA at ff_hot, which moves a comparator's stored threshold by about 48 mV/us on 100 fF. A false coarse event follows about 0.5 us after each reset.
+     - degrades margin, can block rows
+     - Reset switches are NMOS or stacked. The refresh period is set from channel leakage with a drift budget of a few millivolts.
+     - the comparator bench at ff_hot holding VOUT at Vref for a whole interleave period (``plan:bench:comparator_offset``, ``plan:cell:ct_comparator``)
+   * - R13
+     - The planned runs cost about 30,000 CPU seconds (19 s per simulated microsecond at a 1 ns step and 6 s to load models, measured on a 550-transistor stand-in). That is about 62 minutes on 8 cores and 4 hours on 2 cores.
+     - blocks the 60-minute CI limit
+     - The limit-cycle and mismatch rows are split so that the faults rerun fewer points. Bench windows are sized from a measured extracted run with a 1 ns step outside the edges, M1 is drawn in wide fingers, and CI time is recorded at each landing.
+     - a timed whole signoff run, and one on 2 cores, at the first top-level landing (``plan:run:timed_signoff``)
+   * - R14
+     - A well-formed specification that the model cannot meet, for example a 50 mV droop limit, would reach SciPy's iteration limit and still write sizes. The block would then fail only in signoff.
+     - blocks a clear failure on bad input
+     - Sizing exits non-zero, names each unmet row with its best predicted figure, and writes no sizes.
+     - a planned unit test with a droop limit just past the model's reach (``plan:tool:sizing``)
 
 Second review
 -------------

@@ -1,11 +1,11 @@
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
-import yaml
-
-from . import netlist, sizes
+from . import coupling, netlist, sizes, spec, yamlfile
+from .devices import TableError, Tables, sweep
 from .kit import KitError
 from .layout import checks
 from .layout.export import ExportError
@@ -15,11 +15,7 @@ from .layout.templates import LayoutError
 def build(design, root=Path(".")):
     spec_path = root / "specs" / f"{design}.yaml"
     sizes_path = root / "sizes" / f"{design}.yaml"
-    spec = yaml.safe_load(spec_path.read_text())
-    try:
-        current = float(spec["load"]["max_a"])
-    except (TypeError, KeyError, ValueError) as error:
-        raise sizes.SizesError(f"{spec_path}: load.max_a is missing or not a number") from error
+    current = spec.load(spec_path).load.max_a
 
     stage = sizes.plan_power_stage(sizes.load(sizes_path)["power_stage"])
     out = root / "build" / design
@@ -55,16 +51,53 @@ def build(design, root=Path(".")):
     return report
 
 
+def tables(jobs=None, root=Path(".")):
+    start = time.monotonic()
+    plan = sweep.read_plan(root / "tables" / "sweep.yaml")
+    written = sweep.run(plan, root / "tables", root / "build" / "tables", jobs)
+    size = sum(path.stat().st_size for path in written)
+    print(f"{len(written)} tables, {size / 1e6:.2f} MB, in {time.monotonic() - start:.0f} s")
+
+
+def coupling_assertion(design, root=Path(".")):
+    specification = spec.load(root / "specs" / f"{design}.yaml")
+    stage = coupling.read_extracted(root / "build" / "extracted" / "power_stage.spice")
+    points, worst, minimum = coupling.evaluate(Tables(root / "tables"), stage,
+                                               root / "signoff" / f"{design}.limits.toml", specification.output.vout_v)
+    report = {"extracted": stage.path, "minimum": minimum, "worst": worst, "points": points}
+    out = root / "build" / design
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "coupling.json").write_text(json.dumps(report, indent=1) + "\n")
+
+    print(f"{'corner':8} {'VIN':>5} {'load':>8} {'G':>7} {'C_C pF':>8} {'C_G pF':>7} {'ratio':>7} {'MIM only':>8}")
+    for point in points:
+        print(f"{point['corner']:8} {point['vin_v']:5.2f} {point['load_a'] * 1e3:6.2f}mA {point['gate_v']:7.4f}"
+              f" {point['cc_f'] * 1e12:8.3f} {point['cg_f'] * 1e12:7.3f} {point['efficiency']:7.4f} {point['mim_only']:8.4f}")
+    verdict = "holds" if worst["efficiency"] >= minimum else "fails"
+    print(f"worst {worst['efficiency']:.4f} at {worst['corner']}, VIN {worst['vin_v']:g} V, {worst['load_a'] * 1e3:g} mA"
+          f" (MIM only {worst['mim_only']:.4f}); the limit of {minimum:g} {verdict}")
+    return worst["efficiency"] >= minimum
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kealdosizer")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="write the netlists and layouts of a design into build/")
     command.add_argument("design")
+    command = commands.add_parser("tables", help="sweep the devices in ngspice and write tables/")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    command = commands.add_parser("coupling", help="C_C/(C_C+C_G) of the extracted power stage at every corner")
+    command.add_argument("design")
     args = parser.parse_args(argv)
     try:
+        if args.command == "tables":
+            tables(args.jobs)
+            return 0
+        if args.command == "coupling":
+            return 0 if coupling_assertion(args.design) else 1
         report = build(args.design)
     except (OSError, KitError, LayoutError, ExportError, checks.CheckError, sizes.SizesError,
-            yaml.YAMLError) as error:
+            spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError) as error:
         print(f"kealdosizer: {error}", file=sys.stderr)
         return 1
     print(json.dumps(report, indent=1))

@@ -2,9 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
-from . import kit
+from . import kit, yamlfile
 
 
 class SizesError(ValueError):
@@ -51,9 +49,9 @@ def _number(table, key, where):
 def load(path):
     path = Path(path)
     try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise SizesError(f"{path}: not readable as YAML: {error}") from error
+        data = yamlfile.load(path)
+    except yamlfile.YamlError as error:
+        raise SizesError(str(error)) from error
     if not isinstance(data, dict) or not isinstance(data.get("power_stage"), dict):
         raise SizesError(f"{path}: missing table 'power_stage'")
     return data

@@ -64,6 +64,12 @@ def test_garbled_and_incomplete_files(tmp_path):
         sizes.load(empty)
 
 
+def test_exponent_without_a_point_is_a_number(tmp_path):
+    path = tmp_path / "sizes.yaml"
+    path.write_text("power_stage:\n  m1_length_um: 0.35\n  m1_width_um: 640.0\n  cc_farad: 20e-12\n")
+    assert sizes.load(path)["power_stage"]["cc_farad"] == 20.0e-12
+
+
 @pytest.mark.parametrize("units, shape", [(16, (4, 4)), (15.8, (4, 4)), (6, (2, 3)), (12, (3, 4)), (20, (4, 5))])
 def test_array_shape(units, shape):
     assert sizes.array_shape(units) == shape

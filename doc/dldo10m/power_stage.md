@@ -60,3 +60,15 @@ The figures below come from `signoff run signoff/dldo10m.toml` on the build of t
 | coupling_efficiency | 0.9314 to 0.9785 over the 24 points, least at ff_cold and ff_hot with 10 mA and VIN 1.8 V |
 
 The planted faults `cc_top_plate_open` (the met4 strap into the top plates left out) and `cc_quarter_coupling` (C_C sized at 5 pF) were both caught in the same run, by lvs and by the coupling_efficiency row.
+
+## Coupling assertion
+
+`kealdosizer.coupling` works out C_C/(C_C + C_G) for the extracted cell in the terms of the architecture (section "The sizing tool"). C_C is all capacitance from G to VOUT, that is the MIM units between G and VOUT at the corner's capacitor corner, the gate-drain capacitance of M1 and the wiring from G to VOUT. C_G is the rest of G's capacitance, that is M1's gate capacitance less its gate-drain part and the wiring from G to every other net. M1's capacitances come from the device tables at the gate voltage that carries the load with VOUT at 1.0 V, and G sits at VIN where M1 leaks more than the load, as in the coupling bench. The MIM-only ratio, the MIM units over all of G's capacitance, is printed beside it. `make coupling` extracts the cell through `signoff extract`, works out the ratio at the 24 points of the coupling_efficiency row and writes `build/dldo10m/coupling.json`. It exits non-zero when the least ratio is below the specification's 0.9.
+
+| Point | Tool | Coupling bench | MIM only |
+|---|---|---|---|
+| ff_hot, VIN 1.8 V, 10 mA (least) | 0.9315 | 0.9314 | 0.8827 |
+| ff_cold, VIN 1.8 V, 10 mA | 0.9316 | 0.9314 | 0.8829 |
+| ss_cold, VIN 1.8 V, 100 uA (greatest) | 0.9785 | 0.9785 | 0.9380 |
+
+The tool's figures come from `make coupling` and the bench's from `signoff sim signoff/dldo10m.toml coupling`, both on the same extraction of this cell. Over the 24 points the tool reads 0.00004 to 0.00024 above the bench, and its C_G/C_C lies within 0.8% of the bench's. `tests/test_coupling_assertion.py` repeats the comparison at ff_hot, VIN 1.8 V and 10 mA on every test run and holds C_G/C_C within 10%, which a factor of 2 in either capacitance would break.
