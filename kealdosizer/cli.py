@@ -1,11 +1,13 @@
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
 
 from . import coupling, netlist, sizes, spec, yamlfile
 from .devices import TableError, Tables, sweep
+from .sizing import loop
 from .kit import KitError
 from .layout import checks
 from .layout.export import ExportError
@@ -79,6 +81,24 @@ def coupling_assertion(design, root=Path(".")):
     return worst["efficiency"] >= minimum
 
 
+def load_step(args, root=Path(".")):
+    number = coupling.spice_number
+    stage = loop.Stage(args.process, float(args.temperature), float(args.vin))
+    control = loop.Control(law=args.law, alpha=float(args.alpha), large_current_a=number(args.large),
+                           small_current_a=number(args.small), comparator_delay_s=number(args.delay),
+                           turn_off_delay_s=number(args.turn_off))
+    model = loop.Loop(Tables(root / "tables"), stage, control)
+    start, duration = 20e-9, number(args.duration)
+    trace = model.simulate(loop.Load.step(number(args.low), number(args.high), start), duration)
+    figures = loop.step_figures(trace, control, start, duration)
+    print(f"droop_mv = {figures.droop_v * 1e3:.3f}")
+    print(f"valley_ns = {(figures.valley_s - start) * 1e9:.3f}")
+    print(f"highest_after_valley_v = {figures.highest_after_valley_v:.5f}")
+    print(f"opposite_margin_mv = {figures.opposite_margin_v * 1e3:.3f}")
+    print(f"recovery_ns = {figures.recovery_s * 1e9:.3f}" if math.isfinite(figures.recovery_s) else "recovery_ns = never")
+    print(f"reversals = {figures.reversals}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kealdosizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -88,6 +108,19 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
     command = commands.add_parser("coupling", help="C_C/(C_C+C_G) of the extracted power stage at every corner")
     command.add_argument("design")
+    command = commands.add_parser("loop", help="one load step of the reduced-order loop model")
+    command.add_argument("--process", default="tt")
+    command.add_argument("--temperature", default="27", help="Celsius")
+    command.add_argument("--vin", default="1.8")
+    command.add_argument("--law", default="valley", choices=sorted(loop.LAWS))
+    command.add_argument("--alpha", default="1")
+    command.add_argument("--large", default="3m", help="large branch current")
+    command.add_argument("--small", default="50u", help="small branch current")
+    command.add_argument("--delay", default="2n", help="CT comparator delay")
+    command.add_argument("--turn-off", default="0", help="turn-off delay of the branches")
+    command.add_argument("--low", default="0.1m", help="load before the step")
+    command.add_argument("--high", default="10m", help="load after the step")
+    command.add_argument("--duration", default="1u")
     args = parser.parse_args(argv)
     try:
         if args.command == "tables":
@@ -95,9 +128,12 @@ def main(argv=None):
             return 0
         if args.command == "coupling":
             return 0 if coupling_assertion(args.design) else 1
+        if args.command == "loop":
+            load_step(args)
+            return 0
         report = build(args.design)
     except (OSError, KitError, LayoutError, ExportError, checks.CheckError, sizes.SizesError,
-            spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError) as error:
+            spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError, loop.LoopError) as error:
         print(f"kealdosizer: {error}", file=sys.stderr)
         return 1
     print(json.dumps(report, indent=1))

@@ -1,0 +1,244 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from kealdosizer import coupling
+from kealdosizer.devices import TableError, Tables
+from kealdosizer.sizing import loop
+
+ROOT = Path(__file__).resolve().parents[1]
+STUDY = ROOT / "studies" / "loop_model"
+WINDOW = 1e-6
+START = 20e-9
+
+CORNERS = {"tt_hot": ("tt", 125, 1.8), "ss_cold": ("ss", -40, 1.2)}
+STEPS = [("valley", 0.1e-3, 10e-3), ("valley", 1e-3, 2e-3), ("replica", 0.1e-3, 10e-3), ("replica", 1e-3, 2e-3)]
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return Tables(ROOT / "tables")
+
+
+def run_deck(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=STUDY, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?mi)^\s*error", log), log[-3000:]
+    found = {}
+    for match in re.finditer(r"result law (\S+) low (\S+) high (\S+) droop (\S+) highest (\S+) recovery (\S+)", log):
+        law = "valley" if float(match[1]) == 1 else "replica"
+        recovery = float(match[6])
+        found[(law, round(float(match[2]), 7), round(float(match[3]), 7))] = (
+            float(match[4]), float(match[5]), math.inf if recovery >= 1 else recovery)
+    assert len(found) == len(STEPS), log[-3000:]
+    return found
+
+
+def model_figures(tables, corner, law, before, after):
+    process, temperature, vin = CORNERS[corner]
+    control = loop.Control(law=law, alpha=1.0)
+    model = loop.Loop(tables, loop.Stage(process, temperature, vin), control)
+    figures = loop.step_figures(model.simulate(loop.Load.step(before, after, START), WINDOW), control, START, WINDOW)
+    return figures.droop_v, figures.highest_after_valley_v, figures.recovery_s
+
+
+@pytest.fixture(scope="module")
+def agreement(tables, tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("loop_model")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        decks = {corner: pool.submit(run_deck, folder / corner, f"agreement_{corner}.sp") for corner in CORNERS}
+        model = {(corner, *step): model_figures(tables, corner, *step) for corner in CORNERS for step in STEPS}
+        simulated = {corner: future.result() for corner, future in decks.items()}
+    return model, simulated
+
+
+def agrees(model, simulated, vref=1.0):
+    """Droop, the rise of the highest VOUT after the valley above Vref, and recovery, each within 10%."""
+    droop = abs(model[0] / simulated[0] - 1) <= 0.10
+    highest = abs((model[1] - vref) - (simulated[1] - vref)) <= max(0.10 * abs(simulated[1] - vref), 1e-3)
+    if math.isinf(model[2]) or math.isinf(simulated[2]):
+        recovery = math.isinf(model[2]) and math.isinf(simulated[2])
+    else:
+        recovery = abs(model[2] / simulated[2] - 1) <= 0.10
+    return {"droop": droop, "highest": highest, "recovery": recovery}
+
+
+# The law (b) response to the 1 to 2 mA step at tt_hot is a limit cycle (case S1). Both simulations show
+# it, with droops 1% and highest VOUT 3% apart, but at the end of the window VOUT happens to lie inside
+# the deadzone in the model and outside it in ngspice, so one recovers and the other never does.
+CASES = [
+    pytest.param(corner, *step, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss plan:case:loop_agreement_valley_tt_hot_1_to_2ma"))
+    if (corner, step[0], step[1]) == ("tt_hot", "valley", 1e-3) else (corner, *step)
+    for corner in CORNERS for step in STEPS
+]
+
+
+@pytest.mark.parametrize("corner, law, before, after", CASES)
+def test_model_agrees_with_ngspice(agreement, corner, law, before, after):
+    model, simulated = agreement
+    found = model[(corner, law, before, after)]
+    expected = simulated[corner][(law, round(before, 7), round(after, 7))]
+    assert agrees(found, expected) == {"droop": True, "highest": True, "recovery": True}, (found, expected)
+
+
+@pytest.mark.parametrize("model, simulated, verdict", [
+    ((0.110, 1.05, 1e-7), (0.100, 1.05, 1e-7), {"droop": True, "highest": True, "recovery": True}),
+    ((0.111, 1.05, 1e-7), (0.100, 1.05, 1e-7), {"droop": False, "highest": True, "recovery": True}),
+    ((0.100, 1.0555, 1e-7), (0.100, 1.05, 1e-7), {"droop": True, "highest": False, "recovery": True}),
+    ((0.100, 1.05, 1.11e-7), (0.100, 1.05, 1e-7), {"droop": True, "highest": True, "recovery": False}),
+    ((0.100, 1.05, math.inf), (0.100, 1.05, 1e-7), {"droop": True, "highest": True, "recovery": False}),
+    ((0.100, 1.05, math.inf), (0.100, 1.05, math.inf), {"droop": True, "highest": True, "recovery": True}),
+])
+def test_agreement_limits(model, simulated, verdict):
+    assert agrees(model, simulated) == verdict
+
+
+# cases of the design reviews, each a plain model run
+
+def test_s1_valley_stop_crosses_vref_high_on_a_partial_step(tables):
+    control = loop.Control(law="valley")
+    model = loop.Loop(tables, loop.Stage("tt", 125, 1.8), control)
+    trace = model.simulate(loop.Load.step(1e-3, 2e-3, START), 100e-9)
+    figures = loop.step_figures(trace, control, START, 40e-9)
+    assert figures.valley_v == pytest.approx(0.940, abs=0.005)
+    assert trace.vout.max() > control.vref_high_v
+
+
+def c2_run(tables, rail_stop):
+    # slope branches of K 20 pF and small branches of 200 uA, as in case C2, with the bleeder and its clamp
+    control = loop.Control(law="slope_branches", slope_capacitance_f=0.4e-12, slope_gain=50, small_current_a=200e-6,
+                           rail_stop=rail_stop, bleeder_width_um=5, fine_packet_c=0.1e-12)
+    model = loop.Loop(tables, loop.Stage("ss", -40, 1.2), control)
+    trace = model.simulate(loop.Load.step(10e-3, 0.1e-3, START), 3e-6)
+    return control, trace
+
+
+def test_c2_without_the_rail_stop_g_winds_to_vin(tables):
+    control, trace = c2_run(tables, rail_stop=False)
+    assert trace.gate.max() > 1.2 - 0.01
+    assert trace.vout[trace.time > 40e-9].min() < control.vref_low_v
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case:c2_rail_stop")
+def test_c2_with_the_rail_stop_vout_stays_above_vref_low(tables):
+    control, trace = c2_run(tables, rail_stop=True)
+    assert trace.gate.max() < 1.2 - control.rail_margin_v + 0.005
+    assert trace.vout[trace.time > 40e-9].min() >= control.vref_low_v
+
+
+# hand calculations and a second calculation
+
+def test_fine_packet_conserves_charge(tables):
+    control = loop.Control(fine_packet_c=0.1e-12)
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
+    simulation = loop.Simulation(model, loop.Load.step(1e-3, 1e-3), 1e-6, None)
+    vout, gate = simulation.state[0], simulation.state[1]
+    simulation.state[0] = vout + 1e-3
+    simulation.fine_packet(100e-9)
+    coupled, rest = model.capacitances(gate, vout + 1e-3)
+    moved_out, moved_gate = simulation.state[0] - vout - 1e-3, simulation.state[1] - gate
+    assert coupled * (moved_gate - moved_out) + rest * moved_gate == pytest.approx(0.1e-12)
+    assert coupled * (moved_out - moved_gate) + 100e-12 * moved_out == pytest.approx(0, abs=1e-18)
+    # about 1 mV on 100 pF, less what C_G holds back
+    assert moved_out == pytest.approx(0.95e-3, abs=0.02e-3)
+
+
+def test_model_coupling_matches_the_assertion(tables):
+    stage = loop.Stage("ff", 125, 1.8)
+    model = loop.Loop(tables, stage, loop.Control())
+    gate, _ = model.operating_point(10e-3)
+    extracted = coupling.Extracted((coupling.Finger(10, 0.35, 64),), (("G", "VOUT", 25, 25, 16),),
+                                   {frozenset(("G", "VOUT")): 0.971e-12, frozenset(("G", "VIN")): 0.041e-12}, "model")
+    point = coupling.assertion(tables, extracted, "ff", 125, "nom", 1.8, 10e-3, 1.0)
+    assert gate == pytest.approx(point["gate_v"], abs=2e-3)
+    assert model.efficiency(gate, 1.0) == pytest.approx(point["efficiency"], abs=1e-3)
+
+
+def test_operating_point_carries_the_load(tables):
+    model = loop.Loop(tables, loop.Stage("ss", -40, 1.2), loop.Control())
+    gate, _ = model.operating_point(10e-3)
+    assert model.m1_current(gate, 1.0) == pytest.approx(10e-3, rel=1e-4)
+    # the first-cut M1 at ss_cold and VIN 1.2 V holds its gate near 0.15 V at 10 mA (design review N3)
+    assert gate == pytest.approx(0.15, abs=0.01)
+
+
+@pytest.mark.parametrize("law", ["reentry", "slope_stop", "slope_branches"])
+def test_other_laws_run(tables, law):
+    control = loop.Control(law=law)
+    model = loop.Loop(tables, loop.Stage("tt", 125, 1.8), control)
+    figures = loop.step_figures(model.simulate(loop.Load.step(0.1e-3, 10e-3, START), 300e-9), control, START, 300e-9)
+    assert 0.02 < figures.droop_v < 0.5
+
+
+# worst, least and greatest
+
+@pytest.mark.parametrize("order", [(0.12, 0.19), (0.19, 0.12)])
+def test_worst_droop_in_either_order(order):
+    entries = [(f"point{index}", loop.StepFigures(value, 0, 0, 0, 0, 0, 0)) for index, value in enumerate(order)]
+    assert loop.worst(entries, "droop_v")[1].droop_v == 0.19
+    assert loop.worst(entries, "droop_v", largest=False)[1].droop_v == 0.12
+
+
+def test_worst_of_nothing():
+    with pytest.raises(loop.LoopError):
+        loop.worst([], "droop_v")
+
+
+def test_reversals_by_count():
+    time = [index * 1e-9 for index in range(7)]
+    assert loop.reversals(time, [1.0, 0.99, 0.98, 0.99, 0.98, 0.99, 0.99], 2e-3) == 3
+    assert loop.reversals(time, [1.0, 0.99, 0.98, 0.9815, 0.98, 0.97, 0.97], 2e-3) == 0
+
+
+# garbled inputs
+
+def test_missing_table(tmp_path):
+    shutil.copy(ROOT / "tables" / "sweep.yaml", tmp_path)
+    with pytest.raises(TableError, match="missing"):
+        loop.Loop(Tables(tmp_path), loop.Stage("tt", 27, 1.8), loop.Control())
+
+
+@pytest.mark.parametrize("stage, control, match", [
+    (dict(mim_f=-20e-12), {}, "mim_f"),
+    (dict(wiring_output_f=-1e-15), {}, "wiring_output_f"),
+    (dict(load_capacitance_f=0.0), {}, "load_capacitance_f"),
+    ({}, dict(law="nokit"), "unknown coarse law"),
+    ({}, dict(comparator_delay_s=0.0), "comparator_delay_s"),
+    ({}, dict(vref_low_v=1.01), "VrefL"),
+])
+def test_garbled_settings(tables, stage, control, match):
+    with pytest.raises(loop.LoopError, match=match):
+        loop.Loop(tables, loop.Stage("tt", 27, 1.8, **stage), loop.Control(**control))
+
+
+def test_edge_time_of_zero(tables):
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control())
+    with pytest.raises(loop.LoopError, match="positive edge time"):
+        model.simulate(loop.Load.step(0.1e-3, 10e-3, START, edge_s=0.0), 100e-9)
+
+
+def test_window_outside_the_trace(tables):
+    control = loop.Control()
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
+    trace = model.simulate(loop.Load.step(1e-3, 1e-3), 50e-9)
+    with pytest.raises(loop.LoopError, match="outside the trace"):
+        loop.step_figures(trace, control, START, 100e-9)
+
+
+def test_two_runs_give_the_same_figures(tables):
+    control = loop.Control()
+    model = loop.Loop(tables, loop.Stage("ss", -40, 1.2), control)
+    runs = [loop.step_figures(model.simulate(loop.Load.step(0.1e-3, 10e-3, START), 150e-9), control, START, 150e-9)
+            for _ in range(2)]
+    assert runs[0] == runs[1]

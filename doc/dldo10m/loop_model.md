@@ -1,0 +1,102 @@
+# Loop model
+
+`kealdosizer.sizing.loop` is the reduced-order model of the dldo10m loop that the coarse-law study and the sizing solver use. It integrates VOUT, the gate G of M1 and the bleeder gate B in time, with M1 and the bleeder taken from the device tables, and runs the comparators, the coarse and fine pumps and the flags as discrete logic between integration pieces. One load step of 1 us takes about 2 s of CPU.
+
+## State and equations
+
+| State | Node | Held by |
+|---|---|---|
+| VOUT | output | C_L (100 pF) to ground, C_C to G |
+| G | gate of M1 | C_C to VOUT, C_G to VIN |
+| B | gate of the bleeder | the hold capacitor |
+| two mirror inputs | slope branches only | the sense capacitors and the mirror gates |
+
+C_C is all capacitance from G to VOUT, that is the MIM array, the wiring from G to VOUT and M1's gate-drain capacitance. C_G is the rest of G's capacitance, M1's gate capacitance less its gate-drain part and the wiring from G to other nets, as in the architecture's coupling assertion. M1's capacitances are taken at the present bias, so the coupling efficiency C_C/(C_C + C_G) changes along the response. Kirchhoff's law at G and VOUT gives two equations in the two slopes, which the model solves at each step. The slope branches add their two mirror inputs to that system.
+
+M1 is the `pfet_01v8_lvt` table at the stage's corner, finger width and length, scaled to the stage's width. The model fills in VDS between the table's six points with PCHIP and then interpolates log current and the capacitances bilinearly on a 10 mV grid. Linear interpolation between the table's VDS points would read 7% low in triode at VDS 0.3 V, where PCHIP reads within 1% of ngspice. Below VGS 0 the current falls exponentially with the slope at VGS 0, and below VDS 0.05 V it falls linearly to zero and reverses. The bleeder is `nfet_01v8` in the same way.
+
+## Settings
+
+`Stage` holds the power stage and the output at one corner and VIN. Its defaults are the first-cut power stage of the hand estimate, M1 of 640 um in 10 um fingers at L 0.35 um, a MIM array of 20.24 pF, 0.971 pF of wiring from G to VOUT and 41 fF from G to other nets, as extracted from that cell, and 100 pF of load.
+
+`Control` holds the loop.
+
+| Setting | Default | Meaning |
+|---|---|---|
+| `law` | `valley` | coarse law of the large branch, below |
+| `comparator_delay_s` | 2 ns | delay of each CT comparator, on both edges |
+| `turn_off_delay_s` | 0 | delay from a stop decision to the branch turning off |
+| `large_current_a`, `alpha` | 3 mA, 1 | large branch current, or its ratio to M1's current for the replica law |
+| `small_current_a` | 50 uA | small branch current, on while the bound's decision is asserted |
+| `blanking_s` | 2 ns | time before the slope-compensated stop is armed |
+| `slope_capacitance_f`, `slope_gain`, `slope_idle_a` | 1.2 pF, 50, 30 nA | sense capacitor, mirror gain N and idle current of the slope branches |
+| `rail_margin_v`, `rail_hysteresis_v`, `rail_stop` | 30 mV, 10 mV, on | `rail` is set with G within the margin of VIN and cleared 10 mV lower, and it holds the small up branch off |
+| `subvt_on_a`, `subvt_off_a` | 30 uA, 50 uA | `subvt` is latched at the start of each event from the load current, set below the first and cleared above the second |
+| `clock_hz`, `fine_packet_c` | 10 MHz, 0 | fine loop, off with no packet charge |
+| `bleeder_width_um`, `park_v`, `clamp_current_a`, `hold_capacitance_f` | 0, 0.3 V, 20 uA, 1 pF | bleeder, off with no width |
+| `headroom_v` | 50 mV | every branch fades as tanh of its distance to the rail it drives towards |
+
+The defaults of the fine loop, the bleeder and the coarse currents are placeholders until the solver sizes them.
+
+## Coarse laws
+
+| Name | Law of the architecture | Large branch |
+|---|---|---|
+| `reentry` | (a), the charge-pump paper's | fixed current from the comparator decision until the decision falls after VOUT re-enters the deadzone |
+| `valley` | (b) | fixed current until the VOUT turning point, found exactly by an event on dVOUT/dt |
+| `slope_stop` | (c) | fixed current, stopped when dVOUT/dt rises above -eta I_L / C_L once the blanking time has passed |
+| `replica` | (d) | alpha times M1's current, until the decision falls |
+| `slope_branches` | (e) | none; always-on mirrors of gain N driven through C_s from VOUT, each conducting only after its input has swung n U_T ln(I/I_idle) from the idle current (design review N1) |
+
+Each direction has the same law. The small branches, the `rail` stop of the small up branch and the `subvt` latch act alike under every law. At the start of a down event B is parked, and during an up event with `rail` set the clamp charges B. Fine packets move G, or B while `rail` is set or B is above its park level, once per clock while no coarse branch runs.
+
+## Figures
+
+`step_figures` measures one load edge from its start to the end of a window. The droop is the largest fall of VOUT below its level at the start of the edge, the valley is where that fall is deepest, and the highest VOUT after the valley and its margin to VrefH follow from it. Recovery is the time from the start of the edge until VOUT is inside the deadzone for good, and it is infinite where VOUT ends the window outside. Reversals count changes of direction of VOUT of more than 2 mV. For a falling load the figures are mirrored.
+
+`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`.
+
+## Integration
+
+The model integrates with SciPy's `solve_ivp` (RK45) at a relative tolerance of 1e-6 and an absolute tolerance of 1e-9, with steps of at most 0.2 ns. Each integration piece ends at an event (a bound crossing, the rail threshold or a turning point that a running branch waits for), at a load breakpoint, at a clock edge or at a delayed decision, and the discrete state changes there. A run that needs more than 5,000 pieces is stopped with an error, which catches a loop that chatters. Two runs of the same setting give the same figures.
+
+## Agreement with ngspice
+
+`studies/loop_model` holds the same idealised loop in ngspice, with the kit's M1 and MIM, thresholds with 2 ns delays for the comparators, B-sources for the branches and XSPICE flops for the stops. Its README gives the decks. `tests/test_loop_model.py` runs them at tt, 125 C, VIN 1.8 V and at ss, -40 C, VIN 1.2 V on the 0.1 to 10 mA and 1 to 2 mA steps for laws (b) and (d), with 3 mA large and 50 uA small branches, alpha 1 and no fine loop or bleeder, and compares the droop, the rise of the highest VOUT after the valley above Vref and the recovery, each within 10%.
+
+| Corner | Law | Step | Droop, model and ngspice | Highest after the valley | Recovery |
+|---|---|---|---|---|---|
+| tt_hot | (b) | 0.1 to 10 mA | 207.6 and 209.1 mV | 0.98593 and 0.98614 V | 97.2 and 95.2 ns |
+| tt_hot | (b) | 1 to 2 mA | 114.2 and 115.4 mV | 1.06276 and 1.06485 V | 977 ns and never |
+| tt_hot | (d) | 0.1 to 10 mA | 313.6 and 317.6 mV | 1.73102 and 1.73197 V | never in both |
+| tt_hot | (d) | 1 to 2 mA | 128.4 and 129.8 mV | 1.78918 and 1.78958 V | never in both |
+| ss_cold | (b) | 0.1 to 10 mA | 163.8 and 160.4 mV | 0.98056 and 0.98036 V | 102.2 and 99.7 ns |
+| ss_cold | (b) | 1 to 2 mA | 212.1 and 212.6 mV | 0.98957 and 0.98971 V | 83.8 and 81.5 ns |
+| ss_cold | (d) | 0.1 to 10 mA | 233.7 and 236.9 mV | 1.08311 and 1.08367 V | never in both |
+| ss_cold | (d) | 1 to 2 mA | 96.1 and 97.8 mV | 1.17751 and 1.17853 V | never in both |
+
+The figures come from one run of both decks and the eight model runs, printed from the functions of the test. Where both recover, the largest difference is 2.8% (recovery, ss_cold, law (b), 1 to 2 mA). The droops lie within 2.1% everywhere. The law (b) response to the 1 to 2 mA step at tt_hot is the limit cycle of case S1 in both simulations, and at the end of the window VOUT happens to lie inside the deadzone in the model and outside in ngspice, so the recovery does not agree. That case stays a listed miss. With alpha 1, law (d) runs away on every step here, since its current grows with M1's, and at tt_hot VOUT ends near VIN. The coarse-law study chooses alpha.
+
+The ngspice decks step at 10 ps. At 50 ps the turning point was found about 0.17 ns late, which removed 0.5 pC more from G and moved the recovery of the ss_cold 1 to 2 mA case by 8%.
+
+The fine-packet step is checked against charge conservation at G and VOUT, and the model's coupling efficiency at ff, 125 C, VIN 1.8 V and 10 mA against the coupling assertion of `kealdosizer.coupling`, which reads the same tables by another path.
+
+## Cases of the design reviews
+
+| Case | Model run | Result |
+|---|---|---|
+| S1 | law (b), tt_hot, VIN 1.8 V, 1 to 2 mA | valley 0.940 V, then VOUT crosses VrefH at 36.2 ns and reaches 1.083 V, as the review found |
+| C2, without the `rail` stop | slope branches of K 20 pF, 200 uA small branches, ss_cold, VIN 1.2 V, 10 to 0.1 mA, bleeder of 5 um with its clamp, 0.1 pC fine packets | G winds up to 1.1956 V and VOUT then cycles down to 0.851 V, below VrefL |
+| C2, with the `rail` stop | the same | G stops at 1.170 V, but VOUT still falls to 0.8535 V, below VrefL. A listed miss. |
+
+In the C2 run with the rail stop, M1 carries almost nothing once G is near VIN, and the clamp, which runs while the VrefH decision is asserted with `rail` set, leaves B at VIN. The bleeder then pulls VOUT down at about 4.3 mV/ns through VrefL, 200 ns after the edge, and the down event that follows parks B and restarts the cycle. The rail stop keeps G off the rail, but with these settings the bleeder's steering does not keep VOUT inside the deadzone. The coarse-law study takes it up.
+
+On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V the other laws gave a droop of 415 mV for law (a), which crosses VrefH and cycles, 406 mV for law (c), whose stop fires as soon as its blanking ends because VOUT already falls more slowly than eta I_L / C_L (design review C1), and 396 mV for the slope branches at K 60 pF from a 30 nA idle (design review N1). These are single runs with the default settings, not a study.
+
+## Timing
+
+On the 8-core development machine one model load step (the command above at tt, 125 C, VIN 1.8 V, 0.1 to 10 mA, as a whole process with its imports) took a median of 4.16 s of CPU, and one ngspice run of the same step (`single_tt_hot.sp`) 11.64 s, a ratio of 0.354 (0.286 to 0.361 over five pairs run in turn).
+
+## What the model leaves out
+
+The model has no comparator offset, noise or kickback, and the comparators have the same delay on both edges at every corner and bias. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.
