@@ -6,7 +6,7 @@ LOCK_SOURCE ?= ../shared/lock
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test signoff lock tables coupling
+.PHONY: all build test signoff lock tables coupling characterise
 
 all: build
 
@@ -27,6 +27,9 @@ signoff: build
 
 tables: $(BIN)/kealdosizer
 	$(BIN)/python -m kealdosizer tables --jobs $(JOBS)
+
+characterise: build
+	$(BIN)/python -m kealdosizer characterise --jobs $(JOBS)
 
 coupling: build
 	signoff extract signoff/$(DESIGN).toml power_stage

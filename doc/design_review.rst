@@ -73,12 +73,12 @@ The rules are those of the architecture. One fix of the first reviews did not ho
      - A bias set by VREF over xhigh_po doubles between ss_cold and ff_hot (1.348 against 0.676 of nominal resistance). A stand-in comparator needs about 2 uA a stage for a 2.5 ns delay at ss_cold, which becomes 16 uA at ff_hot, and the Iq total reaches 38 uA to 46 uA.
      - blocks droop or quiescent
      - The bias is held within about 1.3 to 1 over the corners by a V_GS/R or constant-gm cell. The solver checks the delay at ss_cold and Iq at ff_hot.
-     - the bias DC sweep at six corners (``plan:bench:bias_sweep``), the comparator delay bench at ss_cold (``plan:bench:comparator_delay``) and steady Iq at ff_hot, VIN 1.8 V (``plan:bench:steady``, ``dldo10m:spec:quiescent``), on the cell ``plan:cell:bias``
+     - the CT comparator's delay and current benches (``make characterise``, the CT comparator document), which set the bias from 4 uA at ff_hot and measure the delay at every corner with it, 4.04 ns at worst at 20 mV/ns (``plan:cell:ct_comparator:delay``); the bias DC sweep at six corners (``plan:bench:bias_sweep``) and steady Iq at ff_hot, VIN 1.8 V (``plan:bench:steady``, ``dldo10m:spec:quiescent``), on the cell ``plan:cell:bias``
    * - R12
      - A minimum PMOS reset switch leaks 4.8 nA at ff_hot, which moves a comparator's stored threshold by about 48 mV/us on 100 fF. A false coarse event follows about 0.5 us after each reset.
      - degrades margin, can block rows
      - Reset switches are NMOS or stacked. The refresh period is set from channel leakage with a drift budget of a few millivolts.
-     - the comparator bench at ff_hot holding VOUT at Vref for a whole interleave period (``plan:bench:comparator_offset``, ``plan:cell:ct_comparator``)
+     - the CT comparator's hold bench at ff_hot, VOUT 5 mV inside the bound for a 2 us interleave period, with a drift of 0.02 mV to 0.04 mV; the lvt PMOS beside the NMOS reset switch still leaks into X while VOUT lies far below the bound (``plan:cell:ct_comparator:step``)
    * - R13
      - The planned runs cost about 30,000 CPU seconds (19 s per simulated microsecond at a 1 ns step and 6 s to load models, measured on a 550-transistor stand-in). That is about 62 minutes on 8 cores and 4 hours on 2 cores.
      - blocks the 60-minute CI limit

@@ -5,9 +5,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import coupling, netlist, sizes, spec, yamlfile
+from . import characterise, coupling, netlist, sizes, spec, yamlfile
 from .devices import TableError, Tables, sweep
-from .sizing import loop
+from .sizing import comparator, loop
 from .kit import KitError
 from .layout import checks
 from .layout.export import ExportError
@@ -24,8 +24,11 @@ def build(design, root=Path(".")):
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
 
-    text = netlist.power_stage(stage, source=str(sizes_path))
-    (out / "netlist" / "power_stage.spice").write_text(text)
+    cell_sizes = {"power_stage": (stage, str(sizes_path)),
+                  "ct_comparator": (comparator.size(Tables(root / "tables")), "kealdosizer.sizing.comparator")}
+    for cell, writer in netlist.CELLS.items():
+        sized, source = cell_sizes[cell]
+        (out / "netlist" / f"{cell}.spice").write_text(writer(sized, source=source))
 
     from .layout import power_stage as layout
 
@@ -84,9 +87,14 @@ def coupling_assertion(design, root=Path(".")):
 def load_step(args, root=Path(".")):
     number = coupling.spice_number
     stage = loop.Stage(args.process, float(args.temperature), float(args.vin))
-    control = loop.Control(law=args.law, alpha=float(args.alpha), large_current_a=number(args.large),
-                           small_current_a=number(args.small), comparator_delay_s=number(args.delay),
-                           turn_off_delay_s=number(args.turn_off))
+    settings = dict(law=args.law, alpha=float(args.alpha), large_current_a=number(args.large),
+                    small_current_a=number(args.small), turn_off_delay_s=number(args.turn_off))
+    if args.delay == "measured":
+        control = loop.measured_control(args.process, float(args.temperature), float(args.vin),
+                                        table=root / characterise.TABLE, **settings)
+    else:
+        control = loop.Control(comparator_delay_s=number(args.delay), **settings)
+    print(f"comparator_delay_ns = {control.comparator_delay_s * 1e9:.3f}")
     model = loop.Loop(Tables(root / "tables"), stage, control)
     start, duration = 20e-9, number(args.duration)
     trace = model.simulate(loop.Load.step(number(args.low), number(args.high), start), duration)
@@ -108,6 +116,8 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
     command = commands.add_parser("coupling", help="C_C/(C_C+C_G) of the extracted power stage at every corner")
     command.add_argument("design")
+    command = commands.add_parser("characterise", help="run the cell benches of the CT comparator")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
     command = commands.add_parser("loop", help="one load step of the reduced-order loop model")
     command.add_argument("--process", default="tt")
     command.add_argument("--temperature", default="27", help="Celsius")
@@ -116,7 +126,8 @@ def main(argv=None):
     command.add_argument("--alpha", default="1")
     command.add_argument("--large", default="3m", help="large branch current")
     command.add_argument("--small", default="50u", help="small branch current")
-    command.add_argument("--delay", default="2n", help="CT comparator delay")
+    command.add_argument("--delay", default="measured",
+                         help="CT comparator delay, or 'measured' for the table that make characterise writes")
     command.add_argument("--turn-off", default="0", help="turn-off delay of the branches")
     command.add_argument("--low", default="0.1m", help="load before the step")
     command.add_argument("--high", default="10m", help="load after the step")
@@ -131,9 +142,15 @@ def main(argv=None):
         if args.command == "loop":
             load_step(args)
             return 0
+        if args.command == "characterise":
+            report = characterise.characterise(workers=args.jobs)
+            print(f"{len(report['runs'])} runs at a bias of {report['bias_a'] * 1e9:.0f} nA; "
+                  f"build/dldo10m/ct_comparator.json and {characterise.TABLE} written")
+            return 0
         report = build(args.design)
     except (OSError, KitError, LayoutError, ExportError, checks.CheckError, sizes.SizesError,
-            spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError, loop.LoopError) as error:
+            spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError, loop.LoopError,
+            comparator.ComparatorError, characterise.CharacteriseError) as error:
         print(f"kealdosizer: {error}", file=sys.stderr)
         return 1
     print(json.dumps(report, indent=1))

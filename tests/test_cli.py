@@ -10,6 +10,7 @@ from kealdosizer import cli
 def project(tmp_path, root):
     for folder in ("specs", "sizes"):
         shutil.copytree(root / folder, tmp_path / folder)
+    (tmp_path / "tables").symlink_to(root / "tables")
     return tmp_path
 
 
@@ -17,6 +18,7 @@ def test_build_writes_netlist_layout_and_report(project):
     report = cli.build("dldo10m", project)
     out = project / "build" / "dldo10m"
     assert (out / "netlist" / "power_stage.spice").read_text().startswith("* power_stage: written by")
+    assert (out / "netlist" / "ct_comparator.spice").read_text().startswith("* ct_comparator: written by")
     assert (out / "gds" / "power_stage.gds").stat().st_size > 0
     assert json.loads((out / "power_stage.json").read_text()) == json.loads(json.dumps(report))
     assert report["cc_units"] == 16 and report["fingers"] == 64

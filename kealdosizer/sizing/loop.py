@@ -158,6 +158,22 @@ def check_inputs(stage, control, load, duration_s):
         raise LoopError("the load current must not be negative")
 
 
+def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=None, **settings):
+    """Control with the CT comparator delay that make characterise measured at this corner and VIN.
+
+    The delay is the worse of the two edges at the given slope through the bound.
+    """
+    from ..characterise import TABLE, CharacteriseError, measured
+
+    try:
+        found = measured(process, temperature_c, vin_v, slope_v_per_s, table or TABLE)
+    except CharacteriseError as error:
+        raise LoopError(str(error)) from error
+    if not math.isfinite(found.delay_s):
+        raise LoopError(f"the comparator made no decision at {process}, {temperature_c:g} C, VIN {vin_v:g} V")
+    return Control(comparator_delay_s=found.delay_s, **settings)
+
+
 class Loop:
     """Reduced-order model of dldo10m: VOUT, G and B, with the coarse and fine paths around M1."""
 

@@ -24,7 +24,7 @@ M1 is the `pfet_01v8_lvt` table at the stage's corner, finger width and length, 
 | Setting | Default | Meaning |
 |---|---|---|
 | `law` | `valley` | coarse law of the large branch, below |
-| `comparator_delay_s` | 2 ns | delay of each CT comparator, on both edges |
+| `comparator_delay_s` | 2 ns | delay of each CT comparator, on both edges; `measured_control` takes it from the CT comparator's measured table instead |
 | `turn_off_delay_s` | 0 | delay from a stop decision to the branch turning off |
 | `large_current_a`, `alpha` | 3 mA, 1 | large branch current, or its ratio to M1's current for the replica law |
 | `small_current_a` | 50 uA | small branch current, on while the bound's decision is asserted |
@@ -54,7 +54,7 @@ Each direction has the same law. The small branches, the `rail` stop of the smal
 
 `step_figures` measures one load edge from its start to the end of a window. The droop is the largest fall of VOUT below its level at the start of the edge, the valley is where that fall is deepest, and the highest VOUT after the valley and its margin to VrefH follow from it. Recovery is the time from the start of the edge until VOUT is inside the deadzone for good, and it is infinite where VOUT ends the window outside. Reversals count changes of direction of VOUT of more than 2 mV. For a falling load the figures are mirrored.
 
-`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`.
+`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`. By default it takes the comparator delay that `make characterise` measured at that corner and VIN at 20 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges), and `--delay 2n` sets it by hand.
 
 ## Integration
 
@@ -95,7 +95,7 @@ On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V the other laws gave a droop of 
 
 ## Timing
 
-On the 8-core development machine one model load step (the command above at tt, 125 C, VIN 1.8 V, 0.1 to 10 mA, as a whole process with its imports) took a median of 4.16 s of CPU, and one ngspice run of the same step (`single_tt_hot.sp`) 11.64 s, a ratio of 0.354 (0.286 to 0.361 over five pairs run in turn).
+On the 8-core development machine one model load step (`kealdosizer loop --process tt --temperature 125 --vin 1.8`, 0.1 to 10 mA with a 2 ns comparator delay, as a whole process with its imports, before the measured delay became the default) took a median of 4.16 s of CPU, and one ngspice run of the same step (`single_tt_hot.sp`) 11.64 s, a ratio of 0.354 (0.286 to 0.361 over five pairs run in turn).
 
 ## What the model leaves out
 
