@@ -78,8 +78,9 @@ def ct_comparator(sizes, cell="ct_comparator", source="sizes"):
     lines += [
         f".subckt {cell} {' '.join(PORTS)}",
         f"XREF IBIAS IBIAS VIN VIN {LVT} {reference}",
-        # about 0.8 pF on VBP, so that a half powering up does not kick the other half's loads
-        f"XDEC VIN IBIAS VIN VIN {LVT} W=10 L=10",
+        # About 4 pF on VBP. A half powering down lifts VBP through its loads' gate-drain capacitance, and
+        # with 0.8 pF the 4 mV kick moved the other half's threshold by as much and lost its decision.
+        f"XDEC VIN IBIAS VIN VIN {LVT} W=10 L=10 m=5",
         "XA VIN VSS VOUT REF IBIAS ONA AZA ARMA DA ct_comparator_half",
         "XB VIN VSS VOUT REF IBIAS ONB AZB ARMB DB ct_comparator_half",
     ]

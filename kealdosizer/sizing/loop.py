@@ -5,7 +5,6 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from ..devices import TableError
 from .devices import DeviceModel, thermal_voltage
 
 POWER_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"

@@ -1,7 +1,8 @@
 ct_comparator hand-over from A to B and back with VOUT held at {held}
-* A is auto-zeroed until 400 ns while the bias settles and runs first. B is powered and auto-zeroed from
-* 500 ns, armed at 611 ns and enabled at 631 ns, and A is disabled at 700 ns, disarmed and powered down.
-* A comes back the same way from 1100 ns, and B leaves at 1300 ns.
+* A is auto-zeroed until 400 ns and runs first. B is powered and auto-zeroed from 500 ns, armed at 611 ns
+* and enabled at 631 ns, and A is disabled at 700 ns, disarmed and powered down. A comes back the same way
+* from 1100 ns, and B leaves at 1300 ns. The check starts at 480 ns, once A's first decision has been made,
+* since 5 mV from the bound takes A tens of nanoseconds to decide.
 vona ona 0 pwl(0 {vin} 710n {vin} 711n 0 1100n 0 1101n {vin})
 vaza aza 0 pwl(0 {vin} 400n {vin} 401n 0 1100n 0 1101n {vin} 1200n {vin} 1201n 0)
 varma arma 0 pwl(0 0 420n 0 421n {vin} 705n {vin} 706n 0 1210n 0 1211n {vin})
@@ -18,8 +19,8 @@ let unset = -1
 tran 1n 1500n 0 1n
 let lowest = unset
 let highest = unset
-meas tran lowest min v(out) from=430n to=1500n
-meas tran highest max v(out) from=430n to=1500n
+meas tran lowest min v(out) from=480n to=1500n
+meas tran highest max v(out) from=480n to=1500n
 if lowest = unset | highest = unset
   echo "Error: the decision was not measured"
   quit 1

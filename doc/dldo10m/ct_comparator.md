@@ -23,7 +23,7 @@ The VrefL comparator's event is OUT and the VrefH comparator's is OUTB. All cont
 
 Each half has a sampling capacitor C1 of 200 fF (one MIM unit) from a plate P to the input X of a common-source NMOS stage with an lvt PMOS current-source load. Its output Y drives a second common-source stage whose load carries twice the first's current, so that Z rests high and the inverter that follows draws no current between events. During auto-zero P sits on REF through a transmission gate and X is shorted to Y, so X settles where the first stage carries its load current. Arming moves P from REF to VOUT, so X then follows VOUT less REF, scaled by C1 over all the capacitance at X (0.946 to 0.948 measured). The reset switch on X is an NMOS with a half-width dummy, with an lvt PMOS beside it. At VIN 1.2 V and ss an NMOS alone does not close with X near 0.8 V, and a plain PMOS does not either.
 
-The power gate of each half is an NMOS footer under both stages. The loads stay biased while a half is off and pull Y and Z up, so powering a half up or down does not disturb the shared bias node. Two earlier forms failed here. An lvt header leaked microamperes at ff_hot, and switching the loads' gates moved the bias node by 165 mV when the other half powered up, which shifted the running half's threshold and gave false decisions. An 0.8 pF lvt MOS capacitor on the bias node holds it against the remaining kicks. The two decisions are combined as (ENA and DA) or (ENB and DB) in NAND gates, so a half's decision counts only once it has been enabled a few nanoseconds after arming.
+The power gate of each half is an NMOS footer under both stages. The loads stay biased while a half is off and pull Y and Z up, so powering a half up or down leaves the shared bias node where it is, except for what the loads' gate-drain capacitance couples into it. Two earlier forms failed here. An lvt header leaked microamperes at ff_hot, and switching the loads' gates moved the bias node by 165 mV when the other half powered up, which shifted the running half's threshold and gave false decisions. With the footer and 0.8 pF on the bias node, trial runs of the hand-over bench showed a half powering down lifting the bias node by 4 mV through its loads. The 0.32 uA of the reference took a few hundred nanoseconds to bring it back, and the running half's threshold moved by about 4 mV meanwhile, enough to lose its decision with VOUT 5 mV outside the bound at 4 of the 12 points. The bias node therefore carries about 4 pF, five lvt MOS capacitors of 10 um by 10 um, some 500 um2. The two decisions are combined as (ENA and DA) or (ENB and DB) in NAND gates, so a half's decision counts only once it has been enabled a few nanoseconds after arming.
 
 ## Sizing
 
@@ -40,9 +40,9 @@ The bias current is the stage current over the eight units. The characterisation
 
 ## Characterisation
 
-`make characterise` runs the benches in `benches/dldo10m/ct_comparator/`, each a plain ngspice deck, one thread and one run folder a run under `build/characterise/ct_comparator/`. It writes `build/dldo10m/ct_comparator.json` and the measured table `tables/ct_comparator.yaml`, which the loop model reads. All figures below come from one run of `make characterise` on the 8-core development machine, which took 6 min 53 s.
+`make characterise` runs the benches in `benches/dldo10m/ct_comparator/`, each a plain ngspice deck, one thread and one run folder a run under `build/characterise/ct_comparator/`. It writes `build/dldo10m/ct_comparator.json` and the measured table `tables/ct_comparator.yaml`, which the loop model reads. All figures below come from one run of `make characterise` on the 8-core development machine, which took 5 min 12 s.
 
-The bias current is an ideal source in the benches. It is set once from the budget of 8 uA for two active comparators: at ff, 125 C and VIN 1.8 V, the resting current of a cell with one half armed is 4 uA at a bias of 322 nA, interpolated between runs at 0.1 to 0.6 uA. That bias is then used at every corner, as a bias cell held within the architecture's 1.3 to 1 would give at most. The bias cell itself is not built.
+The bias current is an ideal source in the benches. It is set once from the budget of 8 uA for two active comparators: at ff, 125 C and VIN 1.8 V, the resting current of a cell with one half armed is 4 uA at a bias of 319.5 nA, interpolated between runs at 0.1 to 0.6 uA. That bias is then used at every corner, as a bias cell held within the architecture's 1.3 to 1 would give at most. The bias cell itself is not built.
 
 ### Delay
 
@@ -51,59 +51,59 @@ The delay runs from the moment VOUT crosses REF to OUT crossing VIN/2, with VOUT
 | Corner | VIN | 5 mV/ns | 20 mV/ns | 50 mV/ns |
 |---|---|---|---|---|
 | tt_cold | 1.2 V | 5.27 ns | 3.42 ns | 2.72 ns |
-| tt_cold | 1.8 V | 5.29 ns | 3.43 ns | 2.54 ns |
-| tt_hot | 1.2 V | 6.04 ns | 3.71 ns | 2.89 ns |
-| tt_hot | 1.8 V | 5.85 ns | 3.77 ns | 2.84 ns |
-| ss_cold | 1.2 V | 5.70 ns | 3.77 ns | 3.05 ns |
-| ss_cold | 1.8 V | 5.74 ns | 3.70 ns | 2.78 ns |
-| ss_hot | 1.2 V | 6.34 ns | 3.96 ns | 3.13 ns |
-| ss_hot | 1.8 V | 6.33 ns | 4.04 ns | 3.07 ns |
-| ff_cold | 1.2 V | 5.00 ns | 3.18 ns | 2.48 ns |
-| ff_cold | 1.8 V | 4.93 ns | 3.22 ns | 2.38 ns |
-| ff_hot | 1.2 V | 5.78 ns | 3.50 ns | 2.68 ns |
-| ff_hot | 1.8 V | 5.30 ns | 3.47 ns | 2.60 ns |
+| tt_cold | 1.8 V | 5.28 ns | 3.43 ns | 2.55 ns |
+| tt_hot | 1.2 V | 5.98 ns | 3.69 ns | 2.88 ns |
+| tt_hot | 1.8 V | 5.83 ns | 3.78 ns | 2.84 ns |
+| ss_cold | 1.2 V | 5.69 ns | 3.77 ns | 3.06 ns |
+| ss_cold | 1.8 V | 5.74 ns | 3.71 ns | 2.79 ns |
+| ss_hot | 1.2 V | 6.28 ns | 3.93 ns | 3.11 ns |
+| ss_hot | 1.8 V | 6.30 ns | 4.04 ns | 3.08 ns |
+| ff_cold | 1.2 V | 4.99 ns | 3.18 ns | 2.48 ns |
+| ff_cold | 1.8 V | 4.92 ns | 3.22 ns | 2.38 ns |
+| ff_hot | 1.2 V | 5.72 ns | 3.48 ns | 2.67 ns |
+| ff_hot | 1.8 V | 5.24 ns | 3.48 ns | 2.61 ns |
 
-The worst delay is 6.34 ns at ss_hot, VIN 1.2 V, 5 mV/ns, and 4.04 ns at 20 mV/ns, the slope with which VOUT reaches VrefL on the 0.1 to 10 mA edge. Both miss the 1 ns target and the 2 ns that the plan assumed. At these currents the first stage slews Y from near VSS up to the second stage's threshold on its 2.6 uA and the second stage pulls Z down against twice that, so the delay is set by current over node capacitance rather than by gain.
+The worst delay is 6.30 ns at ss_hot, VIN 1.8 V, 5 mV/ns on a rising VOUT, and 4.04 ns at the same point at 20 mV/ns, about the slope with which VOUT reaches VrefL on the 0.1 to 10 mA edge. Both miss the 1 ns target and the 2 ns that the plan assumed. At these currents the first stage slews Y from near VSS up to the second stage's threshold on its 2.6 uA and the second stage pulls Z down against twice that, so the delay is set by current over node capacitance rather than by gain.
 
 Delay against bias current at VIN 1.2 V, 20 mV/ns, worse edge:
 
 | Bias | Resting current, ss_cold | Delay, ss_cold | Resting current, ss_hot | Delay, ss_hot |
 |---|---|---|---|---|
-| 161 nA | 1.56 uA | 5.00 ns | 1.60 uA | 5.19 ns |
-| 322 nA | 3.04 uA | 3.77 ns | 3.09 uA | 3.96 ns |
-| 644 nA | 5.93 uA | 3.12 ns | 6.02 uA | 3.26 ns |
-| 1288 nA | 11.6 uA | 2.95 ns | 11.7 uA | 3.20 ns |
+| 160 nA | 1.56 uA | 5.01 ns | 1.60 uA | 5.17 ns |
+| 319 nA | 3.02 uA | 3.77 ns | 3.09 uA | 3.93 ns |
+| 639 nA | 5.91 uA | 3.11 ns | 6.00 uA | 3.24 ns |
+| 1278 nA | 11.6 uA | 2.94 ns | 11.7 uA | 3.17 ns |
 
-Beyond twice the budget the delay hardly falls, and at four times it the rising edge at ss_hot decides before the crossing (-3.06 ns at 5 mV/ns), so the auto-zeroed threshold has moved by some 15 mV there. The sweep is for the solver's trade-off and is not a design point.
+Beyond twice the budget the delay hardly falls, and at four times it the rising edge at ss_hot decides before the crossing (-2.8 ns at 5 mV/ns), so the auto-zeroed threshold has moved by some 14 mV there. The sweep is for the solver's trade-off and is not a design point.
 
 ### Supply current
 
 | Corner | VIN | One half armed | Both halves off |
 |---|---|---|---|
-| tt_cold | 1.2 V, 1.8 V | 3.10 uA, 3.38 uA | 0.32 uA, 0.32 uA |
-| tt_hot | 1.2 V, 1.8 V | 3.20 uA, 3.47 uA | 0.37 uA, 0.43 uA |
-| ss_cold | 1.2 V, 1.8 V | 3.04 uA, 3.31 uA | 0.32 uA, 0.32 uA |
-| ss_hot | 1.2 V, 1.8 V | 3.09 uA, 3.31 uA | 0.34 uA, 0.35 uA |
-| ff_cold | 1.2 V, 1.8 V | 3.15 uA, 3.43 uA | 0.32 uA, 0.32 uA |
+| tt_cold | 1.2 V, 1.8 V | 3.08 uA, 3.37 uA | 0.32 uA, 0.32 uA |
+| tt_hot | 1.2 V, 1.8 V | 3.19 uA, 3.47 uA | 0.37 uA, 0.43 uA |
+| ss_cold | 1.2 V, 1.8 V | 3.02 uA, 3.30 uA | 0.32 uA, 0.32 uA |
+| ss_hot | 1.2 V, 1.8 V | 3.09 uA, 3.31 uA | 0.33 uA, 0.35 uA |
+| ff_cold | 1.2 V, 1.8 V | 3.14 uA, 3.42 uA | 0.32 uA, 0.32 uA |
 | ff_hot | 1.2 V, 1.8 V | 3.44 uA, 4.00 uA | 0.52 uA, 0.86 uA |
 
-The resting current is measured with VOUT 25 mV inside the bound. With both halves off the cell still draws the bias reference, 322 nA, and leakage. During a decision the second stage draws its load current as well, and during a hand-over both halves run for about 200 ns.
+The resting current is measured with VOUT 25 mV inside the bound. With both halves off the cell still draws the bias reference, 319.5 nA, and leakage. During a decision the second stage draws its load current as well, and during a hand-over both halves run for about 200 ns.
 
 ### Auto-zero and hold
 
-At ff, 125 C with VOUT held 5 mV inside the bound, the threshold after auto-zero lies 2.29 mV (VIN 1.2 V) and 1.38 mV (VIN 1.8 V) off REF, from the reset switch's charge, and it drifts by 0.02 mV and 0.04 mV over a 2 us interleave period. Both are referred to VOUT through the measured ratio from VOUT to X of 0.947.
+At ff, 125 C with VOUT held 5 mV inside the bound, the threshold after auto-zero lies 2.32 mV (VIN 1.2 V) and 1.42 mV (VIN 1.8 V) off REF, from the reset switch's charge, and it drifts by 0.02 mV or less over a 2 us interleave period. Both are referred to VOUT through the measured ratio from VOUT to X of 0.946 to 0.948.
 
 ### Hand-over
 
-A runs, B is powered and auto-zeroed and takes over, then A is powered and auto-zeroed and takes over again, with VOUT held 5 mV inside or 5 mV outside the bound at every corner and both VIN ends. With VOUT inside, OUT stayed low throughout at all 12 points, so no false decision was made. With VOUT outside, OUT stayed high at 6 points and fell to VSS at some time at ss_cold VIN 1.2 V, ss_hot both VIN ends, tt_hot VIN 1.2 V and ff_hot both VIN ends, so the hand-over misses the decision there. This is a listed miss. The run folders hold the decks, and where in the sequence OUT falls has not yet been looked at.
+A runs, B is powered and auto-zeroed and takes over, then A is powered and auto-zeroed and takes over again, with VOUT held 5 mV inside or 5 mV outside the bound at every corner and both VIN ends. OUT stayed low throughout with VOUT inside and high throughout with VOUT outside at all 12 points, so no decision was missed and none was false. The check starts once A's first decision has been made, since 5 mV from the bound takes a half tens of nanoseconds to decide after it is armed.
 
 ### Input steps while armed
 
-With A armed and VOUT stepped by -0.6 V for 200 ns and back, the threshold at ss, -40 C is unchanged. At ff, 125 C, X rises by 0.35 V (VIN 1.2 V) and 0.45 V (VIN 1.8 V) during the step and stays there, still 0.26 V and 0.45 V off 2 us later, so the threshold stays corrupted until the half is next auto-zeroed. While VOUT is far below REF, Y sits at VIN and the lvt PMOS of the reset gate, with its gate at VIN and 1.7 V across it, leaks into X. A step up to VIN leaves the threshold within 1 mV at both corners. The droop of a load step takes VOUT well below VrefL for tens of nanoseconds, so this leakage also acts in normal operation at ff_hot. It is a listed miss.
+With A armed and VOUT stepped by -0.6 V for 200 ns and back, the threshold at ss, -40 C is unchanged. At ff, 125 C, X rises by 0.35 V (VIN 1.2 V) and 0.45 V (VIN 1.8 V) during the step and stays there, still 0.26 V and 0.45 V off 2 us later, so the threshold stays corrupted until the half is next auto-zeroed. While VOUT is far below REF, Y sits at VIN and the lvt PMOS of the reset gate, with its gate at VIN and about 1 V to 1.7 V across it, leaks into X. A step up to VIN leaves the threshold within 1 mV at both corners. The droop of a load step takes VOUT well below VrefL for tens of nanoseconds, so this leakage also acts in normal operation at ff_hot. It is a listed miss.
 
 ## Hand calculations
 
-`tests/test_ct_comparator.py` reruns the ss_cold delay at 20 mV/ns and the ff_hot current at VIN 1.8 V and compares them with hand figures. The resting current is the reference and the first stage, nine times the bias, 2.90 uA against 4.00 uA simulated, the rest being leakage and the mirror's error. The delay is the first stage slewing Y by 0.7 V on its current and the second pulling Z by 0.6 V on twice that, with the node capacitances from the tables' gate and overlap capacitances, 2.05 ns against 3.77 ns simulated. The hand figure leaves out junction capacitance and the logic after Z. Both lie within the factor of 2 that the test holds.
+`tests/test_ct_comparator.py` reruns the ss_cold delay at 20 mV/ns and the ff_hot current at VIN 1.8 V and compares them with hand figures. The resting current is the reference and the first stage, nine times the bias, 2.88 uA against 4.00 uA simulated, the rest being leakage and the mirror's error. The delay is the first stage slewing Y by 0.7 V on its current and the second pulling Z by 0.6 V on twice that, with the node capacitances from the tables' gate and overlap capacitances, 2.07 ns against 3.77 ns simulated. The hand figure leaves out junction capacitance and the logic after Z. Both lie within the factor of 2 that the test holds.
 
 ## Not covered
 

@@ -54,7 +54,7 @@ Each direction has the same law. The small branches, the `rail` stop of the smal
 
 `step_figures` measures one load edge from its start to the end of a window. The droop is the largest fall of VOUT below its level at the start of the edge, the valley is where that fall is deepest, and the highest VOUT after the valley and its margin to VrefH follow from it. Recovery is the time from the start of the edge until VOUT is inside the deadzone for good, and it is infinite where VOUT ends the window outside. Reversals count changes of direction of VOUT of more than 2 mV. For a falling load the figures are mirrored.
 
-`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`. By default it takes the comparator delay that `make characterise` measured at that corner and VIN at 20 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges), and `--delay 2n` sets it by hand.
+`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`. By default it takes the comparator delay that `make characterise` measured at that corner and VIN at 20 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges), and a value such as `--delay 2n` replaces it.
 
 ## Integration
 

@@ -8,17 +8,17 @@ Three small decks check the facts behind the device tables that a designer would
 | `nfet_behaviour.sp` | ss, -40 C | the drain current of `nfet_01v8` (W 1 um, L 0.15 um) at VGS 0.9 V and VDS 0.8 V, and BSIM4's gm against a central difference of the drain current at VGS 1.3 V |
 | `overlap.sp` | tt, 27 C | the gate-drain capacitance of `pfet_01v8_lvt` (W 10 um, L 0.35 um) at VGS 1.0 V and VDS 0.8 V from BSIM4's `cgdo` less its `cgd`, and from the AC gate current |
 
-The kit's start-up settings come from a folder that holds a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`, as in the kit's `spinit`. `nfet_behaviour.sp` is also run with an empty `.spiceinit`.
+The kit's start-up settings come from a folder under `build/` that holds a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`, as in the kit's `spinit`. `nfet_behaviour.sp` is also run with an empty `.spiceinit`.
 
 ```
-mkdir -p /tmp/kitinit /tmp/noinit
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > /tmp/kitinit/.spiceinit
-: > /tmp/noinit/.spiceinit
+mkdir -p build/kitinit build/noinit
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/kitinit/.spiceinit
+: > build/noinit/.spiceinit
 cd studies/device_tables
-SPICE_USERINIT_DIR=/tmp/kitinit OMP_NUM_THREADS=1 ngspice -b off_current_by_width.sp
-SPICE_USERINIT_DIR=/tmp/kitinit OMP_NUM_THREADS=1 ngspice -b nfet_behaviour.sp
-SPICE_USERINIT_DIR=/tmp/noinit OMP_NUM_THREADS=1 ngspice -b nfet_behaviour.sp
-SPICE_USERINIT_DIR=/tmp/kitinit OMP_NUM_THREADS=1 ngspice -b overlap.sp
+SPICE_USERINIT_DIR=../../build/kitinit OMP_NUM_THREADS=1 ngspice -b off_current_by_width.sp
+SPICE_USERINIT_DIR=../../build/kitinit OMP_NUM_THREADS=1 ngspice -b nfet_behaviour.sp
+SPICE_USERINIT_DIR=../../build/noinit OMP_NUM_THREADS=1 ngspice -b nfet_behaviour.sp
+SPICE_USERINIT_DIR=../../build/kitinit OMP_NUM_THREADS=1 ngspice -b overlap.sp
 ```
 
 ## Results

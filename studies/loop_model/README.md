@@ -31,11 +31,11 @@ The fine loop, the bleeder and the sub-threshold detector are left out, as in th
 The decks run from this folder with the kit's start-up settings, one thread each. Each takes about 50 s at the 10 ps step.
 
 ```
-mkdir -p /tmp/kitinit
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > /tmp/kitinit/.spiceinit
+mkdir -p build/kitinit
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/kitinit/.spiceinit
 cd studies/loop_model
-SPICE_USERINIT_DIR=/tmp/kitinit OMP_NUM_THREADS=1 ngspice -b agreement_tt_hot.sp
-SPICE_USERINIT_DIR=/tmp/kitinit OMP_NUM_THREADS=1 ngspice -b agreement_ss_cold.sp
+SPICE_USERINIT_DIR=../../build/kitinit OMP_NUM_THREADS=1 ngspice -b agreement_tt_hot.sp
+SPICE_USERINIT_DIR=../../build/kitinit OMP_NUM_THREADS=1 ngspice -b agreement_ss_cold.sp
 ```
 
 Each case prints a line `result law L low I1 high I2 droop D highest H recovery R`, where L is 1 for law (b) and 0 for law (d), and a recovery of 1 means that VOUT ended the microsecond outside the deadzone.
