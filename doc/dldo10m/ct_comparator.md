@@ -99,7 +99,7 @@ A runs, B is powered and auto-zeroed and takes over, then A is powered and auto-
 
 ### Input steps while armed
 
-With A armed and VOUT stepped by -0.6 V for 200 ns and back, the threshold at ss, -40 C is unchanged. At ff, 125 C, X rises by 0.35 V (VIN 1.2 V) and 0.45 V (VIN 1.8 V) during the step and stays there, still 0.26 V and 0.45 V off 2 us later, so the threshold stays corrupted until the half is next auto-zeroed. While VOUT is far below REF, Y sits at VIN and the lvt PMOS of the reset gate, with its gate at VIN and about 1 V to 1.7 V across it, leaks into X. A step up to VIN leaves the threshold within 1 mV at both corners. The droop of a load step takes VOUT well below VrefL for tens of nanoseconds, so this leakage also acts in normal operation at ff_hot. It is a listed miss.
+With A armed and VOUT stepped by -0.6 V for 200 ns and back, the threshold at ss, -40 C is unchanged. At ff, 125 C, X rises by 0.35 V (VIN 1.2 V) and 0.45 V (VIN 1.8 V) during the step and stays there, still 0.26 V and 0.45 V off 2 us later, so the threshold stays corrupted until the half is next auto-zeroed. While VOUT is far below REF, Y sits at VIN and the lvt PMOS of the reset gate, with its gate at VIN and about 1 V to 1.7 V across it, leaks into X. A step up to VIN leaves the threshold within 1 mV at both corners. The droop of a load step takes VOUT well below VrefL for tens of nanoseconds, so this leakage also acts in normal operation at ff_hot. It is a listed miss. In a trial run of the step bench with the lvt PMOS split into two in series, the shift at ff, 125 C fell to 0.14 V (VIN 1.2 V) and 0.15 V (VIN 1.8 V), which is not enough, and that form was not adopted.
 
 ## Hand calculations
 
