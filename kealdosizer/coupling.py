@@ -79,6 +79,8 @@ def read_extracted(path, gate="G", output="VOUT", supply="VIN"):
             model_index = max(index for index, word in enumerate(words) if "=" not in word)
             model, nodes = words[model_index], words[1:model_index]
             values = _parameters(words[model_index + 1:], where)
+            if model in (POWER_DEVICE, CAPACITOR) and not {"w", "l"} <= set(values):
+                raise CouplingError(f"{where}: an instance of {model} without w and l")
             if model == POWER_DEVICE and len(nodes) == 4:
                 drain, node, source, bulk = nodes
                 if node != gate or {drain, source} != {output, supply} or bulk != supply:

@@ -112,6 +112,7 @@ def test_read_the_case():
     ("Cw0 G VIN 3.85412e-14", "R0 G VIN 10", "cannot read"),
     ("X3 VOUT VOUT sky130_fd_pr__cap_mim_m3_1", "X3 VOUT VOUT sky130_fd_pr__nfet_01v8", "does not hold"),
     (".ends power_stage", ".ends power_stage\nCw9 G VOUT 1e-12", "outside the subcircuit"),
+    ("l=25 w=25 m=16", "l=25 m=16", "without w and l"),
 ])
 def test_read_refuses(tmp_path, old, new, match):
     text = CASE.read_text()

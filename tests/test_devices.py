@@ -70,6 +70,12 @@ def test_plan_refuses(tmp_path, old, new, match):
         read_plan(write_plan(tmp_path, PLAN.replace(old, new, 1)))
 
 
+def test_plan_refuses_a_list_of_devices(tmp_path):
+    start, end = PLAN.index("devices:"), PLAN.index("corners:")
+    with pytest.raises(TableError, match="table of model names"):
+        read_plan(write_plan(tmp_path, PLAN[:start] + "devices: [sky130_fd_pr__nfet_01v8]\n\n" + PLAN[end:]))
+
+
 def test_plan_refuses_garbled_and_missing(tmp_path):
     with pytest.raises(TableError, match="YAML"):
         read_plan(write_plan(tmp_path, "devices: [\n"))

@@ -82,6 +82,8 @@ def read_plan(path):
     if not isinstance(data, dict) or set(data) != keys:
         raise TableError(f"{path}: needs exactly the keys {', '.join(sorted(keys))}")
 
+    if not isinstance(data["devices"], dict) or not data["devices"]:
+        raise TableError(f"{path}: devices must be a table of model names")
     devices = []
     for name, entry in data["devices"].items():
         where = f"{path}: devices.{name}"

@@ -45,8 +45,9 @@ def half(sizes, cell="ct_comparator_half"):
     lines += _inverter("IA", "ARMN", "ARM", sizes)
     lines += [
         # The power gate is a footer under the two stages. The loads stay biased, so that powering a half
-        # up or down does not disturb VBP, which the other half shares. An lvt header leaked microamperes
-        # at ff_hot, and switching the loads' gates moved VBP by 165 mV and shifted the other half's threshold.
+        # up or down reaches VBP, which the other half shares, only through the loads' gate-drain
+        # capacitance. An lvt header leaked microamperes at ff_hot, and switching the loads' gates moved
+        # VBP by 165 mV and shifted the other half's threshold.
         f"XF FS ON VSS VSS {NFET} {_size(4 * sizes.input_width_um, 0.15)}",
         f"XRN P ARMN REF VSS {NFET} {switch}",
         f"XRP P ARM REF VIN {LVT} {low_switch}",
