@@ -6,7 +6,7 @@ LOCK_SOURCE ?= ../shared/lock
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test signoff lock tables coupling characterise
+.PHONY: all build test signoff lock tables coupling characterise study
 
 all: build
 
@@ -30,6 +30,9 @@ tables: $(BIN)/kealdosizer
 
 characterise: build
 	$(BIN)/python -m kealdosizer characterise --jobs $(JOBS)
+
+study: $(BIN)/kealdosizer
+	$(BIN)/python -m kealdosizer study $(DESIGN) --jobs $(JOBS)
 
 coupling: build
 	signoff extract signoff/$(DESIGN).toml power_stage

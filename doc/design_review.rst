@@ -108,11 +108,67 @@ The second review worked from the plan and the specification alone. Both of its 
      - The large down branch leaves too much charge on G after the slope detector stops it. On a 1 to 2 mA step with a 10 ns edge at tt_hot, VIN 1.8 V, VOUT turns at 0.940 V, and a 3 mA branch with a 1 ns slope RC and a 2 ns turn-off delay moves 8.1 pC after the valley against the 1.7 pC between the valley and VrefH. VOUT crosses VrefH while the branch is still on and settles at 1.446 V. Without the turn-off delay it reaches 1.180 V, and with a stop at the valley itself 1.090 V, because at the valley M1 carries the load plus the share of the branch current that C_C draws from VOUT (4.88 mA against 2 mA). With the 2 ns turn-off delay the 0.1 to 10 mA step also crosses VrefH (1.179 V). At ss_cold, VIN 1.2 V, the same cases give 1.165 V, 1.101 V, 1.051 V and 1.040 V.
      - blocks no_deadzone_crossing and recovery, and the regulation and limit-cycle rows after any disturbance that ends in a partial load step
      - The large branch's current fades to almost nothing by the VOUT turning point, for example by scaling it with the sensed slope, and the charge it moves after the turning point stays below C_C times the distance from the valley to VrefH. The loop model and an own bench beside load_step check this on partial steps such as 1 to 2 mA as well as on 0.1 to 10 mA, at every corner.
-     - pending row ``plan:case:s1_large_branch_turn_off``, study decks ``studies/second_review/turn_off_tt_hot.sp`` and ``studies/second_review/turn_off_ss_cold.sp``, and the loop model's run of law (b) on the 1 to 2 mA step at tt_hot in ``tests/test_loop_model.py``, which crosses VrefH
+     - study decks ``studies/second_review/turn_off_tt_hot.sp`` and ``studies/second_review/turn_off_ss_cold.sp``, the loop model's run of law (b) on the 1 to 2 mA step at tt_hot in ``tests/test_loop_model.py``, which crosses VrefH, the coarse-law study's 1 to 2, 5 to 10 and 0.1 to 1 mA steps and back for every law at every point, and ``tests/test_coarse_law.py`` for the chosen law (g) at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V; pending rows ``plan:case:s1_large_branch_turn_off`` and ``plan:case:coarse_law_falls``
    * - S2
      - Start-up is to end when VOUT first enters the deadzone, but while the CT comparators are held in reset nothing compares VOUT with VrefL or VrefH. The clocked comparator tells only which side of Vref VOUT is on, once per clock. A small branch of 100 uA, which the 10 mV turn-off rule allows at a 2 ns delay, moves 10 pC when left on for one 100 ns clock, or about 500 mV of VOUT, so VOUT can step across the deadzone in both directions without end. Arming on the first change of the clocked decision can arm with VOUT hundreds of millivolts from a bound, and a step of that size on C1 corrupts the stored threshold until the next reset.
      - blocks start-up, and no sign-off row covers start-up
      - During start-up the control compares VOUT with both bounds, for example by switching the clocked comparator between VrefL and VrefH, and arms the CT comparators only when VOUT is found between them. Each start-up packet moves VOUT by well under the 50 mV deadzone, that is well under C_C times 50 mV (1 pC at 20 pF).
-     - pending row ``plan:case:s2_start_up_detection``, then the start_up bench from 0 V and from VOUT precharged to VIN
+     - pending row ``plan:case:s2_start_up_detection``, then the start_up bench from 0 V and from VOUT precharged to VIN. The loop model does not model start-up, since it starts from an operating point or a disturbed VOUT with the comparators armed, so the coarse-law study has no run for S2.
 
 The S1 figures at tt_hot come from ``OMP_NUM_THREADS=1 ngspice -b studies/second_review/turn_off_tt_hot.sp`` and those at ss_cold from ``OMP_NUM_THREADS=1 ngspice -b studies/second_review/turn_off_ss_cold.sp``, both after ``make build``. The stand-in models the comparators as ideal thresholds with delays and the large branch as a switched current source, and it has no small branch, no up path and no fine loop. The Large-branch turn-off study beside the decks gives every case and what was left out.
+
+Control-law studies and the slope-branch review
+-----------------------------------------------
+
+Two behavioural studies of coarse-path laws on the first-cut power stage (C1 to C3) followed the second review, and the most promising law of them, always-on slope branches, went through one review of its own from the requirements and the whole plan (N1 to N5). The coarse-law study on the loop model (``make study``, reported in the Feasibility page) now covers these cases at all 12 corner and VIN points. Its chosen law is law (g), a fixed large branch switched by the load-compensated VOUT slope.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - C1
+     - Every law that waits for a CT comparator before current reaches G misses the droop row at 125 C. The comparator delay comes on top of the 2.2 ns that the edge takes to reach VrefL. The best valley over proportional laws and slope-compensated stops was 0.793 V at tt_hot, VIN 1.8 V, with a 2 ns delay.
+     - blocks droop
+     - The study weighs laws that move G sooner or harder against the pump's tax on VOUT and a smaller C_C, with the comparator delay as a lever from 0.5 ns to 3 ns.
+     - the study's law cases at the measured comparator delay and its delay lever (``studies/coarse_law/results.md``), the pending rows ``dldo10m:spec:droop`` and ``plan:cell:ct_comparator:delay``
+   * - C2
+     - With slope branches the small up branch winds G up to VIN after a 10 to 0.1 mA step at light load, while M1 is off and VOUT falls only at the load current over C_L. At ss_cold, VIN 1.2 V, VOUT then cycles between 0.875 V and 1.084 V.
+     - blocks no_limit_cycle and recovery
+     - The `rail` flag holds the up branches off, set with G near VIN or with the M1 replica below 10 uA, and the bleeder's clamp steers B so that VOUT returns to Vref at a set rate.
+     - ``tests/test_loop_model.py`` (the C2 runs, the first a listed miss ``plan:case:c2_rail_stop``), the study's 10 to 0.1 mA and 1 to 0.1 mA falls at every point, and ``tests/test_coarse_law.py`` for R9 at ff_hot
+   * - C3
+     - A large K leaves the VOUT node short of capacitance while the slope branch runs, about C_L less eta K. Ringing during the edge appeared at eta K of 0.74 C_L.
+     - degrades margin, if slope branches are chosen
+     - eta K held below about 0.6 C_L at every corner. Law (g) has no slope branch, so the rule does not bind the chosen design.
+     - the study's law (e) cases at K 60 pF (eta K about 0.56 C_L)
+   * - N1
+     - A slope mirror idling at microamps conducts only after its input has swung n U_T ln(I/I_idle), about 0.33 V at 125 C from a 30 nA idle, so the droop falls back towards the K 10 pF figures.
+     - blocks droop, if slope branches are chosen
+     - The model gives each mirror its onset from its idle current, and the idle counts in the quiescent budget.
+     - the study's cases ``e_60p_30n`` and ``e_60p_1u`` (30 nA and 1 uA idle)
+   * - N2
+     - At 125 C M1 leaks 38 uA to 190 uA with G at VIN, so a replica of M1's current reads the leakage as load and `subvt` stays clear at 10 uA.
+     - blocks no_limit_cycle_min_load and droop
+     - `subvt` is decided from the load current, the M1 replica less the bleeder replica, with the whole band below 0.1 mA. The model's latch reads the load current, as an ideal replica pair would.
+     - ``tests/test_coarse_law.py``, the disturbed start at 10 uA at tt_hot, VIN 1.8 V, where M1 leaks more than the load and `subvt` is set at every event; the detector bench in ``plan:cell:subvt_detector``
+   * - N3
+     - At ss and VIN 1.2 V the 10 mA gate voltage of the first-cut M1 is 0.15 V to 0.18 V, so every pull-down path on G is in triode there.
+     - blocks recovery, and droop in the mismatch rows
+     - The 10 mA gate voltage at ss and VIN 1.2 V at least about 0.3 V above VSS, or each down path sized for full current at 0.15 V.
+     - the study's gate voltage table for M1 of 640 um, 800 um and 1,000 um and ``tests/test_coarse_law.py``; the solver constraint in ``plan:tool:sizing``
+   * - N4
+     - A mirror whose bias is gated off restores its input node when it is enabled again, and its gain puts 20 pC to 40 pC on G on a slow load ramp through the `subvt` threshold.
+     - blocks regulation, if a gated active path on G is chosen
+     - Inputs stay biased while disabled and only outputs are gated. Law (g) gates its branches, so the slope detector's enable and the branch switches must not inject charge onto G; the model has no injection.
+     - the slow ramp of the partial_steps bench and the slope detector cell (``plan:cell:slope_detector``)
+   * - N5
+     - An always-on active path on G makes the coupling bench read far above C_C/(C_C + C_G), and the quarter-C_C fault escapes both coupling and droop.
+     - blocks the coupling invariant and a planted fault, if slope branches are chosen
+     - The coupling bench holds any active path on G off. Law (g) has none between events, so the coupling bench stays a passive measurement.
+     - the study's fault runs of M1 at half width and C_C at a quarter, and the coupling_efficiency fault entry in signoff
+

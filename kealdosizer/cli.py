@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import characterise, coupling, netlist, sizes, spec, yamlfile
 from .devices import TableError, Tables, sweep
-from .sizing import comparator, loop
+from .sizing import comparator, loop, study
 from .kit import KitError
 from .layout import checks
 from .layout.export import ExportError
@@ -84,6 +84,23 @@ def coupling_assertion(design, root=Path(".")):
     return worst["efficiency"] >= minimum
 
 
+def coarse_law_study(design, jobs=None, only=None, root=Path(".")):
+    if design != "dldo10m":
+        raise study.StudyError(f"the coarse-law study is written for dldo10m, not {design}")
+    report = study.study(root, jobs, only)
+    output = root / "build" / design / "coarse_law_study.json"
+    study.write(report, output)
+    if not only:
+        page = root / "studies" / "coarse_law" / "results.md"
+        page.parent.mkdir(parents=True, exist_ok=True)
+        page.write_text(study.markdown(report))
+    for summary in report["summaries"]:
+        print(study.summary_line(summary))
+    print(f"{len(report['results']) + len(report['steady'])} model runs, {report['cpu_s']:.0f} s of CPU in all, "
+          f"{report['wall_s']:.0f} s on {report['workers']} workers; {output} written")
+    return 0
+
+
 def load_step(args, root=Path(".")):
     number = coupling.spice_number
     stage = loop.Stage(args.process, float(args.temperature), float(args.vin))
@@ -118,6 +135,10 @@ def main(argv=None):
     command.add_argument("design")
     command = commands.add_parser("characterise", help="run the cell benches of the CT comparator")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    command = commands.add_parser("study", help="the coarse-law study on the loop model at every corner and VIN")
+    command.add_argument("design")
+    command.add_argument("--jobs", type=int, default=None, help="model runs at once (default: one a core)")
+    command.add_argument("--only", nargs="*", help="run only these cases")
     command = commands.add_parser("loop", help="one load step of the reduced-order loop model")
     command.add_argument("--process", default="tt")
     command.add_argument("--temperature", default="27", help="Celsius")
@@ -139,6 +160,8 @@ def main(argv=None):
             return 0
         if args.command == "coupling":
             return 0 if coupling_assertion(args.design) else 1
+        if args.command == "study":
+            return coarse_law_study(args.design, args.jobs, args.only)
         if args.command == "loop":
             load_step(args)
             return 0
@@ -150,7 +173,7 @@ def main(argv=None):
         report = build(args.design)
     except (OSError, KitError, LayoutError, ExportError, checks.CheckError, sizes.SizesError,
             spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError, loop.LoopError,
-            comparator.ComparatorError, characterise.CharacteriseError) as error:
+            comparator.ComparatorError, characterise.CharacteriseError, study.StudyError) as error:
         print(f"kealdosizer: {error}", file=sys.stderr)
         return 1
     print(json.dumps(report, indent=1))

@@ -6,6 +6,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kealdosizer import coupling
@@ -142,7 +143,7 @@ def test_c2_with_the_rail_stop_vout_stays_above_vref_low(tables):
 def test_fine_packet_conserves_charge(tables):
     control = loop.Control(fine_packet_c=0.1e-12)
     model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
-    simulation = loop.Simulation(model, loop.Load.step(1e-3, 1e-3), 1e-6, None)
+    simulation = loop.Simulation(model, loop.Load.step(1e-3, 1e-3), 1e-6, None, None)
     vout, gate = simulation.state[0], simulation.state[1]
     simulation.state[0] = vout + 1e-3
     simulation.fine_packet(100e-9)
@@ -216,6 +217,10 @@ def test_missing_table(tmp_path):
     ({}, dict(law="nokit"), "unknown coarse law"),
     ({}, dict(comparator_delay_s=0.0), "comparator_delay_s"),
     ({}, dict(vref_low_v=1.01), "VrefL"),
+    ({}, dict(comparator_delays=((20e6, 3e-9), (5e6, 5e-9))), "rising slope"),
+    ({}, dict(comparator_delays=((5e6, -1e-9), (20e6, 3e-9))), "both positive"),
+    ({}, dict(law="slope_regulated", turn_off_delay_s=0.0), "detector delay"),
+    ({}, dict(large_up_current_a=-1e-3), "large_up_current_a"),
 ])
 def test_garbled_settings(tables, stage, control, match):
     with pytest.raises(loop.LoopError, match=match):
@@ -242,3 +247,61 @@ def test_two_runs_give_the_same_figures(tables):
     runs = [loop.step_figures(model.simulate(loop.Load.step(0.1e-3, 10e-3, START), 150e-9), control, START, 150e-9)
             for _ in range(2)]
     assert runs[0] == runs[1]
+
+
+# the comparator delay follows the slope at the crossing
+
+def test_delay_from_the_measured_slopes(tables):
+    control = loop.measured_control("tt", 125, 1.8, table=ROOT / "tables" / "ct_comparator.yaml")
+    slopes = dict(control.comparator_delays)
+    assert sorted(slopes) == [5e6, 20e6, 50e6] and control.comparator_delay_s == slopes[20e6]
+    simulation = loop.Simulation(loop.Loop(tables, loop.Stage("tt", 125, 1.8), control),
+                                 loop.Load.step(1e-3, 1e-3), 1e-6, None, None)
+    for slope, expected in [(20e6, slopes[20e6]), (1e6, slopes[5e6]), (100e6, slopes[50e6])]:
+        simulation.derivatives = lambda time, state, slope=slope: [-slope, 0.0, 0.0, 0.0, 0.0]
+        assert simulation.comparator_delay(0.0) == pytest.approx(expected)
+    # halfway in log slope between 5 and 20 mV/ns lies 10 mV/ns
+    simulation.derivatives = lambda time, state: [10e6, 0.0, 0.0, 0.0, 0.0]
+    assert simulation.comparator_delay(0.0) == pytest.approx((slopes[5e6] + slopes[20e6]) / 2)
+
+
+def test_start_outside_the_deadzone(tables):
+    control = loop.Control(law="valley")
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
+    trace = model.simulate(loop.Load.step(1e-3, 1e-3), 100e-9, vout_v=0.965)
+    events = [(time, text) for time, text in trace.events if "down event" in text]
+    assert events and events[0][0] == pytest.approx(control.comparator_delay_s)
+    with pytest.raises(loop.LoopError, match="starting VOUT"):
+        model.simulate(loop.Load.step(1e-3, 1e-3), 100e-9, vout_v=1.9)
+
+
+def test_rail_flag_from_the_m1_replica(tables):
+    control = loop.Control(rail_current_a=10e-6)
+    model = loop.Loop(tables, loop.Stage("ss", -40, 1.2), control)
+    gate, bleeder = model.operating_point(1e-6)
+    assert gate < 1.2 - control.rail_margin_v
+    simulation = loop.Simulation(model, loop.Load.step(1e-6, 1e-6), 1e-6, (gate, bleeder), None)
+    assert simulation.rail and simulation.rail_current and not simulation.rail_gate
+    simulation = loop.Simulation(model, loop.Load.step(1e-6, 1e-6), 1e-6, model.operating_point(100e-6), None)
+    assert not simulation.rail
+
+
+def test_replica_branch_stops_at_the_valley(tables):
+    control = loop.Control(law="replica_valley", alpha=0.3, large_current_a=20e-3)
+    model = loop.Loop(tables, loop.Stage("tt", 125, 1.8), control)
+    trace = model.simulate(loop.Load.step(1e-3, 2e-3, START), 300e-9)
+    stops = [time for time, text in trace.events if text == "large down branch stopped"]
+    figures = loop.step_figures(trace, control, START, 300e-9)
+    assert stops and stops[0] == pytest.approx(figures.valley_s, abs=0.2e-9)
+
+
+def test_regulated_branch_stops_once_m1_carries_the_load(tables):
+    control = loop.Control(law="slope_regulated", large_current_a=10e-3, turn_off_delay_s=0.1e-9,
+                           regulation_band_v_per_s=0.5e6)
+    model = loop.Loop(tables, loop.Stage("tt", 125, 1.8), control)
+    trace = model.simulate(loop.Load.step(1e-3, 2e-3, START), 300e-9)
+    stops = [time for time, text in trace.events if text == "slope stop"]
+    assert stops
+    index = int(np.searchsorted(trace.time, stops[0]))
+    # the detector judges M1 against the load within the band and the branch's share error
+    assert trace.m1_current[index] == pytest.approx(trace.load[index], abs=0.3e-3)

@@ -16,7 +16,11 @@ LAWS = {
     "valley": "fixed large branch stopped at the VOUT turning point (law b)",
     "slope_stop": "fixed large branch stopped when the VOUT slope rises above -eta I_L / C_L, after a blanking time (law c)",
     "replica": "large branch of alpha times the M1 replica current until re-entry (law d)",
+    "replica_valley": "large branch of alpha times the M1 replica current, at most the large current, stopped at the "
+                      "VOUT turning point (law f)",
     "slope_branches": "always-on slope branches, a sense capacitor into mirrors of gain N onto G (law e)",
+    "slope_regulated": "fixed large branch switched off while M1 carries the load, judged from the VOUT slope "
+                       "less the branch's own share, and on again while it does not (law g)",
 }
 
 # integration limits, fixed so that two runs give the same figures
@@ -24,6 +28,7 @@ RELATIVE_TOLERANCE = 1e-6
 ABSOLUTE_TOLERANCE = 1e-9
 MAX_STEP_S = 0.2e-9
 MAX_SEGMENTS = 5000
+SLOPE_TOLERANCE_V_PER_S = 1e-3
 
 
 class LoopError(ValueError):
@@ -53,11 +58,21 @@ class Control:
     vref_low_v: float = 0.975
     vref_high_v: float = 1.025
     comparator_delay_s: float = 2e-9
+    # (slope in V/s, delay in s) pairs; when given, the delay follows the VOUT slope at each crossing
+    comparator_delays: tuple = ()
     turn_off_delay_s: float = 0.0
     large_current_a: float = 3e-3
+    # large up branch of the fixed-current laws, the same as large_current_a unless given
+    large_up_current_a: float = None
     small_current_a: float = 50e-6
+    # small branch while subvt is latched, the same as small_current_a unless given
+    small_subvt_current_a: float = None
     alpha: float = 1.0
     blanking_s: float = 2e-9
+    # hysteresis of the slope-regulated branches, on each side of the load-compensated slope
+    regulation_band_v_per_s: float = 2e6
+    # the slope-regulated law's small branch aims at a return to Vref at (distance to Vref) / small_time_s
+    small_time_s: float = 100e-9
     headroom_v: float = 0.05
 
     # slope branches
@@ -67,9 +82,12 @@ class Control:
     slope_node_f: float = 50e-15
     slope_factor: float = 1.3
 
-    # rail flag, with hysteresis, and the stop of the small up branch
+    # Rail flag, with hysteresis, and the stop of the small up branch. The flag is also set while the M1 replica
+    # carries less than rail_current_a (cleared at twice it), since M1 is then off long before G nears VIN at
+    # the cold corners. Zero leaves the flag to G alone.
     rail_margin_v: float = 0.03
     rail_hysteresis_v: float = 0.01
+    rail_current_a: float = 0.0
     rail_stop: bool = True
 
     # sub-threshold detector, latched at the start of each event from the load current
@@ -87,6 +105,9 @@ class Control:
     hold_capacitance_f: float = 1e-12
     park_v: float = 0.3
     clamp_current_a: float = 20e-6
+    # While armed, the clamp charges B whenever VOUT falls more slowly than (VOUT - Vref) / clamp_time_s, holds it
+    # once VOUT falls at twice that, and discharges it while VOUT falls at four times that.
+    clamp_time_s: float = 100e-9
 
 
 @dataclass(frozen=True)
@@ -139,9 +160,15 @@ def check_inputs(stage, control, load, duration_s):
     for name in ("wiring_output_f", "wiring_rest_f"):
         if getattr(stage, name) < 0:
             raise LoopError(f"{name} must not be negative, not {getattr(stage, name)}")
-    for name in ("turn_off_delay_s", "large_current_a", "small_current_a", "fine_packet_c", "bleeder_width_um"):
-        if getattr(control, name) < 0:
+    slopes = [pair[0] for pair in control.comparator_delays]
+    if any(not (slope > 0 and delay > 0) for slope, delay in control.comparator_delays) or slopes != sorted(set(slopes)):
+        raise LoopError("comparator_delays must be (slope, delay) pairs, both positive, in rising slope")
+    for name in ("turn_off_delay_s", "large_current_a", "small_current_a", "fine_packet_c", "bleeder_width_um",
+                 "large_up_current_a", "small_subvt_current_a"):
+        if getattr(control, name) is not None and getattr(control, name) < 0:
             raise LoopError(f"{name} must not be negative, not {getattr(control, name)}")
+    if control.law == "slope_regulated" and not control.turn_off_delay_s > 0:
+        raise LoopError("the slope-regulated law needs a detector delay (turn_off_delay_s) above zero")
     if control.law not in LAWS:
         raise LoopError(f"unknown coarse law {control.law!r}; the model has {', '.join(LAWS)}")
     if not control.vref_low_v < control.vref_v < control.vref_high_v < stage.vin_v:
@@ -157,20 +184,27 @@ def check_inputs(stage, control, load, duration_s):
         raise LoopError("the load current must not be negative")
 
 
-def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=None, **settings):
-    """Control with the CT comparator delay that make characterise measured at this corner and VIN.
+MEASURED_SLOPES = (5e6, 20e6, 50e6)
 
-    The delay is the worse of the two edges at the given slope through the bound.
+
+def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=None, **settings):
+    """Control with the CT comparator delays that make characterise measured at this corner and VIN.
+
+    Each delay is the worse of the two edges at one slope through the bound. The model follows the slope at each
+    crossing, and comparator_delay_s holds the delay at slope_v_per_s for reports.
     """
     from ..characterise import TABLE, CharacteriseError, measured
 
-    try:
-        found = measured(process, temperature_c, vin_v, slope_v_per_s, table or TABLE)
-    except CharacteriseError as error:
-        raise LoopError(str(error)) from error
-    if not math.isfinite(found.delay_s):
-        raise LoopError(f"the comparator made no decision at {process}, {temperature_c:g} C, VIN {vin_v:g} V")
-    return Control(comparator_delay_s=found.delay_s, **settings)
+    delays = []
+    for slope in sorted(set(MEASURED_SLOPES) | {slope_v_per_s}):
+        try:
+            found = measured(process, temperature_c, vin_v, slope, table or TABLE)
+        except CharacteriseError as error:
+            raise LoopError(str(error)) from error
+        if not math.isfinite(found.delay_s):
+            raise LoopError(f"the comparator made no decision at {process}, {temperature_c:g} C, VIN {vin_v:g} V")
+        delays.append((slope, found.delay_s))
+    return Control(comparator_delay_s=dict(delays)[slope_v_per_s], comparator_delays=tuple(delays), **settings)
 
 
 class Loop:
@@ -227,25 +261,33 @@ class Loop:
 
     # simulation
 
-    def simulate(self, load, duration_s, initial=None):
+    def simulate(self, load, duration_s, initial=None, vout_v=None):
+        """Integrate from the operating point of the first load, or from initial (G, B), with VOUT at Vref or vout_v."""
         check_inputs(self.stage, self.control, load, duration_s)
-        return Simulation(self, load, duration_s, initial).run()
+        return Simulation(self, load, duration_s, initial, vout_v).run()
 
 
 class Simulation:
-    def __init__(self, loop, load, duration_s, initial):
+    def __init__(self, loop, load, duration_s, initial, vout_v):
         self.loop, self.load, self.duration = loop, load, duration_s
         self.control, self.stage = loop.control, loop.stage
         gate, bleeder_gate = initial or loop.operating_point(load(0.0))
-        self.state = [self.control.vref_v, gate, bleeder_gate, 0.0, 0.0]
+        vout = self.control.vref_v if vout_v is None else vout_v
+        if not 0 < vout < self.stage.vin_v:
+            raise LoopError(f"the starting VOUT {vout:g} V lies outside 0 V to VIN")
+        self.state = [vout, gate, bleeder_gate, 0.0, 0.0]
         self.low = self.high = False
         self.below_low = self.state[0] < self.control.vref_low_v
         self.above_high = self.state[0] > self.control.vref_high_v
-        self.rail = gate >= self.stage.vin_v - self.control.rail_margin_v
+        self.rail_gate = gate >= self.stage.vin_v - self.control.rail_margin_v
+        self.rail_current = loop.m1_current(gate, self.state[0]) < self.control.rail_current_a
+        self.rail = self.rail_gate or self.rail_current
         self.subvt = False
         self.down_large = self.up_large = False
         self.down_small = self.up_small = False
-        self.clamp = False
+        self.small_held = False
+        self.small_watch = None
+        self.clamp, self.clamp_armed = 0, False
         self.watch_slope = None
         self.pending = []
         self.events = []
@@ -253,21 +295,42 @@ class Simulation:
 
     # currents into G and out of VOUT
 
-    def large_current(self, gate, vout):
+    def large_current(self, gate, vout, direction=-1):
         control = self.control
         if control.law == "replica":
             return control.alpha * self.loop.m1_current(gate, vout)
+        if control.law == "replica_valley":
+            return min(control.alpha * self.loop.m1_current(gate, vout), control.large_current_a)
+        if direction > 0 and control.large_up_current_a is not None:
+            return control.large_up_current_a
         return control.large_current_a
+
+    def comparator_delay(self, time):
+        pairs = self.control.comparator_delays
+        if not pairs:
+            return self.control.comparator_delay_s
+        slope = abs(self.derivatives(time, self.state)[0])
+        if slope <= pairs[0][0]:
+            return pairs[0][1]
+        if slope >= pairs[-1][0]:
+            return pairs[-1][1]
+        logs = [math.log(pair[0]) for pair in pairs]
+        return float(np.interp(math.log(slope), logs, [pair[1] for pair in pairs]))
 
     def gate_current(self, time, state):
         vout, gate = state[0], state[1]
         control, vin = self.control, self.stage.vin_v
-        down = (self.large_current(gate, vout) if self.down_large else 0.0) + (
-            control.small_current_a if self.down_small else 0.0)
-        # the rail flag holds the small up branch off while G is near VIN (case C2)
-        small_up = self.up_small and not (control.rail_stop and self.rail)
-        up = (self.large_current(gate, vout) if self.up_large else 0.0) + (
-            control.small_current_a if small_up else 0.0)
+        small = control.small_current_a
+        if self.subvt and control.small_subvt_current_a is not None:
+            small = control.small_subvt_current_a
+        if self.small_held:
+            small = 0.0
+        down = (self.large_current(gate, vout) if self.down_large else 0.0) + (small if self.down_small else 0.0)
+        # the rail flag holds the up branches off while M1 is off (case C2)
+        held = control.rail_stop and self.rail
+        small_up = self.up_small and not held
+        large_up = self.up_large and not held
+        up = (self.large_current(gate, vout, 1) if large_up else 0.0) + (small if small_up else 0.0)
         if control.law == "slope_branches":
             idle = control.slope_gain * control.slope_idle_a
             down += idle * math.exp(state[3] / self.loop.n_ut)
@@ -284,9 +347,12 @@ class Simulation:
         into_gate = self.gate_current(time, state)
         load_cap = self.stage.load_capacitance_f
         bleeder_slope = 0.0
-        if self.clamp:
+        if self.clamp > 0:
             headroom = math.tanh(max(self.stage.vin_v - bleeder_gate, 0.0) / control.headroom_v)
             bleeder_slope = control.clamp_current_a * headroom / control.hold_capacitance_f
+        elif self.clamp < 0:
+            headroom = math.tanh(max(bleeder_gate, 0.0) / control.headroom_v)
+            bleeder_slope = -control.clamp_current_a * headroom / control.hold_capacitance_f
 
         if control.law != "slope_branches":
             determinant = (coupling + rest) * (coupling + load_cap) - coupling ** 2
@@ -329,14 +395,44 @@ class Simulation:
         functions.append(bound("low", control.vref_low_v, self.below_low, True))
         functions.append(bound("high", control.vref_high_v, self.above_high, False))
 
-        level = vin - control.rail_margin_v - (control.rail_hysteresis_v if self.rail else 0.0)
+        level = vin - control.rail_margin_v - (control.rail_hysteresis_v if self.rail_gate else 0.0)
 
         def rail(time, state):
             return state[1] - level
         rail.terminal = True
-        rail.direction = -1 if self.rail else 1
-        rail.kind = ("rail", not self.rail)
+        rail.direction = -1 if self.rail_gate else 1
+        rail.kind = ("rail", ("gate", not self.rail_gate))
         functions.append(rail)
+
+        if control.rail_current_a > 0:
+            floor = control.rail_current_a * (2.0 if self.rail_current else 1.0)
+
+            def off(time, state):
+                return math.log(max(self.loop.m1_current(state[1], state[0]), 1e-15) / floor)
+            off.terminal = True
+            off.direction = 1 if self.rail_current else -1
+            off.kind = ("rail", ("current", not self.rail_current))
+            functions.append(off)
+
+        if self.clamp_armed:
+            # for each clamp state, (multiple of the target fall speed, sense of the crossing, next state)
+            moves = {1: [(2.0, 1, 0)], 0: [(1.0, -1, 1), (4.0, 1, -1)], -1: [(3.0, -1, 0)]}[self.clamp]
+            for multiple, sense, following in moves:
+                def clamp(time, state, multiple=multiple, sense=sense):
+                    fall = -self.derivatives(time, state)[0]
+                    return sense * (fall - multiple * (state[0] - control.vref_v) / control.clamp_time_s)
+                clamp.terminal = True
+                clamp.direction = 1
+                clamp.kind = ("clamp", following)
+                functions.append(clamp)
+
+        if self.small_watch is not None:
+            direction = self.small_watch[0]
+            small = self.small_function(*self.small_watch)
+            small.terminal = True
+            small.direction = 1
+            small.kind = ("small", ("small_on" if self.small_held else "small_off", direction))
+            functions.append(small)
 
         if self.watch_slope is not None:
             sense, threshold, event = self.watch_slope
@@ -363,19 +459,41 @@ class Simulation:
         name, value = kind
         if name == "low":
             self.below_low = value
-            self.schedule(time + control.comparator_delay_s, ("low", self.below_low))
+            self.schedule(time + self.comparator_delay(time), ("low", self.below_low))
         elif name == "high":
             self.above_high = value
-            self.schedule(time + control.comparator_delay_s, ("high", self.above_high))
+            self.schedule(time + self.comparator_delay(time), ("high", self.above_high))
         elif name == "rail":
-            self.rail = value
+            source, value = value
+            if source == "gate":
+                self.rail_gate = value
+            else:
+                self.rail_current = value
+            was, self.rail = self.rail, self.rail_gate or self.rail_current
+            if self.rail == was:
+                return
+            value = self.rail
             self.note(time, f"rail {'set' if value else 'clear'}")
-            if value and self.high and self.loop.bleeder is not None:
-                self.clamp = True
+            if value and self.high:
+                self.start_clamp(time)
+        elif name == "clamp":
+            self.clamp = value
+            self.note(time, {1: "clamp charging B", 0: "clamp holding B", -1: "clamp discharging B"}[value])
+        elif name == "small":
+            self.small_watch = None
+            self.schedule(time + control.turn_off_delay_s, value)
         elif name == "slope":
             self.watch_slope = None
-            self.schedule(time + control.turn_off_delay_s, ("stop_large", value))
-            self.note(time, "slope stop")
+            self.schedule(time + control.turn_off_delay_s, value)
+            self.note(time, "slope stop" if value[0] == "stop_large" else "slope start")
+
+    def start_clamp(self, time):
+        if self.loop.bleeder is None or self.clamp_armed:
+            return
+        self.clamp_armed = True
+        target = (self.state[0] - self.control.vref_v) / self.control.clamp_time_s
+        self.clamp = 1 if -self.derivatives(time, self.state)[0] < target else 0
+        self.note(time, "clamp armed" + (", charging B" if self.clamp else ""))
 
     def start_event(self, time, direction):
         control = self.control
@@ -385,7 +503,11 @@ class Simulation:
                 self.subvt = True
             elif load > control.subvt_off_a:
                 self.subvt = False
-        strength = control.alpha if control.law == "replica" else control.large_current_a
+        strength = self.large_current(self.state[1], self.state[0], direction)
+        if control.law == "replica":
+            strength = control.alpha
+        if control.law == "replica_valley":
+            strength = min(control.alpha, control.large_current_a)
         large = control.law != "slope_branches" and not self.subvt and strength > 0
         if direction < 0:
             self.down_large, self.down_small = large, True
@@ -393,21 +515,71 @@ class Simulation:
                 self.state[2] = control.park_v
         else:
             self.up_large, self.up_small = large, True
-            if self.rail and self.loop.bleeder is not None:
-                self.clamp = True
-        if large and control.law == "valley":
-            self.watch_slope = (-direction, 0.0, direction)
+            if self.rail:
+                self.start_clamp(time)
+        self.note(time, f"{'down' if direction < 0 else 'up'} event, large {'enabled' if large else 'off'}"
+                        f"{', subvt set' if self.subvt else ''}")
+        if large and control.law in ("valley", "replica_valley"):
+            self.watch(time, -direction, 0.0, ("stop_large", direction))
         elif large and control.law == "slope_stop":
             self.schedule(time + control.blanking_s, ("watch", direction))
-        self.note(time, f"{'down' if direction < 0 else 'up'} event, large {'on' if large else 'off'}"
-                        f"{', subvt set' if self.subvt else ''}")
+        if control.law == "slope_regulated":
+            self.small_held = False
+            self.watch_small(time, direction)
+        if large and control.law == "slope_regulated":
+            # the branch starts only on a slope that says M1 falls short, taken after B is parked
+            band = control.regulation_band_v_per_s
+            if direction * (self.derivatives(time, self.state)[0] - direction * band) > 0:
+                self.watch_for_stop(time, direction, band)
+            else:
+                self.down_large = self.up_large = False
+                self.watch_slope = (direction, direction * band, ("start_large", direction))
 
-    def watch_after_blanking(self, direction):
+    def watch(self, time, sense, threshold, action):
+        """Wait for sense * (dVOUT/dt - threshold) to rise through zero, or act now if it is already above."""
+        if sense * (self.derivatives(time, self.state)[0] - threshold) > 0:
+            self.on_crossing(time, ("slope", action))
+        else:
+            self.watch_slope = (sense, threshold, action)
+
+    def watch_for_stop(self, time, direction, band):
+        # The branch's own share of the slope, eta I_L / C_L, is taken out before the comparison. An up branch
+        # turns M1 off, which lowers C_G and raises eta as it runs, so its share is taken with M1 off.
+        gate = self.stage.vin_v if direction > 0 else self.state[1]
+        eta = self.loop.efficiency(gate, self.state[0])
+        share = eta * self.large_current(self.state[1], self.state[0], direction) / self.stage.load_capacitance_f
+        # a down event stops when the slope rises above -share + band, an up event when it falls below share - band
+        self.watch(time, -direction, direction * (share - band), ("stop_large", direction))
+
+    def watch_small(self, time, direction):
+        # The small branch runs while VOUT returns towards Vref more slowly than its distance over small_time_s,
+        # and rests once it returns at twice that. Its own share of the slope, and the large branch's, are taken out.
+        small = self.control.small_current_a
+        if self.subvt and self.control.small_subvt_current_a is not None:
+            small = self.control.small_subvt_current_a
+        eta = self.loop.efficiency(self.stage.vin_v if direction > 0 else self.state[1], self.state[0])
+        share = eta * small / self.stage.load_capacitance_f
+        if self.down_large or self.up_large:
+            share += eta * self.large_current(self.state[1], self.state[0], direction) / self.stage.load_capacitance_f
+        self.small_watch = None
+        watch = (direction, 0.0 if self.small_held else share)
+        if self.small_function(*watch)(time, self.state) > 0:
+            self.on_crossing(time, ("small", ("small_on" if self.small_held else "small_off", direction)))
+        else:
+            self.small_watch = watch
+
+    def small_function(self, direction, share):
+        control, held = self.control, self.small_held
+
+        def small(time, state):
+            speed = -direction * self.derivatives(time, state)[0] + share
+            target = -direction * (control.vref_v - state[0]) / control.small_time_s
+            return target - speed if held else speed - 2.0 * target
+        return small
+
+    def watch_after_blanking(self, time, direction):
         if self.down_large if direction < 0 else self.up_large:
-            eta = self.loop.efficiency(self.state[1], self.state[0])
-            threshold = eta * self.control.large_current_a / self.stage.load_capacitance_f
-            # a down event stops when the slope rises above -threshold, an up event when it falls below threshold
-            self.watch_slope = (-direction, direction * threshold, direction)
+            self.watch_for_stop(time, direction, 0.0)
 
     def on_scheduled(self, time, action):
         control = self.control
@@ -430,7 +602,10 @@ class Simulation:
             if value < 0 and not self.low:
                 self.down_large = self.down_small = False
             if value > 0 and not self.high:
-                self.up_large = self.up_small = self.clamp = False
+                self.up_large = self.up_small = self.clamp_armed = False
+                self.clamp = 0
+            if not (self.low or self.high):
+                self.small_watch, self.small_held = None, False
             self.note(time, f"{'down' if value < 0 else 'up'} event ended")
         elif name == "stop_large":
             if value < 0:
@@ -438,8 +613,25 @@ class Simulation:
             else:
                 self.up_large = False
             self.note(time, f"large {'down' if value < 0 else 'up'} branch stopped")
+            if control.law == "slope_regulated" and (self.low if value < 0 else self.high):
+                band = control.regulation_band_v_per_s
+                self.watch_small(time, value)
+                self.watch(time, value, value * band, ("start_large", value))
+        elif name == "start_large":
+            if self.low if value < 0 else self.high:
+                if value < 0:
+                    self.down_large = True
+                else:
+                    self.up_large = True
+                self.note(time, f"large {'down' if value < 0 else 'up'} branch started")
+                self.watch_small(time, value)
+                self.watch_for_stop(time, value, control.regulation_band_v_per_s)
+        elif name in ("small_off", "small_on"):
+            if self.low if value < 0 else self.high:
+                self.small_held = name == "small_off"
+                self.watch_small(time, value)
         elif name == "watch":
-            self.watch_after_blanking(value)
+            self.watch_after_blanking(time, value)
         elif name == "clock":
             self.fine_packet(time)
 
@@ -474,6 +666,12 @@ class Simulation:
 
     def run(self):
         time, segments = 0.0, 0
+
+        # a start outside the deadzone is decided one comparator delay in
+        if self.below_low:
+            self.schedule(self.comparator_delay(0.0), ("low", True))
+        if self.above_high:
+            self.schedule(self.comparator_delay(0.0), ("high", True))
         while time < self.duration:
             segments += 1
             if segments > MAX_SEGMENTS:
@@ -481,6 +679,13 @@ class Simulation:
             end = self.next_fixed(time)
             if end > time:
                 functions = self.event_functions()
+
+                # a slope already past its threshold at the start of a piece was crossed at its boundary
+                passed = [function for function in functions if function.kind[0] in ("slope", "small", "clamp")
+                          and function.direction * function(time, self.state) > SLOPE_TOLERANCE_V_PER_S]
+                if passed:
+                    self.on_crossing(time, passed[0].kind)
+                    continue
                 solution = solve_ivp(self.derivatives, (time, end), self.state, method="RK45", events=functions,
                                      rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_TOLERANCE, max_step=MAX_STEP_S)
                 if solution.status < 0:

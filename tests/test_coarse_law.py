@@ -1,0 +1,233 @@
+import json
+import math
+import os
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kealdosizer import coupling
+from kealdosizer.devices import Tables
+from kealdosizer.sizing import loop, study
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "tables" / "ct_comparator.yaml"
+LIMITS = {"droop_max_v": 0.180, "recovery_max_s": 500e-9}
+SS_COLD_LOW = ("ss", -40.0, 1.2)
+TT_HOT_HIGH = ("tt", 125.0, 1.8)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return Tables(ROOT / "tables")
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    least = 11
+    return next(case for case in study.cases(least) if case.name == study.CHOSEN)
+
+
+# the chosen law on every full and partial step
+
+@pytest.fixture(scope="module")
+def margin_runs(chosen):
+    runs = study.run([chosen], [SS_COLD_LOW, TT_HOT_HIGH], ROOT / "tables", TABLE, min(8, os.cpu_count() or 1))
+    return {(tuple(result["point"]), result["step"]): result for result in runs["results"]}
+
+
+# The fall from 10 to 5 mA at ss_cold, VIN 1.2 V undershoots through VrefL (plan:case:coarse_law_falls).
+FALL_MISSES = {(SS_COLD_LOW, "5_to_10", "fall")}
+MARGIN_CASES = [
+    pytest.param(point, step, edge, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss plan:case:coarse_law_falls")
+        if (point, step, edge) in FALL_MISSES else ())
+    for point in (SS_COLD_LOW, TT_HOT_HIGH) for step, _, _ in study.STEPS for edge in ("rise", "fall")
+]
+
+
+@pytest.mark.parametrize("point,step,edge", MARGIN_CASES)
+def test_chosen_law_keeps_the_opposite_bound_margin(margin_runs, point, step, edge):
+    result = margin_runs[(point, step)]
+    assert "error" not in result, result.get("error")
+    assert result[edge]["opposite_margin_v"] > 0
+
+
+# design review R6 and N2: a disturbed start at 10 uA
+
+@pytest.mark.parametrize("point", [("tt", -40, 1.2), ("tt", 125, 1.8)])
+def test_no_limit_cycle_at_the_least_load(tables, chosen, point):
+    found = study.disturbed_start(tables, chosen, point, table=TABLE)
+    assert found["exits"] == 0, found
+    assert found["events"] >= 1 and found["subvt_set_in_every_event"]
+
+
+def test_m1_leaks_more_than_the_least_load_at_tt_hot(tables, chosen):
+    model = loop.Loop(tables, study.stage_for(chosen, TT_HOT_HIGH), study.control_for(chosen, TT_HOT_HIGH, TABLE))
+    leakage = model.m1_current(1.8, 1.0)
+    assert 25e-6 < leakage < 60e-6
+    assert model.operating_point(10e-6)[0] == 1.8
+
+
+def test_tied_off_detector_cycles_at_the_least_load_at_ss_hot(tables, chosen):
+    fault = replace(chosen, control=dict(chosen.control, subvt=False))
+    found = study.disturbed_start(tables, fault, ("ss", 125, 1.2), table=TABLE)
+    assert found["exits"] >= 2 and not found["subvt_set_in_every_event"]
+
+
+# design review R9: the bleeder after 10 to 0.1 mA at ff_hot, VIN 1.8 V
+
+def test_bleeder_brings_vout_back_after_the_fall_at_ff_hot(tables, chosen):
+    point = ("ff", 125, 1.8)
+    control = study.control_for(chosen, point, TABLE)
+    model = loop.Loop(tables, study.stage_for(chosen, point), control)
+    assert 150e-6 < model.m1_current(1.8, 1.0) < 250e-6
+    start = 20e-9
+    trace = model.simulate(loop.Load.step(10e-3, 0.1e-3, start), start + study.WINDOW_S)
+    figures = loop.step_figures(trace, control, start, start + study.WINDOW_S, direction=1)
+    assert figures.droop_v > 0.025
+    assert math.isfinite(figures.recovery_s)
+    assert trace.bleeder_gate.max() > control.park_v + 0.1
+
+
+# the study's own measurements
+
+def edge(droop=0.1, margin=0.01, recovery=100e-9, reversals=1):
+    return {"droop_v": droop, "extreme_v": 1 - droop, "opposite_margin_v": margin, "recovery_s": recovery,
+            "reversals": reversals}
+
+
+def result(point, step="0.1_to_10", rise=None, fall=None, case="x"):
+    return {"case": case, "point": list(point), "step": step, "rise": rise or edge(), "fall": fall or edge(),
+            "cpu_s": 1.0}
+
+
+@pytest.mark.parametrize("first,second", [(0.1801, 0.1799), (0.1799, 0.1801)])
+def test_summary_takes_the_worst_droop_in_either_order(first, second):
+    results = [result(SS_COLD_LOW, rise=edge(droop=first)), result(TT_HOT_HIGH, rise=edge(droop=second))]
+    summary = study.summarise(results, "x", LIMITS)
+    assert summary["droop"]["value"] == 0.1801
+    assert summary["droop"]["point"] == study.point_name(SS_COLD_LOW if first > second else TT_HOT_HIGH)
+    assert not summary["droop_meets"]
+
+
+def test_droop_just_inside_the_limit_meets():
+    summary = study.summarise([result(SS_COLD_LOW, rise=edge(droop=0.1799))], "x", LIMITS)
+    assert summary["droop_meets"]
+
+
+@pytest.mark.parametrize("first,second", [(-1e-4, 1e-4), (1e-4, -1e-4)])
+def test_summary_takes_the_least_margin_in_either_order(first, second):
+    results = [result(SS_COLD_LOW, step="1_to_2", fall=edge(margin=first)),
+               result(TT_HOT_HIGH, step="5_to_10", rise=edge(margin=second))]
+    summary = study.summarise(results, "x", LIMITS)
+    assert summary["margin"]["value"] == -1e-4
+    assert summary["margin"]["edge"] == ("fall" if first < second else "rise")
+    assert not summary["margin_meets"]
+
+
+def test_margin_just_above_zero_meets():
+    assert study.summarise([result(SS_COLD_LOW, rise=edge(margin=1e-4), fall=edge(margin=1e-4))], "x",
+                           LIMITS)["margin_meets"]
+
+
+@pytest.mark.parametrize("first,second", [(501e-9, 499e-9), (499e-9, math.inf)])
+def test_summary_takes_the_longest_recovery(first, second):
+    results = [result(SS_COLD_LOW, rise=edge(recovery=first)), result(TT_HOT_HIGH, rise=edge(recovery=second))]
+    summary = study.summarise(results, "x", LIMITS)
+    assert summary["recovery"]["value"] == max(first, second)
+    assert not summary["recovery_meets"]
+
+
+def test_a_run_that_failed_fails_every_row():
+    failed = {"case": "x", "point": list(TT_HOT_HIGH), "step": "0.1_to_10", "error": "chatters", "cpu_s": 1.0}
+    summary = study.summarise([result(SS_COLD_LOW), failed], "x", LIMITS)
+    assert summary["errors"] and not summary["droop_meets"] and not summary["margin_meets"]
+
+
+def test_a_case_without_results_fails():
+    with pytest.raises(study.StudyError):
+        study.summarise([result(SS_COLD_LOW, case="y")], "x", LIMITS)
+
+
+def test_a_garbled_or_truncated_report_fails(tmp_path):
+    report = tmp_path / "study.json"
+    study.write({"results": [result(SS_COLD_LOW, rise=edge(recovery=math.inf))]}, report)
+    assert math.isinf(study.read(report)["results"][0]["rise"]["recovery_s"])
+    report.write_text(report.read_text()[:40])
+    with pytest.raises(study.StudyError):
+        study.read(report)
+    report.write_text(json.dumps({"runs": []}))
+    with pytest.raises(study.StudyError):
+        study.read(report)
+    with pytest.raises(study.StudyError):
+        study.read(tmp_path / "missing.json")
+
+
+def test_exits_are_counted_once_each():
+    low, high = 0.975, 1.025
+    assert study.count_exits(np.array([1.0, 0.97, 0.96, 1.0, 1.03, 1.0]), low, high) == 2
+    assert study.count_exits(np.array([0.96, 0.97, 1.0]), low, high) == 1
+    assert study.count_exits(np.array([1.0, 0.976, 1.024]), low, high) == 0
+    with pytest.raises(study.StudyError):
+        study.count_exits(np.array([]), low, high)
+
+
+def test_least_mim_units_by_the_coupling_assertion(tables):
+    # the assertion reads the same tables by another path, with the power stage's extracted wiring
+    points = [(process, temperature, 1.8) for process in ("tt", "ss", "ff") for temperature in (-40, 125)]
+    least = study.least_mim_units(tables, points, 0.9)
+    extracted = coupling.Extracted((coupling.Finger(10, 0.35, 64),), (("G", "VOUT", 25, 25, least - 1),),
+                                   {frozenset(("G", "VOUT")): 0.971e-12, frozenset(("G", "VIN")): 0.041e-12}, "model")
+    below = coupling.assertion(tables, extracted, "ff", 125, "low", 1.8, 10e-3, 1.0)["efficiency"]
+    extracted = coupling.Extracted((coupling.Finger(10, 0.35, 64),), (("G", "VOUT", 25, 25, least),),
+                                   extracted.wiring, "model")
+    at = coupling.assertion(tables, extracted, "ff", 125, "low", 1.8, 10e-3, 1.0)["efficiency"]
+    assert below < 0.9 <= at
+    with pytest.raises(study.StudyError):
+        study.least_mim_units(tables, points, 0.999, most=20)
+
+
+def test_gate_voltage_at_10ma_rises_with_width(tables):
+    narrow = study.gate_voltage(tables, ("ss", 125, 1.2), 640.0)
+    wide = study.gate_voltage(tables, ("ss", 125, 1.2), 1000.0)
+    assert narrow == pytest.approx(0.18, abs=0.01) and wide > narrow + 0.15
+
+
+def test_droop_grows_with_the_comparator_delay(tables, chosen):
+    # a slope crossing at the boundary of an integration piece was once missed here, at 1 ns
+    point = ("ff", -40, 1.2)
+    droops = []
+    for delay in (0.5e-9, 1e-9, 1.5e-9):
+        case = replace(chosen, delay=delay)
+        control = study.control_for(case, point, TABLE)
+        model = loop.Loop(tables, study.stage_for(case, point), control)
+        trace = model.simulate(loop.Load.step(0.1e-3, 10e-3, 20e-9), 300e-9)
+        droops.append(loop.step_figures(trace, control, 20e-9, 300e-9).droop_v)
+    assert droops[0] < droops[1] < droops[2]
+    assert droops[1] == pytest.approx(0.104, abs=0.01)
+
+
+def test_results_page_from_a_small_report():
+    results = [result(SS_COLD_LOW), result(TT_HOT_HIGH, rise=edge(droop=0.25))]
+    report = {
+        "cases": [{"name": "x", "description": "valley, delay 2 ns"}],
+        "summaries": [study.summarise(results, "x", LIMITS)],
+        "results": results,
+        "steady": [{"case": "x", "point": list(TT_HOT_HIGH), "exits": 0, "lowest_v": 0.99, "highest_v": 1.01,
+                    "subvt_set_in_every_event": True, "cpu_s": 1.0},
+                   {"case": "x", "point": list(SS_COLD_LOW), "error": "chatters", "cpu_s": 1.0}],
+        "least_mim_units": 11, "least_mim_units_wide": 16, "coupling": {"11": 0.905}, "coupling_wide": {"16": 0.903},
+        "gate_voltage_10ma": {"640.0": {"ss_cold VIN 1.2 V": 0.15}},
+        "workers": 1, "cpu_s": 4.0, "wall_s": 4.0,
+    }
+    page = study.markdown(report)
+    assert page.splitlines()[0].startswith("<!-- Generated by `make study`")
+    assert "| x | valley, delay 2 ns | 250.0 mV (tt_hot VIN 1.8 V) |" in page
+    assert "failed: chatters" in page
+
+
+def test_study_refuses_another_design():
+    from kealdosizer import cli
+    assert cli.main(["study", "nodesign"]) == 1

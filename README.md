@@ -2,7 +2,7 @@
 
 kealdosizer sizes and builds capless digital LDOs on SKY130. It reads a specification in YAML, works out the device sizes, and writes the netlists, benches and layouts of the block from source. Its first block is `dldo10m`, an event-driven charge-pump DLDO with an AC-coupled high-Z loop that regulates 1.0 V from a 1.2 V to 1.8 V input for loads from 10 uA to 10 mA with 100 pF of load capacitance.
 
-The block is built cell by cell. At present the power stage (the power PMOS M1 and the coupling capacitor C_C) is sized from a hand estimate in `sizes/dldo10m.yaml`, laid out through laygo2, and taken through sign-off. The tool's first two stages are in place. `kealdosizer.spec` reads the specification into a validated object and refuses a missing key, a wrong type or unit and an impossible range by name. `kealdosizer.devices` holds the gm/ID tables of the kit's transistors in `tables/`, made in batch ngspice by `make tables` and read through pygmid, as described in `doc/dldo10m/device_tables.md`. `kealdosizer.sizing.loop` is the reduced-order model of the loop that the coarse-law study and the solver will use, checked against a second simulation of the same loop in ngspice (`doc/dldo10m/loop_model.md`), and `kealdosizer.fom` gives the figure of merit. The CT comparator of the deadzone bounds is drawn in transistors, sized from the tables and characterised by `make characterise` (`doc/dldo10m/ct_comparator.md`), and the loop model takes its measured delay. Every cell, bench and check of the plan that is not built yet is listed in `signoff/pending`.
+The block is built cell by cell. At present the power stage (the power PMOS M1 and the coupling capacitor C_C) is sized from a hand estimate in `sizes/dldo10m.yaml`, laid out through laygo2, and taken through sign-off. The tool's first two stages are in place. `kealdosizer.spec` reads the specification into a validated object and refuses a missing key, a wrong type or unit and an impossible range by name. `kealdosizer.devices` holds the gm/ID tables of the kit's transistors in `tables/`, made in batch ngspice by `make tables` and read through pygmid, as described in `doc/dldo10m/device_tables.md`. `kealdosizer.sizing.loop` is the reduced-order model of the loop that the coarse-law study and the solver will use, checked against a second simulation of the same loop in ngspice (`doc/dldo10m/loop_model.md`), and `kealdosizer.fom` gives the figure of merit. The CT comparator of the deadzone bounds is drawn in transistors, sized from the tables and characterised by `make characterise` (`doc/dldo10m/ct_comparator.md`), and the loop model takes its measured delay. The coarse-law study (`make study`) runs every coarse law of the plan and two more on the loop model at the 12 corner and VIN points, and `doc/dldo10m/feasibility.md` gives the chosen law and which binding rows the architecture can reach. Every cell, bench and check of the plan that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -23,6 +23,7 @@ make test
 | `make tables` | regenerates the device tables in `tables/` (about two minutes on 8 cores, not part of CI) |
 | `make characterise` | runs the CT comparator's cell benches and rewrites `tables/ct_comparator.yaml` (about seven minutes on 8 cores, not part of CI) |
 | `make coupling` | extracts the power stage and prints the tool's C_C/(C_C+C_G) at every corner |
+| `make study` | runs the coarse-law study and rewrites `studies/coarse_law/results.md` (about 25 minutes on 8 cores, not part of CI) |
 | `.venv/bin/python -m kealdosizer loop` | runs one load step of the loop model (`--help` lists the settings) |
 | `make lock` | refreshes the copies of the locked specification and limits |
 

@@ -24,16 +24,19 @@ M1 is the `pfet_01v8_lvt` table at the stage's corner, finger width and length, 
 | Setting | Default | Meaning |
 |---|---|---|
 | `law` | `valley` | coarse law of the large branch, below |
-| `comparator_delay_s` | 2 ns | delay of each CT comparator, on both edges; `measured_control` takes it from the CT comparator's measured table instead |
-| `turn_off_delay_s` | 0 | delay from a stop decision to the branch turning off |
-| `large_current_a`, `alpha` | 3 mA, 1 | large branch current, or its ratio to M1's current for the replica law |
-| `small_current_a` | 50 uA | small branch current, on while the bound's decision is asserted |
+| `comparator_delay_s` | 2 ns | delay of each CT comparator, on both edges |
+| `comparator_delays` | none | (slope, delay) pairs; when given, each decision is delayed by the delay at the VOUT slope of its crossing, interpolated in log slope and held at the ends of the table |
+| `turn_off_delay_s` | 0 | delay from a stop decision to the branch turning off; for the slope-regulated law also the lag of its slope detector in both directions, and it must be above zero there |
+| `large_current_a`, `large_up_current_a`, `alpha` | 3 mA, as the large current, 1 | large branch current, the up branch's if different, or its ratio to M1's current for the replica laws |
+| `small_current_a`, `small_subvt_current_a` | 50 uA, as the small current | small branch current, on while the bound's decision is asserted, and its value while `subvt` is latched |
 | `blanking_s` | 2 ns | time before the slope-compensated stop is armed |
+| `regulation_band_v_per_s` | 2 mV/ns | hysteresis of the slope-regulated branch |
+| `small_time_s` | 100 ns | time constant of the return to Vref that the slope-regulated law's small branch aims at |
 | `slope_capacitance_f`, `slope_gain`, `slope_idle_a` | 1.2 pF, 50, 30 nA | sense capacitor, mirror gain N and idle current of the slope branches |
-| `rail_margin_v`, `rail_hysteresis_v`, `rail_stop` | 30 mV, 10 mV, on | `rail` is set with G within the margin of VIN and cleared 10 mV lower, and it holds the small up branch off |
+| `rail_margin_v`, `rail_hysteresis_v`, `rail_current_a`, `rail_stop` | 30 mV, 10 mV, 0, on | `rail` is set with G within the margin of VIN, cleared 10 mV lower, or with the M1 replica below `rail_current_a` (cleared at twice it), and it holds both up branches off |
 | `subvt_on_a`, `subvt_off_a` | 30 uA, 50 uA | `subvt` is latched at the start of each event from the load current, set below the first and cleared above the second |
 | `clock_hz`, `fine_packet_c` | 10 MHz, 0 | fine loop, off with no packet charge |
-| `bleeder_width_um`, `park_v`, `clamp_current_a`, `hold_capacitance_f` | 0, 0.3 V, 20 uA, 1 pF | bleeder, off with no width |
+| `bleeder_width_um`, `park_v`, `clamp_current_a`, `hold_capacitance_f`, `clamp_time_s` | 0, 0.3 V, 20 uA, 1 pF, 100 ns | bleeder, off with no width, and the clamp that steers B |
 | `headroom_v` | 50 mV | every branch fades as tanh of its distance to the rail it drives towards |
 
 The defaults of the fine loop, the bleeder and the coarse currents are placeholders until the solver sizes them.
@@ -47,18 +50,28 @@ The defaults of the fine loop, the bleeder and the coarse currents are placehold
 | `slope_stop` | (c) | fixed current, stopped when dVOUT/dt rises above -eta I_L / C_L once the blanking time has passed |
 | `replica` | (d) | alpha times M1's current, until the decision falls |
 | `slope_branches` | (e) | none; always-on mirrors of gain N driven through C_s from VOUT, each conducting only after its input has swung n U_T ln(I/I_idle) from the idle current (design review N1) |
+| `replica_valley` | (f), added by the coarse-law study | alpha times M1's current, at most the large current, stopped at the VOUT turning point |
+| `slope_regulated` | (g), added by the coarse-law study | fixed current, switched off while the slope says that M1 carries the load and on again while it does not |
 
-Each direction has the same law. The small branches, the `rail` stop of the small up branch and the `subvt` latch act alike under every law. At the start of a down event B is parked, and during an up event with `rail` set the clamp charges B. Fine packets move G, or B while `rail` is set or B is above its park level, once per clock while no coarse branch runs.
+Each direction has the same law. The small branches, the `rail` stop of the up branches and the `subvt` latch act alike under every law. At the start of a down event B is parked, and during an up event with `rail` set the clamp steers B. Fine packets move G, or B while `rail` is set or B is above its park level, once per clock while no coarse branch runs.
+
+Law (g) judges M1 against the load from the VOUT slope. While the branch runs, C_C draws about eta I_L from VOUT, so the slope detector compares dVOUT/dt with the branch's own share eta I_L / C_L. A down branch stops when the slope rises above -eta I_L / C_L plus the band, that is once M1 carries the load, and starts again when the slope falls below minus the band. An up branch is the mirror image. Its share is taken with M1 off, because C_G falls as M1 turns off, and a share taken too low lets the branch run past the point. At the start of an event the branch starts only if the slope, taken after B is parked, says that M1 falls short. Each switching waits for the detector lag (`turn_off_delay_s`), so every start moves at least I_L times the lag onto G. Under law (g) the small branch aims at a return to Vref with the time constant `small_time_s`. It runs while VOUT returns more slowly than its distance to Vref over that time, with both branches' shares taken out, and rests once VOUT returns twice as fast.
+
+The clamp is armed by an up event with `rail` set. It charges B at `clamp_current_a` into the hold capacitor while VOUT falls more slowly than (VOUT - Vref) / `clamp_time_s`, holds B once VOUT falls at twice that speed and discharges B while VOUT falls at four times it, until the up event ends.
 
 ## Figures
 
 `step_figures` measures one load edge from its start to the end of a window. The droop is the largest fall of VOUT below its level at the start of the edge, the valley is where that fall is deepest, and the highest VOUT after the valley and its margin to VrefH follow from it. Recovery is the time from the start of the edge until VOUT is inside the deadzone for good, and it is infinite where VOUT ends the window outside. Reversals count changes of direction of VOUT of more than 2 mV. For a falling load the figures are mirrored.
 
-`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`. By default it takes the comparator delay that `make characterise` measured at that corner and VIN at 20 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges), and a value such as `--delay 2n` replaces it.
+`Loop.simulate` starts from the operating point of the first load, or from a given G and B, with VOUT at Vref or at a given level. A start outside the deadzone is decided one comparator delay in, as a comparator that is armed with VOUT outside would.
+
+`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`. By default it takes the comparator delays that `make characterise` measured at that corner and VIN at 5, 20 and 50 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges at each slope), and a value such as `--delay 2n` replaces them with one fixed delay.
 
 ## Integration
 
-The model integrates with SciPy's `solve_ivp` (RK45) at a relative tolerance of 1e-6 and an absolute tolerance of 1e-9, with steps of at most 0.2 ns. Each integration piece ends at an event (a bound crossing, the rail threshold or a turning point that a running branch waits for), at a load breakpoint, at a clock edge or at a delayed decision, and the discrete state changes there. A run that needs more than 5,000 pieces is stopped with an error, which catches a loop that chatters. Two runs of the same setting give the same figures.
+The model integrates with SciPy's `solve_ivp` (RK45) at a relative tolerance of 1e-6 and an absolute tolerance of 1e-9, with steps of at most 0.2 ns. Each integration piece ends at an event (a bound crossing, the rail threshold or a turning point that a running branch waits for), at a load breakpoint, at a clock edge or at a delayed decision, and the discrete state changes there. A run that needs more than 5,000 pieces is stopped with an error, which catches a loop that chatters. The slope-regulated law with a detector lag of zero would switch without end at one instant where the branch fades near a rail, so the model refuses a lag of zero for it. Two runs of the same setting give the same figures.
+
+A watched slope (a branch stop or start, the small branch of law (g) or the clamp) that is already past its threshold at the start of a piece was crossed at the boundary of the last one, where the solver cannot see a change of sign, so the model acts on it at once.
 
 ## Agreement with ngspice
 
@@ -87,11 +100,11 @@ The fine-packet step is checked against charge conservation at G and VOUT, and t
 |---|---|---|
 | S1 | law (b), tt_hot, VIN 1.8 V, 1 to 2 mA | valley 0.940 V, then VOUT crosses VrefH at 36.2 ns and reaches 1.083 V, as the review found |
 | C2, without the `rail` stop | slope branches of K 20 pF, 200 uA small branches, ss_cold, VIN 1.2 V, 10 to 0.1 mA, bleeder of 5 um with its clamp, 0.1 pC fine packets | G winds up to 1.1956 V and VOUT then cycles down to 0.851 V, below VrefL |
-| C2, with the `rail` stop | the same | G stops at 1.170 V, but VOUT still falls to 0.8535 V, below VrefL. A listed miss. |
+| C2, with the `rail` stop | the same | G stops at 1.170 V, but VOUT still falls to 0.860 V, below VrefL, about 1 us after the edge. A listed miss. |
 
-In the C2 run with the rail stop, M1 carries almost nothing once G is near VIN, and the clamp, which runs while the VrefH decision is asserted with `rail` set, leaves B at VIN. The bleeder then pulls VOUT down at about 4.3 mV/ns through VrefL, 200 ns after the edge, and the down event that follows parks B and restarts the cycle. The rail stop keeps G off the rail, but with these settings the bleeder's steering does not keep VOUT inside the deadzone. The coarse-law study takes it up.
+In the C2 run with the rail stop the clamp steers B, charging it while VOUT falls slowly and discharging it while VOUT falls fast, and B peaks at 1.19 V. VOUT still reaches VrefL in a later cycle, and its lowest point comes about 1 us after the edge. With the `rail` flag also set by the M1 replica below 10 uA, as in the coarse-law study, G stays at 0.758 V and VOUT falls to 0.959 V, still below VrefL. The runs are those of `tests/test_loop_model.py` and one run with `rail_current_a` of 10 uA added.
 
-On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V the other laws gave a droop of 415 mV for law (a), which crosses VrefH and cycles, 406 mV for law (c), whose stop fires as soon as its blanking ends because VOUT already falls more slowly than eta I_L / C_L (design review C1), and 396 mV for the slope branches at K 60 pF from a 30 nA idle (design review N1). These are single runs with the default settings, not a study.
+On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V, with a 2 ns comparator delay and the default settings, the other laws give a droop of 415 mV for law (a), which crosses VrefH and cycles, 285 mV for law (c), whose stop fires as soon as its blanking ends because VOUT already falls more slowly than eta I_L / C_L (design review C1), and 396 mV for the slope branches at K 60 pF from a 30 nA idle (design review N1). These are single runs of the present model. An earlier version of the model gave 406 mV for law (c), and the difference was not traced. The coarse-law study (`doc/dldo10m/feasibility.md`) runs every law at every point.
 
 ## Timing
 
