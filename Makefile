@@ -6,7 +6,12 @@ LOCK_SOURCE ?= ../shared/lock
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test signoff lock tables coupling characterise study
+# Rows of the locked specification that the sizing model cannot meet, each a row of signoff/pending with its
+# best figure. The sizes of the best point are written with them marked unmet.
+ACCEPT_UNMET ?= droop opposite_margin leakage_onto_g
+SIZES := build/$(DESIGN)/sizes.json
+
+.PHONY: all build size test signoff lock tables coupling characterise study
 
 all: build
 
@@ -16,10 +21,15 @@ $(BIN)/kealdosizer: pyproject.toml
 	$(BIN)/python -m pip install --quiet '.[test]'
 	touch $@
 
-build: $(BIN)/kealdosizer
+$(SIZES): $(BIN)/kealdosizer specs/$(DESIGN).yaml tables/ct_comparator.yaml $(wildcard kealdosizer/sizing/*.py)
+	$(BIN)/python -m kealdosizer size $(DESIGN) --accept-unmet $(ACCEPT_UNMET) --jobs $(JOBS)
+
+size: $(SIZES)
+
+build: $(SIZES)
 	$(BIN)/python -m kealdosizer build $(DESIGN)
 
-test: $(BIN)/kealdosizer
+test: $(SIZES)
 	$(BIN)/python -m pytest -q tests
 
 signoff: build

@@ -23,17 +23,17 @@ The rules are those of the architecture. One fix of the first reviews did not ho
      - A coarse pump stopped at re-entry into the deadzone leaves excess charge on the floating gate. At ss_cold, VIN 1.2 V, 3 mA and a 2 ns delay, VOUT dips to 0.839 V, rebounds to 1.058 V and then cycles between 0.76 V and 1.06 V. At tt_hot, VIN 1.8 V, with M1 saturated, the first peak is 1.19 V even with an instant stop and 1.43 V with a 2 ns turn-off delay. No pump current met both 180 mV of droop and no crossing.
      - blocks droop, recovery, no_deadzone_crossing and the limit-cycle rows
      - The small branch finishes each event with its current times its turn-off delay below C_C times 10 mV. The loop model carries the turn-off delays, and the solver holds a margin to the opposite bound at all 12 points. The reviews' slope-detector stop of the large branch did not hold (S1), and the coarse law is now left to the loop-model study (the architecture, section "Coarse law").
-     - planned loop-model runs at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V in ``plan:tool:sizing``, the partial steps of ``plan:case:s1_large_branch_turn_off``, then the load_step bench at every corner (``plan:bench:load_step``) for ``dldo10m:spec:droop``, ``dldo10m:spec:recovery`` and ``dldo10m:spec:no_deadzone_crossing``
+     - the coarse-law study's runs at every point and ``tests/test_coarse_law.py`` at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V, the solver's opposite-bound row (``plan:size:opposite_margin``), the partial steps of ``plan:case:s1_large_branch_turn_off``, then the load_step bench at every corner (``plan:bench:load_step``) for ``dldo10m:spec:droop``, ``dldo10m:spec:recovery`` and ``dldo10m:spec:no_deadzone_crossing``
    * - R2
      - Sizing at ss_cold alone misses the worst droop. At 125 C the gate travels 0.6 V to 0.8 V instead of 0.48 V, and at VIN 1.8 V the droop adds no current through VDS. The L 0.5 um point gives 161 mV at ss_cold but 216 mV at ss_hot, VIN 1.8 V.
      - blocks droop
      - The solver evaluates droop, overshoot and coupling at all 12 corner and VIN points. The first cut is L 0.35 um, W 640 um.
-     - the device tables in ``tables/`` (``make tables``), which hold ``pfet_01v8_lvt`` at tt, ss and ff and at -40, 27 and 125 C for the 12-point solver to read, then the planned solver tests in ``plan:tool:sizing`` and load_step at ss_hot and tt_hot first (``plan:bench:load_step``, ``dldo10m:spec:droop``)
+     - the device tables in ``tables/`` (``make tables``), which hold ``pfet_01v8_lvt`` at tt, ss and ff and at -40, 27 and 125 C for the 12-point solver to read, then the solver's droop row at all 12 points in ``kealdosizer size`` (``tests/test_solver.py``, ``plan:size:droop``) and load_step at ss_hot and tt_hot first (``plan:bench:load_step``, ``dldo10m:spec:droop``)
    * - R3
      - The coupling row fails at the plan's points at 10 mA, VIN 1.8 V, where M1 is saturated and its gate-drain capacitance small. L 0.5 um with 22 pF gives 0.884 to 0.890, and L 0.35 um with 12 pF gives 0.899 to 0.903. The MIM at its low corner (ff) is 0.874 of nominal.
      - blocks coupling_efficiency
      - C_G is taken from the tables with M1 in saturation, plus a parasitic allowance checked against extraction. The worst point is 10 mA at VIN 1.8 V with the capacitance low. The first cut is C_C 20 pF.
-     - the coupling bench ``benches/dldo10m/coupling.sp`` in ``signoff run signoff/dldo10m.toml``, at the six corners, VIN 1.2 V and 1.8 V, 100 uA and 10 mA on the extracted power stage. Row coupling_efficiency is met, lowest 0.9314 at ff_hot and ff_cold with 10 mA and VIN 1.8 V in the CI run of commit dfe9688. The planted fault ``cc_quarter_coupling`` in ``signoff/dldo10m.toml`` fails the same row.
+     - the coupling bench ``benches/dldo10m/coupling.sp`` in ``signoff run signoff/dldo10m.toml``, at the six corners, VIN 1.2 V and 1.8 V, 100 uA and 10 mA on the extracted power stage. Row coupling_efficiency is met, lowest 0.9314 at ff_hot and ff_cold with 10 mA and VIN 1.8 V in the CI run of commit dfe9688. With the solver's sizes (M1 1,180 um, 20 units) it is met at 0.9032, lowest at ff_cold with 10 mA and VIN 1.2 V (``signoff sim signoff/dldo10m.toml coupling``), and the solver holds the coupling row at every point with an allowance from the extraction. The planted fault ``cc_quarter_coupling`` in ``signoff/dldo10m.toml`` fails the same row.
    * - R4
      - The coupling bench measures (C_C + Cgd)/(C_C + Cgg), while the formula C_C/(C_C + C_G) with C_C as the MIM alone gives 0.875 where the bench reads 0.923 (ss_cold, 10 mA).
      - degrades margin, ambiguous check
@@ -88,7 +88,7 @@ The rules are those of the architecture. One fix of the first reviews did not ho
      - A well-formed specification that the model cannot meet, for example a 50 mV droop limit, would reach SciPy's iteration limit and still write sizes. The block would then fail only in signoff.
      - blocks a clear failure on bad input
      - Sizing exits non-zero, names each unmet row with its best predicted figure, and writes no sizes.
-     - a planned unit test with a droop limit just past the model's reach (``plan:tool:sizing``)
+     - ``tests/test_solver.py``, a droop limit 2% past the model's reach refused and 2% inside it met, and a 50 mV limit refused by ``kealdosizer size`` with no sizes written
 
 Second review
 -------------
@@ -160,7 +160,7 @@ Two behavioural studies of coarse-path laws on the first-cut power stage (C1 to 
      - At ss and VIN 1.2 V the 10 mA gate voltage of the first-cut M1 is 0.15 V to 0.18 V, so every pull-down path on G is in triode there.
      - blocks recovery, and droop in the mismatch rows
      - The 10 mA gate voltage at ss and VIN 1.2 V at least about 0.3 V above VSS, or each down path sized for full current at 0.15 V.
-     - the study's gate voltage table for M1 of 640 um, 800 um and 1,000 um and ``tests/test_coarse_law.py``; the solver constraint in ``plan:tool:sizing``
+     - the study's gate voltage table for M1 of 640 um, 800 um and 1,000 um and ``tests/test_coarse_law.py``; the solver's gate_voltage row, met at 0.3008 V with M1 of 1,180 um (``doc/dldo10m/sizing.md``)
    * - N4
      - A mirror whose bias is gated off restores its input node when it is enabled again, and its gain puts 20 pC to 40 pC on G on a slow load ramp through the `subvt` threshold.
      - blocks regulation, if a gated active path on G is chosen

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import characterise, coupling, netlist, sizes, spec, yamlfile
 from .devices import TableError, Tables, sweep
-from .sizing import comparator, loop, study
+from .sizing import comparator, loop, solver, study
 from .kit import KitError
 from .layout import checks
 from .layout.export import ExportError
@@ -16,10 +16,11 @@ from .layout.templates import LayoutError
 
 def build(design, root=Path(".")):
     spec_path = root / "specs" / f"{design}.yaml"
-    sizes_path = root / "sizes" / f"{design}.yaml"
+    sizes_path = root / "build" / design / "sizes.json"
     current = spec.load(spec_path).load.max_a
 
-    stage = sizes.plan_power_stage(sizes.load(sizes_path)["power_stage"])
+    table = sizes.load(sizes_path)["power_stage"]
+    stage = sizes.plan_power_stage(table)
     out = root / "build" / design
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -84,6 +85,25 @@ def coupling_assertion(design, root=Path(".")):
     return worst["efficiency"] >= minimum
 
 
+def size(design, spec_path=None, accept=(), jobs=None, root=Path(".")):
+    design_spec = spec.load(spec_path or root / "specs" / f"{design}.yaml")
+    if design_spec.block != design:
+        raise solver.SolverError(f"the specification is of {design_spec.block}, not {design}")
+    found = solver.Solver(design_spec, root / "tables", root / characterise.TABLE, jobs).solve(accept)
+    for row in found.rows:
+        print(solver.row_line(row))
+    if found.refused:
+        print(f"kealdosizer: {design} not sized; unmet rows not accepted: {', '.join(found.refused)}", file=sys.stderr)
+        return 1
+    out = root / "build" / design
+    solver.write(found, out)
+    accepted = [name for name in found.unmet]
+    print(f"M1 {found.sizes['m1_fingers']} fingers of {solver.FINGER_UM:g} um, C_C {found.sizes['mim_units']} units; "
+          f"{found.evaluations} loop-model evaluations in {found.seconds:.0f} s"
+          + (f"; written with unmet rows {', '.join(accepted)}" if accepted else ""))
+    return 0
+
+
 def coarse_law_study(design, jobs=None, only=None, root=Path(".")):
     if design != "dldo10m":
         raise study.StudyError(f"the coarse-law study is written for dldo10m, not {design}")
@@ -135,6 +155,12 @@ def main(argv=None):
     command.add_argument("design")
     command = commands.add_parser("characterise", help="run the cell benches of the CT comparator")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    command = commands.add_parser("size", help="size a design from its specification into build/DESIGN/sizes.json")
+    command.add_argument("design")
+    command.add_argument("--spec", help="specification file (default: specs/DESIGN.yaml)")
+    command.add_argument("--accept-unmet", nargs="*", default=[], metavar="ROW",
+                         help="write the sizes of the best point even though these rows are unmet")
+    command.add_argument("--jobs", type=int, default=None, help="model runs at once (default: one a core)")
     command = commands.add_parser("study", help="the coarse-law study on the loop model at every corner and VIN")
     command.add_argument("design")
     command.add_argument("--jobs", type=int, default=None, help="model runs at once (default: one a core)")
@@ -160,6 +186,8 @@ def main(argv=None):
             return 0
         if args.command == "coupling":
             return 0 if coupling_assertion(args.design) else 1
+        if args.command == "size":
+            return size(args.design, args.spec and Path(args.spec), args.accept_unmet, args.jobs)
         if args.command == "study":
             return coarse_law_study(args.design, args.jobs, args.only)
         if args.command == "loop":
@@ -173,7 +201,8 @@ def main(argv=None):
         report = build(args.design)
     except (OSError, KitError, LayoutError, ExportError, checks.CheckError, sizes.SizesError,
             spec.SpecError, yamlfile.YamlError, TableError, coupling.CouplingError, loop.LoopError,
-            comparator.ComparatorError, characterise.CharacteriseError, study.StudyError) as error:
+            comparator.ComparatorError, characterise.CharacteriseError, study.StudyError,
+            solver.SolverError) as error:
         print(f"kealdosizer: {error}", file=sys.stderr)
         return 1
     print(json.dumps(report, indent=1))

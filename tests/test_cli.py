@@ -6,11 +6,15 @@ import pytest
 from kealdosizer import cli
 
 
+FIRST_CUT = {"power_stage": {"m1_length_um": 0.35, "m1_width_um": 640.0, "cc_farad": 20.0e-12}}
+
+
 @pytest.fixture
 def project(tmp_path, root):
-    for folder in ("specs", "sizes"):
-        shutil.copytree(root / folder, tmp_path / folder)
+    shutil.copytree(root / "specs", tmp_path / "specs")
     (tmp_path / "tables").symlink_to(root / "tables")
+    (tmp_path / "build" / "dldo10m").mkdir(parents=True)
+    (tmp_path / "build" / "dldo10m" / "sizes.json").write_text(json.dumps(FIRST_CUT))
     return tmp_path
 
 
@@ -39,7 +43,7 @@ def test_spec_without_the_load_current_fails(project, monkeypatch, capsys):
 
 
 def test_garbled_sizes_fail(project, monkeypatch, capsys):
-    (project / "sizes" / "dldo10m.yaml").write_text("power_stage: {m1_length_um: 0.35, m1_width_um: [\n")
+    (project / "build" / "dldo10m" / "sizes.json").write_text('{"power_stage": {"m1_length_um": 0.35, "m1_width_um": [\n')
     monkeypatch.chdir(project)
     assert cli.main(["build", "dldo10m"]) == 1
     assert "YAML" in capsys.readouterr().err

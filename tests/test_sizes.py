@@ -5,8 +5,8 @@ from kealdosizer import sizes
 HAND = {"m1_length_um": 0.35, "m1_width_um": 640.0, "cc_farad": 20.0e-12}
 
 
-def test_hand_estimate_plan(root):
-    stage = sizes.plan_power_stage(sizes.load(root / "sizes" / "dldo10m.yaml")["power_stage"])
+def test_first_cut_plan():
+    stage = sizes.plan_power_stage(HAND)
     assert (stage.fingers, stage.finger_width_um, stage.m1_length_um) == (64, 10.0, 0.35)
     assert (stage.units, stage.rows, stage.columns) == (16, 4, 4)
     assert stage.cc_farad() == pytest.approx(20e-12, rel=0.02)
@@ -62,6 +62,12 @@ def test_garbled_and_incomplete_files(tmp_path):
     empty.write_text("other: {}\n")
     with pytest.raises(sizes.SizesError, match="power_stage"):
         sizes.load(empty)
+
+
+def test_sizes_written_as_json_are_read(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"power_stage": {"m1_length_um": 0.35, "m1_width_um": 1180.0, "cc_farad": 2.53009e-11}}')
+    assert sizes.plan_power_stage(sizes.load(path)["power_stage"]).fingers == 118
 
 
 def test_exponent_without_a_point_is_a_number(tmp_path):

@@ -1,0 +1,458 @@
+import csv
+import io
+import json
+import math
+import os
+import time
+from dataclasses import asdict, dataclass, field
+from multiprocessing import Pool
+from pathlib import Path
+
+from scipy.optimize import brentq, minimize_scalar
+
+from .. import coupling, kit
+from ..devices import TableError, Tables
+from . import loop
+from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM
+
+# the coarse law that the coarse-law study chose (Feasibility of dldo10m, section "Chosen law")
+CHOSEN_LAW = dict(law="slope_regulated", regulation_band_v_per_s=0.5e6, turn_off_delay_s=0.1e-9,
+                  small_current_a=50e-6, small_subvt_current_a=5e-6, rail_current_a=10e-6,
+                  clamp_current_a=20e-6, hold_capacitance_f=2e-12, clock_hz=10e6)
+
+FINGER_UM = 10.0
+BLEEDER_LENGTH_UM = 0.5
+BLEEDER_STEP_UM = 0.5
+# Wiring allowance from the first-cut power stage's extraction (64 fingers). G to VOUT helps the coupling, so it
+# is held at the first cut's 971 fF; an extraction of 118 fingers gave 1,224 fF. G to other nets hurts it and is
+# scaled per finger.
+WIRING_OUTPUT_F = 0.971e-12
+WIRING_REST_PER_FINGER_F = 0.041e-12 / 64
+# the coupling bench reads up to 0.00024 below the tool's ratio on the same extraction
+COUPLING_ALLOWANCE = 0.002
+GATE_HEADROOM_V = 0.3
+BLEEDER_GATE_MAX_V = 1.2
+MARGIN = 0.10
+WIDTH_STEPS = 12
+DROOP_WINDOW_S = 200e-9
+STEP_START_S = 20e-9
+WINDOW_S = 1e-6
+MOST_FINGERS = 400
+# the largest fine packet with which the coarse-law study validated the loop
+LARGEST_PACKET_C = 0.1e-12
+MOST_UNITS = 64
+
+# quiescent budget of the parts not drawn yet (the architecture, section "Quiescent current at 1 mA load"):
+# clocked comparator, logic, fine pump, ladder and bias, detector and leakage
+UNDRAWN_QUIESCENT_A = 20e-6
+
+# partial steps as fractions of the full load, as 1 to 2, 5 to 10 and 0.1 to 1 mA are of 10 mA
+PARTIAL_STEPS = (("tenth_to_fifth", 0.1, 0.2), ("half_to_full", 0.5, 1.0))
+
+ROWS = ("droop", "opposite_margin", "recovery", "coupling", "ripple", "gate_voltage", "leakage_onto_g")
+
+
+class SolverError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    value: float
+    limit: float
+    kind: str
+    point: str
+    evaluated: bool = True
+    note: str = ""
+
+    @property
+    def margin(self):
+        if not self.evaluated:
+            return None
+        if self.kind == "max":
+            return (self.limit - self.value) / abs(self.limit) if self.limit else -self.value
+        return (self.value - self.limit) / abs(self.limit) if self.limit else self.value
+
+    @property
+    def met(self):
+        return self.evaluated and self.margin is not None and self.margin >= 0
+
+
+@dataclass
+class Result:
+    sizes: dict
+    rows: list
+    prediction: list
+    seconds: float = 0.0
+    evaluations: int = 0
+    unmet: list = field(default_factory=list)
+    refused: list = field(default_factory=list)
+
+
+def point_name(point):
+    process, temperature, vin = point
+    return f"{process}_{'hot' if temperature > 27 else 'cold'} VIN {vin:g} V"
+
+
+def valid_units(most=MOST_UNITS):
+    """Unit counts that fill a C_C array of at least two columns and at most 2:1."""
+    found = set()
+    for columns in range(2, most + 1):
+        for rows in range(max(1, math.ceil(columns / 2)), 2 * columns + 1):
+            if rows * columns <= most:
+                found.add(rows * columns)
+    return sorted(found)
+
+
+def mim_farad(units, process):
+    area, offset = kit.mim_parameters(CAPACITOR_CORNERS[process])
+    return units * area * (MIM_UNIT_SIDE_UM + offset) ** 2
+
+
+def stage_for(point, fingers, units, length_um, load_capacitance_f):
+    process, temperature, vin = point
+    return loop.Stage(process, temperature, vin, m1_width_um=fingers * FINGER_UM, m1_finger_um=FINGER_UM,
+                      m1_length_um=length_um, mim_f=mim_farad(units, process),
+                      wiring_output_f=WIRING_OUTPUT_F,
+                      wiring_rest_f=WIRING_REST_PER_FINGER_F * fingers, load_capacitance_f=load_capacitance_f)
+
+
+# closed-form rows from the tables
+
+def gate_voltage(tables, point, fingers, length_um, load_a, vout_v):
+    process, temperature, vin = point
+    current = load_a / (fingers * FINGER_UM)
+    vgs = tables.vgs_for_current(loop.POWER_DEVICE, process, temperature, length_um, current, vin - vout_v,
+                                 width_um=FINGER_UM)
+    return vin - vgs
+
+
+def least_fingers_for_headroom(tables, points, length_um, load_a, vout_v):
+    """Fewest fingers that hold G at least GATE_HEADROOM_V above VSS at the load, at every point given."""
+    def lowest(fingers):
+        return min(gate_voltage(tables, point, fingers, length_um, load_a, vout_v) for point in points)
+    for fingers in range(1, MOST_FINGERS + 1):
+        try:
+            if lowest(fingers) >= GATE_HEADROOM_V:
+                return fingers, lowest(fingers)
+        except TableError:
+            continue
+    return None, lowest(MOST_FINGERS)
+
+
+def coupling_points(tables, fingers, units, length_um, points, loads, vout_v):
+    extracted = coupling.Extracted(
+        (coupling.Finger(FINGER_UM, length_um, fingers),),
+        (("G", "VOUT", MIM_UNIT_SIDE_UM, MIM_UNIT_SIDE_UM, units),),
+        {frozenset(("G", "VOUT")): WIRING_OUTPUT_F,
+         frozenset(("G", "VIN")): WIRING_REST_PER_FINGER_F * fingers}, "solver")
+    found = []
+    for point in points:
+        process, temperature, vin = point
+        for load in loads:
+            figures = coupling.assertion(tables, extracted, process, temperature, CAPACITOR_CORNERS[process], vin,
+                                         load, vout_v)
+            found.append((figures["efficiency"], point, load))
+    return min(found, key=lambda entry: entry[0])
+
+
+def least_units(tables, fingers, length_um, points, loads, vout_v, minimum):
+    for units in valid_units():
+        if coupling_points(tables, fingers, units, length_um, points, loads, vout_v)[0] >= minimum:
+            return units
+    raise SolverError(f"no C_C of up to {MOST_UNITS} units holds a coupling efficiency of {minimum:g} with "
+                      f"{fingers} fingers")
+
+
+def packet_step(model, load_a):
+    """VOUT step of one fine packet per coulomb, at the operating point of the load."""
+    gate, _ = model.operating_point(load_a)
+    coupled, rest = model.capacitances(gate, model.control.vref_v)
+    load_cap = model.stage.load_capacitance_f
+    return coupled / ((coupled + rest) * (coupled + load_cap) - coupled ** 2)
+
+
+def bleeder_width(tables, points, fingers, units, length_um, spec, control):
+    """Fewest 0.5 um of bleeder that sink M1's leakage beyond the least load with B at BLEEDER_GATE_MAX_V."""
+    vout = spec.output.vout_v
+    need = []
+    for point in points:
+        model = loop.Loop(tables, stage_for(point, fingers, units, length_um, spec.output.load_capacitance_f),
+                          loop.Control(**control))
+        excess = model.m1_current(point[2], vout) - spec.load.min_a
+        if excess > 0:
+            need.append((excess, point))
+    if not need:
+        return BLEEDER_STEP_UM
+    for steps in range(1, 400):
+        width = steps * BLEEDER_STEP_UM
+        if all(loop.DeviceModel(tables.table(loop.BLEEDER_DEVICE, point[0], point[1]), BLEEDER_LENGTH_UM, width)
+               .current(BLEEDER_GATE_MAX_V, vout) >= 1.1 * excess for excess, point in need):
+            return width
+    raise SolverError("no bleeder of up to 200 um sinks M1's leakage")
+
+
+# loop-model runs, one process each
+
+_tables = None
+
+
+def _run(job):
+    global _tables
+    folder, point, fingers, units, length_um, load_capacitance_f, control, steps, window = job
+    if _tables is None:
+        _tables = Tables(folder)
+    started = time.process_time()
+    result = {"point": list(point)}
+    try:
+        model = loop.Loop(_tables, stage_for(point, fingers, units, length_um, load_capacitance_f),
+                          loop.Control(**control))
+        figures = {}
+        for name, low, high in steps:
+            back = STEP_START_S + window
+            duration = back + window if name != "droop" else STEP_START_S + window
+            load = loop.Load.step(low, high, STEP_START_S, back_s=back if name != "droop" else None)
+            trace = model.simulate(load, duration)
+            rise = loop.step_figures(trace, model.control, STEP_START_S, STEP_START_S + window)
+            figures[name] = {"rise": asdict(rise)}
+            if name != "droop":
+                figures[name]["fall"] = asdict(loop.step_figures(trace, model.control, back, back + window, 1))
+        result["figures"] = figures
+    except loop.LoopError as error:
+        result["error"] = str(error)
+    result["cpu_s"] = time.process_time() - started
+    return result
+
+
+class Solver:
+    def __init__(self, spec, tables_folder, comparator_table, workers=None):
+        self.spec = spec
+        self.folder = Path(tables_folder)
+        self.tables = Tables(self.folder)
+        self.comparator_table = Path(comparator_table)
+        self.workers = workers or os.cpu_count() or 1
+        self.points = [(point.process, point.temperature_c, point.vin_v) for point in spec.corner_points]
+        self.length = max(spec.power_device.length_min_um, 0.35)
+        self.evaluations = 0
+        self.cpu_s = 0.0
+        self.droops = {}
+
+    def control(self, point, **extra):
+        measured = loop.measured_control(*point, table=self.comparator_table)
+        settings = dict(CHOSEN_LAW, large_current_a=self.spec.load.max_a, **extra)
+        return dict(settings, comparator_delay_s=measured.comparator_delay_s,
+                    comparator_delays=measured.comparator_delays)
+
+    def map(self, jobs):
+        if self.workers == 1:
+            results = [_run(job) for job in jobs]
+        else:
+            with Pool(self.workers) as pool:
+                results = pool.map(_run, jobs, chunksize=1)
+        self.cpu_s += sum(result["cpu_s"] for result in results)
+        return results
+
+    def units_for(self, fingers):
+        spec = self.spec
+        loads = sorted({spec.load_step.low_a, spec.load.max_a})
+        return least_units(self.tables, fingers, self.length, self.points, loads, spec.output.vout_v,
+                           spec.coupling.efficiency_min + COUPLING_ALLOWANCE)
+
+    def droop(self, fingers, extra):
+        """Worst droop of the full load step over every point, and its point."""
+        if fingers in self.droops:
+            return self.droops[fingers]
+        units = self.units_for(fingers)
+        extra = dict(extra, bleeder_width_um=bleeder_width(self.tables, self.points, fingers, units, self.length,
+                                                           self.spec, CHOSEN_LAW),
+                     bleeder_length_um=BLEEDER_LENGTH_UM, fine_packet_c=LARGEST_PACKET_C)
+        step = (("droop", self.spec.load_step.low_a, self.spec.load_step.high_a),)
+        jobs = [(str(self.folder), point, fingers, units, self.length, self.spec.output.load_capacitance_f,
+                 self.control(point, **extra), step, DROOP_WINDOW_S) for point in self.points]
+        results = self.map(jobs)
+        self.evaluations += 1
+        failed = [result for result in results if "error" in result]
+        if failed:
+            found = (math.inf, point_name(failed[0]["point"]))
+        else:
+            worst = max(results, key=lambda result: result["figures"]["droop"]["rise"]["droop_v"])
+            found = (worst["figures"]["droop"]["rise"]["droop_v"], point_name(worst["point"]))
+        self.droops[fingers] = found
+        return found
+
+    def choose_fingers(self, least, extra):
+        """Fewest fingers that meet the droop row with margin, else without it, else the fingers of the least droop."""
+        spec = self.spec
+        goals = (spec.load_step.droop_max_v * (1 - MARGIN), spec.load_step.droop_max_v)
+        if self.droop(least, extra)[0] <= goals[0]:
+            return least
+        minimize_scalar(lambda value: self.droop(int(round(value)), extra)[0], bounds=(least, max(3 * least, least + 8)),
+                        method="bounded", options={"xatol": 1.0, "maxiter": WIDTH_STEPS})
+        best = min(self.droops, key=lambda fingers: (self.droops[fingers][0], fingers))
+        for goal in goals:
+            if self.droops[best][0] > goal:
+                continue
+            if self.droop(least, extra)[0] <= goal:
+                return least
+            edge = brentq(lambda value: self.droop(int(round(value)), extra)[0] - goal, least, best, xtol=1.0,
+                          maxiter=WIDTH_STEPS)
+            fingers = int(math.ceil(edge))
+            while self.droop(fingers, extra)[0] > goal and fingers < best:
+                fingers += 1
+            return fingers
+        return best
+
+    def solve(self, accept=()):
+        started = time.monotonic()
+        spec = self.spec
+        vout = spec.output.vout_v
+        unknown = sorted(set(accept) - set(ROWS))
+        if unknown:
+            raise SolverError(f"no row named {', '.join(unknown)}; the rows are {', '.join(ROWS)}")
+
+        # gate headroom at the full load, ss and the lowest VIN
+        headroom_points = [point for point in self.points
+                           if point[0] == "ss" and point[2] == spec.supply.vin_min_v] or self.points
+        least, _ = least_fingers_for_headroom(self.tables, headroom_points, self.length, spec.load.max_a, vout)
+        least = least or MOST_FINGERS
+
+        extra = {}
+        fingers = self.choose_fingers(least, extra)
+        units = self.units_for(fingers)
+        bleeder = bleeder_width(self.tables, self.points, fingers, units, self.length, spec, CHOSEN_LAW)
+
+        # fine packet from the ripple rows
+        loads = sorted(set(spec.ripple.at_load_a) | {spec.load.min_a})
+        steps = []
+        for point in self.points:
+            model = loop.Loop(self.tables, stage_for(point, fingers, units, self.length,
+                                                     spec.output.load_capacitance_f),
+                              loop.Control(**dict(CHOSEN_LAW, bleeder_width_um=bleeder)))
+            for load in loads:
+                steps.append((packet_step(model, load), point, load))
+        largest_step = max(steps, key=lambda entry: entry[0])
+        packet = min((1 - MARGIN) * spec.ripple.max_v / (2 * largest_step[0]), LARGEST_PACKET_C)
+
+        # the whole evaluation at the chosen sizes
+        extra = {"bleeder_width_um": bleeder, "bleeder_length_um": BLEEDER_LENGTH_UM, "fine_packet_c": packet}
+        high = spec.load_step.high_a
+        runs = [("full", spec.load_step.low_a, high)] + [(name, low * high, top * high)
+                                                        for name, low, top in PARTIAL_STEPS]
+        runs.append(("low_to_tenth", spec.load_step.low_a, 0.1 * high))
+        jobs = [(str(self.folder), point, fingers, units, self.length, spec.output.load_capacitance_f,
+                 self.control(point, **extra), tuple(runs), WINDOW_S) for point in self.points]
+        results = self.map(jobs)
+        self.evaluations += 1
+        rows, prediction = self.rows(results, fingers, units, packet, largest_step)
+        sizes = {
+            "power_stage": {"m1_length_um": self.length, "m1_width_um": fingers * FINGER_UM,
+                            "cc_farad": units * mim_farad(1, "tt")},
+            "m1_fingers": fingers,
+            "m1_finger_um": FINGER_UM,
+            "mim_units": units,
+            "control": dict(CHOSEN_LAW, large_current_a=spec.load.max_a, fine_packet_c=packet,
+                            bleeder_width_um=bleeder, bleeder_length_um=BLEEDER_LENGTH_UM),
+        }
+        unmet = [row.name for row in rows if not row.met]
+        return Result(sizes, rows, prediction, time.monotonic() - started, self.evaluations, unmet,
+                      [name for name in unmet if name not in accept])
+
+    def rows(self, results, fingers, units, packet, largest_step):
+        spec = self.spec
+        rows, prediction = model_rows(results, spec, lambda point: loop_resting_current(self.comparator_table, point))
+        loads = sorted({spec.load_step.low_a, spec.load.max_a})
+        efficiency, point, load = coupling_points(self.tables, fingers, units, self.length, self.points, loads,
+                                                  spec.output.vout_v)
+        rows.append(Row("coupling", efficiency, spec.coupling.efficiency_min, "min",
+                        f"{point_name(point)}, {load * 1e3:g} mA"))
+        step, point, load = largest_step
+        rows.append(Row("ripple", 2 * packet * step, spec.ripple.max_v, "max",
+                        f"{point_name(point)}, {load * 1e6:g} uA"))
+        gates = [(gate_voltage(self.tables, point, fingers, self.length, spec.load.max_a, spec.output.vout_v), point)
+                 for point in self.points if point[0] == "ss" and point[2] == spec.supply.vin_min_v] or [
+                 (gate_voltage(self.tables, point, fingers, self.length, spec.load.max_a, spec.output.vout_v), point)
+                 for point in self.points]
+        gate, point = min(gates)
+        rows.append(Row("gate_voltage", gate, GATE_HEADROOM_V, "min", f"{point_name(point)}, {spec.load.max_a * 1e3:g} mA"))
+        rows.append(Row("leakage_onto_g", math.nan, 0.3 * packet * CHOSEN_LAW["clock_hz"], "max", "ff_hot", False,
+                        "the coarse pump's off devices are not drawn yet, so their leakage onto G is not known"))
+        return rows, prediction
+
+
+def model_rows(results, spec, comparator_current):
+    """The droop, opposite-bound margin and recovery rows, each at its worst point, and the prediction sheet."""
+    if not results:
+        raise SolverError("no model results to judge")
+    failed = [result for result in results if "error" in result]
+    if failed:
+        where = point_name(failed[0]["point"])
+        note = f"a model run failed: {failed[0]['error']}"
+        return [Row(name, math.nan, limit, kind, where, False, note) for name, limit, kind in (
+            ("droop", spec.load_step.droop_max_v, "max"), ("opposite_margin", 0.0, "min"),
+            ("recovery", spec.load_step.recovery_max_s, "max"))], []
+    prediction, droops, margins, recoveries = [], [], [], []
+    for result in results:
+        name = point_name(result["point"])
+        figures = result["figures"]
+        full = figures["full"]
+        edges = [(step, edge, figures[step][edge]) for step in figures for edge in ("rise", "fall")]
+        least_margin = min(edges, key=lambda entry: entry[2]["opposite_margin_v"])
+        longest = max(edges, key=lambda entry: entry[2]["recovery_s"])
+        droops.append((full["rise"]["droop_v"], name))
+        margins.append((least_margin[2]["opposite_margin_v"], f"{name}, {least_margin[0]} {least_margin[1]}"))
+        recoveries.append((longest[2]["recovery_s"], f"{name}, {longest[0]} {longest[1]}"))
+        prediction.append({
+            "point": name,
+            "droop_mv": round(full["rise"]["droop_v"] * 1e3, 2),
+            "recovery_ns": _rounded(max(full["rise"]["recovery_s"], full["fall"]["recovery_s"]) * 1e9, 1),
+            "rise_after_fall_mv": round(full["fall"]["droop_v"] * 1e3, 2),
+            "least_opposite_margin_mv": round(least_margin[2]["opposite_margin_v"] * 1e3, 2),
+            "longest_recovery_ns": _rounded(longest[2]["recovery_s"] * 1e9, 1),
+            "comparator_current_ua": round(2 * comparator_current(result["point"]) * 1e6, 3),
+            "quiescent_ua": round((2 * comparator_current(result["point"]) + UNDRAWN_QUIESCENT_A) * 1e6, 3),
+        })
+    droop = max(droops, key=lambda entry: entry[0])
+    margin = min(margins, key=lambda entry: entry[0])
+    recovery = max(recoveries, key=lambda entry: entry[0])
+    return [Row("droop", droop[0], spec.load_step.droop_max_v, "max", droop[1]),
+            Row("opposite_margin", margin[0], 0.0, "min", margin[1]),
+            Row("recovery", recovery[0], spec.load_step.recovery_max_s, "max", recovery[1])], prediction
+
+
+def _rounded(value, digits):
+    return value if math.isinf(value) else round(value, digits)
+
+
+def loop_resting_current(table, point):
+    from ..characterise import measured
+    return measured(*point, path=table).resting_current_a
+
+
+# files
+
+def write(result, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = dict(result.sizes, rows=[dict(asdict(row), margin=row.margin, met=row.met) for row in result.rows])
+    text = json.dumps(sizes, indent=1).replace("-Infinity", '"-inf"').replace("Infinity", '"inf"').replace("NaN", "null")
+    (folder / "sizes.json").write_text(text + "\n")
+    out = io.StringIO()
+    writer = csv.DictWriter(out, fieldnames=list(result.prediction[0]) + ["unmet_rows"], lineterminator="\n")
+    writer.writeheader()
+    unmet = " ".join(result.unmet)
+    for row in result.prediction:
+        writer.writerow(dict(row, unmet_rows=unmet))
+    (folder / "prediction.csv").write_text(out.getvalue())
+
+
+def row_line(row):
+    if not row.evaluated:
+        return f"{row.name}: not evaluated, {row.note}; unmet"
+    scale, unit = {"droop": (1e3, "mV"), "opposite_margin": (1e3, "mV"), "recovery": (1e9, "ns"),
+                   "ripple": (1e3, "mV"), "gate_voltage": (1.0, "V"), "coupling": (1.0, "")}.get(row.name, (1.0, ""))
+    value = "never" if math.isinf(row.value) else f"{row.value * scale:.4g}{' ' + unit if unit else ''}"
+    limit = f"{row.limit * scale:.4g}{' ' + unit if unit else ''}"
+    sense = "at most" if row.kind == "max" else "at least"
+    margin = f", margin {row.margin:+.1%}" if row.limit else ""
+    return f"{row.name}: {value} at {row.point} ({sense} {limit}{margin}); {'met' if row.met else 'unmet'}"

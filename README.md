@@ -2,7 +2,7 @@
 
 kealdosizer sizes and builds capless digital LDOs on SKY130. It reads a specification in YAML, works out the device sizes, and writes the netlists, benches and layouts of the block from source. Its first block is `dldo10m`, an event-driven charge-pump DLDO with an AC-coupled high-Z loop that regulates 1.0 V from a 1.2 V to 1.8 V input for loads from 10 uA to 10 mA with 100 pF of load capacitance.
 
-The block is built cell by cell. At present the power stage (the power PMOS M1 and the coupling capacitor C_C) is sized from a hand estimate in `sizes/dldo10m.yaml`, laid out through laygo2, and taken through sign-off. The tool's first two stages are in place. `kealdosizer.spec` reads the specification into a validated object and refuses a missing key, a wrong type or unit and an impossible range by name. `kealdosizer.devices` holds the gm/ID tables of the kit's transistors in `tables/`, made in batch ngspice by `make tables` and read through pygmid, as described in `doc/dldo10m/device_tables.md`. `kealdosizer.sizing.loop` is the reduced-order model of the loop that the coarse-law study and the solver will use, checked against a second simulation of the same loop in ngspice (`doc/dldo10m/loop_model.md`), and `kealdosizer.fom` gives the figure of merit. The CT comparator of the deadzone bounds is drawn in transistors, sized from the tables and characterised by `make characterise` (`doc/dldo10m/ct_comparator.md`), and the loop model takes its measured delay. The coarse-law study (`make study`) runs every coarse law of the plan and two more on the loop model at the 12 corner and VIN points, and `doc/dldo10m/feasibility.md` gives the chosen law and which binding rows the architecture can reach. Every cell, bench and check of the plan that is not built yet is listed in `signoff/pending`.
+The block is built cell by cell. At present the power stage (the power PMOS M1 and the coupling capacitor C_C) is sized by the tool's solver, laid out through laygo2, and taken through sign-off. The tool's first three stages are in place. `kealdosizer.spec` reads the specification into a validated object and refuses a missing key, a wrong type or unit and an impossible range by name. `kealdosizer.devices` holds the gm/ID tables of the kit's transistors in `tables/`, made in batch ngspice by `make tables` and read through pygmid, as described in `doc/dldo10m/device_tables.md`. `kealdosizer.sizing.loop` is the reduced-order model of the loop that the coarse-law study and the solver will use, checked against a second simulation of the same loop in ngspice (`doc/dldo10m/loop_model.md`), and `kealdosizer.fom` gives the figure of merit. The CT comparator of the deadzone bounds is drawn in transistors, sized from the tables and characterised by `make characterise` (`doc/dldo10m/ct_comparator.md`), and the loop model takes its measured delay. `kealdosizer size` sizes the block from its specification with SciPy on the loop model and writes the sizes and the prediction sheet, naming every row that it cannot meet (`doc/dldo10m/sizing.md`). The coarse-law study (`make study`) runs every coarse law of the plan and two more on the loop model at the 12 corner and VIN points, and `doc/dldo10m/feasibility.md` gives the chosen law and which binding rows the architecture can reach. Every cell, bench and check of the plan that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -13,11 +13,12 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the package with its pinned dependencies, and builds every netlist and layout of `dldo10m` into `build/dldo10m/` (the netlists of the power stage and the CT comparator, and the power stage's layout). `make test` runs the unit tests.
+`make` creates `.venv`, installs the package with its pinned dependencies, sizes `dldo10m` from `specs/dldo10m.yaml` (about two and a half minutes on 8 cores) and builds every netlist and layout of it into `build/dldo10m/` (the netlists of the power stage and the CT comparator, and the power stage's layout). `make test` runs the unit tests.
 
 | Command | Does |
 |---|---|
 | `make` | creates `.venv`, installs the package, and builds `dldo10m` |
+| `make size` | sizes the design into `build/dldo10m/sizes.json` and `prediction.csv`, accepting the unmet rows that the Makefile names |
 | `make test` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/dldo10m.toml` |
 | `make tables` | regenerates the device tables in `tables/` (about two minutes on 8 cores, not part of CI) |

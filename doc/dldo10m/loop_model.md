@@ -39,7 +39,7 @@ M1 is the `pfet_01v8_lvt` table at the stage's corner, finger width and length, 
 | `bleeder_width_um`, `park_v`, `clamp_current_a`, `hold_capacitance_f`, `clamp_time_s` | 0, 0.3 V, 20 uA, 1 pF, 100 ns | bleeder, off with no width, and the clamp that steers B |
 | `headroom_v` | 50 mV | every branch fades as tanh of its distance to the rail it drives towards |
 
-The defaults of the fine loop, the bleeder and the coarse currents are placeholders until the solver sizes them.
+These defaults are the model's own. The solver writes the values that it sizes, with the chosen law's settings, into `build/dldo10m/sizes.json` (`doc/dldo10m/sizing.md`).
 
 ## Coarse laws
 

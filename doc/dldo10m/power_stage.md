@@ -1,6 +1,6 @@
 # Power stage of dldo10m
 
-The power stage holds the power PMOS M1, which connects VIN to VOUT, and the coupling capacitor C_C from its gate G to VOUT. G has no static driver, so C_C and the gate capacitance of M1 decide how far G follows a step on VOUT. Until the sizing solver exists the cell is built from the hand estimate in `sizes/dldo10m.yaml` (M1 L 0.35 um and W 640 um, C_C 20 pF).
+The power stage holds the power PMOS M1, which connects VIN to VOUT, and the coupling capacitor C_C from its gate G to VOUT. G has no static driver, so C_C and the gate capacitance of M1 decide how far G follows a step on VOUT. The cell is built from the sizes that `kealdosizer size` writes to `build/dldo10m/sizes.json` (`doc/dldo10m/sizing.md`), at present M1 of L 0.35 um and W 1,180 um and C_C of 20 units.
 
 ## Ports
 
@@ -13,7 +13,7 @@ The power stage holds the power PMOS M1, which connects VIN to VOUT, and the cou
 
 ## Schematic
 
-`kealdosizer.netlist` writes `build/dldo10m/netlist/power_stage.spice`. M1 is a `sky130_fd_pr__pfet_01v8_lvt` of 64 fingers, each 10 um wide, written as one device with `m=64`. C_C is 16 equal `sky130_fd_pr__cap_mim_m3_1` units of 25 um by 25 um with the top plate on G. The unit count is the nearest full array to the requested C_C at the kit's nominal capacitance, so the hand estimate of 20 pF becomes a 4 by 4 array of 20.24 pF (`cc_nominal_pf` in `build/dldo10m/power_stage.json`, written by `make build`).
+`kealdosizer.netlist` writes `build/dldo10m/netlist/power_stage.spice`. M1 is a `sky130_fd_pr__pfet_01v8_lvt` of 118 fingers, each 10 um wide, written as one device with `m=118`. C_C is 20 equal `sky130_fd_pr__cap_mim_m3_1` units of 25 um by 25 um with the top plate on G. The solver chooses a unit count that fills a whole array, here 4 by 5 units or 25.30 pF at the nominal corner (`cc_nominal_pf` in `build/dldo10m/power_stage.json`, written by `make build`).
 
 ## Layout
 
@@ -26,7 +26,7 @@ The power stage holds the power PMOS M1, which connects VIN to VOUT, and the cou
 | `tap_ring` | a tap ring with its implant, licon, li1, mcon and met1 |
 | `via_stack` | metal pads and cuts from one metal to another over a box |
 
-M1 sits above the capacitor array. Its sources and drains alternate along the row. Six met2 straps cross the fingers, alternately on VIN and VOUT, and eight met3 straps cross those, again alternating. The VIN straps rise to a met3 VIN bus above the n-well and tie the n-tap ring on their way, and the VOUT straps fall to a met3 VOUT bus that runs into the common met3 bottom plate of C_C. The met2 straps are routed on a laygo2 routing grid over the source and drain columns, and the via1 and via2 cuts are templates in the via maps of two routing grids. The gate bar rises through a via stack at its left end to a met4 strap that enters the array through the gap between the two middle dummy units at the top edge and joins the met4 plate over the 16 active units.
+M1 sits above the capacitor array. Its sources and drains alternate along the row. Met2 straps cross the fingers, alternately on VIN and VOUT, and met3 straps cross those, again alternating. The VIN straps rise to a met3 VIN bus above the n-well and tie the n-tap ring on their way, and the VOUT straps fall to a met3 VOUT bus that runs into the common met3 bottom plate of C_C. The met2 straps are routed on a laygo2 routing grid over the source and drain columns, and the via1 and via2 cuts are templates in the via maps of two routing grids. The gate bar rises through a via stack at its left end to a met4 strap that enters the array through the gap between the two middle dummy units at the top edge and joins the met4 plate over the active units.
 
 The active units are surrounded by a ring of dummy units. The dummies along each edge are as long as a unit and 5 um deep, and the corners are 5 um squares, so that every active unit sees a neighbouring plate at the same spacing on each side. Each dummy's top plate is tied by its own via3 landing to the VOUT bottom plate, so the dummies are shorted and LVS drops them. A p-tap ring on VSS surrounds the bottom plate. `kealdosizer.layout.checks.guard_ring_closed` checks at every build that this ring is closed and that all capm shapes lie inside it.
 
@@ -38,28 +38,28 @@ The VIN and VOUT straps are sized from the specification's maximum load of 10 mA
 
 | Figure | Value |
 |---|---|
-| met3 straps | 8, each 2.5 um wide |
-| VIN bus | 52.71 um by 10 um |
-| VOUT bus | 52.71 um by 7.41 um, joined to the bottom plate along its width |
-| drop along the VIN straps | 0.309 mV |
-| drop along the VOUT straps | 0.325 mV |
+| met3 straps | 16, each 2.0 um wide |
+| VIN bus | 94.33 um by 10 um |
+| VOUT bus | 94.33 um by 7.41 um, joined to the bottom plate along its width |
+| drop along the VIN straps | 0.193 mV |
+| drop along the VOUT straps | 0.203 mV |
 
-These figures are the hand estimates that `make build` writes to `build/dldo10m/power_stage.json`. No simulation with wire resistance was run, since signoff extracts capacitance only for this cell. The met1 source and drain columns carry up to 0.31 mA each in 0.29 um and are not held to the density figure.
+These figures are the estimates that `make build` writes to `build/dldo10m/power_stage.json` for 118 fingers. No simulation with wire resistance was run, since signoff extracts capacitance only for this cell. The met1 source and drain columns carry up to 0.31 mA each in 0.29 um and are not held to the density figure.
 
 ## Results
 
-The figures below come from `signoff run signoff/dldo10m.toml` on the build of this change.
+The figures below come from `signoff run signoff/dldo10m.toml` and `signoff sim signoff/dldo10m.toml coupling` on the build from the solver's sizes (118 fingers, 20 units).
 
 | Figure | Value |
 |---|---|
 | DRC in KLayout and Magic | no violation |
 | LVS | 2 devices and 4 ports match |
-| area (bounding box) | 18,526 um2 |
-| extracted wiring capacitance | 1,468 fF in all, of which 971 fF is from G to VOUT and 38.5 fF from G to VIN |
-| C_C in the extracted netlist | 16 units of 25 um by 25 um, which the kit's capacitor parameters give as 20.24 pF at the nominal corner and 17.88 pF at the low corner (`make build`) |
-| coupling_efficiency | 0.9314 to 0.9785 over the 24 points, least at ff_cold and ff_hot with 10 mA and VIN 1.8 V |
+| area (bounding box) | 22,496 um2 |
+| extracted wiring capacitance | 1,982 fF in all, of which 1,224 fF is from G to VOUT and 70.4 fF from G to VIN |
+| C_C in the extracted netlist | 20 units of 25 um by 25 um, which the kit's capacitor parameters give as 25.30 pF at the nominal corner and 22.35 pF at the low corner (`make build`) |
+| coupling_efficiency | 0.9032 to 0.9691 over the 24 points, least at ff_cold with 10 mA and VIN 1.2 V |
 
-The planted faults `cc_top_plate_open` (the met4 strap into the top plates left out) and `cc_quarter_coupling` (C_C sized at 5 pF) were both caught in the same run, by lvs and by the coupling_efficiency row.
+The planted faults `cc_top_plate_open` (the met4 strap into the top plates left out) and `cc_quarter_coupling` (the build taking a quarter of the sized C_C) were both caught in the same run, by lvs and by the coupling_efficiency row.
 
 ## Coupling assertion
 
@@ -67,8 +67,8 @@ The planted faults `cc_top_plate_open` (the met4 strap into the top plates left 
 
 | Point | Tool | Coupling bench | MIM only |
 |---|---|---|---|
-| ff_hot, VIN 1.8 V, 10 mA (least) | 0.9315 | 0.9314 | 0.8827 |
-| ff_cold, VIN 1.8 V, 10 mA | 0.9316 | 0.9314 | 0.8829 |
-| ss_cold, VIN 1.8 V, 100 uA (greatest) | 0.9785 | 0.9785 | 0.9380 |
+| ff_cold, VIN 1.2 V, 10 mA (least) | 0.9035 | 0.9032 | 0.8521 |
+| ff_hot, VIN 1.8 V, 10 mA | 0.9087 | 0.9084 | 0.8606 |
+| ss_cold, VIN 1.8 V, 100 uA (greatest) | 0.9691 | 0.9691 | 0.9284 |
 
-The tool's figures come from `make coupling` and the bench's from `signoff sim signoff/dldo10m.toml coupling`, both on the same extraction of this cell. Over the 24 points the tool reads 0.00004 to 0.00024 above the bench, and its C_G/C_C lies within 0.8% of the bench's. `tests/test_coupling_assertion.py` repeats the comparison at ff_hot, VIN 1.8 V and 10 mA on every test run and holds C_G/C_C within 10%, which a factor of 2 in either capacitance would break.
+The tool's figures come from `make coupling` and the bench's from `signoff sim signoff/dldo10m.toml coupling`, both on the same extraction of this cell. At these three points the tool reads up to 0.0003 above the bench. With the first-cut power stage (64 fingers, 16 units) it read 0.00004 to 0.00024 above the bench over the 24 points, and its C_G/C_C lay within 0.8% of the bench's. With M1 at 1,180 um the least point moved from VIN 1.8 V to VIN 1.2 V, where M1 at 10 mA is in triode and its gate capacitance larger. `tests/test_coupling_assertion.py` repeats the comparison at ff_hot, VIN 1.8 V and 10 mA on every test run and holds C_G/C_C within 10%, which a factor of 2 in either capacitance would break.

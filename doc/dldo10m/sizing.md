@@ -1,0 +1,90 @@
+# Sizing
+
+`kealdosizer size` turns the specification, the device tables, the CT comparator's measured table and the loop model into the sizes of the block. It writes `build/NAME/sizes.json`, from which `make` builds the netlists and layouts, and the prediction sheet `build/NAME/prediction.csv`, which the agreement rows of the later benches read. A specification that the model cannot meet is refused, unless each unmet row is named on the command line.
+
+```
+.venv/bin/python -m kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g
+```
+
+## What it sizes
+
+The coarse law is law (g) with the parameters that the coarse-law study chose (Feasibility of dldo10m, section "Chosen law"). The solver sizes the rest.
+
+| Size | How it is chosen |
+|---|---|
+| M1 fingers | 10 um fingers at the specification's least length. The fewest fingers that hold G at least 0.3 V above VSS at the full load at ss and the lowest VIN (design review N3) set the least width. If the droop row, with a 10% margin, is not met there, `scipy.optimize.minimize_scalar` (bounded, at most 12 steps) searches up to three times that width for the least worst droop, and `scipy.optimize.brentq` then finds the fewest fingers that meet the row with its margin, or without it, where the least droop allows. |
+| C_C units | the fewest 25 um MIM units that fill a whole array and hold the coupling row at every point and at the step's low load and the full load, with the MIM at its corner and 0.002 above the limit |
+| large branch | the full load current |
+| small branches, detector, clamp | as the study chose |
+| fine packet | the largest that keeps the ripple row with 10% margin at the ripple loads and the least load, at most the 0.1 pC with which the study validated the loop |
+| bleeder | the fewest 0.5 um (L 0.5 um) that sink 1.1 times M1's leakage beyond the least load with B at 1.2 V, at every point |
+
+The objective is the area of M1 and C_C, both of which grow with the width, plus the quiescent current. No size that the solver chooses changes the quiescent current in the model, since the CT comparators run at the bias that `make characterise` measured, so the weight on it does not enter the choice. The search has fixed bounds and step counts and draws nothing at random, and two runs give the same sizes.
+
+The wiring allowance comes from the first-cut power stage's extraction. G to other nets, which lowers the coupling, is scaled per finger. G to VOUT, which raises it, is held at the first cut's 971 fF, because it grows more slowly than the finger count (1,224 fF at 118 fingers).
+
+## Rows
+
+Each row is judged at all 12 corner and VIN points of the specification. Droop, the opposite-bound margin and recovery come from the loop model on the full load step and on partial steps of a tenth to a fifth, half to all, and the step's low load to a tenth of the full load, each up and back with 1 us windows.
+
+| Row | Limit | Figure |
+|---|---|---|
+| `droop` | the specification's droop | worst droop of the full step |
+| `opposite_margin` | above 0 | least distance to the far bound on every edge |
+| `recovery` | the specification's recovery | longest recovery on every edge |
+| `coupling` | the specification's coupling efficiency | least C_C/(C_C + C_G) from the tables and the wiring allowance |
+| `ripple` | the specification's ripple | twice the VOUT step of one fine packet, at the ripple loads and the least load |
+| `gate_voltage` | 0.3 V | G at the full load at ss and the lowest VIN |
+| `leakage_onto_g` | 30% of the packet charge times f_CLK | not evaluated, since the coarse pump's off devices are not drawn yet |
+
+A row that is not met and not named with `--accept-unmet` makes the command exit with status 1, print each row with its best figure and its point, and write no files. Named rows are written into `sizes.json` as unmet, and the prediction sheet lists them on every line. A row that cannot be evaluated counts as unmet.
+
+## Files
+
+`sizes.json` holds the power stage as the layout reads it (`m1_length_um`, `m1_width_um`, `cc_farad` at the nominal corner), the finger and unit counts, the control of the chosen law with the sized packet and bleeder, and every row with its value, limit, point, margin and whether it is met.
+
+| Column of `prediction.csv` | Meaning |
+|---|---|
+| `point` | corner and VIN |
+| `droop_mv` | droop of the full step |
+| `recovery_ns` | the longer recovery of the full step's two edges |
+| `rise_after_fall_mv` | rise of VOUT after the full load falls |
+| `least_opposite_margin_mv` | least opposite-bound margin over every step and edge |
+| `longest_recovery_ns` | longest recovery over every step and edge |
+| `comparator_current_ua` | the two CT comparator pairs at their measured resting current |
+| `quiescent_ua` | that current plus 20 uA, the quiescent budget of the parts not drawn yet |
+| `unmet_rows` | the rows written as unmet |
+
+## dldo10m
+
+The figures below come from the `make` run of this change (`kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7`, 142 s).
+
+| Size | Value |
+|---|---|
+| M1 | 118 fingers of 10 um, 1,180 um at L 0.35 um |
+| C_C | 20 units, 25.30 pF nominal, a 4 by 5 array |
+| large branch | 10 mA |
+| fine packet | 0.1 pC |
+| bleeder | 6 um at L 0.5 um |
+
+| Row | Value | Point | Met |
+|---|---|---|---|
+| droop | 245.7 mV | ss_hot, VIN 1.8 V | no |
+| opposite_margin | -19.46 mV | ss_hot, VIN 1.2 V, fall from a tenth of the load | no |
+| recovery | 297.6 ns | ss_hot, VIN 1.8 V, fall from a tenth of the load | yes |
+| coupling | 0.9025 | ff_cold, VIN 1.2 V, 10 mA | yes |
+| ripple | 1.92 mV | ss_cold, VIN 1.2 V, 10 uA | yes |
+| gate_voltage | 0.3008 V | ss_cold, VIN 1.2 V, 10 mA | yes |
+| leakage_onto_g | not evaluated | | no |
+
+The fewest fingers for the gate voltage also gave the least droop of the widths that the search tried, so the droop row, out of reach with the measured comparator, leaves M1 at the N3 width. After extraction signoff's coupling bench read 0.9032 at ff_cold, VIN 1.2 V, 10 mA on this power stage, and the coupling assertion on the same extraction 0.9035 (`make coupling`).
+
+The three unmet rows are named in the Makefile (`ACCEPT_UNMET`) and are rows of `signoff/pending` with these figures.
+
+## A 2 mA variant
+
+`tests/cases/dldo2m.yaml` is the specification with a 2 mA full load, step and ripple load. The same code sizes it with M1 of 24 fingers and C_C of 4 units, with a droop of 124.0 mV at ss_hot, VIN 1.2 V, which meets the row. Its recovery (939 ns at ss_hot, VIN 1.8 V, on the fall of the full step) and opposite-bound margin (-12.68 mV) do not. The figures come from one run of `kealdosizer size dldo2m` on that file with every row accepted. `tests/test_solver.py` checks that its M1 and C_C come out smaller than those of dldo10m.
+
+## Run time
+
+The solver for dldo10m took a median of 518.6 s of wall time on one core (496 s and 541 s in two runs of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 1` pinned to one processor), against the goal of 60 s. One ngspice start that loads the combined models and quits, timed in turn with it on the same processor, took a median of 12.7 s, so the solver took 41.1 such starts (38.5 to 43.7 pair by pair). Both are whole-process times. Most of the time goes into the loop-model runs, 12 points for each width that the search tries and four steps up and back at each point for the final rows. With 7 workers the same solve took 142 s in the `make` run above. The missed goal is a row of `signoff/pending`.
