@@ -38,7 +38,7 @@ DROOP_WINDOW_S = 200e-9
 STEP_START_S = 20e-9
 WINDOW_S = 1e-6
 MOST_FINGERS = 400
-# the largest fine packet with which the coarse-law study validated the loop
+# the fine packet with which the coarse-law study ran the loop, used as the largest
 LARGEST_PACKET_C = 0.1e-12
 MOST_UNITS = 64
 

@@ -16,7 +16,7 @@ The coarse law is law (g) with the parameters that the coarse-law study chose (F
 | C_C units | the fewest 25 um MIM units that fill a whole array and hold the coupling row at every point and at the step's low load and the full load, with the MIM at its corner and 0.002 above the limit |
 | large branch | the full load current |
 | small branches, detector, clamp | as the study chose |
-| fine packet | the largest that keeps the ripple row with 10% margin at the ripple loads and the least load, at most the 0.1 pC with which the study validated the loop |
+| fine packet | the largest that keeps the ripple row with 10% margin at the ripple loads and the least load, at most the 0.1 pC with which the coarse-law study ran the loop |
 | bleeder | the fewest 0.5 um (L 0.5 um) that sink 1.1 times M1's leakage beyond the least load with B at 1.2 V, at every point |
 
 The objective is the area of M1 and C_C, both of which grow with the width, plus the quiescent current. No size that the solver chooses changes the quiescent current in the model, since the CT comparators run at the bias that `make characterise` measured, so the weight on it does not enter the choice. The search has fixed bounds and step counts and draws nothing at random, and two runs give the same sizes.
