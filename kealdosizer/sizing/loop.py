@@ -82,7 +82,7 @@ class Control:
     slope_node_f: float = 50e-15
     slope_factor: float = 1.3
 
-    # Rail flag, with hysteresis, and the stop of the small up branch. The flag is also set while the M1 replica
+    # Rail flag, with hysteresis, and the stop of both up branches. The flag is also set while the M1 replica
     # carries less than rail_current_a (cleared at twice it), since M1 is then off long before G nears VIN at
     # the cold corners. Zero leaves the flag to G alone.
     rail_margin_v: float = 0.03
@@ -305,6 +305,12 @@ class Simulation:
             return control.large_up_current_a
         return control.large_current_a
 
+    def small_current(self):
+        control = self.control
+        if self.subvt and control.small_subvt_current_a is not None:
+            return control.small_subvt_current_a
+        return control.small_current_a
+
     def comparator_delay(self, time):
         pairs = self.control.comparator_delays
         if not pairs:
@@ -320,11 +326,7 @@ class Simulation:
     def gate_current(self, time, state):
         vout, gate = state[0], state[1]
         control, vin = self.control, self.stage.vin_v
-        small = control.small_current_a
-        if self.subvt and control.small_subvt_current_a is not None:
-            small = control.small_subvt_current_a
-        if self.small_held:
-            small = 0.0
+        small = 0.0 if self.small_held else self.small_current()
         down = (self.large_current(gate, vout) if self.down_large else 0.0) + (small if self.down_small else 0.0)
         # the rail flag holds the up branches off while M1 is off (case C2)
         held = control.rail_stop and self.rail
@@ -554,9 +556,7 @@ class Simulation:
     def watch_small(self, time, direction):
         # The small branch runs while VOUT returns towards Vref more slowly than its distance over small_time_s,
         # and rests once it returns at twice that. Its own share of the slope, and the large branch's, are taken out.
-        small = self.control.small_current_a
-        if self.subvt and self.control.small_subvt_current_a is not None:
-            small = self.control.small_subvt_current_a
+        small = self.small_current()
         eta = self.loop.efficiency(self.stage.vin_v if direction > 0 else self.state[1], self.state[0])
         share = eta * small / self.stage.load_capacitance_f
         if self.down_large or self.up_large:

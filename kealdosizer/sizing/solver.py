@@ -10,10 +10,10 @@ from pathlib import Path
 
 from scipy.optimize import brentq, minimize_scalar
 
-from .. import coupling, kit
+from .. import coupling
 from ..devices import TableError, Tables
 from . import loop
-from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM
+from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM, mim_farad, point_name
 
 # the coarse law that the coarse-law study chose (Feasibility of dldo10m, section "Chosen law")
 CHOSEN_LAW = dict(law="slope_regulated", regulation_band_v_per_s=0.5e6, turn_off_delay_s=0.1e-9,
@@ -28,7 +28,7 @@ BLEEDER_STEP_UM = 0.5
 # scaled per finger.
 WIRING_OUTPUT_F = 0.971e-12
 WIRING_REST_PER_FINGER_F = 0.041e-12 / 64
-# the coupling bench reads up to 0.00024 below the tool's ratio on the same extraction
+# the coupling bench read up to 0.0003 below the coupling assertion on the same extraction (64 and 118 fingers)
 COUPLING_ALLOWANCE = 0.002
 GATE_HEADROOM_V = 0.3
 BLEEDER_GATE_MAX_V = 1.2
@@ -90,11 +90,6 @@ class Result:
     refused: list = field(default_factory=list)
 
 
-def point_name(point):
-    process, temperature, vin = point
-    return f"{process}_{'hot' if temperature > 27 else 'cold'} VIN {vin:g} V"
-
-
 def valid_units(most=MOST_UNITS):
     """Unit counts that fill a C_C array of at least two columns and at most 2:1."""
     found = set()
@@ -103,11 +98,6 @@ def valid_units(most=MOST_UNITS):
             if rows * columns <= most:
                 found.add(rows * columns)
     return sorted(found)
-
-
-def mim_farad(units, process):
-    area, offset = kit.mim_parameters(CAPACITOR_CORNERS[process])
-    return units * area * (MIM_UNIT_SIDE_UM + offset) ** 2
 
 
 def stage_for(point, fingers, units, length_um, load_capacitance_f):
@@ -129,16 +119,16 @@ def gate_voltage(tables, point, fingers, length_um, load_a, vout_v):
 
 
 def least_fingers_for_headroom(tables, points, length_um, load_a, vout_v):
-    """Fewest fingers that hold G at least GATE_HEADROOM_V above VSS at the load, at every point given."""
-    def lowest(fingers):
-        return min(gate_voltage(tables, point, fingers, length_um, load_a, vout_v) for point in points)
+    """Fewest fingers that hold G at least GATE_HEADROOM_V above VSS at the load at every point given, else the most."""
     for fingers in range(1, MOST_FINGERS + 1):
+        # with too few fingers the current per finger lies beyond the tables
         try:
-            if lowest(fingers) >= GATE_HEADROOM_V:
-                return fingers, lowest(fingers)
+            if min(gate_voltage(tables, point, fingers, length_um, load_a, vout_v) for point in points) >= \
+                    GATE_HEADROOM_V:
+                return fingers
         except TableError:
             continue
-    return None, lowest(MOST_FINGERS)
+    return MOST_FINGERS
 
 
 def coupling_points(tables, fingers, units, length_um, points, loads, vout_v):
@@ -203,7 +193,6 @@ def _run(job):
     folder, point, fingers, units, length_um, load_capacitance_f, control, steps, window = job
     if _tables is None:
         _tables = Tables(folder)
-    started = time.process_time()
     result = {"point": list(point)}
     try:
         model = loop.Loop(_tables, stage_for(point, fingers, units, length_um, load_capacitance_f),
@@ -221,7 +210,6 @@ def _run(job):
         result["figures"] = figures
     except loop.LoopError as error:
         result["error"] = str(error)
-    result["cpu_s"] = time.process_time() - started
     return result
 
 
@@ -234,8 +222,9 @@ class Solver:
         self.workers = workers or os.cpu_count() or 1
         self.points = [(point.process, point.temperature_c, point.vin_v) for point in spec.corner_points]
         self.length = max(spec.power_device.length_min_um, 0.35)
+        self.headroom_points = [point for point in self.points
+                                if point[0] == "ss" and point[2] == spec.supply.vin_min_v] or self.points
         self.evaluations = 0
-        self.cpu_s = 0.0
         self.droops = {}
 
     def control(self, point, **extra):
@@ -250,7 +239,6 @@ class Solver:
         else:
             with Pool(self.workers) as pool:
                 results = pool.map(_run, jobs, chunksize=1)
-        self.cpu_s += sum(result["cpu_s"] for result in results)
         return results
 
     def units_for(self, fingers):
@@ -259,12 +247,12 @@ class Solver:
         return least_units(self.tables, fingers, self.length, self.points, loads, spec.output.vout_v,
                            spec.coupling.efficiency_min + COUPLING_ALLOWANCE)
 
-    def droop(self, fingers, extra):
+    def droop(self, fingers):
         """Worst droop of the full load step over every point, and its point."""
         if fingers in self.droops:
             return self.droops[fingers]
         units = self.units_for(fingers)
-        extra = dict(extra, bleeder_width_um=bleeder_width(self.tables, self.points, fingers, units, self.length,
+        extra = dict(bleeder_width_um=bleeder_width(self.tables, self.points, fingers, units, self.length,
                                                            self.spec, CHOSEN_LAW),
                      bleeder_length_um=BLEEDER_LENGTH_UM, fine_packet_c=LARGEST_PACKET_C)
         step = (("droop", self.spec.load_step.low_a, self.spec.load_step.high_a),)
@@ -281,24 +269,24 @@ class Solver:
         self.droops[fingers] = found
         return found
 
-    def choose_fingers(self, least, extra):
+    def choose_fingers(self, least):
         """Fewest fingers that meet the droop row with margin, else without it, else the fingers of the least droop."""
         spec = self.spec
         goals = (spec.load_step.droop_max_v * (1 - MARGIN), spec.load_step.droop_max_v)
-        if self.droop(least, extra)[0] <= goals[0]:
+        if self.droop(least)[0] <= goals[0]:
             return least
-        minimize_scalar(lambda value: self.droop(int(round(value)), extra)[0], bounds=(least, max(3 * least, least + 8)),
+        minimize_scalar(lambda value: self.droop(int(round(value)))[0], bounds=(least, max(3 * least, least + 8)),
                         method="bounded", options={"xatol": 1.0, "maxiter": WIDTH_STEPS})
         best = min(self.droops, key=lambda fingers: (self.droops[fingers][0], fingers))
         for goal in goals:
             if self.droops[best][0] > goal:
                 continue
-            if self.droop(least, extra)[0] <= goal:
+            if self.droop(least)[0] <= goal:
                 return least
-            edge = brentq(lambda value: self.droop(int(round(value)), extra)[0] - goal, least, best, xtol=1.0,
+            edge = brentq(lambda value: self.droop(int(round(value)))[0] - goal, least, best, xtol=1.0,
                           maxiter=WIDTH_STEPS)
             fingers = int(math.ceil(edge))
-            while self.droop(fingers, extra)[0] > goal and fingers < best:
+            while self.droop(fingers)[0] > goal and fingers < best:
                 fingers += 1
             return fingers
         return best
@@ -312,13 +300,8 @@ class Solver:
             raise SolverError(f"no row named {', '.join(unknown)}; the rows are {', '.join(ROWS)}")
 
         # gate headroom at the full load, ss and the lowest VIN
-        headroom_points = [point for point in self.points
-                           if point[0] == "ss" and point[2] == spec.supply.vin_min_v] or self.points
-        least, _ = least_fingers_for_headroom(self.tables, headroom_points, self.length, spec.load.max_a, vout)
-        least = least or MOST_FINGERS
-
-        extra = {}
-        fingers = self.choose_fingers(least, extra)
+        least = least_fingers_for_headroom(self.tables, self.headroom_points, self.length, spec.load.max_a, vout)
+        fingers = self.choose_fingers(least)
         units = self.units_for(fingers)
         bleeder = bleeder_width(self.tables, self.points, fingers, units, self.length, spec, CHOSEN_LAW)
 
@@ -369,11 +352,8 @@ class Solver:
         step, point, load = largest_step
         rows.append(Row("ripple", 2 * packet * step, spec.ripple.max_v, "max",
                         f"{point_name(point)}, {load * 1e6:g} uA"))
-        gates = [(gate_voltage(self.tables, point, fingers, self.length, spec.load.max_a, spec.output.vout_v), point)
-                 for point in self.points if point[0] == "ss" and point[2] == spec.supply.vin_min_v] or [
-                 (gate_voltage(self.tables, point, fingers, self.length, spec.load.max_a, spec.output.vout_v), point)
-                 for point in self.points]
-        gate, point = min(gates)
+        gate, point = min((gate_voltage(self.tables, point, fingers, self.length, spec.load.max_a,
+                                        spec.output.vout_v), point) for point in self.headroom_points)
         rows.append(Row("gate_voltage", gate, GATE_HEADROOM_V, "min", f"{point_name(point)}, {spec.load.max_a * 1e3:g} mA"))
         rows.append(Row("leakage_onto_g", math.nan, 0.3 * packet * CHOSEN_LAW["clock_hz"], "max", "ff_hot", False,
                         "the coarse pump's off devices are not drawn yet, so their leakage onto G is not known"))

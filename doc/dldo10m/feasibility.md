@@ -92,7 +92,7 @@ A smaller C_C lowers the tax that moving G takes from VOUT (fact 2 of the archit
 | 800 um | 0.214 V | 0.292 V | 248.6 mV | not run |
 | 1,000 um | 0.267 V | 0.383 V | 240.1 mV | 131.8 mV |
 
-The gate voltage is G at 10 mA with VOUT at 1.0 V. Design review N3 asks for at least about 0.3 V at ss and VIN 1.2 V, which 1,000 um gives at 125 C but not at -40 C. About 1,200 um gives it at both (0.304 V at ss_cold with 1,200 um, from the same calculation), or each down path is sized for full current with G at 0.15 V. A wider M1 also shortens the gate travel and lowers the droop. With M1 at 1,000 um the coupling row needs 16 units (efficiency 0.9025), so the two levers pull against each other. At 1,000 um and 16 units with a 1.5 ns delay the worst droop is 146.9 mV.
+The gate voltage is G at 10 mA with VOUT at 1.0 V. Design review N3 asks for at least about 0.3 V at ss and VIN 1.2 V, which 1,000 um gives at 125 C but not at -40 C. About 1,200 um gives it at both (0.304 V at ss_cold with 1,200 um, from `kealdosizer.sizing.study.gate_voltage` run on its own at this commit, not by `make study`), or each down path is sized for full current with G at 0.15 V. A wider M1 also shortens the gate travel and lowers the droop. With M1 at 1,000 um the coupling row needs 16 units (efficiency 0.9025), so the two levers pull against each other. At 1,000 um and 16 units with a 1.5 ns delay the worst droop is 146.9 mV.
 
 ### Detector lag, band and up current
 

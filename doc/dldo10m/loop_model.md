@@ -104,7 +104,7 @@ The fine-packet step is checked against charge conservation at G and VOUT, and t
 
 In the C2 run with the rail stop the clamp steers B, charging it while VOUT falls slowly and discharging it while VOUT falls fast, and B peaks at 1.19 V. VOUT still reaches VrefL in a later cycle, and its lowest point comes about 1 us after the edge. With the `rail` flag also set by the M1 replica below 10 uA, as in the coarse-law study, G stays at 0.758 V and VOUT falls to 0.959 V, still below VrefL. The runs are those of `tests/test_loop_model.py` and one run with `rail_current_a` of 10 uA added.
 
-On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V, with a 2 ns comparator delay and the default settings, the other laws give a droop of 415 mV for law (a), which crosses VrefH and cycles, 285 mV for law (c), whose stop fires as soon as its blanking ends because VOUT already falls more slowly than eta I_L / C_L (design review C1), and 396 mV for the slope branches at K 60 pF from a 30 nA idle (design review N1). These are single runs of the present model. An earlier version of the model gave 406 mV for law (c), and the difference was not traced. The coarse-law study (`doc/dldo10m/feasibility.md`) runs every law at every point.
+On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V, with a 2 ns comparator delay and the default settings, the other laws give a droop of 415 mV for law (a), which crosses VrefH and cycles, 285 mV for law (c), whose stop fires as soon as its blanking ends because VOUT already falls more slowly than eta I_L / C_L (design review C1), and 396 mV for the slope branches at K 60 pF from a 30 nA idle (design review N1). These are single runs of the present model, made with `Loop.simulate` from Python and not by a test or a make target. An earlier version of the model gave 406 mV for law (c), and the difference was not traced. The coarse-law study (`doc/dldo10m/feasibility.md`) runs every law at every point.
 
 ## Timing
 

@@ -57,7 +57,7 @@ A row that is not met and not named with `--accept-unmet` makes the command exit
 
 ## dldo10m
 
-The figures below come from the `make` run of this change (`kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7`, 142 s).
+The figures below come from one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7` on this change (142 s). The `make` step of the CI run of this change gave the same sizes and rows in 151 s.
 
 | Size | Value |
 |---|---|
@@ -87,4 +87,4 @@ The three unmet rows are named in the Makefile (`ACCEPT_UNMET`) and are rows of 
 
 ## Run time
 
-The solver for dldo10m took a median of 518.6 s of wall time on one core (496 s and 541 s in two runs of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 1` pinned to one processor), against the goal of 60 s. One ngspice start that loads the combined models and quits, timed in turn with it on the same processor, took a median of 12.7 s, so the solver took 41.1 such starts (38.5 to 43.7 pair by pair). Both are whole-process times. Most of the time goes into the loop-model runs, 12 points for each width that the search tries and four steps up and back at each point for the final rows. With 7 workers the same solve took 142 s in the `make` run above. The missed goal is a row of `signoff/pending`.
+The solver for dldo10m took a median of 518.6 s of wall time on one core (496 s and 541 s in two runs of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 1` pinned to one processor), against the goal of 60 s. One ngspice start that loads the combined models and quits, timed in turn with it on the same processor, took a median of 12.7 s, so the solver took 41.1 such starts (38.5 to 43.7 pair by pair). Both are whole-process times. Most of the time goes into the loop-model runs, 12 points for each width that the search tries and four steps up and back at each point for the final rows. With 7 workers the same solve took 142 s in the run above. The missed goal is a row of `signoff/pending`.
