@@ -97,10 +97,9 @@ def size(design, spec_path=None, accept=(), jobs=None, root=Path(".")):
         return 1
     out = root / "build" / design
     solver.write(found, out)
-    accepted = [name for name in found.unmet]
     print(f"M1 {found.sizes['m1_fingers']} fingers of {solver.FINGER_UM:g} um, C_C {found.sizes['mim_units']} units; "
           f"{found.evaluations} loop-model evaluations in {found.seconds:.0f} s"
-          + (f"; written with unmet rows {', '.join(accepted)}" if accepted else ""))
+          + (f"; written with unmet rows {', '.join(found.unmet)}" if found.unmet else ""))
     return 0
 
 
