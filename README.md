@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the package with its pinned dependencies, sizes `dldo10m` from `specs/dldo10m.yaml` (151 s on 8 cores in the CI run of this change) and builds every netlist and layout of it into `build/dldo10m/` (the netlists of the power stage and the CT comparator, and the power stage's layout). `make test` runs the unit tests.
+`make` creates `.venv`, installs the package with its pinned dependencies, sizes `dldo10m` from `specs/dldo10m.yaml` (151 s and 130 s on 8 cores in the CI runs of b56298d and 3aba535) and builds every netlist and layout of it into `build/dldo10m/` (the netlists of the power stage and the CT comparator, and the power stage's layout). `make test` runs the unit tests.
 
 | Command | Does |
 |---|---|

@@ -57,7 +57,7 @@ A row that is not met and not named with `--accept-unmet` makes the command exit
 
 ## dldo10m
 
-The figures below come from one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7` on this change (142 s). The `make` step of the CI run of this change gave the same sizes and rows in 151 s.
+The figures below come from one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7` on this change (142 s). The `make` step of the CI runs of b56298d and 3aba535 gave the same sizes and rows in 151 s and 130 s.
 
 | Size | Value |
 |---|---|
