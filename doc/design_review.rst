@@ -1,14 +1,14 @@
 Design review
 =============
 
-This page keeps the failing cases that the design reviews of the dldo10m plan found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews and cases S1 and S2 from the second. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
+This page keeps the failing cases that the design reviews of the dldo10m architecture found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews and cases S1 and S2 from the second. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
 
 First reviews
 -------------
 
-Three reviews of the first plan each worked from the requirements and the plan alone. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one against the budgets. They worked concrete cases with small ngspice decks of the real ``pfet_01v8_lvt`` and reduced loop models, in which the comparators are pure delays, the pumps are clamped current sources and the fine loop is left out unless a case says otherwise. Findings that more than one review made are merged, and no requirement was eased.
+Three reviews of the first form of the architecture each worked from the requirements and the architecture alone. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one against the budgets. They worked concrete cases with small ngspice decks of the real ``pfet_01v8_lvt`` and reduced loop models, in which the comparators are pure delays, the pumps are clamped current sources and the fine loop is left out unless a case says otherwise. Findings that more than one review made are merged, and no requirement was eased.
 
-The rules are those of the architecture. One fix of the first reviews did not hold. A coarse branch stopped at the VOUT turning point by a slope detector, given for R1 and R5, still overshoots on partial load steps (case S1 below). The architecture now leaves the coarse law to the loop-model study (section "Coarse law"), so the rows of R1 and R5 keep only the parts of their fixes that still stand and say which part was replaced.
+The rules are those of Architecture of dldo10m. One fix of the first reviews did not hold. A coarse branch stopped at the VOUT turning point by a slope detector, given for R1 and R5, still overshoots on partial load steps (case S1 below). The coarse law was then left to the loop-model study, whose choice Architecture of dldo10m now gives (section "Coarse law"), so the rows of R1 and R5 keep only the parts of their fixes that still stand and say which part was replaced.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The rules are those of the architecture. One fix of the first reviews did not ho
    * - R1
      - A coarse pump stopped at re-entry into the deadzone leaves excess charge on the floating gate. At ss_cold, VIN 1.2 V, 3 mA and a 2 ns delay, VOUT dips to 0.839 V, rebounds to 1.058 V and then cycles between 0.76 V and 1.06 V. At tt_hot, VIN 1.8 V, with M1 saturated, the first peak is 1.19 V even with an instant stop and 1.43 V with a 2 ns turn-off delay. No pump current met both 180 mV of droop and no crossing.
      - blocks droop, recovery, no_deadzone_crossing and the limit-cycle rows
-     - The small branch finishes each event with its current times its turn-off delay below C_C times 10 mV. The loop model carries the turn-off delays, and the solver holds a margin to the opposite bound at all 12 points. The reviews' slope-detector stop of the large branch did not hold (S1), and the coarse law is now left to the loop-model study (the architecture, section "Coarse law").
+     - The small branch finishes each event with its current times its turn-off delay below C_C times 10 mV. The loop model carries the turn-off delays, and the solver holds a margin to the opposite bound at all 12 points. The reviews' slope-detector stop of the large branch did not hold (S1), and the coarse law is now left to the loop-model study (Architecture of dldo10m, section "Coarse law").
      - the coarse-law study's runs at every point and ``tests/test_coarse_law.py`` at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V, the solver's opposite-bound row (``plan:size:opposite_margin``), the partial steps of ``plan:case:s1_large_branch_turn_off``, then the load_step bench at every corner (``plan:bench:load_step``) for ``dldo10m:spec:droop``, ``dldo10m:spec:recovery`` and ``dldo10m:spec:no_deadzone_crossing``
    * - R2
      - Sizing at ss_cold alone misses the worst droop. At 125 C the gate travels 0.6 V to 0.8 V instead of 0.48 V, and at VIN 1.8 V the droop adds no current through VDS. The L 0.5 um point gives 161 mV at ss_cold but 216 mV at ss_hot, VIN 1.8 V.
@@ -30,7 +30,7 @@ The rules are those of the architecture. One fix of the first reviews did not ho
      - The solver evaluates droop, overshoot and coupling at all 12 corner and VIN points. The first cut is L 0.35 um, W 640 um.
      - the device tables in ``tables/`` (``make tables``), which hold ``pfet_01v8_lvt`` at tt, ss and ff and at -40, 27 and 125 C for the 12-point solver to read, then the solver's droop row at all 12 points in ``kealdosizer size`` (``tests/test_solver.py``, ``plan:size:droop``) and load_step at ss_hot and tt_hot first (``plan:bench:load_step``, ``dldo10m:spec:droop``)
    * - R3
-     - The coupling row fails at the plan's points at 10 mA, VIN 1.8 V, where M1 is saturated and its gate-drain capacitance small. L 0.5 um with 22 pF gives 0.884 to 0.890, and L 0.35 um with 12 pF gives 0.899 to 0.903. The MIM at its low corner (ff) is 0.874 of nominal.
+     - The coupling row fails at the points that the architecture first proposed, at 10 mA, VIN 1.8 V, where M1 is saturated and its gate-drain capacitance small. L 0.5 um with 22 pF gives 0.884 to 0.890, and L 0.35 um with 12 pF gives 0.899 to 0.903. The MIM at its low corner (ff) is 0.874 of nominal.
      - blocks coupling_efficiency
      - C_G is taken from the tables with M1 in saturation, plus a parasitic allowance checked against extraction. The worst point is 10 mA at VIN 1.8 V with the capacitance low. The first cut is C_C 20 pF.
      - the coupling bench ``benches/dldo10m/coupling.sp`` in ``signoff run signoff/dldo10m.toml``, at the six corners, VIN 1.2 V and 1.8 V, 100 uA and 10 mA on the extracted power stage. Row coupling_efficiency is met, lowest 0.9314 at ff_hot and ff_cold with 10 mA and VIN 1.8 V in the CI run of commit dfe9688. With the solver's sizes (M1 1,180 um, 20 units) it is met at 0.9032, lowest at ff_cold with 10 mA and VIN 1.2 V (``signoff sim signoff/dldo10m.toml coupling``), and the solver holds the coupling row at every point with an allowance from the extraction. The planted fault ``cc_quarter_coupling`` in ``signoff/dldo10m.toml`` fails the same row.
@@ -42,7 +42,7 @@ The rules are those of the architecture. One fix of the first reviews did not ho
    * - R5
      - After the 10 to 0.1 mA edge VOUT falls only at the load current (about 1 mV/ns). The up pump runs for 150 ns to 300 ns and overcharges G, and VOUT then falls through VrefL and cycles between 0.96 V and 1.09 V.
      - blocks recovery and no_deadzone_crossing
-     - The bleeder's clamp branch sinks current from VOUT after the peak until VOUT is back in the deadzone. The reviews' stop of the up pump at the VOUT peak by a slope detector did not hold (S1), and how the up branch stops is now part of the coarse law, left to the loop-model study (the architecture, section "Coarse law").
+     - The bleeder's clamp branch sinks current from VOUT after the peak until VOUT is back in the deadzone. The reviews' stop of the up pump at the VOUT peak by a slope detector did not hold (S1), and how the up branch stops is now part of the coarse law, left to the loop-model study (Architecture of dldo10m, section "Coarse law").
      - the falling edge of load_step with at least 1 us after the edge at ss_cold, VIN 1.2 V and tt_hot, VIN 1.8 V (``plan:bench:load_step``, ``plan:cell:bleeder``), for ``dldo10m:spec:recovery`` and ``dldo10m:spec:no_deadzone_crossing``
    * - R6
      - A live ``subvt`` flag clears as soon as the small branch raises M1 current, which turns the large branch on within the same light-load event. At tt_cold, 10 uA, from 0.965 V, VOUT overshoots to 1.116 V and makes 4 excursions in 4 us.
@@ -93,7 +93,7 @@ The rules are those of the architecture. One fix of the first reviews did not ho
 Second review
 -------------
 
-The second review worked from the plan and the specification alone. Both of its cases held for the plan. Case S1 was taken through a behavioural study of the coarse down path on the real power stage schematic. Case S2 depends on the control and the CT comparators, so it rests on the text of the architecture (section "Start-up and enable").
+The second review worked from the architecture and the specification alone. Both of its cases held for the architecture as it then stood. Case S1 was taken through a behavioural study of the coarse down path on the real power stage schematic. Case S2 depends on the control and the CT comparators, so it rests on the text of Architecture of dldo10m (section "Start-up and enable").
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The S1 figures at tt_hot come from ``OMP_NUM_THREADS=1 ngspice -b studies/second
 Control-law studies and the slope-branch review
 -----------------------------------------------
 
-Two behavioural studies of coarse-path laws on the first-cut power stage (C1 to C3) followed the second review, and the most promising law of them, always-on slope branches, went through one review of its own from the requirements and the whole plan (N1 to N5). The coarse-law study on the loop model (``make study``, reported in the Feasibility page) now covers these cases at all 12 corner and VIN points. Its chosen law is law (g), a fixed large branch switched by the load-compensated VOUT slope.
+Two behavioural studies of coarse-path laws on the first-cut power stage (C1 to C3) followed the second review, and the most promising law of them, always-on slope branches, went through one review of its own from the requirements and the whole architecture (N1 to N5). The coarse-law study on the loop model (``make study``, reported in the Feasibility page) now covers these cases at all 12 corner and VIN points. Its chosen law is law (g), a fixed large branch switched by the load-compensated VOUT slope.
 
 .. list-table::
    :header-rows: 1

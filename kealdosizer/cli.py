@@ -86,14 +86,24 @@ def coupling_assertion(design, root=Path(".")):
 
 
 def size(design, spec_path=None, accept=(), jobs=None, root=Path(".")):
-    design_spec = spec.load(spec_path or root / "specs" / f"{design}.yaml")
+    spec_path = spec_path or root / "specs" / f"{design}.yaml"
+    design_spec = spec.load(spec_path)
     if design_spec.block != design:
         raise solver.SolverError(f"the specification is of {design_spec.block}, not {design}")
-    found = solver.Solver(design_spec, root / "tables", root / characterise.TABLE, jobs).solve(accept)
+    never = solver.unjudged(accept)
+    if never:
+        print(f"kealdosizer: {design} not sized; {', '.join(never)} cannot be judged yet "
+              f"({solver.NOT_EVALUATED[never[0]]}); add --accept-unmet {' '.join([*accept, *never])} to write the "
+              f"best sizes with {'it' if len(never) == 1 else 'them'} marked unmet", file=sys.stderr)
+        return 1
+    found = solver.Solver(design_spec, root / "tables", root / characterise.TABLE, jobs, spec_path).solve(accept)
     for row in found.rows:
         print(solver.row_line(row))
     if found.refused:
-        print(f"kealdosizer: {design} not sized; unmet rows not accepted: {', '.join(found.refused)}", file=sys.stderr)
+        rows = [name for name in solver.ROWS if name in found.refused or name in accept]
+        print(f"kealdosizer: {design} not sized; unmet rows not accepted: {', '.join(found.refused)}; rerun with "
+              f"--accept-unmet {' '.join(rows)} to write the best sizes with these rows marked unmet, or see "
+              f"doc/dldo10m/sizing.md for what each row needs", file=sys.stderr)
         return 1
     out = root / "build" / design
     solver.write(found, out)
@@ -120,21 +130,54 @@ def coarse_law_study(design, jobs=None, only=None, root=Path(".")):
     return 0
 
 
+# the first-cut stage and coarse law, for the loop command where no sized design is given or found
+FIRST_CUT_LOOP = dict(law="valley", alpha=1.0, large_current_a=3e-3, small_current_a=50e-6, turn_off_delay_s=0.0)
+# settings that the model's messages name, and the flags that set them
+LOOP_FLAGS = {"large_current_a": "--large", "small_current_a": "--small", "turn_off_delay_s": "--turn-off",
+              "comparator_delay_s": "--delay", "duration_s": "--duration"}
+
+
+def loop_design(args, root):
+    """The stage and control settings that the loop command starts from: the sized design if there is one."""
+    path = Path(args.sizes) if args.sizes else root / "build" / "dldo10m" / "sizes.json"
+    point = (args.process, float(args.temperature), float(args.vin))
+    if args.first_cut or (not args.sizes and not path.is_file()):
+        return loop.Stage(*point), dict(FIRST_CUT_LOOP), "the first-cut stage"
+    table = sizes.load(path)
+    try:
+        fingers, units, control = table["m1_fingers"], table["mim_units"], dict(table["control"])
+        length = table["power_stage"]["m1_length_um"]
+    except (KeyError, TypeError) as error:
+        raise sizes.SizesError(f"{path}: not written by kealdosizer size ({error} missing)") from error
+    design = spec.load(root / "specs" / f"{path.parent.name}.yaml")
+    stage = solver.stage_for(point, fingers, units, length, design.output.load_capacitance_f)
+    return stage, control, str(path)
+
+
 def load_step(args, root=Path(".")):
     number = coupling.spice_number
-    stage = loop.Stage(args.process, float(args.temperature), float(args.vin))
-    settings = dict(law=args.law, alpha=float(args.alpha), large_current_a=number(args.large),
-                    small_current_a=number(args.small), turn_off_delay_s=number(args.turn_off))
-    if args.delay == "measured":
-        control = loop.measured_control(args.process, float(args.temperature), float(args.vin),
-                                        table=root / characterise.TABLE, **settings)
-    else:
-        control = loop.Control(comparator_delay_s=number(args.delay), **settings)
+    stage, settings, source = loop_design(args, root)
+    given = dict(law=args.law, alpha=args.alpha and float(args.alpha), large_current_a=args.large and number(args.large),
+                 small_current_a=args.small and number(args.small),
+                 turn_off_delay_s=args.turn_off and number(args.turn_off))
+    settings.update({key: value for key, value in given.items() if value is not None})
+    try:
+        if args.delay == "measured":
+            control = loop.measured_control(stage.process, stage.temperature_c, stage.vin_v,
+                                            table=root / characterise.TABLE, **settings)
+        else:
+            control = loop.Control(comparator_delay_s=number(args.delay), **settings)
+        model = loop.Loop(Tables(root / "tables"), stage, control)
+        start, duration = 20e-9, number(args.duration)
+        trace = model.simulate(loop.Load.step(number(args.low), number(args.high), start), duration)
+        figures = loop.step_figures(trace, control, start, duration)
+    except loop.LoopError as error:
+        message = str(error)
+        for name, flag in LOOP_FLAGS.items():
+            message = message.replace(name, flag)
+        raise loop.LoopError(message) from error
+    print(f"design = {source}, M1 {stage.m1_width_um:g} um, C_C {stage.mim_f * 1e12:.2f} pF, {control.law}")
     print(f"comparator_delay_ns = {control.comparator_delay_s * 1e9:.3f}")
-    model = loop.Loop(Tables(root / "tables"), stage, control)
-    start, duration = 20e-9, number(args.duration)
-    trace = model.simulate(loop.Load.step(number(args.low), number(args.high), start), duration)
-    figures = loop.step_figures(trace, control, start, duration)
     print(f"droop_mv = {figures.droop_v * 1e3:.3f}")
     print(f"valley_ns = {(figures.valley_s - start) * 1e9:.3f}")
     print(f"highest_after_valley_v = {figures.highest_after_valley_v:.5f}")
@@ -154,6 +197,7 @@ def main(argv=None):
     command.add_argument("design")
     command = commands.add_parser("characterise", help="run the cell benches of the CT comparator")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    command.add_argument("--spec", help="measure only the corner points of this specification that the table lacks")
     command = commands.add_parser("size", help="size a design from its specification into build/DESIGN/sizes.json")
     command.add_argument("design")
     command.add_argument("--spec", help="specification file (default: specs/DESIGN.yaml)")
@@ -166,15 +210,18 @@ def main(argv=None):
     command.add_argument("--only", nargs="*", help="run only these cases")
     command = commands.add_parser("loop", help="one load step of the reduced-order loop model")
     command.add_argument("--process", default="tt")
-    command.add_argument("--temperature", default="27", help="Celsius")
+    command.add_argument("--temperature", default="125", help="Celsius")
     command.add_argument("--vin", default="1.8")
-    command.add_argument("--law", default="valley", choices=sorted(loop.LAWS))
-    command.add_argument("--alpha", default="1")
-    command.add_argument("--large", default="3m", help="large branch current")
-    command.add_argument("--small", default="50u", help="small branch current")
+    command.add_argument("--sizes", help="sizes written by kealdosizer size (default: build/dldo10m/sizes.json "
+                                          "where it exists, else the first-cut stage)")
+    command.add_argument("--first-cut", action="store_true", help="the first-cut stage and law (b), not the sizes")
+    command.add_argument("--law", choices=sorted(loop.LAWS), help="coarse law (default: that of the design)")
+    command.add_argument("--alpha")
+    command.add_argument("--large", help="large branch current")
+    command.add_argument("--small", help="small branch current")
     command.add_argument("--delay", default="measured",
                          help="CT comparator delay, or 'measured' for the table that make characterise writes")
-    command.add_argument("--turn-off", default="0", help="turn-off delay of the branches")
+    command.add_argument("--turn-off", help="turn-off delay of the branches, or the detector lag of law (g)")
     command.add_argument("--low", default="0.1m", help="load before the step")
     command.add_argument("--high", default="10m", help="load after the step")
     command.add_argument("--duration", default="1u")
@@ -191,6 +238,12 @@ def main(argv=None):
             return coarse_law_study(args.design, args.jobs, args.only)
         if args.command == "loop":
             load_step(args)
+            return 0
+        if args.command == "characterise" and args.spec:
+            points = [(point.process, point.temperature_c, point.vin_v) for point in spec.load(args.spec).corner_points]
+            added = characterise.characterise_points(Path("."), points, args.jobs)
+            print(f"{len(added)} points added to {characterise.TABLE}" if added else
+                  f"{characterise.TABLE} already holds every corner point of {args.spec}")
             return 0
         if args.command == "characterise":
             report = characterise.characterise(workers=args.jobs)

@@ -176,6 +176,23 @@ ORDERED = (
     ("mismatch.passing_min", "mismatch.samples"),
 )
 
+# Keys that name a point inside the range of two other keys, each range with its unit and its points. A list key
+# stands for each of its entries.
+POINTS = (
+    ("supply.vin_min_v", "supply.vin_max_v", "V", ("mismatch.vin_v",)),
+    ("load.min_a", "load.max_a", "A", (
+        "load_step.low_a", "load_step.high_a", "quiescent.at_load_a", "ripple.at_load_a",
+        "limit_cycle.free_from_a", "limit_cycle.free_to_a", "stretch.efficiency_from_load_a",
+    )),
+)
+
+# Voltages that must lie strictly below another, each with the reason.
+BELOW = (
+    ("output.vout_v", "supply.vin_min_v", "an LDO cannot regulate above its input"),
+    ("output.deadzone_high_v", "supply.vin_min_v", "VOUT cannot reach a deadzone bound at or above its input"),
+    ("load_step.droop_max_v", "output.vout_v", "a droop of that size takes VOUT to ground"),
+)
+
 
 def load(path):
     path = Path(path)
@@ -282,24 +299,34 @@ def _check(spec, path):
         if low > high:
             raise _error(path, low_key, f"{low:g} is above {high_key} {high:g}")
 
-    # load points
-    points = [(key, _get(spec, key)) for key in ("load_step.low_a", "load_step.high_a", "quiescent.at_load_a")]
-    points += [(f"ripple.at_load_a[{index}]", current) for index, current in enumerate(spec.ripple.at_load_a)]
-    for key, current in points:
-        if not spec.load.min_a <= current <= spec.load.max_a:
-            raise _error(
-                path, key,
-                f"{current:g} A is outside load.min_a to load.max_a, {spec.load.min_a:g} to {spec.load.max_a:g} A",
-            )
+    # points inside a range
+    for low_key, high_key, unit, keys in POINTS:
+        low, high = _get(spec, low_key), _get(spec, high_key)
+        for key, value in _points(spec, keys):
+            if not low <= value <= high:
+                raise _error(
+                    path, key,
+                    f"{value:g} {unit} is outside {low_key} to {high_key}, {low:g} to {high:g} {unit}",
+                )
 
-    # output against deadzone and input
+    # output against deadzone
     vout = spec.output.vout_v
     if not spec.output.deadzone_low_v < vout:
         raise _error(path, "output.deadzone_low_v", f"{spec.output.deadzone_low_v:g} must be below output.vout_v {vout:g}")
     if not vout < spec.output.deadzone_high_v:
         raise _error(path, "output.deadzone_high_v", f"{spec.output.deadzone_high_v:g} must be above output.vout_v {vout:g}")
-    if vout >= spec.supply.vin_min_v:
-        raise _error(
-            path, "output.vout_v",
-            f"{vout:g} is not below supply.vin_min_v {spec.supply.vin_min_v:g}, and an LDO cannot regulate above its input",
-        )
+
+    # voltages below another
+    for key, limit_key, reason in BELOW:
+        value, limit = _get(spec, key), _get(spec, limit_key)
+        if value >= limit:
+            raise _error(path, key, f"{value:g} is not below {limit_key} {limit:g}, and {reason}")
+
+
+def _points(spec, keys):
+    for key in keys:
+        value = _get(spec, key)
+        if isinstance(value, tuple):
+            yield from ((f"{key}[{index}]", entry) for index, entry in enumerate(value))
+        else:
+            yield key, value

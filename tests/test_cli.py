@@ -47,3 +47,45 @@ def test_garbled_sizes_fail(project, monkeypatch, capsys):
     monkeypatch.chdir(project)
     assert cli.main(["build", "dldo10m"]) == 1
     assert "YAML" in capsys.readouterr().err
+
+
+def test_package_build_stays_out_of_the_design_outputs(root):
+    # make installs the package before it builds the design, so a clone that has been made shows what pip leaves
+    assert (root / ".venv").is_dir(), "run make first"
+    assert not (root / "build" / "lib").exists()
+    assert not list((root / "build").glob("bdist.*"))
+
+
+# the loop command
+
+def test_loop_takes_the_sized_design(root, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    sized = json.loads((root / "build" / "dldo10m" / "sizes.json").read_text())
+    assert cli.main(["loop", "--duration", "100n"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith(f"design = build/dldo10m/sizes.json, M1 {sized['power_stage']['m1_width_um']:g} um")
+    assert f", {sized['control']['law']}\n" in out.splitlines(keepends=True)[0]
+    assert cli.main(["loop", "--duration", "100n", "--first-cut"]) == 0
+    assert capsys.readouterr().out.startswith("design = the first-cut stage, M1 640 um, C_C 20.24 pF, valley")
+
+
+def test_loop_messages_name_the_flags(root, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    assert cli.main(["loop", "--first-cut", "--law", "slope_regulated"]) == 1
+    assert "(--turn-off) above zero" in capsys.readouterr().err
+    assert cli.main(["loop", "--large=-1m"]) == 1
+    assert "--large must not be negative" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"m1_fingers": 118}\n', "power_stage"),
+    (json.dumps(FIRST_CUT), "not written by kealdosizer size"),
+    ('{"power_stage": [\n', "YAML"),
+])
+def test_loop_with_garbled_sizes_fails(tmp_path, root, monkeypatch, capsys, text, message):
+    garbled = tmp_path / "dldo10m" / "sizes.json"
+    garbled.parent.mkdir()
+    garbled.write_text(text)
+    monkeypatch.chdir(root)
+    assert cli.main(["loop", "--sizes", str(garbled)]) == 1
+    assert message in capsys.readouterr().err

@@ -275,6 +275,18 @@ def test_start_outside_the_deadzone(tables):
         model.simulate(loop.Load.step(1e-3, 1e-3), 100e-9, vout_v=1.9)
 
 
+@pytest.mark.parametrize("vout, accepted", [
+    (-1e-3, False), (0.0, False), (1e-3, True), (1.799, True), (1.8, False), (1.801, False)])
+def test_start_at_the_ends_of_the_input_range(tables, vout, accepted):
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control(law="valley"))
+    if accepted:
+        trace = model.simulate(loop.Load.step(1e-3, 1e-3), 10e-9, vout_v=vout)
+        assert trace.vout[0] == vout
+    else:
+        with pytest.raises(loop.LoopError, match="starting VOUT .* must lie above 0 V and below VIN 1.8 V"):
+            model.simulate(loop.Load.step(1e-3, 1e-3), 10e-9, vout_v=vout)
+
+
 def test_rail_flag_from_the_m1_replica(tables):
     control = loop.Control(rail_current_a=10e-6)
     model = loop.Loop(tables, loop.Stage("ss", -40, 1.2), control)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kealdosizer import cli, spec
+from kealdosizer import characterise, cli, spec
 from kealdosizer.devices import TableError
 from kealdosizer.sizing import solver
 
@@ -68,8 +68,21 @@ def test_unmet_row_not_named_writes_no_sizes(tmp_path, monkeypatch, capsys):
     assert cli.main(["size", "dldo10m", "--jobs", str(WORKERS), "--accept-unmet", "opposite_margin",
                      "leakage_onto_g"]) == 1
     out, err = capsys.readouterr()
-    assert "droop" in err and "unmet" in out and "droop:" in out
+    assert "unmet" in out and "droop:" in out
+    assert "unmet rows not accepted: droop;" in err
+    assert "--accept-unmet droop opposite_margin leakage_onto_g" in err
     assert not (project / "build" / "dldo10m" / "sizes.json").exists()
+
+
+def test_row_that_cannot_be_judged_is_refused_before_solving(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(solver.Solver, "solve", lambda *args: pytest.fail("solved before refusing"))
+    assert cli.main(["size", "dldo10m", "--spec", str(CASES / "dldo10m_tt_hot.yaml"), "--accept-unmet", "droop"]) == 1
+    err = capsys.readouterr().err
+    assert "leakage_onto_g cannot be judged yet" in err and "--accept-unmet droop leakage_onto_g" in err
+    monkeypatch.undo()
+    with pytest.raises(solver.SolverError, match="leakage_onto_g cannot be judged yet"):
+        solver.Solver(spec.load(CASES / "dldo10m_tt_hot.yaml"), ROOT / "tables", TABLE, 1).solve(accept=("droop",))
 
 
 # the tool is not tied to 10 mA
@@ -97,7 +110,21 @@ def test_worst_droop_in_either_order(one_corner, first_droop, second_droop):
     assert droop.value == 0.1801 and not droop.met
     assert droop.point == ("tt_hot VIN 1.2 V" if first_droop > second_droop else "tt_hot VIN 1.8 V")
     assert [row["droop_mv"] for row in prediction] == pytest.approx([first_droop * 1e3, second_droop * 1e3])
-    assert prediction[0]["quiescent_ua"] == pytest.approx(26.0)
+    # two pairs at 3 uA and the 18 uA of the parts not drawn
+    assert prediction[0]["quiescent_ua"] == pytest.approx(24.0)
+    # each line names the rows that miss at its own point
+    assert [row["unmet_rows"] for row in prediction] == ["droop" if droop > 0.18 else "" for droop in
+                                                         (first_droop, second_droop)]
+
+
+def test_prediction_lines_name_their_own_rows(one_corner, tmp_path):
+    results = [model_result(("tt", 125, 1.2), 0.1, -1e-4, 501e-9), model_result(("tt", 125, 1.8), 0.1)]
+    rows, prediction = solver.model_rows(results, one_corner, lambda point: 3e-6)
+    assert [row["unmet_rows"] for row in prediction] == ["opposite_margin recovery", ""]
+    solver.write(solver.Result({"power_stage": {}}, rows, prediction, unmet=["opposite_margin", "recovery"]), tmp_path)
+    lines = (tmp_path / "prediction.csv").read_text().splitlines()
+    assert lines[0].endswith(",unmet_rows") and lines[1].endswith(",opposite_margin recovery")
+    assert lines[2].endswith(",")
 
 
 @pytest.mark.parametrize("first_margin,second_margin", [(-1e-4, 1e-4), (1e-4, -1e-4)])
@@ -187,3 +214,94 @@ def test_packet_step_by_hand():
     hand = 1 / (100e-12 + rest * (1 + 100e-12 / coupled))
     assert solver.packet_step(model, 1e-3) == pytest.approx(hand, rel=1e-6)
     assert 1 / 130e-12 < hand < 1 / 100e-12
+
+
+def test_solver_judges_a_step_as_the_study_does(one_corner):
+    from kealdosizer.sizing import study
+    point = ("tt", 125, 1.8)
+    control = solver.Solver(one_corner, ROOT / "tables", TABLE, 1).control(
+        point, bleeder_width_um=4.0, bleeder_length_um=0.5, fine_packet_c=0.1e-12)
+    job = (str(ROOT / "tables"), point, 64, 16, 0.35, 100e-12, control, (("full", 0.1e-3, 10e-3),))
+    found = solver._run(job)["figures"]["full"]
+
+    # the same sizes and control as a case of the coarse-law study
+    settings = {key: value for key, value in control.items()
+                if key not in ("law", "comparator_delay_s", "comparator_delays")}
+    case = study.Case("solver", control["law"], settings, "measured", 640.0, 16)
+    expected = study.run_one((case, point, study.STEPS[0], str(ROOT / "tables"), TABLE))
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(expected[edge], rel=1e-9), edge
+    assert 0 < found["rise"]["recovery_s"] < 0.5 * 1e-6
+
+
+def test_cc_units_of_the_sized_stage_by_hand(one_corner):
+    from kealdosizer import kit
+    from kealdosizer.devices import Tables
+    from kealdosizer.sizing import loop
+    tables = Tables(ROOT / "tables")
+    locked = spec.load(ROOT / "specs" / "dldo10m.yaml")
+    points = [(point.process, point.temperature_c, point.vin_v) for point in locked.corner_points]
+    fingers, width = 118, 1180.0
+    # the specification's 0.9 and the solver's allowance of 0.002 for the coupling bench
+    goal = 0.902
+
+    # C_C / (C_C + C_G) >= goal needs C_C >= goal / (1 - goal) C_G, with C_C = MIM + C_gd W + 971 fF of wiring
+    needed = 0.0
+    for process, temperature, vin in points:
+        for load in (0.1e-3, 10e-3):
+            vds = vin - 1.0
+            leakage = tables.off_current_per_um(loop.POWER_DEVICE, process, temperature, 0.35, vds, width_um=10)
+            vgs = 0.0 if leakage * width >= load else tables.vgs_for_current(
+                loop.POWER_DEVICE, process, temperature, 0.35, load / width, vds, width_um=10)
+            device = tables.point(loop.POWER_DEVICE, process, temperature, 0.35, vgs, vds, width_um=10)
+            gate = (device["cgg_per_um"] - device["cgd_per_um"]) * width + 0.041e-12 * fingers / 64
+            fixed = device["cgd_per_um"] * width + 0.971e-12
+            area, offset = kit.mim_parameters({"tt": "nom", "ss": "high", "ff": "low"}[process])
+            unit = area * (25 + offset) ** 2
+            needed = max(needed, (goal / (1 - goal) * gate - fixed) / unit)
+    # arrays of two columns or more, at most 2:1, give 18 and 20 units near the need, and not 19
+    arrays = {rows * columns for columns in range(2, 9) for rows in range(1, 17) if columns <= 2 * rows <= 4 * columns}
+    hand = min(count for count in arrays if count >= needed)
+    assert 18 < needed <= 20 and hand == 20
+    assert solver.least_units(tables, fingers, 0.35, points, [0.1e-3, 10e-3], 1.0, goal) == hand
+    assert solver.Solver(locked, ROOT / "tables", TABLE, 1).units_for(fingers) == hand
+
+
+# corner points that the tables must hold
+
+VIN_1V4 = CASES / "dldo10m_vin_1v4.yaml"
+
+
+def test_spec_beyond_the_comparator_table_names_its_key_and_the_command(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["size", "dldo10m", "--spec", str(VIN_1V4), "--accept-unmet", *solver.ROWS]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("kealdosizer: supply.vin_min_v: ") and "6 of the spec's corner points" in err
+    assert "VIN 1.4 V at tt -40 C, tt 125 C, ss -40 C, ss 125 C, ff -40 C, ff 125 C" in err
+    assert f"`kealdosizer characterise --spec {VIN_1V4}`" in err
+
+
+def test_spec_served_once_its_points_are_in_the_table(tmp_path):
+    # the 1.2 V points copied to 1.4 V stand in for a characterisation at 1.4 V
+    text = TABLE.read_text()
+    points = text.split("\n  - ")
+    copies = [point.replace("vin_v: 1.2\n", "vin_v: 1.4\n") for point in points[1:] if "vin_v: 1.2\n" in point]
+    table = tmp_path / "ct_comparator.yaml"
+    table.write_text(text.rstrip("\n") + "".join("\n  - " + copy.rstrip("\n") for copy in copies) + "\n")
+    sized = solver.Solver(spec.load(VIN_1V4), ROOT / "tables", table, 1)
+    assert sized.control(("ss", 125, 1.4))["comparator_delay_s"] == characterise.measured("ss", 125, 1.2).delay_s
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("vin_max_v: 1.8", "vin_max_v: 1.81", "supply.vin_max_v"),
+    ("process: [tt, ss, ff]", "process: [tt, ss, ff, sf]", r"corners.process\[3\]"),
+    ("temperature_c: [-40, 125]", "temperature_c: [-40, 85]", r"corners.temperature_c\[1\]"),
+    ("temperature_c: [-40, 125]", "temperature_c: [-40, 27]", "corners.temperature_c"),
+])
+def test_spec_beyond_the_device_tables_names_its_key(tmp_path, old, new, key):
+    text = (ROOT / "specs" / "dldo10m.yaml").read_text()
+    assert text.count(old) == 1
+    edited = tmp_path / "dldo10m.yaml"
+    edited.write_text(text.replace(old, new))
+    with pytest.raises(solver.SolverError, match=f"^{key}: "):
+        solver.Solver(spec.load(edited), ROOT / "tables", TABLE, 1)

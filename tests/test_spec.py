@@ -7,6 +7,7 @@ import pytest
 from kealdosizer import spec
 
 EDITED = Path("specs") / "dldo10m.yaml"
+VIN_1V4 = Path(__file__).resolve().parent / "cases" / "dldo10m_vin_1v4.yaml"
 
 
 @pytest.fixture
@@ -56,7 +57,7 @@ def test_every_process_corner_loads(edited):
 
 
 def test_one_input_voltage_is_one_point(edited):
-    loaded = spec.load(edited(("vin_min_v: 1.2", "vin_min_v: 1.8")))
+    loaded = spec.load(edited(("vin_min_v: 1.2", "vin_min_v: 1.8"), ("  vin_v: 1.2", "  vin_v: 1.8")))
     assert len(loaded.corner_points) == 6
 
 
@@ -129,7 +130,7 @@ def test_file_that_is_not_a_table(tmp_path):
 
 @pytest.mark.parametrize("old, limit, past, key", [
     ("vin_max_v: 1.8", "vin_max_v: 5", "vin_max_v: 5.01", "supply.vin_max_v"),
-    ("droop_max_v: 0.180", "droop_max_v: 5.0", "droop_max_v: 180", "load_step.droop_max_v"),
+    ("droop_max_v: 0.180", "droop_max_v: 0.999", "droop_max_v: 180", "load_step.droop_max_v"),
     ("droop_max_v: 0.180", "droop_max_v: 1.0e-9", "droop_max_v: 0", "load_step.droop_max_v"),
     ("  max_a: 10.0e-3", "  max_a: 1", "  max_a: 1.01", "load.max_a"),
     ("  max_a: 10.0e-3", "  max_a: 1", "  max_a: 10", "load.max_a"),
@@ -158,7 +159,7 @@ def test_value_in_another_unit(edited, old, limit, past, key):
 
 
 @pytest.mark.parametrize("old, equal, past, key", [
-    ("vin_min_v: 1.2", "vin_min_v: 1.8", "vin_min_v: 1.81", "supply.vin_min_v"),
+    ("vin_max_v: 1.8", "vin_max_v: 1.2", "vin_max_v: 1.19", "supply.vin_min_v"),
     ("  min_a: 10.0e-6", None, "  min_a: 10.1e-3", "load.min_a"),
     ("deadzone_high_v: 1.025", None, "deadzone_high_v: 0.97", "output.deadzone_low_v"),
     ("high_a: 10.0e-3", "high_a: 0.1e-3", "high_a: 0.09e-3", "load_step.low_a"),
@@ -172,16 +173,55 @@ def test_range_with_its_minimum_above_its_maximum(edited, old, equal, past, key)
         spec.load(edited((old, past)))
 
 
+# Each point at a limit of the load range loads and just past it is refused. The lower limit of free_to_a and the
+# upper limit of free_from_a are met first by their order, in test_range_with_its_minimum_above_its_maximum.
 @pytest.mark.parametrize("old, inside, outside, key", [
     ("low_a: 0.1e-3", "low_a: 10.0e-6", "low_a: 9.9e-6", "load_step.low_a"),
     ("high_a: 10.0e-3", "high_a: 10.0e-3", "high_a: 10.1e-3", "load_step.high_a"),
     ("at_load_a: 1.0e-3", "at_load_a: 10.0e-3", "at_load_a: 10.1e-3", "quiescent.at_load_a"),
+    ("at_load_a: 1.0e-3", "at_load_a: 10.0e-6", "at_load_a: 9.9e-6", "quiescent.at_load_a"),
     ("at_load_a: [50.0e-6", "at_load_a: [10.0e-6", "at_load_a: [9.9e-6", "ripple.at_load_a[0]"),
+    ("10.0e-3]", "10.0e-3]", "10.1e-3]", "ripple.at_load_a[1]"),
+    ("free_from_a: 10.0e-6", "free_from_a: 10.0e-6", "free_from_a: 9.9e-6", "limit_cycle.free_from_a"),
+    ("free_to_a: 10.0e-3", "free_to_a: 10.0e-3", "free_to_a: 10.1e-3", "limit_cycle.free_to_a"),
+    ("efficiency_from_load_a: 100.0e-6", "efficiency_from_load_a: 10.0e-6", "efficiency_from_load_a: 9.9e-6",
+     "stretch.efficiency_from_load_a"),
+    ("efficiency_from_load_a: 100.0e-6", "efficiency_from_load_a: 10.0e-3", "efficiency_from_load_a: 10.1e-3",
+     "stretch.efficiency_from_load_a"),
 ])
 def test_load_point_outside_the_load_range(edited, old, inside, outside, key):
     spec.load(edited((old, inside)))
-    with refused(key):
+    with refused(key) as refusal:
         spec.load(edited((old, outside)))
+    assert "A is outside load.min_a to load.max_a, 1e-05 to 0.01 A" in str(refusal.value)
+
+
+@pytest.mark.parametrize("old, inside, outside", [
+    ("  vin_v: 1.2", "  vin_v: 1.2", "  vin_v: 1.19"),
+    ("  vin_v: 1.2", "  vin_v: 1.8", "  vin_v: 1.81"),
+])
+def test_input_point_outside_the_input_range(edited, old, inside, outside):
+    spec.load(edited((old, inside)))
+    with refused("mismatch.vin_v") as refusal:
+        spec.load(edited((old, outside)))
+    assert "V is outside supply.vin_min_v to supply.vin_max_v, 1.2 to 1.8 V" in str(refusal.value)
+
+
+def test_case_with_a_higher_lowest_input(tmp_path, root):
+    locked = (root / "specs" / "dldo10m.yaml").read_text()
+    text = VIN_1V4.read_text()
+    assert text == locked.replace("  vin_min_v: 1.2\n", "  vin_min_v: 1.4\n").replace("  vin_v: 1.2\n", "  vin_v: 1.4\n")
+
+    loaded = spec.load(VIN_1V4)
+    assert loaded.block == "dldo10m"
+    assert (loaded.supply.vin_min_v, loaded.mismatch.vin_v) == (1.4, 1.4)
+    assert {point.vin_v for point in loaded.corner_points} == {1.4, 1.8}
+
+    below = tmp_path / VIN_1V4.name
+    below.write_text(text.replace("  vin_v: 1.4\n", "  vin_v: 1.2\n"))
+    with pytest.raises(spec.SpecError, match=rf"^{re.escape(str(below))}: mismatch\.vin_v: ") as refusal:
+        spec.load(below)
+    assert "1.2 V is outside supply.vin_min_v to supply.vin_max_v, 1.4 to 1.8 V" in str(refusal.value)
 
 
 @pytest.mark.parametrize("old, inside, edge, key", [
@@ -195,9 +235,26 @@ def test_deadzone_must_contain_the_output(edited, old, inside, edge, key):
 
 
 def test_output_at_the_lowest_input(edited):
-    spec.load(edited(("vin_min_v: 1.2", "vin_min_v: 1.001")))
+    # the upper deadzone bound must lie below the input as well
+    spec.load(edited(("vin_min_v: 1.2", "vin_min_v: 1.001"), ("deadzone_high_v: 1.025", "deadzone_high_v: 1.0005")))
     with refused("output.vout_v"):
         spec.load(edited(("vin_min_v: 1.2", "vin_min_v: 1.0")))
+
+
+@pytest.mark.parametrize("old, inside, edge, key, limit_key", [
+    ("deadzone_high_v: 1.025", "deadzone_high_v: 1.199", "deadzone_high_v: 1.2",
+     "output.deadzone_high_v", "supply.vin_min_v"),
+    ("deadzone_high_v: 1.025", "deadzone_high_v: 1.199", "deadzone_high_v: 1.201",
+     "output.deadzone_high_v", "supply.vin_min_v"),
+    ("vin_min_v: 1.2", "vin_min_v: 1.026", "vin_min_v: 1.025", "output.deadzone_high_v", "supply.vin_min_v"),
+    ("droop_max_v: 0.180", "droop_max_v: 0.999", "droop_max_v: 1.0", "load_step.droop_max_v", "output.vout_v"),
+    ("droop_max_v: 0.180", "droop_max_v: 0.999", "droop_max_v: 1.001", "load_step.droop_max_v", "output.vout_v"),
+])
+def test_voltage_not_below_its_limit(edited, old, inside, edge, key, limit_key):
+    spec.load(edited((old, inside)))
+    with refused(key) as refusal:
+        spec.load(edited((old, edge)))
+    assert f"is not below {limit_key} " in str(refusal.value)
 
 
 def test_other_kit(edited):

@@ -10,7 +10,7 @@ from .devices import DeviceModel, thermal_voltage
 POWER_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
 BLEEDER_DEVICE = "sky130_fd_pr__nfet_01v8"
 
-# coarse laws of the large branch, named as in the architecture's section "Coarse law"
+# coarse laws of the large branch, lettered as in Architecture of dldo10m, section "Coarse law"
 LAWS = {
     "reentry": "fixed large branch until VOUT re-enters the deadzone (law a)",
     "valley": "fixed large branch stopped at the VOUT turning point (law b)",
@@ -273,8 +273,10 @@ class Simulation:
         self.control, self.stage = loop.control, loop.stage
         gate, bleeder_gate = initial or loop.operating_point(load(0.0))
         vout = self.control.vref_v if vout_v is None else vout_v
+        # G and B start at the operating point of the first load, so a start far from Vref is a disturbance of a
+        # running block and not a start-up, which the model does not follow
         if not 0 < vout < self.stage.vin_v:
-            raise LoopError(f"the starting VOUT {vout:g} V lies outside 0 V to VIN")
+            raise LoopError(f"the starting VOUT {vout:g} V must lie above 0 V and below VIN {self.stage.vin_v:g} V")
         self.state = [vout, gate, bleeder_gate, 0.0, 0.0]
         self.low = self.high = False
         self.below_low = self.state[0] < self.control.vref_low_v

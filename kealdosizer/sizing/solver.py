@@ -13,7 +13,7 @@ from scipy.optimize import brentq, minimize_scalar
 from .. import coupling
 from ..devices import TableError, Tables
 from . import loop
-from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM, mim_farad, point_name
+from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM, STEP_START_S, mim_farad, point_name, step_edges
 
 # the coarse law that the coarse-law study chose (Feasibility of dldo10m, section "Chosen law")
 CHOSEN_LAW = dict(law="slope_regulated", regulation_band_v_per_s=0.5e6, turn_off_delay_s=0.1e-9,
@@ -35,21 +35,23 @@ BLEEDER_GATE_MAX_V = 1.2
 MARGIN = 0.10
 WIDTH_STEPS = 12
 DROOP_WINDOW_S = 200e-9
-STEP_START_S = 20e-9
-WINDOW_S = 1e-6
 MOST_FINGERS = 400
 # the fine packet with which the coarse-law study ran the loop, used as the largest
 LARGEST_PACKET_C = 0.1e-12
 MOST_UNITS = 64
 
-# quiescent budget of the parts not drawn yet (the architecture, section "Quiescent current at 1 mA load"):
-# clocked comparator, logic, fine pump, ladder and bias, detector and leakage
-UNDRAWN_QUIESCENT_A = 20e-6
+# quiescent budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets"): clocked comparator,
+# logic, fine pump, ladder and bias, detector, leakage, the parked bleeder and the margin
+UNDRAWN_QUIESCENT_A = 18e-6
 
 # partial steps as fractions of the full load, as 1 to 2, 5 to 10 and 0.1 to 1 mA are of 10 mA
 PARTIAL_STEPS = (("tenth_to_fifth", 0.1, 0.2), ("half_to_full", 0.5, 1.0))
 
 ROWS = ("droop", "opposite_margin", "recovery", "coupling", "ripple", "gate_voltage", "leakage_onto_g")
+# rows that the solver cannot judge yet, with the reason
+NOT_EVALUATED = {
+    "leakage_onto_g": "the coarse pump's off devices are not drawn yet, so their leakage onto G is not known",
+}
 
 
 class SolverError(ValueError):
@@ -190,7 +192,7 @@ _tables = None
 
 def _run(job):
     global _tables
-    folder, point, fingers, units, length_um, load_capacitance_f, control, steps, window = job
+    folder, point, fingers, units, length_um, load_capacitance_f, control, steps = job
     if _tables is None:
         _tables = Tables(folder)
     result = {"point": list(point)}
@@ -199,26 +201,65 @@ def _run(job):
                           loop.Control(**control))
         figures = {}
         for name, low, high in steps:
-            back = STEP_START_S + window
-            duration = back + window if name != "droop" else STEP_START_S + window
-            load = loop.Load.step(low, high, STEP_START_S, back_s=back if name != "droop" else None)
-            trace = model.simulate(load, duration)
-            rise = loop.step_figures(trace, model.control, STEP_START_S, STEP_START_S + window)
-            figures[name] = {"rise": asdict(rise)}
-            if name != "droop":
-                figures[name]["fall"] = asdict(loop.step_figures(trace, model.control, back, back + window, 1))
+            # the droop search judges the rise alone, in a shorter window than the study's
+            if name == "droop":
+                trace = model.simulate(loop.Load.step(low, high, STEP_START_S), STEP_START_S + DROOP_WINDOW_S)
+                rise = loop.step_figures(trace, model.control, STEP_START_S, STEP_START_S + DROOP_WINDOW_S)
+                figures[name] = {"rise": {"droop_v": rise.droop_v}}
+            else:
+                rise, fall = step_edges(model, low, high)
+                figures[name] = {"rise": rise, "fall": fall}
         result["figures"] = figures
     except loop.LoopError as error:
         result["error"] = str(error)
     return result
 
 
+def coverage(spec, tables, comparator_table, spec_path="SPEC"):
+    """Refuse, naming the spec key, a corner point that the device tables or the CT comparator table do not hold."""
+    from ..characterise import missing_points, read_table
+
+    plan = tables.plan
+    for index, process in enumerate(spec.corners.process):
+        if process not in plan.corners:
+            raise SolverError(f"corners.process[{index}]: {process} has no device tables; they hold "
+                              f"{', '.join(plan.corners)}")
+    for index, temperature in enumerate(spec.corners.temperature_c):
+        if not any(math.isclose(temperature, swept) for swept in plan.temperatures_c):
+            raise SolverError(f"corners.temperature_c[{index}]: {temperature:g} C has no device tables; they hold "
+                              f"{', '.join(f'{value:g}' for value in plan.temperatures_c)} C")
+    highest = max(plan.vds_v)
+    if spec.supply.vin_max_v > highest:
+        raise SolverError(f"supply.vin_max_v: {spec.supply.vin_max_v:g} V lies above the {highest:g} V to which the "
+                          f"device tables of the 1.8 V devices reach")
+
+    points = [(point.process, point.temperature_c, point.vin_v) for point in spec.corner_points]
+    missing = missing_points(points, comparator_table)
+    if missing:
+        held = read_table(comparator_table)[1]["points"]
+        inputs = sorted({vin for _, _, vin in missing})
+        keys = [key for key, vin in (("supply.vin_min_v", spec.supply.vin_min_v),
+                                     ("supply.vin_max_v", spec.supply.vin_max_v))
+                if vin in inputs and vin not in {point["vin_v"] for point in held}]
+        if not keys:
+            temperatures = {point["temperature_c"] for point in held}
+            keys = ["corners.temperature_c" if any(temperature not in temperatures for _, temperature, _ in missing)
+                    else "corners.process"]
+        key = " and ".join(dict.fromkeys(keys))
+        where = " and ".join(
+            f"VIN {vin:g} V at " + ", ".join(f"{process} {temperature:g} C" for process, temperature, at in missing
+                                             if at == vin) for vin in inputs)
+        raise SolverError(f"{key}: {comparator_table} holds no CT comparator delay at {len(missing)} of the spec's "
+                          f"corner points ({where}); measure them with `kealdosizer characterise --spec {spec_path}`")
+
+
 class Solver:
-    def __init__(self, spec, tables_folder, comparator_table, workers=None):
+    def __init__(self, spec, tables_folder, comparator_table, workers=None, spec_path="SPEC"):
         self.spec = spec
         self.folder = Path(tables_folder)
         self.tables = Tables(self.folder)
         self.comparator_table = Path(comparator_table)
+        coverage(spec, self.tables, self.comparator_table, spec_path)
         self.workers = workers or os.cpu_count() or 1
         self.points = [(point.process, point.temperature_c, point.vin_v) for point in spec.corner_points]
         self.length = max(spec.power_device.length_min_um, 0.35)
@@ -257,7 +298,7 @@ class Solver:
                      bleeder_length_um=BLEEDER_LENGTH_UM, fine_packet_c=LARGEST_PACKET_C)
         step = (("droop", self.spec.load_step.low_a, self.spec.load_step.high_a),)
         jobs = [(str(self.folder), point, fingers, units, self.length, self.spec.output.load_capacitance_f,
-                 self.control(point, **extra), step, DROOP_WINDOW_S) for point in self.points]
+                 self.control(point, **extra), step) for point in self.points]
         results = self.map(jobs)
         self.evaluations += 1
         failed = [result for result in results if "error" in result]
@@ -298,6 +339,10 @@ class Solver:
         unknown = sorted(set(accept) - set(ROWS))
         if unknown:
             raise SolverError(f"no row named {', '.join(unknown)}; the rows are {', '.join(ROWS)}")
+        never = unjudged(accept)
+        if never:
+            raise SolverError(f"{', '.join(never)} cannot be judged yet ({NOT_EVALUATED[never[0]]}), so the sizes "
+                              f"can only be written with {'it' if len(never) == 1 else 'them'} accepted as unmet")
 
         # gate headroom at the full load, ss and the lowest VIN
         least = least_fingers_for_headroom(self.tables, self.headroom_points, self.length, spec.load.max_a, vout)
@@ -324,7 +369,7 @@ class Solver:
                                                         for name, low, top in PARTIAL_STEPS]
         runs.append(("low_to_tenth", spec.load_step.low_a, 0.1 * high))
         jobs = [(str(self.folder), point, fingers, units, self.length, spec.output.load_capacitance_f,
-                 self.control(point, **extra), tuple(runs), WINDOW_S) for point in self.points]
+                 self.control(point, **extra), tuple(runs)) for point in self.points]
         results = self.map(jobs)
         self.evaluations += 1
         rows, prediction = self.rows(results, fingers, units, packet, largest_step)
@@ -356,8 +401,13 @@ class Solver:
                                         spec.output.vout_v), point) for point in self.headroom_points)
         rows.append(Row("gate_voltage", gate, GATE_HEADROOM_V, "min", f"{point_name(point)}, {spec.load.max_a * 1e3:g} mA"))
         rows.append(Row("leakage_onto_g", math.nan, 0.3 * packet * CHOSEN_LAW["clock_hz"], "max", "ff_hot", False,
-                        "the coarse pump's off devices are not drawn yet, so their leakage onto G is not known"))
+                        NOT_EVALUATED["leakage_onto_g"]))
         return rows, prediction
+
+
+def unjudged(accept):
+    """Rows that the solver cannot judge yet and that are not accepted as unmet."""
+    return [name for name in ROWS if name in NOT_EVALUATED and name not in accept]
 
 
 def model_rows(results, spec, comparator_current):
@@ -382,6 +432,10 @@ def model_rows(results, spec, comparator_current):
         droops.append((full["rise"]["droop_v"], name))
         margins.append((least_margin[2]["opposite_margin_v"], f"{name}, {least_margin[0]} {least_margin[1]}"))
         recoveries.append((longest[2]["recovery_s"], f"{name}, {longest[0]} {longest[1]}"))
+        here = [row for row, missed in (
+            ("droop", full["rise"]["droop_v"] > spec.load_step.droop_max_v),
+            ("opposite_margin", least_margin[2]["opposite_margin_v"] < 0),
+            ("recovery", longest[2]["recovery_s"] > spec.load_step.recovery_max_s)) if missed]
         prediction.append({
             "point": name,
             "droop_mv": round(full["rise"]["droop_v"] * 1e3, 2),
@@ -391,6 +445,7 @@ def model_rows(results, spec, comparator_current):
             "longest_recovery_ns": _rounded(longest[2]["recovery_s"] * 1e9, 1),
             "comparator_current_ua": round(2 * comparator_current(result["point"]) * 1e6, 3),
             "quiescent_ua": round((2 * comparator_current(result["point"]) + UNDRAWN_QUIESCENT_A) * 1e6, 3),
+            "unmet_rows": " ".join(here),
         })
     droop = max(droops, key=lambda entry: entry[0])
     margin = min(margins, key=lambda entry: entry[0])
@@ -418,11 +473,9 @@ def write(result, folder):
     text = json.dumps(sizes, indent=1).replace("-Infinity", '"-inf"').replace("Infinity", '"inf"').replace("NaN", "null")
     (folder / "sizes.json").write_text(text + "\n")
     out = io.StringIO()
-    writer = csv.DictWriter(out, fieldnames=list(result.prediction[0]) + ["unmet_rows"], lineterminator="\n")
+    writer = csv.DictWriter(out, fieldnames=list(result.prediction[0]), lineterminator="\n")
     writer.writeheader()
-    unmet = " ".join(result.unmet)
-    for row in result.prediction:
-        writer.writerow(dict(row, unmet_rows=unmet))
+    writer.writerows(result.prediction)
     (folder / "prediction.csv").write_text(out.getvalue())
 
 

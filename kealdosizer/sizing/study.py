@@ -80,6 +80,14 @@ def control_for(case, point, table=None):
     return loop.Control(comparator_delay_s=float(case.delay), **settings)
 
 
+def step_edges(model, low, high):
+    """Figures of a step up at STEP_START_S and of the step back one window later, as the study and the solver judge
+    them."""
+    back = STEP_START_S + WINDOW_S
+    trace = model.simulate(loop.Load.step(low, high, STEP_START_S, back_s=back), back + WINDOW_S)
+    return edge_figures(trace, model.control, STEP_START_S, -1), edge_figures(trace, model.control, back, 1)
+
+
 def edge_figures(trace, control, start, direction):
     figures = loop.step_figures(trace, control, start, start + WINDOW_S, direction, REVERSAL_V)
     return {
@@ -111,10 +119,7 @@ def run_one(job):
         tables = _worker_tables(folder)
         control = control_for(case, point, table)
         model = loop.Loop(tables, stage_for(case, point), control)
-        back = STEP_START_S + WINDOW_S
-        trace = model.simulate(loop.Load.step(low, high, STEP_START_S, back_s=back), back + WINDOW_S)
-        result["rise"] = edge_figures(trace, control, STEP_START_S, -1)
-        result["fall"] = edge_figures(trace, control, back, 1)
+        result["rise"], result["fall"] = step_edges(model, low, high)
         result["delay_s"] = control.comparator_delay_s
     except loop.LoopError as error:
         result["error"] = str(error)

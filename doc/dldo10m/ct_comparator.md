@@ -42,7 +42,15 @@ The bias current is the stage current over the eight units. The characterisation
 
 `make characterise` runs the benches in `benches/dldo10m/ct_comparator/`, each a plain ngspice deck, one thread and one run folder a run under `build/characterise/ct_comparator/`. It writes `build/dldo10m/ct_comparator.json` and the measured table `tables/ct_comparator.yaml`, which the loop model reads. All figures below come from one run of `make characterise` on the 8-core development machine, which took 5 min 12 s.
 
-The bias current is an ideal source in the benches. It is set once from the budget of 8 uA for two active comparators: at ff, 125 C and VIN 1.8 V, the resting current of a cell with one half armed is 4 uA at a bias of 319.5 nA, interpolated between runs at 0.1 to 0.6 uA. That bias is then used at every corner, as a bias cell held within the architecture's 1.3 to 1 would give at most. The bias cell itself is not built.
+Each run leaves its folder under `build/characterise/ct_comparator/`, named after the run, such as `delay_tt_hot_1.8`. The folder holds the rendered deck `bench.sp`, its `.spiceinit` and the ngspice output `bench.out`. The deck names the PDK's model library and the built comparator netlist by absolute path and carries the bias and supply values, and the `.spiceinit` selects ngspice's HSPICE compatibility mode, which a deck cannot set for itself. A deck therefore runs as it stands, against the netlist that is built at the time.
+
+```
+cd build/characterise/ct_comparator/delay_tt_hot_1.8 && ngspice -b bench.sp
+```
+
+`kealdosizer characterise --spec PATH` runs the delay bench only at the corner points of a specification that the table lacks, at the table's own bias, and adds them to `tables/ct_comparator.yaml` marked `added_for_spec`. `make characterise` writes the table afresh without them. At tt_hot the worse-edge delay at VIN 1.4 V (5.81, 3.58 and 2.77 ns at 5, 20 and 50 mV/ns, from `tests/test_characterise.py`) lies below the figures at both 1.2 V and 1.8 V, because the worse edge changes from falling to rising between 1.4 V and 1.8 V, so the table is not interpolated between VIN ends.
+
+The bias current is an ideal source in the benches. It is set once from the budget of 8 uA for two active comparators: at ff, 125 C and VIN 1.8 V, the resting current of a cell with one half armed is 4 uA at a bias of 319.5 nA, interpolated between runs at 0.1 to 0.6 uA. That bias is then used at every corner, as a bias cell held within 1.3 to 1 over the corners (Architecture of dldo10m, section "Budgets") would give at most. The bias cell itself is not built.
 
 ### Delay
 
@@ -63,7 +71,7 @@ The delay runs from the moment VOUT crosses REF to OUT crossing VIN/2, with VOUT
 | ff_hot | 1.2 V | 5.72 ns | 3.48 ns | 2.67 ns |
 | ff_hot | 1.8 V | 5.24 ns | 3.48 ns | 2.61 ns |
 
-The worst delay is 6.30 ns at ss_hot, VIN 1.8 V, 5 mV/ns on a rising VOUT, and 4.04 ns at the same point at 20 mV/ns, about the slope with which VOUT reaches VrefL on the 0.1 to 10 mA edge. Both miss the 1 ns target and the 2 ns that the plan assumed. At these currents the first stage slews Y from near VSS up to the second stage's threshold on its 2.6 uA and the second stage pulls Z down against twice that, so the delay is set by current over node capacitance rather than by gain.
+The worst delay is 6.30 ns at ss_hot, VIN 1.8 V, 5 mV/ns on a rising VOUT, and 4.04 ns at the same point at 20 mV/ns, about the slope with which VOUT reaches VrefL on the 0.1 to 10 mA edge. Both miss the 1 ns target and the 2 ns that the architecture assumed before the coarse-law study (Architecture of dldo10m, section "Comparator delay"). At these currents Y rises from near VSS to the second stage's threshold only as fast as the ramp on X takes the first stage's current away, and the second stage pulls Z down against twice that current, so the delay is set by the input slope and by current over node capacitance rather than by gain (section "Hand calculations").
 
 Delay against bias current at VIN 1.2 V, 20 mV/ns, worse edge:
 
@@ -103,7 +111,18 @@ With A armed and VOUT stepped by -0.6 V for 200 ns and back, the threshold at ss
 
 ## Hand calculations
 
-`tests/test_ct_comparator.py` reruns the ss_cold delay at 20 mV/ns and the ff_hot current at VIN 1.8 V and compares them with hand figures. The resting current is the reference and the first stage, nine times the bias, 2.88 uA against 4.00 uA simulated, the rest being leakage and the mirror's error. The delay is the first stage slewing Y by 0.7 V on its current and the second pulling Z by 0.6 V on twice that, with the node capacitances from the tables' gate and overlap capacitances, 2.07 ns against 3.77 ns simulated. The hand figure leaves out junction capacitance and the logic after Z. Both lie within the factor of 2 that the test holds.
+`tests/test_ct_comparator.py` reruns the ss_cold delay at 20 mV/ns and the ff_hot current at VIN 1.8 V and compares them with the hand figures of `kealdosizer.sizing.comparator`. These take the device figures from the tables and the junction capacitance from the kit's models. The comparison in `kealdosizer.hand` accepts a measured figure that lies strictly between 0.7 and 1.4 times the hand figure, so a halved or doubled figure fails.
+
+| Figure | Hand | Simulated | Simulated over hand |
+|---|---|---|---|
+| Resting current, ff_hot, VIN 1.8 V | 4.09 uA | 4.00 uA | 0.98 |
+| Delay, ss_cold, VIN 1.2 V, 20 mV/ns, falling VOUT | 3.92 ns | 3.77 ns | 0.96 |
+
+The resting current is the reference's 0.32 uA, the first stage's 3.14 uA and 0.64 uA of leakage. The first stage's load units mirror the reference with VIN across them, since M1 holds Y near VSS, and so carry 23% more than the eight units' share of the bias. The leakage is the off current of the devices that then have VIN across them, mostly the five logic PMOS in the ARM and decision inverters of A, the decision inverter of B and the NAND gate that drives OUT.
+
+The delay is 2.93 ns for Y to rise from M1's saturation edge to the second stage's threshold, 0.40 ns for Z to fall to VIN/2 on twice the stage current and 0.59 ns for the decision inverter and the two NAND gates. Y is slow because the ramp on X takes the first stage's current away gradually, at a rate set by the slope, the coupling through C1 and M1's gm/ID. The node capacitances are the gates and overlaps from the tables and the junctions of the drains. Since the netlist draws no diffusion area or perimeter, only the gate-edge sidewall of each junction counts, as it does in the simulation. Each logic gate's delay is its step delay added in quadrature to half its input's transition time. Wiring is not counted, as the cell has no layout. The same test file holds every point and slope of the measured table to the same band.
+
+The simulated figures come from the benches that `.venv/bin/python -m pytest -q tests/test_ct_comparator.py` ran in `build/characterise/tests`.
 
 ## Not covered
 

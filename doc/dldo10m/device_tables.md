@@ -66,7 +66,7 @@ The project uses pygmid 1.2.12 for the table format and the lookup. Its sweep do
 
 These figures come from the twelve direct runs of `tests/test_devices.py`, printed for every point from the same functions. The largest errors are those of linear interpolation in weak inversion at -40 C, where the current grows by about 1.4 times in each 10 mV step.
 
-The same test file reproduces the off current of M1 with G at VIN at ff, 125 C and VDS 0.8 V (VIN 1.8 V) that the architecture gives (section "Light load and leakage"). In 5 um fingers the tables give 308 uA, 46.0 uA and 5.71 uA per mm at L 0.35, 0.5 and 1.0 um, against about 306, 46 and 5.8. In the 10 um fingers that M1 is drawn in they give 296, 36.1 and 4.13 uA per mm, so the first-cut M1 of 640 um at L 0.35 um leaks 190 uA, as the architecture states.
+The same test file reproduces the off current of M1 with G at VIN at ff, 125 C and VDS 0.8 V (VIN 1.8 V) that Architecture of dldo10m gives (section "Light load and leakage"). In 5 um fingers the tables give 308 uA, 46.0 uA and 5.71 uA per mm at L 0.35, 0.5 and 1.0 um, against about 306, 46 and 5.8. In the 10 um fingers that M1 is drawn in they give 296, 36.1 and 4.13 uA per mm, so the first-cut M1 of 640 um at L 0.35 um leaks 190 uA, as Architecture of dldo10m states.
 
 ## Findings
 

@@ -53,9 +53,9 @@ Each law ran at the measured comparator delay. The failing edges are those that 
 | g_3m | (g), 3 mA | 298 mV, ss_hot VIN 1.2 V | -19 mV | 2 |
 | g_10m | (g), 10 mA, chosen | 259 mV, ss_hot VIN 1.2 V | -22 mV | 4 |
 
-Laws (a), (c) and (d) fail on partial steps as the reviews found. Law (b) gives the least droop of the laws that the plan listed but crosses VrefH on the partial steps at most points (case S1). Law (e) at a realistic idle is slow to start (design review N1), and at a 1 uA idle its mirrors would draw about 100 uA, more than three times the whole quiescent budget. The replica laws trade droop against overshoot through alpha and reach neither.
+Laws (a), (c) and (d) fail on partial steps as the reviews found. Law (b) gives the least droop of the laws that the architecture listed before the study (Architecture of dldo10m, section "Coarse law") but crosses VrefH on the partial steps at most points (case S1). Law (e) at a realistic idle is slow to start (design review N1), and at a 1 uA idle its mirrors would draw about 100 uA, more than three times the whole quiescent budget. The replica laws trade droop against overshoot through alpha and reach neither.
 
-The study added laws (f) and (g). Law (g) follows from fact 3 of the architecture's section "Coarse law": the overshoot after a stop comes from the branch current that M1 still carries above the load when the branch stops. Law (g) stops the branch when M1 carries the load, not at the valley, and starts it again while the load edge is still rising. Of the laws compared, law (g) gives the least worst-case droop, and law (g) at 3 mA and 10 mA fails the fewest edges.
+The study added laws (f) and (g). Law (g) follows from fact 3 of Architecture of dldo10m, section "Coarse law": the overshoot after a stop comes from the branch current that M1 still carries above the load when the branch stops. Law (g) stops the branch when M1 carries the load, not at the valley, and starts it again while the load edge is still rising. Of the laws compared, law (g) gives the least worst-case droop, and law (g) at 3 mA and 10 mA fails the fewest edges.
 
 ## Levers
 
@@ -82,7 +82,7 @@ The coupling row needs at least 11 MIM units at 10 mA and VIN 1.8 V with the MIM
 | g_10m | 16 units | 259.2 mV | 155.7 mV | 4 |
 | g_10m_cc_24p | 19 units | 271.8 mV | not run | 5 |
 
-A smaller C_C lowers the tax that moving G takes from VOUT (fact 2 of the architecture) and is the strongest lever after the comparator delay.
+A smaller C_C lowers the tax that moving G takes from VOUT (fact 2 of Architecture of dldo10m, section "Coarse law") and is the strongest lever after the comparator delay.
 
 ### M1 width and the gate voltage at 10 mA
 
@@ -130,7 +130,7 @@ Law (g) at each point, with the measured comparator delays:
 | ff_hot VIN 1.2 V | 229 mV | 188 mV | 14.5 mV | 262 ns | 11 |
 | ff_hot VIN 1.8 V | 211 mV | 206 mV | 19.7 mV | 245 ns | 9 |
 
-The worst droop is at 125 C at both VIN ends, as the architecture's section "Droop at every corner" expects, and the 12-point table bears out design review R2. The four failing edges are falls. In the fall from 10 to 5 mA at ss_cold, VIN 1.2 V, VOUT returns slowly through VrefH and the comparator fires three short up events there. Each start of the 10 mA branch moves at least 1 pC onto G, its current times the 0.1 ns detector lag, and together they push VOUT through the deadzone to 0.957 V. The other three were not traced.
+The worst droop is at 125 C at both VIN ends, as Architecture of dldo10m expects (section "Known risks"), and the 12-point table bears out design review R2. The four failing edges are falls. In the fall from 10 to 5 mA at ss_cold, VIN 1.2 V, VOUT returns slowly through VrefH and the comparator fires three short up events there. Each start of the 10 mA branch moves at least 1 pC onto G, its current times the 0.1 ns detector lag, and together they push VOUT through the deadzone to 0.957 V. The other three were not traced.
 
 ## Planted faults
 
@@ -153,7 +153,7 @@ The quarter C_C also fails the opposite-bound margin on 49 edges and is caught b
 | coupling_efficiency | Yes, from 11 MIM units with M1 at 640 um. | 0.9054 at 11 units, 0.9315 at 16 |
 | gate voltage at 10 mA (N3) | Yes, with M1 near 1,200 um, which the solver weighs against C_G and the coupling row. | 0.267 V at ss_cold with 1,000 um, 0.304 V with 1,200 um |
 
-The study changes facts of the plan. The architecture left the coarse law open between laws (a) to (e), and the study chooses a law that the plan did not list. Law (g) needs a slope detector with a lag near 0.1 ns and a threshold that takes out the branch's own share of the slope, and the `rail` flag takes the M1 replica as well as G. The plan assumed a 2 ns CT comparator, and the droop row needs one below 1.8 ns. These facts are recorded here and in the project's pending rows; the plan's own files are not changed.
+The study changes facts of the architecture. Before it, the architecture left the coarse law open between laws (a) to (e), and the study chooses a law that was not among them. Law (g) needs a slope detector with a lag near 0.1 ns and a threshold that takes out the branch's own share of the slope, and the `rail` flag takes the M1 replica as well as G. The architecture assumed a 2 ns CT comparator, and the droop row needs one below 1.8 ns. These facts are recorded here, in the project's pending rows and in Architecture of dldo10m (sections "Coarse law" and "Budgets").
 
 ## Run time
 

@@ -11,7 +11,7 @@
 | B | gate of the bleeder | the hold capacitor |
 | two mirror inputs | slope branches only | the sense capacitors and the mirror gates |
 
-C_C is all capacitance from G to VOUT, that is the MIM array, the wiring from G to VOUT and M1's gate-drain capacitance. C_G is the rest of G's capacitance, M1's gate capacitance less its gate-drain part and the wiring from G to other nets, as in the architecture's coupling assertion. M1's capacitances are taken at the present bias, so the coupling efficiency C_C/(C_C + C_G) changes along the response. Kirchhoff's law at G and VOUT gives two equations in the two slopes, which the model solves at each step. The slope branches add their two mirror inputs to that system.
+C_C is all capacitance from G to VOUT, that is the MIM array, the wiring from G to VOUT and M1's gate-drain capacitance. C_G is the rest of G's capacitance, M1's gate capacitance less its gate-drain part and the wiring from G to other nets, as in the coupling assertion (Architecture of dldo10m, section "The block"). M1's capacitances are taken at the present bias, so the coupling efficiency C_C/(C_C + C_G) changes along the response. Kirchhoff's law at G and VOUT gives two equations in the two slopes, which the model solves at each step. The slope branches add their two mirror inputs to that system.
 
 M1 is the `pfet_01v8_lvt` table at the stage's corner, finger width and length, scaled to the stage's width. The model fills in VDS between the table's six points with PCHIP and then interpolates log current and the capacitances bilinearly on a 10 mV grid. Linear interpolation between the table's VDS points would read 7% low in triode at VDS 0.3 V, where PCHIP reads within 1% of ngspice. Below VGS 0 the current falls exponentially with the slope at VGS 0, and below VDS 0.05 V it falls linearly to zero and reverses. The bleeder is `nfet_01v8` in the same way.
 
@@ -43,7 +43,9 @@ These defaults are the model's own. The solver writes the values that it sizes, 
 
 ## Coarse laws
 
-| Name | Law of the architecture | Large branch |
+The laws are lettered as in Architecture of dldo10m, section "Coarse law".
+
+| Name | Law | Large branch |
 |---|---|---|
 | `reentry` | (a), the charge-pump paper's | fixed current from the comparator decision until the decision falls after VOUT re-enters the deadzone |
 | `valley` | (b) | fixed current until the VOUT turning point, found exactly by an event on dVOUT/dt |
@@ -63,9 +65,9 @@ The clamp is armed by an up event with `rail` set. It charges B at `clamp_curren
 
 `step_figures` measures one load edge from its start to the end of a window. The droop is the largest fall of VOUT below its level at the start of the edge, the valley is where that fall is deepest, and the highest VOUT after the valley and its margin to VrefH follow from it. Recovery is the time from the start of the edge until VOUT is inside the deadzone for good, and it is infinite where VOUT ends the window outside. Reversals count changes of direction of VOUT of more than 2 mV. For a falling load the figures are mirrored.
 
-`Loop.simulate` starts from the operating point of the first load, or from a given G and B, with VOUT at Vref or at a given level. A start outside the deadzone is decided one comparator delay in, as a comparator that is armed with VOUT outside would.
+`Loop.simulate` starts from the operating point of the first load, or from a given G and B, with VOUT at Vref or at a given level. A start outside the deadzone is decided one comparator delay in, as a comparator that is armed with VOUT outside would. The starting VOUT must lie above 0 V and below VIN, and both ends are refused. G and B start biased, so a start far from Vref stands for a disturbance of a running block. Start-up from an unpowered output is not modelled.
 
-`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --law replica --low 1m --high 2m`. By default it takes the comparator delays that `make characterise` measured at that corner and VIN at 5, 20 and 50 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges at each slope), and a value such as `--delay 2n` replaces them with one fixed delay.
+`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --low 1m --high 2m`. It takes the power stage and the control of the sized design from `build/dldo10m/sizes.json` where that file exists (`--sizes` names another), and the first-cut stage with law (b) otherwise or with `--first-cut`. Flags such as `--law`, `--large`, `--small` and `--turn-off` override single settings, and its messages name these flags. By default it takes the comparator delays that `make characterise` measured at that corner and VIN at 5, 20 and 50 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges at each slope), and a value such as `--delay 2n` replaces them with one fixed delay. The default point is tt, 125 C, VIN 1.8 V.
 
 ## Integration
 

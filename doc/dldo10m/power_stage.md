@@ -63,7 +63,7 @@ The planted faults `cc_top_plate_open` (the met4 strap into the top plates left 
 
 ## Coupling assertion
 
-`kealdosizer.coupling` works out C_C/(C_C + C_G) for the extracted cell in the terms of the architecture (section "The sizing tool"). C_C is all capacitance from G to VOUT, that is the MIM units between G and VOUT at the corner's capacitor corner, the gate-drain capacitance of M1 and the wiring from G to VOUT. C_G is the rest of G's capacitance, that is M1's gate capacitance less its gate-drain part and the wiring from G to every other net. M1's capacitances come from the device tables at the gate voltage that carries the load with VOUT at 1.0 V, and G sits at VIN where M1 leaks more than the load, as in the coupling bench. The MIM-only ratio, the MIM units over all of G's capacitance, is printed beside it. `make coupling` extracts the cell through `signoff extract`, works out the ratio at the 24 points of the coupling_efficiency row and writes `build/dldo10m/coupling.json`. It exits non-zero when the least ratio is below the specification's 0.9.
+`kealdosizer.coupling` works out C_C/(C_C + C_G) for the extracted cell in the terms of Architecture of dldo10m (section "The block"). C_C is all capacitance from G to VOUT, that is the MIM units between G and VOUT at the corner's capacitor corner, the gate-drain capacitance of M1 and the wiring from G to VOUT. C_G is the rest of G's capacitance, that is M1's gate capacitance less its gate-drain part and the wiring from G to every other net. M1's capacitances come from the device tables at the gate voltage that carries the load with VOUT at 1.0 V, and G sits at VIN where M1 leaks more than the load, as in the coupling bench. The MIM-only ratio, the MIM units over all of G's capacitance, is printed beside it. `make coupling` extracts the cell through `signoff extract`, works out the ratio at the 24 points of the coupling_efficiency row and writes `build/dldo10m/coupling.json`. It exits non-zero when the least ratio is below the specification's 0.9.
 
 | Point | Tool | Coupling bench | MIM only |
 |---|---|---|---|

@@ -25,7 +25,7 @@ The wiring allowance comes from the first-cut power stage's extraction. G to oth
 
 ## Rows
 
-Each row is judged at all 12 corner and VIN points of the specification. Droop, the opposite-bound margin and recovery come from the loop model on the full load step and on partial steps of a tenth to a fifth, half to all, and the step's low load to a tenth of the full load, each up and back with 1 us windows.
+Each row is judged at all 12 corner and VIN points of the specification. Droop, the opposite-bound margin and recovery come from the loop model on the full load step and on partial steps of a tenth to a fifth, half to all, and the step's low load to a tenth of the full load, each up and back with 1 us windows. The edges are run and judged by the same function as in the coarse-law study, with one window, and `tests/test_solver.py` checks that both give the same figures for the same sizes at one point.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -37,7 +37,17 @@ Each row is judged at all 12 corner and VIN points of the specification. Droop, 
 | `gate_voltage` | 0.3 V | G at the full load at ss and the lowest VIN |
 | `leakage_onto_g` | 30% of the packet charge times f_CLK | not evaluated, since the coarse pump's off devices are not drawn yet |
 
-A row that is not met and not named with `--accept-unmet` makes the command exit with status 1, print each row with its best figure and its point, and write no files. Named rows are written into `sizes.json` as unmet, and the prediction sheet lists them on every line. A row that cannot be evaluated counts as unmet.
+A row that is not met and not named with `--accept-unmet` makes the command exit with status 1, print each row with its best figure and its point, and write no files. The refusal names `--accept-unmet` with the rows that it would take. Named rows are written into `sizes.json` as unmet. A row that cannot be evaluated counts as unmet. `leakage_onto_g` can never be evaluated until the coarse pump is drawn, so a command that does not name it is refused at once, before the loop-model runs.
+
+## Specifications of other ranges
+
+The solver sizes from the specification's own corner points, each process corner and temperature at `supply.vin_min_v` and `supply.vin_max_v`. Before it runs the loop model it checks that the device tables hold every process corner and temperature and reach the highest VIN (1.8 V), and that `tables/ct_comparator.yaml` holds a measured delay at every corner point. A point that is missing is refused with the key of the specification that asks for it. Comparator points at a new VIN or temperature are measured on request by
+
+```
+.venv/bin/python -m kealdosizer characterise --spec tests/cases/dldo10m_vin_1v4.yaml
+```
+
+which runs the delay bench at each missing point at the table's own bias and adds the points to the table, after which the same specification sizes. `tests/cases/dldo10m_vin_1v4.yaml` is the locked specification with VIN from 1.4 V to 1.8 V.
 
 ## Files
 
@@ -52,8 +62,8 @@ A row that is not met and not named with `--accept-unmet` makes the command exit
 | `least_opposite_margin_mv` | least opposite-bound margin over every step and edge |
 | `longest_recovery_ns` | longest recovery over every step and edge |
 | `comparator_current_ua` | the two CT comparator pairs at their measured resting current |
-| `quiescent_ua` | that current plus 20 uA, the quiescent budget of the parts not drawn yet |
-| `unmet_rows` | the rows written as unmet |
+| `quiescent_ua` | that current plus 18 uA, the quiescent budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets") |
+| `unmet_rows` | the rows of the loop model (`droop`, `opposite_margin`, `recovery`) that miss at this point; the verdict over every point and every row is in `sizes.json` |
 
 ## dldo10m
 

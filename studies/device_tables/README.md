@@ -31,7 +31,7 @@ Off current of `pfet_01v8_lvt` in uA per mm of width, from `off_current_by_width
 | 0.5 um | 126.2 | 46.29 | 36.62 | 35.89 |
 | 1.0 um | 17.94 | 5.768 | 4.156 | 4.164 |
 
-The architecture's figures of about 306, 46 and 5.8 uA per mm are those of a 5 um device. M1 is drawn in 10 um fingers.
+The earlier estimate of about 306, 46 and 5.8 uA per mm in Architecture of dldo10m (section "Light load and leakage") is that of a 5 um device. M1 is drawn in 10 um fingers.
 
 From `nfet_behaviour.sp`, the drain current at VGS 0.9 V is 14.371 uA with the kit's settings and 14.996 uA without them, 4.3% more. At VGS 1.3 V BSIM4's gm is 487.0 uS against 464.4 uS from the central difference over 2 mV, 4.9% more, with or without the kit's settings.
 

@@ -1,6 +1,6 @@
 # Large-branch turn-off study
 
-This study takes case 1 of the second review of the dldo10m plan (the large branch's turn-off charge on small load steps) as far as the plan allows before the coarse pump, slope detector, CT comparators and control exist. It drives the real power stage schematic with a behavioural stand-in for the coarse down path of the architecture (section "Load step up") and shows where VOUT goes after the large branch stops. Case 2 (start-up detection) needs the control and the comparators, and no deck here serves it.
+This study takes case 1 of the second review of the dldo10m architecture (the large branch's turn-off charge on small load steps) as far as it can go before the coarse pump, slope detector, CT comparators and control exist. It drives the real power stage schematic with a behavioural stand-in for the coarse down path under law (b) of Architecture of dldo10m (section "Coarse law"), the large branch stopped by a slope detector at the VOUT turning point, and shows where VOUT goes after the large branch stops. Case 2 (start-up detection) needs the control and the comparators, and no deck here serves it.
 
 ## Decks
 
@@ -30,7 +30,7 @@ The coarse down path has three parts.
 | slope detector | ideal comparison of VOUT with a copy through an RC of 1 ns, counted only once the event has started |
 | large down branch | 3 mA from G to VSS, switched in 50 ps, fading within about 50 mV of VSS as an NMOS branch would |
 
-The branch starts when the delayed VrefL decision asserts and stops once, a turn-off delay after the slope detector sees VOUT rise above its delayed copy. The architecture gives the CT comparators a 2 ns delay and budgets 6 pC for a 3 mA branch during a 2 ns turn-off delay (section "Load step up"), but it gives the slope detector no delay of its own. The study therefore assumes the same 2 ns turn-off delay and brackets it with two cases that the plan cannot beat. One has no turn-off delay, which leaves only the RC lag. The other has an RC of 10 ps and no delay, which stops the branch at the valley itself.
+The branch starts when the delayed VrefL decision asserts and stops once, a turn-off delay after the slope detector sees VOUT rise above its delayed copy. When the study was run, the architecture gave the CT comparators a 2 ns delay and budgeted 6 pC for a 3 mA branch during a 2 ns turn-off delay, but it gave the slope detector no delay of its own. The study therefore assumes the same 2 ns turn-off delay and brackets it with two cases that no design of this kind can beat. One has no turn-off delay, which leaves only the RC lag. The other has an RC of 10 ps and no delay, which stops the branch at the valley itself.
 
 Each case prints the valley (VOUT where it first stops falling), the M1 channel current there, the branch charge after the valley, the charge that C_C needs to take VOUT from the valley to VrefH, the highest VOUT after the valley, and whether it crosses VrefH (1.025 V).
 
@@ -66,8 +66,8 @@ At ss_cold the 2 ns case drives G down to 27 mV to 75 mV, where the branch curre
 
 The case holds at both corners. On the 1 to 2 mA step the valley is 0.940 V at tt_hot and 0.950 V at ss_cold, and the large branch moves about 8 pC after it against the 1.5 pC to 1.7 pC that separate the valley from VrefH. VOUT passes VrefH about 2.2 ns after the valley, while the branch is still on, and would settle at 1.446 V at tt_hot. The RC lag alone (about 0.7 ns after the valley) already lets 2.1 pC through and takes VOUT to 1.180 V.
 
-Two results go beyond the case. First, the plan's own 0.1 to 10 mA step also crosses VrefH with a 2 ns turn-off delay, because 8.8 pC after the valley exceeds the 4.7 pC margin (1.179 V at tt_hot, 1.040 V at ss_cold). Second, a stop at the valley itself still leaves VOUT at 1.090 V at tt_hot after the 1 to 2 mA step. While the branch runs, C_C draws most of its 3 mA from VOUT, so at the valley M1 carries 4.88 mA against a 2 mA load, and the charge on G is not the charge at which M1 carries the load. On the full step the valley falls inside the load edge, and the rest of the edge takes up that excess. On a partial step the edge has ended before the valley, and nothing does.
+Two results go beyond the case. First, the specification's own 0.1 to 10 mA step also crosses VrefH with a 2 ns turn-off delay, because 8.8 pC after the valley exceeds the 4.7 pC margin (1.179 V at tt_hot, 1.040 V at ss_cold). Second, a stop at the valley itself still leaves VOUT at 1.090 V at tt_hot after the 1 to 2 mA step. While the branch runs, C_C draws most of its 3 mA from VOUT, so at the valley M1 carries 4.88 mA against a 2 mA load, and the charge on G is not the charge at which M1 carries the load. On the full step the valley falls inside the load edge, and the rest of the edge takes up that excess. On a partial step the edge has ended before the valley, and nothing does.
 
 A 3 mA large branch that is switched off at the turning point therefore crosses VrefH on the 1 to 2 mA step at both corners, whatever its turn-off delay. Its current has to fade to almost nothing by the time VOUT turns, and the charge it moves after the turning point has to stay below C_C times the distance from the valley to VrefH.
 
-Outside this case, the valley of the 0.1 to 10 mA step at tt_hot is 206 mV below 1.0 V, beyond the 180 mV droop row, with the 20.24 pF C_C of the present hand estimate and without the small branch. The architecture lists droop at 125 C and VIN 1.8 V as a known risk (section "Known risks").
+Outside this case, the valley of the 0.1 to 10 mA step at tt_hot is 206 mV below 1.0 V, beyond the 180 mV droop row, with the 20.24 pF C_C of the present hand estimate and without the small branch. Architecture of dldo10m lists droop at 125 C and VIN 1.8 V as a known risk (section "Known risks").

@@ -1,0 +1,199 @@
+# Architecture of dldo10m
+
+`dldo10m` is an event-driven charge-pump digital LDO with an AC-coupled high-Z (ACHZ) loop, built on SKY130 after sections II and III of the charge-pump DLDO paper. It holds VOUT at 1.0 V from an input of 1.2 V to 1.8 V while the load draws 10 uA to 10 mA, and it needs no output capacitor other than the 100 pF that the load itself brings. kealdosizer sizes it from the specification in `specs/dldo10m.yaml`, and signoff judges it against the verification table in `signoff/dldo10m.limits.toml`. Both files are locked copies and are never edited in the project.
+
+## The block
+
+One power PMOS, M1 (`sky130_fd_pr__pfet_01v8_lvt` at L 0.35 um or longer), connects VIN to VOUT. Its gate G has no static driver. The coupling capacitor C_C, an array of `sky130_fd_pr__cap_mim_m3_1` units, ties G to VOUT, so a fast fall of VOUT pulls G down with it and M1 delivers more current while the load edge is still rising. Two charge pumps then move G. The coarse pump works on events, which the continuous-time (CT) comparators at the two deadzone bounds, VrefL and VrefH, start, and it pulls G up or down through a large and a small branch. The fine pump moves one small packet of charge per clock cycle, in the direction that a clocked comparator against Vref decides. Between events nothing but C_C, the rest of the gate capacitance C_G and the fine pump holds G.
+
+As G floats, whatever charge an event leaves on it fixes the level at which VOUT comes to rest. A charge error Q shifts VOUT by Q/C_C, about 50 mV per picocoulomb at 20 pF, and the coarse law is designed around this (section "Coarse law").
+
+In the coupling assertion and in the loop model, C_C is all capacitance from G to VOUT, that is the MIM array, M1's gate-drain capacitance and the wiring between the two nodes. C_G is the rest of G's capacitance. The coupling efficiency C_C/(C_C + C_G) is then the same ratio that signoff's coupling bench reads as gate swing over VOUT swing, and the MIM-only ratio is reported beside it. The coupling bench holds any active path onto G off through a labelled enable and counts its devices in C_G.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | input, 1.2 V to 1.8 V |
+| VSS | ground | substrate and return |
+| VOUT | output | regulated 1.0 V |
+| VREF | input | reference for the ladder, an ideal source in the benches of this release, at most the minimum VIN |
+| CLK | input | clock of the fine loop and the interleave sequence, in the VIN domain |
+| EN | input | enable in the VIN domain. Low holds G at VIN, parks B and keeps the comparators in reset. |
+
+The top-level layout carries labels on G, B, VrefH, Vref, VrefL and `armed`, and benches probe these nets in the extracted netlist, for example as `v(xdut.g)`. The next release replaces the ideal VREF with a `pnp_05v5` reference.
+
+### Specification
+
+| Figure | Limit |
+|---|---|
+| input voltage | 1.2 V to 1.8 V |
+| output voltage | 1.0 V, deadzone 0.975 V to 1.025 V |
+| load current | 10 uA to 10 mA |
+| load capacitance | 100 pF |
+| droop | at most 180 mV on a 0.1 to 10 mA step with 10 ns edges |
+| recovery | at most 500 ns from the start of either edge until VOUT stays inside the deadzone |
+| quiescent current | at most 30 uA at 1 mA load |
+| ripple | at most 20 mV peak to peak at 50 uA and 10 mA |
+| limit cycles | no deadzone crossing after a disturbance, from 10 uA to 10 mA |
+| mismatch yield | 38 of 40 samples at ss and VIN 1.2 V meet droop, ripple and a DC error of at most 25 mV, at -40 C and at 125 C |
+| coupling efficiency | at least 0.9 after extraction |
+| prediction agreement | droop, recovery and quiescent current within 30% of the simulated figures |
+| corners | tt, ss and ff at -40 C and 125 C, each at VIN 1.2 V and 1.8 V, 12 points in all |
+| area, stretch row | at most 80,000 um2 |
+| current efficiency, stretch row | at least 90% from 100 uA |
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| power stage | M1 in 10 um fingers, and C_C as a common MIM array with dummy units inside a VSS tap ring | Drawn, with its layout generated through laygo2 and passed by signoff's DRC, LVS and coupling bench. The solver gives M1 118 fingers (1,180 um at L 0.35 um) and C_C 20 units of 25 um (25.30 pF nominal), as Sizing and Power stage of dldo10m describe. |
+| CT comparators | one per bound, each a pair of auto-zeroed comparators (A and B) that take turns, with a sampling capacitor C1, NMOS or stacked reset switches and a power gate. The VrefL pair is sized for delay and the VrefH pair for current. | Netlist, sizing and cell benches built, no layout. The present form misses the delay that law (g) needs, and its stored threshold moves after a deep droop at ff_hot (CT comparator, sections "Delay" and "Input steps while armed"). |
+| coarse pump | large and small branches onto G in both directions, with stacked or long-L off devices and never lvt | Sized, not drawn. The solver sets its currents for law (g). |
+| slope detector | judges from the VOUT slope, less the running branch's own share, whether M1 carries the load, and switches the large branch | Not built. Its lag and band come from the coarse-law study. |
+| fine pump | up and down packets onto G, and onto the bleeder gate B while `rail` is set | Sized, not drawn. The solver sets the packet at 0.1 pC. |
+| bleeder | NMOS from VOUT to VSS whose gate B sits on a hold capacitor, with a clamp branch for overshoot | Sized, not drawn. The solver gives 6 um at L 0.5 um. |
+| clocked comparator | StrongARM latch with a common-centroid NMOS input pair, comparing VOUT with Vref at each clock | Not built. |
+| sub-threshold detector | senses the load current as the M1 replica less the bleeder replica, latches `subvt` at the start of each event, and sets `rail` with G near VIN or the M1 replica below 10 uA | Not built. |
+| reference ladder | `sky130_fd_pr__res_xhigh_po` ladder from VREF giving VrefH, Vref and VrefL | Not built. |
+| bias | V_GS/R or constant-gm current held within about 1.3 to 1 over the corners | Not built. |
+| control | `sky130_fd_sc_hd` cells at transistor level, written as a structural netlist, for the interleave phases, event sequencing, fine packets, bleeder steering, enable and start-up | Not built. |
+| dldo10m | the top cell, with VIN and VOUT on wide upper metal | Not built. |
+
+The sizes are those of one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7` (Sizing, section "dldo10m"). Every cell that is not built is a row of `signoff/pending`.
+
+## Operation
+
+### Steady state
+
+While VOUT lies between VrefL (0.975 V) and VrefH (1.025 V), neither CT comparator fires and the coarse pump rests. On every CLK edge the clocked comparator decides whether VOUT is above or below Vref (1.0 V), and the fine pump puts one packet of charge q onto G or takes one off. A packet shifts VOUT by roughly q/C_C through the coupling, which makes the ripple roughly 2q/C_C, so the ripple row sets the packet size. The fine loop also has to cancel the leakage of the coarse pump's off devices onto G, and that leakage is kept under 30% of the largest packet charge times f_CLK. The clock of the first cut runs at 10 MHz.
+
+A CT comparator keeps its threshold as charge on C1, which leakage slowly corrupts, so each one is auto-zeroed again at a fixed period. The control splits CLK into phases. In each, one half of a pair watches VOUT while the other half is powered down and then auto-zeroed, and at every hand-over both halves watch for at least one comparator delay. A PMOS reset switch would leak enough at ff_hot to shift the stored threshold within the refresh period, so the reset switches are NMOS or stacked (design review R12).
+
+### Load steps
+
+On a rising load edge VOUT falls, and the coupling drags G down by eta times that fall, so M1 already carries more current before the edge ends. As VOUT passes VrefL, the VrefL comparator fires, `subvt` is latched, and the coarse down pump starts to discharge G under the coarse law. The small branch always runs, and the large one runs only with `subvt` clear. After the large branch has stopped, the small branch completes the event. The charge that it moves during its own turn-off delay must stay under C_C times 10 mV.
+
+A falling load edge is handled the same way by the VrefH comparator and the up pump. Once VOUT has peaked M1 is almost off, and VOUT can only come down as fast as the load drains the 100 pF, about 1 mV/ns at 0.1 mA. The clamp branch of the bleeder therefore pulls current out of VOUT until it re-enters the deadzone. Both up branches are stopped by `rail`, because without that stop the small up branch keeps raising G toward VIN while VOUT is still too high (design review C2). Recovery is timed from the start of either edge to the moment that VOUT stays inside the deadzone.
+
+### Light load and leakage
+
+At light load M1 has little transconductance, and the ACHZ loop cannot take up the excess charge of a large branch. Below I_subvt the sub-threshold detector keeps the large branch off. The detector latches `subvt` when each event begins, since a flag that followed M1 would clear as soon as the small branch raised M1's current (design review R6). It decides from the load current, the M1 replica less the bleeder replica, so that M1's leakage at 125 C is not taken for load (design review N2).
+
+The worst leakage of M1, with G at VIN, is at ff_hot and VIN 1.8 V. For the 10 um fingers at L 0.35 um that M1 is drawn in, the device tables give 296 uA per mm at that point (Device tables, section "Accuracy", from the direct runs of `tests/test_devices.py`). The first-cut M1 of 640 um therefore leaks about 190 uA and the solver's M1 of 1,180 um about 350 uA. The earlier estimate of about 306, 46 and 5.8 uA per mm at L 0.35, 0.5 and 1.0 um is that of 5 um fingers (Device table findings, `off_current_by_width.sp`). This leakage is more than the 10 uA minimum load, and at ff_hot more than the 0.1 mA low level of the load step, and the bleeder sinks it.
+
+When `rail` is set, the fine packets charge B rather than G, and the bleeder serves the fine loop as a second actuator. Nothing couples B to VOUT, so its packet and its hold capacitor C_B are sized on their own, such that q_B g_mB T_CLK/(C_B C_L) stays under about 7 mV at every point where `rail` can be set. A coarse down event does not discharge B to VSS but parks it a little below conduction, at a level taken from a replica, so that the bleeder can resume within a few clocks. A VrefH event with `rail` set raises B through the clamp branch.
+
+### Start-up and enable
+
+With EN low, G sits at VIN, B is parked and the four CT comparators are held in reset. M1's leakage at the hot corners may then lift VOUT toward VIN, so start-up has to work from above as well as from below. Once EN is high, the control runs the small branches and the bleeder from the clocked comparator's decisions, in packets small enough that each moves VOUT by much less than the 50 mV deadzone, well under 1 pC at C_C 20 pF. The clocked comparator alternates between VrefL and VrefH during start-up, and the CT comparators are armed only after VOUT has been seen between the two bounds (design review S2). The control then raises `armed`, and no bench applies a disturbance or a load edge before that.
+
+## Coarse law
+
+Three facts bound every coarse law.
+
+1. G has a long way to go. From the 0.1 mA point to the 10 mA point it travels 0.6 V to 0.8 V at 125 C (design review R2). The longest travel is at ss_hot and VIN 1.2 V, where M1 is in triode at 10 mA with G near 0.18 V (Feasibility of dldo10m, section "M1 width and the gate voltage at 10 mA"). The coupling moves G by no more than eta times the droop, where eta is the coupling efficiency, and the pump has to cover the remainder while the edge lasts.
+2. Moving G costs VOUT. Part of any charge pulled off G comes through C_C from VOUT, and before M1 can respond VOUT drops by about C_C/(C_L + C_C) of the step on G, one sixth with C_C at 20 pF. A branch of current I takes eta I from VOUT for as long as it runs.
+3. What the branch moves after M1 has reached the load current comes back as overshoot once the branch stops. By the time VOUT bottoms out, a running branch has pushed M1 to eta I above the load. A 3 mA branch stopped exactly at the valley of a 1 to 2 mA step at tt_hot and VIN 1.8 V therefore still takes VOUT up to 1.090 V (design review S1, from `turn_off_tt_hot.sp` of the Large-branch turn-off study).
+
+The laws are lettered as the loop model names them.
+
+| Law | Large branch |
+|---|---|
+| (a) | fixed current until VOUT re-enters the deadzone, the law of the charge-pump paper |
+| (b) | fixed current stopped at the VOUT turning point by a slope detector |
+| (c) | fixed current stopped once the VOUT slope rises above -eta I_L / C_L |
+| (d) | alpha times the M1 replica current until re-entry |
+| (e) | none, with always-on slope branches, a sense capacitor from VOUT into mirrors of gain N onto G |
+| (f) | alpha times the M1 replica current, at most the large current, stopped at the turning point |
+| (g) | fixed current, switched off while the VOUT slope less the branch's own share eta I_L / C_L says that M1 carries the load, and on again while it does not |
+
+The architecture first listed laws (a) to (e) and left the choice to a coarse-law study on the loop model. The study ran every law on full and partial steps at all 12 points with the measured CT comparator, added laws (f) and (g), and chose law (g) (Feasibility of dldo10m, one run of `make study`). Laws (a), (c) and (d) fail on partial steps, law (b) crosses VrefH after partial steps at most points (case S1), and law (e) starts too late from a realistic idle current (design review N1). Law (g) with a 10 mA branch gave the least worst droop, 259.2 mV at ss_hot and VIN 1.2 V against 277 mV to 542 mV for the other laws, and kept the opposite-bound margin on 92 of the 96 edges. The four misses are falls, from 10 to 5 mA and from 1 to 0.1 mA, that undershoot VrefL by 17.5 mV to 22.1 mV, held as the pending row `plan:case:coarse_law_falls`.
+
+| Parameter of law (g) | Value |
+|---|---|
+| large branch, down and up | 10 mA, the full load current |
+| slope-detector band | 0.5 mV/ns on each side of the branch's share |
+| slope-detector lag | 0.1 ns |
+| small branches | 50 uA, or 5 uA while `subvt` is latched, aiming at a return to Vref with a 100 ns time constant |
+| `subvt` | set below 30 uA and cleared above 50 uA of load current, latched at the start of each event |
+| `rail` | G within 30 mV of VIN, or the M1 replica below 10 uA |
+| clamp | 20 uA into the 2 pF hold capacitor, steering VOUT back to Vref with a 100 ns time constant |
+
+These are the parameters of Feasibility of dldo10m, section "Chosen law", and the solver takes them as they stand. Law (g) asks three things of the cells.
+
+1. The VrefL comparator must be fast, since its delay sets the droop (section "Comparator delay").
+2. The slope detector needs a short lag. Whenever the branch starts, the lag times the branch current lands on G, 1 pC for 10 mA and 0.1 ns. The study failed 29 of the 96 edges at a lag of 0.25 ns and 52 at 0.5 ns, most of them at light load. In each event the branch does not start until the detector output is valid, so the detector's power-up time is part of the VrefL decision time. The detector remains powered for the rest of the event and a hold time beyond it. Should its power-up prove too slow, it rests at a small current within the quiescent budget and is boosted when an event begins.
+3. The detector's reference has to track the branch. The branch's share eta I_L / C_L, which the detector takes out of the slope, moves with the branch current, eta and C_L from corner to corner, and a 2 mV/ns band failed 6 edges where 0.5 mV/ns failed 4.
+
+Law (g) leaves no active path on G between events, so the coupling bench stays a passive measurement (design review N5).
+
+## Budgets
+
+### Quiescent current
+
+The specification allows 30 uA at 1 mA load, and the budget below splits that figure at the worst corner. Every line is an average over the longest cycle of the block's own sequence rather than a resting current, because a comparator pair draws extra while both halves run at a hand-over and while a half is auto-zeroed.
+
+| Part | Budget |
+|---|---|
+| two CT comparator pairs with their bias references, over an interleave period with hand-overs and auto-zero | 12 uA, of which up to 9 uA for the VrefL pair and the rest for the VrefH pair |
+| clocked comparator at f_CLK | 1 uA |
+| control logic at f_CLK and VIN 1.8 V | 6 uA |
+| fine pump | 1 uA |
+| ladder and bias | 3 uA |
+| sub-threshold detector | 2 uA |
+| leakage of everything but M1 at ff, 125 C | 3 uA |
+| bleeder parked below conduction at ff, 125 C | 1 uA |
+| margin | 1 uA |
+| total | 30 uA |
+
+The first CT comparator was characterised against a comparator share of 8 uA, and it rests at 4 uA a cell at ff_hot and VIN 1.8 V (CT comparator, section "Characterisation", one run of `make characterise`). Its delay then proved too long, so the share went up to 12 uA and the logic, ladder and detector lines came down to make room. Any sensing that the coarse law adds and the clamp branch may draw current only during events, or they take a line of the table. A longer interleave period cuts the cost of hand-overs, and the clock frequency sets most of the logic line as well as the ripple.
+
+Over the corners from ss_cold to ff_hot the bias current may vary by no more than about 1.3 to 1. Taken as VREF over an xhigh_po resistor it would vary by 2 to 1 (design review R11), and the design would have to give up either the comparator delay at ss_cold or the quiescent row at ff_hot.
+
+### Comparator delay
+
+The droop row depends on the VrefL comparator alone. The VrefH comparator acts on the rise after a falling load edge, and that rise is limited only indirectly, by recovery and the opposite-bound margin. The two bounds are therefore sized separately, VrefL for speed and VrefH for current, and the solver sets each bias from the measured tables of delay against current.
+
+The architecture assumed a 2 ns CT comparator before the coarse-law study. The study ran law (g) with one fixed delay on the first-cut power stage (M1 of 640 um, C_C of 16 units), and the worst point was ss_hot at VIN 1.2 V in every case.
+
+| VrefL delay | Worst droop with law (g) |
+|---|---|
+| 0.5 ns | 141.1 mV |
+| 1 ns | 155.7 mV |
+| 1.5 ns | 169.3 mV |
+| 2 ns | 186.8 mV |
+| 3 ns | 223.9 mV |
+| measured, 3.18 ns to 4.04 ns at 20 mV/ns | 259.2 mV |
+
+The figures come from Feasibility of dldo10m, section "Comparator delay" (`make study`). Law (g) meets 180 mV with about 1.8 ns at every point, and 162 mV, the solver's 10% margin, with about 1.2 ns. The target for the VrefL comparator is at most about 1.5 ns at 20 mV/ns at every point, with the power-up of the slope detector counted in it. A wider M1 shortens the gate travel, but the delay that the solver's power stage needs is not yet recorded in a project document. With the measured comparator the sized block is predicted at 245.7 mV at ss_hot and VIN 1.8 V (Sizing, section "dldo10m").
+
+The present CT comparator, two class A common-source stages, decides in 3.18 ns to 4.04 ns at 20 mV/ns at the bias that holds its resting current to 4 uA at ff_hot. Each stage slews on its fixed bias, so current buys little. At ss_hot and VIN 1.2 V twice the bias gives 3.24 ns and four times the bias 3.17 ns (CT comparator, section "Delay", `make characterise`). The VrefL comparator needs a faster form, not more current.
+
+### Area
+
+| Part | Area | Source |
+|---|---|---|
+| power stage, M1 of 1,180 um and C_C of 20 units | 22,496 um2, its bounding box | Power stage of dldo10m, section "Results", `signoff run signoff/dldo10m.toml` |
+| comparators, pumps and their sensing, detector, bleeder | 7,000 um2 | estimate |
+| ladder, about 1 MOhm of xhigh_po | 3,000 um2 | estimate |
+| control rows | 4,000 um2 | estimate |
+| routing and power straps | 10,000 um2 | estimate |
+| total | about 46,500 um2 | against the 80,000 um2 stretch row |
+
+The drawn power stage replaces the first estimate of 4,000 um2 for M1 of 640 um and 13,000 um2 for 20 pF of C_C. The comparators' line includes the bias-node capacitors of each CT comparator, about 500 um2 (CT comparator, section "Circuit").
+
+## Known risks
+
+| Risk | Response |
+|---|---|
+| The droop exceeds 180 mV at 125 C at either VIN end. | Law (g) with a VrefL comparator of about 1.5 ns or less at every point, the detector's power-up included. The solver's levers are the least C_C that passes the coupling row and the width of M1. A row that is still unmet after three recorded attempts stays printed with its best figure. |
+| The slope detector cannot reach the lag and band that law (g) assumes. | The coarse pump's cell benches measure the detector's lag, band, offset over the corners and power-up time. The loop model takes the measured figures and the study runs again, and if law (g) then fails, a law is chosen anew with measured actuators. |
+| A fast VrefL comparator does not fit the quiescent budget. | The solver weighs the VrefL bias against the measured currents of the other parts, and the VrefH pair is left slow. |
+| The droop corrupts the threshold stored on C1. | With VOUT 0.3 V under the reference for 300 ns at ff_hot, and 25 mV under it for an interleave period, the threshold may shift by 3 mV at most, and no lvt device touches the sampling node. The present form shifts by 0.35 V to 0.45 V, a listed miss (`plan:cell:ct_comparator:step`), and the loop model carries the measured shift. |
+| A coarse event leaves a charge error on the floating gate. | Law (g), judged on the partial steps of 1 to 2, 5 to 10 and 0.1 to 1 mA and back as well as the full step, a finishing branch limited by C_C times 10 mV, and the opposite-bound margin as a solver row. In the study law (g) keeps the margin on every rising edge and misses it on four falls (`plan:case:coarse_law_falls`). |
+| With G at 0.15 V to 0.18 V at ss and VIN 1.2 V, the pull-down paths run out of headroom. | A solver row holds G at 10 mA about 0.3 V or more above VSS, met at 0.3008 V with M1 of 1,180 um (Sizing, section "dldo10m"). |
+| A path on G masks the planted C_C and detector faults. | The coarse-law study judges it. The quarter C_C lowers the droop, so its droop entry stays a listed miss with its figures (Feasibility of dldo10m, section "Planted faults"), and the design is not weakened to catch it. |
+| M1 leaks more than the light loads at ff, 125 C and VIN 1.8 V. | The bleeder as second actuator, with B parked below conduction and the clamp branch. |
+| Leakage at 125 C reaches G and C1. | Off devices stacked or of long L, NMOS reset switches, and leakage budgets set against the fine packet and the refresh period. |
+| CI takes too long on a 2-core machine. | Rows split by condition, short windows after a defined disturbance, and a timed signoff run at the first top-level landing (`plan:run:timed_signoff`). |
