@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the package with its pinned dependencies, sizes `dldo10m` from `specs/dldo10m.yaml` (151 s and 130 s on 8 cores in the CI runs of b56298d and 3aba535) and builds every netlist and layout of it into `build/dldo10m/`. `make test` runs the tests, most of which drive ngspice or the loop model (TEST_TIME).
+`make` creates `.venv`, installs the package with its pinned dependencies, sizes `dldo10m` from `specs/dldo10m.yaml` (151 s and 130 s on 8 cores in the CI runs of b56298d and 3aba535) and builds every netlist and layout of it into `build/dldo10m/`. `make test` runs the tests, most of which drive ngspice or the loop model (479 tests in 653 s on 8 cores in the CI run of 3797ccc).
 
 | Command | Does |
 |---|---|
