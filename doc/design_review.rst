@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the failing cases that the design reviews of the dldo10m architecture found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews and cases S1 and S2 from the second. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
+This page keeps the failing cases that the design reviews of the dldo10m architecture found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews, cases S1 and S2 from the second and T1 to T5 from the third. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
 
 First reviews
 -------------
@@ -172,3 +172,43 @@ Two behavioural studies of coarse-path laws on the first-cut power stage (C1 to 
      - The coupling bench holds any active path on G off. Law (g) has none between events, so the coupling bench stays a passive measurement.
      - the study's fault runs of M1 at half width and C_C at a quarter, and the coupling_efficiency fault entry in signoff
 
+
+Third review
+------------
+
+The third review worked from the requirements and the architecture after it took in law (g), the measured first form of the CT comparator and trials of faster comparator forms, and moved quiescent current to the comparators. It looked for failures at limits, errors and mode changes. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - T1
+     - A slope detector that is powered only during an event starts to power up when the VrefL comparator decides. At ss_hot, VIN 1.2 V, a 0.5 ns power-up on top of a 1.3 ns to 1.5 ns comparator gives 1.8 ns to 2.0 ns, where law (g) droops 180 mV to 187 mV in the study. A branch started before the detector is valid moves 10 mA times 0.5 ns, 5 pC, onto G at each start, where the study failed 52 of 96 edges.
+     - blocks droop, or no_deadzone_crossing and recovery
+     - The branch's first start in an event waits for a valid detector, so the power-up counts in the VrefL decision time. The detector stays powered through the event and a hold time after it. If its power-up is too slow, it idles at a small current inside the quiescent budget and is boosted on the event.
+     - pending rows ``plan:cell:slope_detector`` and ``plan:cell:ct_comparator:delay``; the coarse pump and detector cell benches (power-up time and lag), then the loop model and the study with the measured figures
+   * - T2
+     - The stored comparator threshold moves while VOUT is far below the reference. At ff_hot, VIN 1.8 V the droop of the full step holds VOUT 0.2 V below VrefL for tens of nanoseconds, and the first form's step bench moved the stored level by 0.45 V in 200 ns through the lvt PMOS beside the reset switch. A threshold moved by some 35 mV ends the small branch early and lets the VrefH half fire a false up event. In steady state the VrefH pair sits 25 mV below its reference, which a 5 mV hold bench does not cover.
+     - blocks recovery and no_deadzone_crossing
+     - After 300 ns at 0.3 V below the reference at ff_hot, and over one interleave period 25 mV below it, the threshold moves by at most 3 mV. No lvt device touches the sampling node, and the loop model carries the measured shift.
+     - the CT comparator's step and hold benches at those conditions for both bounds (``make characterise``), met by the second form with at most 0.113 mV after the step and 0.246 mV over a 4 us period at ff_hot, VIN 1.8 V (CT comparator, section "Threshold hold"); the loop model carries no shift, since the measured one is under a millivolt
+   * - T3
+     - With `rail` set the fine packets go to B, which has no coupling to VOUT. At ff_hot and 50 uA the bleeder carries 100 uA to 350 uA near weak inversion, so a 0.1 pC packet on a 2 pF hold capacitor moves its current by tens to a hundred microamperes and VOUT by tens of millivolts within one 100 ns clock, and the one-bit loop around B cycles.
+     - blocks ripple, min_load_ripple and no_limit_cycle_min_load at the hot corners
+     - The packet onto B and C_B are sized apart from the packet onto G, with q_B g_mB T_CLK/(C_B C_L) below about 7 mV wherever `rail` can be set, and the ripple with `rail` set at 10 uA and 50 uA at the hot corners is a solver row.
+     - pending rows ``plan:cell:fine_pump`` and ``plan:cell:bleeder``; the fine pump and bleeder cell benches, the solver row, then the steady bench at 10 uA and 50 uA at ff_hot and tt_hot
+   * - T4
+     - The comparator line of the quiescent budget was filled from resting figures with one half armed. Hand-overs run both halves for about 200 ns of each 2 us period, a push-pull stage draws more at its balance point during auto-zero, and the parked bleeder had no line, so the total at ff_hot, VIN 1.8 V and 1 mA exceeds 30 uA.
+     - blocks quiescent
+     - Every line of the budget is an average over the block's own sequence, measured in each cell's issue. The interleave period grows once T2 holds, and the parked bleeder has a line of its own.
+     - the CT comparator's cycle bench, the current of each pair averaged over one interleave period at ff_hot, VIN 1.8 V at every bias (``make characterise``), and the solver's quiescent row, which adds the two pairs to the 18 uA budget of the parts not drawn and is met at 29.0 uA (Sizing, section "dldo10m"); the steady bench at 1 mA at ff_hot, pending row ``dldo10m:spec:quiescent``
+   * - T5
+     - A steady bench whose disturbance comes at the start of the run meets start-up with all four CT comparators in reset. Start-up packets bring VOUT back, no coarse event runs and `subvt` is never latched, so the tied-off detector fault, which the model catches only at ss_hot and 10 uA, shows the same deadzone crossings as the clean build.
+     - blocks a planted fault, and weakens the limit-cycle and regulation rows
+     - Disturbances and load edges come only after the labelled `armed` net has risen, and the fault check needs the clean run to show at least one coarse event.
+     - pending rows ``plan:cell:control``, ``plan:bench:steady`` and ``plan:fault:subvt_tied_off``; a control bench of `armed`, then the steady and load_step benches

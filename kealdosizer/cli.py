@@ -25,11 +25,12 @@ def build(design, root=Path(".")):
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
 
-    cell_sizes = {"power_stage": (stage, str(sizes_path)),
-                  "ct_comparator": (comparator.size(Tables(root / "tables")), "kealdosizer.sizing.comparator")}
-    for cell, writer in netlist.CELLS.items():
-        sized, source = cell_sizes[cell]
-        (out / "netlist" / f"{cell}.spice").write_text(writer(sized, source=source))
+    (out / "netlist" / "power_stage.spice").write_text(netlist.power_stage(stage, source=str(sizes_path)))
+    tables = Tables(root / "tables")
+    for bound in characterise.BOUNDS:
+        sized = comparator.size(tables, bound)
+        (out / "netlist" / f"{sized.cell}.spice").write_text(
+            netlist.ct_comparator(sized, source="kealdosizer.sizing.comparator"))
 
     from .layout import power_stage as layout
 
@@ -142,21 +143,22 @@ def loop_design(args, root):
     path = Path(args.sizes) if args.sizes else root / "build" / "dldo10m" / "sizes.json"
     point = (args.process, float(args.temperature), float(args.vin))
     if args.first_cut or (not args.sizes and not path.is_file()):
-        return loop.Stage(*point), dict(FIRST_CUT_LOOP), "the first-cut stage"
+        return loop.Stage(*point), dict(FIRST_CUT_LOOP), {}, "the first-cut stage"
     table = sizes.load(path)
     try:
         fingers, units, control = table["m1_fingers"], table["mim_units"], dict(table["control"])
         length = table["power_stage"]["m1_length_um"]
+        chosen = {f"{bound}_bias_a": table["comparators"][bound]["bias_a"] for bound in ("low", "high")}
     except (KeyError, TypeError) as error:
         raise sizes.SizesError(f"{path}: not written by kealdosizer size ({error} missing)") from error
     design = spec.load(root / "specs" / f"{path.parent.name}.yaml")
     stage = solver.stage_for(point, fingers, units, length, design.output.load_capacitance_f)
-    return stage, control, str(path)
+    return stage, control, chosen, str(path)
 
 
 def load_step(args, root=Path(".")):
     number = coupling.spice_number
-    stage, settings, source = loop_design(args, root)
+    stage, settings, chosen, source = loop_design(args, root)
     given = dict(law=args.law, alpha=args.alpha and float(args.alpha), large_current_a=args.large and number(args.large),
                  small_current_a=args.small and number(args.small),
                  turn_off_delay_s=args.turn_off and number(args.turn_off))
@@ -164,7 +166,7 @@ def load_step(args, root=Path(".")):
     try:
         if args.delay == "measured":
             control = loop.measured_control(stage.process, stage.temperature_c, stage.vin_v,
-                                            table=root / characterise.TABLE, **settings)
+                                            table=root / characterise.TABLE, **chosen, **settings)
         else:
             control = loop.Control(comparator_delay_s=number(args.delay), **settings)
         model = loop.Loop(Tables(root / "tables"), stage, control)
@@ -178,6 +180,8 @@ def load_step(args, root=Path(".")):
         raise loop.LoopError(message) from error
     print(f"design = {source}, M1 {stage.m1_width_um:g} um, C_C {stage.mim_f * 1e12:.2f} pF, {control.law}")
     print(f"comparator_delay_ns = {control.comparator_delay_s * 1e9:.3f}")
+    if control.high_comparator_delay_s is not None:
+        print(f"high_comparator_delay_ns = {control.high_comparator_delay_s * 1e9:.3f}")
     print(f"droop_mv = {figures.droop_v * 1e3:.3f}")
     print(f"valley_ns = {(figures.valley_s - start) * 1e9:.3f}")
     print(f"highest_after_valley_v = {figures.highest_after_valley_v:.5f}")
@@ -247,8 +251,8 @@ def main(argv=None):
             return 0
         if args.command == "characterise":
             report = characterise.characterise(workers=args.jobs)
-            print(f"{len(report['runs'])} runs at a bias of {report['bias_a'] * 1e9:.0f} nA; "
-                  f"build/dldo10m/ct_comparator.json and {characterise.TABLE} written")
+            print("\n".join(characterise.summary(report)))
+            print(f"{len(report['runs'])} runs; build/dldo10m/ct_comparator.json and {characterise.TABLE} written")
             return 0
         report = build(args.design)
     except (OSError, KitError, LayoutError, ExportError, checks.CheckError, sizes.SizesError,

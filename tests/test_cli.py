@@ -22,7 +22,10 @@ def test_build_writes_netlist_layout_and_report(project):
     report = cli.build("dldo10m", project)
     out = project / "build" / "dldo10m"
     assert (out / "netlist" / "power_stage.spice").read_text().startswith("* power_stage: written by")
-    assert (out / "netlist" / "ct_comparator.spice").read_text().startswith("* ct_comparator: written by")
+    for bound in ("low", "high"):
+        text = (out / "netlist" / f"ct_comparator_{bound}.spice").read_text()
+        assert text.startswith(f"* ct_comparator_{bound}: written by")
+        assert f".subckt ct_comparator_{bound} " in text
     assert (out / "gds" / "power_stage.gds").stat().st_size > 0
     assert json.loads((out / "power_stage.json").read_text()) == json.loads(json.dumps(report))
     assert report["cc_units"] == 16 and report["fingers"] == 64

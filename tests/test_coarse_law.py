@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kealdosizer import coupling
+from kealdosizer import coupling, spec
 from kealdosizer.devices import Tables
-from kealdosizer.sizing import loop, study
+from kealdosizer.sizing import biases, loop, study
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "tables" / "ct_comparator.yaml"
@@ -25,8 +25,13 @@ def tables():
 
 @pytest.fixture(scope="module")
 def chosen():
+    # with the comparator biases that the study and the solver choose from the measured tables
     least = 11
-    return next(case for case in study.cases(least) if case.name == study.CHOSEN)
+    design = spec.load(ROOT / "specs" / "dldo10m.yaml")
+    points = [(point.process, point.temperature_c, point.vin_v) for point in design.corner_points]
+    found = biases.choose(TABLE, points, design.quiescent.max_a)
+    case = next(case for case in study.cases(least) if case.name == study.CHOSEN)
+    return study.with_control(case, case.name, low_bias_a=found.low_a, high_bias_a=found.high_a)
 
 
 # the chosen law on every full and partial step
@@ -37,8 +42,8 @@ def margin_runs(chosen):
     return {(tuple(result["point"]), result["step"]): result for result in runs["results"]}
 
 
-# The fall from 10 to 5 mA at ss_cold, VIN 1.2 V undershoots through VrefL (plan:case:coarse_law_falls).
-FALL_MISSES = {(SS_COLD_LOW, "5_to_10", "fall")}
+# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V undershoots through VrefL (plan:case:coarse_law_falls).
+FALL_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall")}
 MARGIN_CASES = [
     pytest.param(point, step, edge, marks=pytest.mark.xfail(
         strict=True, reason="listed miss plan:case:coarse_law_falls")

@@ -1,9 +1,10 @@
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
-from kealdosizer import characterise, hand, netlist, yamlfile
+from kealdosizer import characterise, hand, netlist
 from kealdosizer.devices import TableError, Tables
 from kealdosizer.sizing import comparator, loop
 
@@ -17,22 +18,40 @@ def tables():
 
 @pytest.fixture(scope="module")
 def sizes(tables):
-    return comparator.size(tables)
+    return comparator.size(tables, "low")
+
+
+@pytest.fixture(scope="module")
+def high(tables):
+    return comparator.size(tables, "high")
 
 
 # sizing from the tables
 
-def test_sizes_come_from_the_tables(tables, sizes):
-    table = tables.table(comparator.INPUT_DEVICE, "tt", 27)
-    gm_id = float(table.look_up("GM_ID", sizes.input_length_um, table.axes["VGS"], 0.4).max())
-    assert gm_id > sizes.input_gm_id
-    # the input device carries the stage current at its gm/ID target
-    current = sizes.stage_current_a / sizes.input_width_um
-    vgs = tables.vgs_for_current(comparator.INPUT_DEVICE, "tt", 27, sizes.input_length_um, current, 0.4)
-    point = tables.point(comparator.INPUT_DEVICE, "tt", 27, sizes.input_length_um, vgs, 0.4)
-    assert point["gm_id"] == pytest.approx(sizes.input_gm_id, rel=0.03)
-    assert sizes.unit_width_um >= 0.42 and sizes.load_units == 8
-    assert sizes.bias_current_a == pytest.approx(sizes.stage_current_a / 8)
+@pytest.mark.parametrize("bound", comparator.BOUNDS)
+def test_sizes_come_from_the_tables(tables, bound):
+    sizes = comparator.size(tables, bound)
+    # N1 and P1 carry the stage current at their gm/ID targets at the sizing corner
+    for device, width, length, target in (
+        (comparator.INPUT_DEVICE, sizes.input_width_um, sizes.input_length_um, sizes.input_gm_id),
+        (comparator.PULL_UP_DEVICE, sizes.pull_up_width_um, sizes.pull_up_length_um, sizes.pull_up_gm_id),
+    ):
+        vgs = tables.vgs_for_current(device, "tt", 27, length, sizes.stage_current_a / width, 0.6)
+        assert tables.point(device, "tt", 27, length, vgs, 0.6)["gm_id"] == pytest.approx(target, rel=0.03)
+    # one unit of P1 is the replica, and the replica's diode sits at N1's gate voltage
+    assert sizes.units >= 2 and sizes.pull_up_unit_um >= 0.42
+    assert sizes.bias_current_a == pytest.approx(sizes.stage_current_a / sizes.units / sizes.target_ratio)
+    level = tables.vgs_for_current(comparator.INPUT_DEVICE, "tt", 27, sizes.input_length_um,
+                                   sizes.stage_current_a / sizes.input_width_um, 0.6)
+    density = tables.point(comparator.INPUT_DEVICE, "tt", 27, sizes.replica_length_um, level, level)["id_per_um"]
+    carried = density * sizes.replica_width_um / sizes.replica_stack
+    assert carried == pytest.approx(sizes.stage_current_a / sizes.units, rel=0.15)
+    assert 1 <= sizes.replica_stack <= comparator.MAXIMUM_STACK
+
+
+def test_bounds_are_sized_apart(sizes, high):
+    assert (sizes.cell, high.cell) == ("ct_comparator_low", "ct_comparator_high")
+    assert high.stage_current_a < sizes.stage_current_a
 
 
 def test_sampling_capacitor_by_hand(sizes):
@@ -42,13 +61,13 @@ def test_sampling_capacitor_by_hand(sizes):
 
 @pytest.mark.parametrize("settings, match", [
     (dict(input_gm_id=40.0), "reaches gm/ID"),
-    (dict(stage_current_a=0.05e-6), "under the"),
-    (dict(reference_ratio=0.3), "whole number"),
+    (dict(stage_current_a=0.3e-6), "fewer than two units"),
     (dict(stage_current_a=-1e-6), "positive"),
+    (dict(bound="middle"), "not one of low, high"),
 ])
 def test_sizing_refuses(tables, settings, match):
     with pytest.raises(comparator.ComparatorError, match=match):
-        comparator.size(tables, **settings)
+        comparator.size(tables, **{"bound": "low", **settings})
 
 
 # netlist
@@ -57,18 +76,47 @@ def test_every_cell_has_a_writer():
     assert list(netlist.CELLS) == ["power_stage", "ct_comparator"]
 
 
-def test_comparator_netlist(sizes):
+def half_of(text, cell):
+    return text[text.index(f".subckt {cell}_half"):text.index(f".ends {cell}_half")]
+
+
+@pytest.mark.parametrize("bound", comparator.BOUNDS)
+def test_comparator_netlist(tables, bound):
+    sizes = comparator.size(tables, bound)
+    cell = f"ct_comparator_{bound}"
     text = netlist.ct_comparator(sizes, source="test")
-    assert text.startswith("* ct_comparator: written by kealdosizer.netlist from test")
-    assert ".subckt ct_comparator VIN VSS VOUT REF IBIAS ONA AZA ARMA ENA ONB AZB ARMB ENB OUT OUTB" in text
-    half = text[text.index(".subckt ct_comparator_half"):text.index(".ends ct_comparator_half")]
-    assert f"XC1 P X sky130_fd_pr__cap_mim_m3_1 W={sizes.sampling_side_um:g}" in half
-    # the reset switch on X is NMOS with a dummy, and no plain PMOS touches X
-    assert re.search(r"^XAZ X AZ Y VSS sky130_fd_pr__nfet_01v8", half, re.M)
-    assert re.search(r"^XAZD X AZN X VSS sky130_fd_pr__nfet_01v8", half, re.M)
-    assert not re.search(r"^X\w+ (X \S+|\S+ \S+ X) \S+ \S+ sky130_fd_pr__pfet_01v8 ", half, re.M)
-    assert f"m={sizes.load_units}" in half and f"m={2 * sizes.load_units}" in half
-    assert text.count("ct_comparator_half") == 4
+    assert text.startswith(f"* {cell}: written by kealdosizer.netlist from test")
+    assert f".subckt {cell} VIN VSS VOUT REF IBIAS ONA AZA ARMA ENA ONB AZB ARMB ENB OUT OUTB" in text
+    half = half_of(text, cell)
+    for plate in ("XC1 P XN", "XC2 P XP"):
+        assert f"{plate} sky130_fd_pr__cap_mim_m3_1 W={sizes.sampling_side_um:g}" in half
+    assert text.count(f"{cell}_half") == 4
+    # no lvt device has a terminal on either sampling node
+    for line in half.split("\n"):
+        if "lvt" in line:
+            assert not {"XN", "XP"} & set(line.split()[1:5]), line
+
+
+@pytest.mark.parametrize("bound", comparator.BOUNDS)
+def test_reset_switches_are_stacked(tables, bound):
+    sizes = comparator.size(tables, bound)
+    half = half_of(netlist.ct_comparator(sizes), f"ct_comparator_{bound}")
+    devices = [line.split() for line in half.split("\n") if line.startswith("X")]
+    # Each device whose drain or source is a sampling node switches to a middle node, never straight to Y or
+    # VBP, and the middle node of XN's T-switch rests on R while the switch is open.
+    for node, middle, far in (("XN", "M", "Y"), ("XP", "MP", "VBP")):
+        touching = [words for words in devices if node in (words[1], words[3])]
+        assert touching and all({words[1], words[3]} == {node, middle} for words in touching)
+        assert any({words[1], words[3]} == {middle, far} for words in devices)
+    assert any({words[1], words[3]} == {"M", "R"} and words[2] == "AZN" for words in devices)
+
+
+def test_bounds_have_distinct_cells(sizes, high):
+    low_text, high_text = netlist.ct_comparator(sizes), netlist.ct_comparator(high)
+    low_cells = set(re.findall(r"^\.subckt (\S+)", low_text, re.M))
+    high_cells = set(re.findall(r"^\.subckt (\S+)", high_text, re.M))
+    assert low_cells == {"ct_comparator_low", "ct_comparator_low_half"}
+    assert high_cells == {"ct_comparator_high", "ct_comparator_high_half"}
 
 
 # the characterisation's own parts
@@ -89,74 +137,78 @@ def test_garbled_figures(text, match):
         characterise.parse_figures(text, "run")
 
 
-def budget_results(pairs):
-    return [(characterise.Run(f"b{index}", "current", "ff", 125, 1.8, bias), {"resting_a": -current})
-            for index, (bias, current) in enumerate(pairs)]
-
-
-@pytest.mark.parametrize("pairs", [
-    [(0.2e-6, 2e-6), (0.4e-6, 6e-6)],
-    [(0.4e-6, 6e-6), (0.2e-6, 2e-6)],
-])
-def test_budget_bias_in_either_order(pairs):
-    bias, within = characterise.budget_bias(budget_results(pairs), budget=4e-6)
-    assert within and bias == pytest.approx(0.3e-6)
-
-
-def test_budget_bias_just_past_the_limit():
-    pairs = [(0.2e-6, 4.001e-6), (0.4e-6, 6e-6)]
-    assert characterise.budget_bias(budget_results(pairs), budget=4e-6) == (0.2e-6, False)
-    pairs = [(0.2e-6, 3.999e-6), (0.4e-6, 6e-6)]
-    bias, within = characterise.budget_bias(budget_results(pairs), budget=4e-6)
-    assert within and 0.2e-6 < bias < 0.201e-6
-
-
-def test_budget_bias_refuses_nonsense():
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.budget_bias(budget_results([(0.2e-6, 0.0)]))
-
-
 # the measured table
+
+def sized_bias(bound="low"):
+    """The bias of a bound that make characterise takes as the sized one, from the committed table."""
+    return characterise.biases(ROOT / characterise.TABLE, bound)[characterise.BIAS_FACTORS.index(1.0)]
+
 
 def test_measured_table_is_committed(tables, sizes):
     text = (ROOT / characterise.TABLE).read_text()
     assert text.startswith("# Generated by `make characterise`")
-    found = characterise.measured("ss", -40, 1.2, path=ROOT / characterise.TABLE)
-    bias = characterise.measured_bias(ROOT / characterise.TABLE)
-    hand.check(found.delay_s, comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, bias), "delay")
-    hand.check(found.resting_current_a, comparator.hand_resting_current_a(tables, sizes, "ss", -40, 1.2, bias),
+    bias = sized_bias()
+    assert bias == pytest.approx(sizes.bias_current_a, rel=1e-6)
+    found = characterise.measured("ss", 125, 1.2, path=ROOT / characterise.TABLE, bias_a=bias)
+    hand.check(found.falling_s, comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6, bias), "delay")
+    hand.check(found.resting_current_a, comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2, bias),
                "resting current")
 
 
 def test_loop_model_reads_the_measured_delay():
-    control = loop.measured_control("tt", 125, 1.8, table=ROOT / characterise.TABLE, law="valley")
-    found = characterise.measured("tt", 125, 1.8, path=ROOT / characterise.TABLE)
-    assert control.comparator_delay_s == found.delay_s and control.law == "valley"
+    # each bound leaves the deadzone on its own edge, falling through VrefL and rising through VrefH
+    table = ROOT / characterise.TABLE
+    control = loop.measured_control("tt", 125, 1.8, table=table, law="valley")
+    low = characterise.measured("tt", 125, 1.8, path=table)
+    high = characterise.measured("tt", 125, 1.8, path=table, bound="high")
+    assert control.comparator_delay_s == low.falling_s and control.high_comparator_delay_s == high.rising_s
+    assert dict(control.return_delays)[20e6] == low.rising_s and dict(control.high_return_delays)[20e6] == high.falling_s
+    assert control.law == "valley"
+
+
+TABLE_HEAD = "biases:\n  low: [2e-7]\n  high: [1e-7]\ncycle: []\n"
 
 
 @pytest.mark.parametrize("text, match", [
-    ("points: []\n", "no point"),
-    ("bias_a: 1e-7\n", "no points"),
-    ("points:\n  - {process: ss, temperature_c: -40, vin_v: 1.2, resting_current_a: 4e-6}\n", "no delay"),
+    ("points: []\n", "no biases"),
+    ("biases: {low: [2e-7], high: [1e-7]}\n", "no points"),
+    (TABLE_HEAD + "points: []\n", "no point of the low bound"),
+    (TABLE_HEAD + "points:\n  - {bound: low, bias_a: 2e-7, process: ss, temperature_c: -40, vin_v: 1.2, "
+                  "resting_current_a: 4e-6}\n", "no delay"),
 ])
 def test_measured_table_refuses(tmp_path, text, match):
     path = tmp_path / "ct_comparator.yaml"
     path.write_text(text)
     with pytest.raises(characterise.CharacteriseError, match=match):
-        characterise.measured("ss", -40, 1.2, path=path)
+        characterise.measured("ss", -40, 1.2, path=path, bias_a=2e-7)
 
 
-# against hand calculations
+# against hand calculations and the limits of design review T2 and the budget
+
+T2_SHIFT_V = 3e-3
+LOW_BUDGET_A = 9e-6
+
 
 @pytest.fixture(scope="module")
 def benches(sizes):
-    built = ROOT / "build" / "dldo10m" / "netlist" / "ct_comparator.spice"
-    assert built.is_file(), "the comparator netlist is not built; run make first"
-    bias = characterise.measured_bias(ROOT / characterise.TABLE)
-    jobs = [characterise.Run("hand_delay", "delay", "ss", -40, 1.2, bias, (("slopes", "2e+07"),)),
-            characterise.Run("hand_current", "current", "ff", 125, 1.8, bias)]
     work = ROOT / "build" / "characterise" / "tests"
-    return bias, dict((job.name, figures) for job, figures in characterise.run_all(ROOT, built.resolve(), work, jobs, 2))
+    work.mkdir(parents=True, exist_ok=True)
+    built = work / "ct_comparator_low.spice"
+    built.write_text(netlist.ct_comparator(sizes, source="tests/test_ct_comparator.py"))
+    bias = sizes.bias_current_a
+    hold_end = 221e-9 + characterise.INTERLEAVE_S
+    reference = characterise.BOUNDS["low"]
+    cell = ("cell", sizes.cell)
+    jobs = [characterise.Run("hand_delay", "delay", "ss", 125, 1.2, bias, (cell, ("slopes", "2e+07"))),
+            characterise.Run("hand_current", "current", "ff", 125, 1.8, bias, (cell,)),
+            characterise.Run("step_t2", "step", "ff", 125, 1.8, bias, (cell, ("top", reference - 0.3))),
+            characterise.Run("hold_t2", "hold", "ff", 125, 1.8, bias,
+                             (cell, ("inside", reference - 0.025), ("hold_end", f"{hold_end:.6g}"),
+                              ("step_start", f"{hold_end + 1e-9:.6g}"), ("step_top", reference - 0.015),
+                              ("stop", f"{hold_end + 50e-9:.6g}"))),
+            characterise.Run("cycle_t4", "cycle", "ff", 125, 1.8, bias,
+                             (cell, ("period", f"{characterise.INTERLEAVE_S:g}")))]
+    return bias, dict((job.name, figures) for job, figures in characterise.run_all(ROOT, built.resolve(), work, jobs, 3))
 
 
 def test_resting_current_at_ff_hot_by_hand(tables, sizes, benches):
@@ -165,41 +217,60 @@ def test_resting_current_at_ff_hot_by_hand(tables, sizes, benches):
     hand.check(-found["hand_current"]["resting_a"], figure, "resting current at ff_hot, VIN 1.8 V")
 
 
-def test_delay_at_ss_cold_by_hand(tables, sizes, benches):
+def test_delay_at_ss_hot_by_hand(tables, sizes, benches):
     bias, found = benches
-    figure = comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, bias)
-    hand.check(found["hand_delay"]["delay_falling_2e+07"], figure, "falling delay at ss_cold, VIN 1.2 V, 20 mV/ns")
+    figure = comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6, bias)
+    hand.check(found["hand_delay"]["delay_falling_2e+07"], figure, "falling delay at ss_hot, VIN 1.2 V, 20 mV/ns")
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_halved_or_doubled_figures_fail_at_the_real_point(tables, sizes, benches, factor):
     bias, found = benches
     current = comparator.hand_resting_current_a(tables, sizes, "ff", 125, 1.8, bias)
-    delay = comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, bias)
+    delay = comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6, bias)
     assert hand.agrees(-found["hand_current"]["resting_a"], current)
     assert hand.agrees(found["hand_delay"]["delay_falling_2e+07"], delay)
     assert not hand.agrees(-factor * found["hand_current"]["resting_a"], current)
     assert not hand.agrees(factor * found["hand_delay"]["delay_falling_2e+07"], delay)
 
 
+def test_threshold_holds_through_a_droop(benches):
+    _, found = benches
+    assert abs(found["step_t2"]["threshold_shift_v"]) <= T2_SHIFT_V
+    assert min(found["step_t2"]["attenuation_n"], found["step_t2"]["attenuation_p"]) > 0.9
+
+
+def test_threshold_holds_over_an_interleave_period(benches):
+    _, found = benches
+    assert abs(found["hold_t2"]["drift_v"]) <= T2_SHIFT_V
+    assert found["hold_t2"]["drift_v"] in (found["hold_t2"]["drift_xn"], found["hold_t2"]["drift_xp"])
+
+
+def test_low_pair_fits_its_budget_over_a_period(benches):
+    _, found = benches
+    assert 0 < -found["cycle_t4"]["average_a"] <= LOW_BUDGET_A
+    # VOUT stays inside the bound, so OUT stays low through both hand-overs
+    assert found["cycle_t4"]["highest_v"] < 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case:ct_comparator_hand_over_the_table")
 def test_hand_figures_follow_the_measured_table(tables, sizes):
-    # The table holds the worse of the two edges and the hand delay is the falling one's, so a rising edge
-    # much slower than the falling one fails here too.
+    # The hand delay is the falling edge's, the VrefL comparator's event, at every point and bias of its table.
     table = ROOT / characterise.TABLE
-    bias = characterise.measured_bias(table)
-    points = yamlfile.load(table)["points"]
+    points = [point for point in characterise.read_table(table)[1]["points"] if point["bound"] == "low"]
     assert len(points) >= 12
     misses = []
     for point in points:
         corner = (point["process"], point["temperature_c"], point["vin_v"])
+        bias = point["bias_a"]
         current = comparator.hand_resting_current_a(tables, sizes, *corner, bias)
         if not hand.agrees(point["resting_current_a"], current):
-            misses.append((*corner, "current", point["resting_current_a"], current))
+            misses.append((*corner, bias, "current", point["resting_current_a"], current))
         for slope in characterise.SLOPES:
-            measured = point[f"delay_s_at_{slope / 1e6:g}_mv_per_ns"]
+            measured = point[f"falling_s_at_{slope / 1e6:g}_mv_per_ns"]
             delay = comparator.hand_delay_s(tables, sizes, *corner, slope, bias)
             if not hand.agrees(measured, delay):
-                misses.append((*corner, slope, measured, delay))
+                misses.append((*corner, bias, slope, measured, delay))
     assert not misses, misses
 
 
@@ -271,21 +342,40 @@ def test_junction_refuses_an_unknown_process():
         comparator.junction(comparator.INPUT_DEVICE, "nokit")
 
 
-def test_stage_current_mirrors_the_reference(tables, sizes):
-    # with the reference's own VDS the load units carry the bias each
-    corner = ("tt", 27)
-    density = sizes.bias_current_a / sizes.unit_width_um
-    vgs = 0.5
-    for _ in range(8):
-        vgs = tables.vgs_for_current(comparator.LOAD_DEVICE, *corner, sizes.load_length_um, density, vgs, width_um=5)
-    found = comparator.stage_current_a(tables, sizes, corner, sizes.bias_current_a, vgs)
-    assert found == pytest.approx(sizes.stage_current_a, rel=1e-3)
-    assert comparator.stage_current_a(tables, sizes, corner, sizes.bias_current_a, 1.8) > found
+def test_stage_runs_at_the_reference_current(tables, sizes):
+    # the matched reference sets the stage at the target current, and N1 then holds Y at its own gate voltage
+    point = comparator.operating_point(tables, sizes, ("ss", 125), 1.2, sizes.bias_current_a)
+    assert point.current_a == pytest.approx(sizes.stage_current_a)
+    density = tables.point(comparator.INPUT_DEVICE, "ss", 125, sizes.input_length_um, point.level_v,
+                           point.level_v)["id_per_um"]
+    assert density * sizes.input_width_um == pytest.approx(point.current_a, rel=0.02)
+    assert 0.9 < point.input_coupling < 1 and 0.9 < point.pull_up_coupling < 1
+    doubled = comparator.operating_point(tables, sizes, ("ss", 125), 1.2, 2 * sizes.bias_current_a)
+    assert doubled.current_a == pytest.approx(2 * point.current_a) and doubled.level_v > point.level_v
+
+
+def test_delay_falls_with_slope_and_current(tables, sizes):
+    slow = comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 5e6)
+    fast = comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 50e6)
+    assert fast < comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6) < slow
+    assert comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6, 0.5 * sizes.bias_current_a) > \
+        comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6, 2 * sizes.bias_current_a)
+
+
+def test_hand_delay_refuses_a_second_stage_that_rests_tripped(tables, sizes):
+    # An N2 of 1 mm outdraws P2 below where Y rests, so that Z would never rest high. 0.3 mm does not, as N2's
+    # trip moves only by its subthreshold slope for each decade of width.
+    assert comparator.hand_delay_s(tables, dataclasses.replace(sizes, second_width_um=300.0), "ss", 125, 1.2, 20e6) > 0
+    wide = dataclasses.replace(sizes, second_width_um=1000.0)
+    with pytest.raises(comparator.ComparatorError, match="below Y's rest"):
+        comparator.hand_delay_s(tables, wide, "ss", 125, 1.2, 20e6)
+    assert comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6) > 0
 
 
 @pytest.mark.parametrize("call", [
     lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, 0.0),
     lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, -20e6, 3e-7),
+    lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, 3e-7, start_v=0.0),
     lambda tables, sizes: comparator.hand_resting_current_a(tables, sizes, "ff", 125, 1.8, -3e-7),
     lambda tables, sizes: comparator.hand_resting_current_a(tables, sizes, "ff", 125, 0.0, 3e-7),
 ])

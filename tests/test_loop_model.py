@@ -317,3 +317,33 @@ def test_regulated_branch_stops_once_m1_carries_the_load(tables):
     index = int(np.searchsorted(trace.time, stops[0]))
     # the detector judges M1 against the load within the band and the branch's share error
     assert trace.m1_current[index] == pytest.approx(trace.load[index], abs=0.3e-3)
+
+
+@pytest.mark.parametrize("low, high", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_each_bound_decides_with_its_own_delay(tables, low, high):
+    control = loop.Control(law="valley", comparator_delay_s=low, high_comparator_delay_s=high)
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
+    below = model.simulate(loop.Load.step(1e-3, 1e-3), 20e-9, vout_v=0.965)
+    above = model.simulate(loop.Load.step(1e-3, 1e-3), 20e-9, vout_v=1.035)
+    assert next(time for time, text in below.events if "down event" in text) == pytest.approx(low)
+    assert next(time for time, text in above.events if "up event" in text) == pytest.approx(high)
+
+
+def test_high_delays_refused_when_garbled(tables):
+    with pytest.raises(loop.LoopError, match="high_comparator_delays"):
+        loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control(high_comparator_delays=((20e6, -1e-9),)))
+    with pytest.raises(loop.LoopError, match="high_comparator_delay_s"):
+        loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control(high_comparator_delay_s=0.0))
+
+
+@pytest.mark.parametrize("back", [2e-9, 5e-9])
+def test_coming_back_into_the_deadzone_takes_the_return_delay(tables, back):
+    control = loop.Control(law="valley", comparator_delay_s=1e-9, return_delays=((20e6, back),))
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
+    trace = model.simulate(loop.Load.step(1e-3, 1e-3), 100e-9, vout_v=0.965)
+    started = next(time for time, text in trace.events if "down event" in text)
+    ended = next(time for time, text in trace.events if text == "down event ended")
+    rising = np.nonzero((trace.vout[:-1] < control.vref_low_v) & (trace.vout[1:] >= control.vref_low_v))[0][0]
+    crossed = np.interp(control.vref_low_v, trace.vout[rising:rising + 2], trace.time[rising:rising + 2])
+    assert started == pytest.approx(1e-9)
+    assert ended - crossed == pytest.approx(back, abs=0.05e-9)

@@ -41,6 +41,16 @@ def test_two_runs_give_the_same_sizes(one_corner, first):
     assert solve(one_corner).sizes == first.sizes
 
 
+def test_quiescent_row_takes_both_pairs_at_their_chosen_biases(one_corner, first):
+    from kealdosizer.sizing import biases
+    row = next(row for row in first.rows if row.name == "quiescent")
+    chosen = first.sizes["comparators"]
+    pairs = chosen["low"]["cycle_current_a"] + chosen["high"]["cycle_current_a"]
+    assert pairs == characterise.cycle_current(TABLE, "low", chosen["low"]["bias_a"]) + \
+        characterise.cycle_current(TABLE, "high", chosen["high"]["bias_a"])
+    assert row.value == pytest.approx(pairs + biases.UNDRAWN_QUIESCENT_A) and row.limit == one_corner.quiescent.max_a
+
+
 def best_droop(result):
     return next(row for row in result.rows if row.name == "droop")
 
@@ -96,6 +106,11 @@ def test_two_milliamp_variant_is_smaller():
 
 # rows from model results
 
+def comparator_figures(point):
+    return {"low_delay_ns": 1.2, "low_current_ua": 7.0, "high_delay_ns": 4.0, "high_current_ua": 3.0,
+            "quiescent_ua": 28.0}
+
+
 def model_result(point, droop, margin=0.01, recovery=100e-9):
     edge = {"droop_v": droop, "opposite_margin_v": margin, "recovery_s": recovery}
     figures = {name: {"rise": dict(edge), "fall": dict(edge, droop_v=0.1)} for name in ("full", "partial")}
@@ -105,13 +120,12 @@ def model_result(point, droop, margin=0.01, recovery=100e-9):
 @pytest.mark.parametrize("first_droop,second_droop", [(0.1801, 0.1799), (0.1799, 0.1801)])
 def test_worst_droop_in_either_order(one_corner, first_droop, second_droop):
     results = [model_result(("tt", 125, 1.2), first_droop), model_result(("tt", 125, 1.8), second_droop)]
-    rows, prediction = solver.model_rows(results, one_corner, lambda point: 3e-6)
+    rows, prediction = solver.model_rows(results, one_corner, comparator_figures)
     droop = rows[0]
     assert droop.value == 0.1801 and not droop.met
     assert droop.point == ("tt_hot VIN 1.2 V" if first_droop > second_droop else "tt_hot VIN 1.8 V")
     assert [row["droop_mv"] for row in prediction] == pytest.approx([first_droop * 1e3, second_droop * 1e3])
-    # two pairs at 3 uA and the 18 uA of the parts not drawn
-    assert prediction[0]["quiescent_ua"] == pytest.approx(24.0)
+    assert {key: prediction[0][key] for key in comparator_figures(None)} == comparator_figures(None)
     # each line names the rows that miss at its own point
     assert [row["unmet_rows"] for row in prediction] == ["droop" if droop > 0.18 else "" for droop in
                                                          (first_droop, second_droop)]
@@ -119,7 +133,7 @@ def test_worst_droop_in_either_order(one_corner, first_droop, second_droop):
 
 def test_prediction_lines_name_their_own_rows(one_corner, tmp_path):
     results = [model_result(("tt", 125, 1.2), 0.1, -1e-4, 501e-9), model_result(("tt", 125, 1.8), 0.1)]
-    rows, prediction = solver.model_rows(results, one_corner, lambda point: 3e-6)
+    rows, prediction = solver.model_rows(results, one_corner, comparator_figures)
     assert [row["unmet_rows"] for row in prediction] == ["opposite_margin recovery", ""]
     solver.write(solver.Result({"power_stage": {}}, rows, prediction, unmet=["opposite_margin", "recovery"]), tmp_path)
     lines = (tmp_path / "prediction.csv").read_text().splitlines()
@@ -130,22 +144,22 @@ def test_prediction_lines_name_their_own_rows(one_corner, tmp_path):
 @pytest.mark.parametrize("first_margin,second_margin", [(-1e-4, 1e-4), (1e-4, -1e-4)])
 def test_least_margin_in_either_order(one_corner, first_margin, second_margin):
     results = [model_result(("tt", 125, 1.2), 0.1, first_margin), model_result(("tt", 125, 1.8), 0.1, second_margin)]
-    margin = solver.model_rows(results, one_corner, lambda point: 3e-6)[0][1]
+    margin = solver.model_rows(results, one_corner, comparator_figures)[0][1]
     assert margin.value == -1e-4 and not margin.met
 
 
 def test_recovery_never_is_the_worst(one_corner):
     results = [model_result(("tt", 125, 1.2), 0.1, recovery=math.inf), model_result(("tt", 125, 1.8), 0.1)]
-    recovery = solver.model_rows(results, one_corner, lambda point: 3e-6)[0][2]
+    recovery = solver.model_rows(results, one_corner, comparator_figures)[0][2]
     assert math.isinf(recovery.value) and recovery.point.startswith("tt_hot VIN 1.2 V")
 
 
 def test_a_failed_model_run_leaves_the_rows_unmet(one_corner):
     failed = {"point": [ "tt", 125, 1.2], "error": "chatters", "cpu_s": 1.0}
-    rows, _ = solver.model_rows([failed, model_result(("tt", 125, 1.8), 0.1)], one_corner, lambda point: 3e-6)
+    rows, _ = solver.model_rows([failed, model_result(("tt", 125, 1.8), 0.1)], one_corner, comparator_figures)
     assert all(not row.met and not row.evaluated for row in rows)
     with pytest.raises(solver.SolverError):
-        solver.model_rows([], one_corner, lambda point: 3e-6)
+        solver.model_rows([], one_corner, comparator_figures)
 
 
 def test_row_margins_just_past_each_limit():
@@ -225,8 +239,11 @@ def test_solver_judges_a_step_as_the_study_does(one_corner):
     found = solver._run(job)["figures"]["full"]
 
     # the same sizes and control as a case of the coarse-law study
+    chosen = solver.Solver(one_corner, ROOT / "tables", TABLE, 1).biases
     settings = {key: value for key, value in control.items()
-                if key not in ("law", "comparator_delay_s", "comparator_delays")}
+                if key not in ("law", "comparator_delay_s", "comparator_delays", "high_comparator_delay_s",
+                               "high_comparator_delays", "return_delays", "high_return_delays")}
+    settings.update(low_bias_a=chosen.low_a, high_bias_a=chosen.high_a)
     case = study.Case("solver", control["law"], settings, "measured", 640.0, 16)
     expected = study.run_one((case, point, study.STEPS[0], str(ROOT / "tables"), TABLE))
     for edge in ("rise", "fall"):
@@ -289,7 +306,11 @@ def test_spec_served_once_its_points_are_in_the_table(tmp_path):
     table = tmp_path / "ct_comparator.yaml"
     table.write_text(text.rstrip("\n") + "".join("\n  - " + copy.rstrip("\n") for copy in copies) + "\n")
     sized = solver.Solver(spec.load(VIN_1V4), ROOT / "tables", table, 1)
-    assert sized.control(("ss", 125, 1.4))["comparator_delay_s"] == characterise.measured("ss", 125, 1.2).delay_s
+    control = sized.control(("ss", 125, 1.4))
+    assert control["comparator_delay_s"] == characterise.measured("ss", 125, 1.2, 20e6, TABLE, "low",
+                                                                   sized.biases.low_a).delay_s
+    assert control["high_comparator_delay_s"] == characterise.measured("ss", 125, 1.2, 20e6, TABLE, "high",
+                                                                        sized.biases.high_a).delay_s
 
 
 @pytest.mark.parametrize("old, new, key", [

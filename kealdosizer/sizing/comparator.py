@@ -7,20 +7,25 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import quad
 from scipy.optimize import brentq
 
 from .. import kit
 from ..devices import TableError
 
 INPUT_DEVICE = "sky130_fd_pr__nfet_01v8"
-LOAD_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
-LOGIC_PMOS = "sky130_fd_pr__pfet_01v8"
-LOAD_TABLE_WIDTH_UM = 5
-FOOTER_LENGTH_UM = 0.15
-LVT_SWITCH_LENGTH_UM = 0.35
+PULL_UP_DEVICE = "sky130_fd_pr__pfet_01v8"
+MIRROR_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
+LOGIC_PMOS = PULL_UP_DEVICE
+MIRROR_TABLE_WIDTH_UM = 5
+MIRROR_LENGTH_UM = 1.0
 SIZING_CORNER = ("tt", 27)
 GRID_UM = 0.01
-MINIMUM_WIDTH_UM = {INPUT_DEVICE: 0.42, LOAD_DEVICE: 0.42}
+MINIMUM_WIDTH_UM = 0.42
+BOUNDS = ("low", "high")
+MAXIMUM_STACK = 4
+FOOTER_LENGTH_UM = 0.15
+LONGEST_S = 100e-9
 
 
 class ComparatorError(ValueError):
@@ -29,42 +34,45 @@ class ComparatorError(ValueError):
 
 @dataclass(frozen=True)
 class ComparatorSizes:
+    bound: str
     stage_current_a: float
-    reference_ratio: float
+    units: int
     input_width_um: float
     input_length_um: float
     input_gm_id: float
-    load_width_um: float
-    load_length_um: float
-    load_gm_id: float
+    pull_up_width_um: float
+    pull_up_length_um: float
+    pull_up_gm_id: float
+    starved_units: int
     sampling_side_um: float
+    decoupling_units: int
+    replica_width_um: float
+    replica_length_um: float = MIRROR_LENGTH_UM
+    replica_stack: int = 1
+    target_ratio: int = 4
+    mirror_width_um: float = 0.84
+    mirror_length_um: float = MIRROR_LENGTH_UM
+    compare_width_um: float = MINIMUM_WIDTH_UM
+    compare_stack: int = 4
+    decision_width_um: float = 1.68
     switch_width_um: float = 0.42
     switch_length_um: float = 0.15
-    reset_width_um: float = 0.84
+    second_width_um: float = 0.42
     logic_width_um: float = 0.84
     logic_length_um: float = 0.15
 
     @property
-    def unit_width_um(self):
-        """Width of one load unit. The reference is one unit, each first stage's load several."""
-        return max(snap(self.load_width_um * self.reference_ratio), MINIMUM_WIDTH_UM[LOAD_DEVICE])
+    def cell(self):
+        return f"ct_comparator_{self.bound}"
 
     @property
-    def load_units(self):
-        return round(1 / self.reference_ratio)
+    def pull_up_unit_um(self):
+        return snap(self.pull_up_width_um / self.units)
 
     @property
     def bias_current_a(self):
         """The current that the IBIAS port sinks for the stage current."""
-        return self.stage_current_a / self.load_units
-
-    @property
-    def resting_current_a(self):
-        """Supply current with one half armed and VOUT inside the bound: the reference and the first stage.
-
-        The second stage draws its current only while Z is pulled down, during a decision.
-        """
-        return self.bias_current_a + self.stage_current_a
+        return self.stage_current_a / self.units / self.target_ratio
 
 
 def snap(width_um):
@@ -73,7 +81,7 @@ def snap(width_um):
 
 def width_for(tables, device, length_um, gm_id, current_a, vds):
     """Width that carries current_a at the given gm/ID, from the table at the sizing corner."""
-    table = tables.table(device, *SIZING_CORNER, None if device != LOAD_DEVICE else 5)
+    table = tables.table(device, *SIZING_CORNER, MIRROR_TABLE_WIDTH_UM if device == MIRROR_DEVICE else None)
     vgs = table.axes["VGS"]
     ratio = table.look_up("GM_ID", length_um, vgs, vds)
     current = table.look_up("ID", length_um, vgs, vds) / table.width_um
@@ -83,30 +91,62 @@ def width_for(tables, device, length_um, gm_id, current_a, vds):
     if not falling[-1] <= gm_id <= falling[0]:
         raise ComparatorError(f"{device} at L {length_um} um reaches gm/ID {falling[-1]:.1f} to {falling[0]:.1f}, "
                               f"not {gm_id}")
-    per_um = float(np.interp(-gm_id, -falling, density))
-    width = snap(current_a / per_um)
-    if width < MINIMUM_WIDTH_UM[device]:
-        raise ComparatorError(f"{device} needs {width} um for {current_a:.3g} A at gm/ID {gm_id}, under the "
-                              f"{MINIMUM_WIDTH_UM[device]} um minimum; lengthen it or lower gm/ID")
-    return width
+    return snap(current_a / float(np.interp(-gm_id, -falling, density)))
 
 
-def size(tables, stage_current_a=2.4e-6, input_gm_id=15.0, input_length_um=0.5, load_gm_id=10.0,
-         load_length_um=1.0, reference_ratio=0.125, sampling_f=200e-15):
-    """Sizes of one auto-zeroed comparator of the pair from its stage current and gm/ID targets."""
-    if not (0 < stage_current_a < 1e-3 and 0 < reference_ratio <= 1 and sampling_f > 0):
-        raise ComparatorError("stage current, reference ratio and sampling capacitance must be positive and small")
-    if abs(1 / reference_ratio - round(1 / reference_ratio)) > 1e-9:
-        raise ComparatorError(f"the reference ratio {reference_ratio} is not one over a whole number of load units")
+# VrefL is sized for delay and VrefH for current, which leaves its rising decision slow.
+DEFAULTS = {
+    "low": dict(stage_current_a=4e-6, input_gm_id=15.0, pull_up_gm_id=12.0, starved_units=3, decoupling_units=1,
+                second_width_um=0.42),
+    "high": dict(stage_current_a=0.9e-6, input_gm_id=18.0, pull_up_gm_id=14.0, starved_units=1, decoupling_units=1,
+                 second_width_um=0.42),
+}
+
+
+def size(tables, bound="low", stage_current_a=None, input_gm_id=None, pull_up_gm_id=None, starved_units=None,
+         decoupling_units=None, input_length_um=0.15, pull_up_length_um=0.15, replica_length_um=MIRROR_LENGTH_UM,
+         sampling_f=200e-15):
+    """Sizes of one bound's comparator from its stage current and gm/ID targets.
+
+    P1 is drawn in units of at least the kit's minimum width, and the reference's replica is one of them. The
+    replica's diode is a long NMOS whose gate voltage at the unit current is N1's at the stage current, at the
+    sizing corner.
+    """
+    if bound not in DEFAULTS:
+        raise ComparatorError(f"bound {bound!r} is not one of {', '.join(BOUNDS)}")
+    settings = dict(DEFAULTS[bound])
+    for key, value in (("stage_current_a", stage_current_a), ("input_gm_id", input_gm_id),
+                       ("pull_up_gm_id", pull_up_gm_id), ("starved_units", starved_units),
+                       ("decoupling_units", decoupling_units)):
+        if value is not None:
+            settings[key] = value
+    current = settings["stage_current_a"]
+    if not (0 < current < 1e-3 and sampling_f > 0 and settings["starved_units"] >= 1):
+        raise ComparatorError("stage current and sampling capacitance must be positive and small")
     try:
-        input_width = width_for(tables, INPUT_DEVICE, input_length_um, input_gm_id, stage_current_a, 0.4)
-        load_width = width_for(tables, LOAD_DEVICE, load_length_um, load_gm_id, stage_current_a, 0.3)
+        input_width = width_for(tables, INPUT_DEVICE, input_length_um, settings["input_gm_id"], current, 0.6)
+        pull_up_width = width_for(tables, PULL_UP_DEVICE, pull_up_length_um, settings["pull_up_gm_id"], current, 0.6)
+        level = tables.vgs_for_current(INPUT_DEVICE, *SIZING_CORNER, input_length_um, current / input_width, 0.6)
+        density = tables.point(INPUT_DEVICE, *SIZING_CORNER, replica_length_um, level, level)["id_per_um"]
     except TableError as error:
         raise ComparatorError(str(error)) from error
+
+    # A replica diode narrower than the minimum is drawn as a stack of minimum-width devices in series, which
+    # at these lengths carries about one over the stack's count. The stack is kept to four.
+    units = int(min(pull_up_width // MINIMUM_WIDTH_UM, current / (density * MINIMUM_WIDTH_UM / MAXIMUM_STACK)))
+    if units < 2 or input_width < MINIMUM_WIDTH_UM:
+        raise ComparatorError(f"N1 of {input_width} um and P1 of {pull_up_width} um at {current:.3g} A give fewer "
+                              f"than two units of P1 or fall under the {MINIMUM_WIDTH_UM} um minimum; raise the "
+                              "stage current or lower gm/ID")
+    needed = current / units / density
+    stack = max(1, math.ceil(MINIMUM_WIDTH_UM / needed))
+    replica_width = max(snap(needed * stack), MINIMUM_WIDTH_UM)
     area, offset = kit.mim_parameters("nom")
     side = snap(math.sqrt(sampling_f / area) - offset)
-    return ComparatorSizes(stage_current_a, reference_ratio, input_width, input_length_um, input_gm_id, load_width,
-                           load_length_um, load_gm_id, side)
+    return ComparatorSizes(bound, current, units, input_width, input_length_um, settings["input_gm_id"],
+                           pull_up_width, pull_up_length_um, settings["pull_up_gm_id"], settings["starved_units"],
+                           side, settings["decoupling_units"], replica_width, replica_length_um, stack,
+                           second_width_um=settings["second_width_um"])
 
 
 # hand calculations
@@ -195,22 +235,12 @@ def junction_capacitance(device, process, width_um, low_v, high_v):
     return width_um * capacitance * charge / (high_v - low_v)
 
 
+
+
 def _per_um(tables, device, corner, quantity, length_um, vgs, vds):
     """A table's figure per um of width, averaged where vgs is a sweep."""
-    table = tables.table(device, *corner, LOAD_TABLE_WIDTH_UM if device == LOAD_DEVICE else None)
+    table = tables.table(device, *corner, MIRROR_TABLE_WIDTH_UM if device == MIRROR_DEVICE else None)
     return float(np.mean(table.look_up(quantity, length_um, vgs, vds))) / table.width_um
-
-
-def stage_current_a(tables, sizes, corner, bias_a, vds):
-    """Current of the first stage's load at vds when IBIAS sinks bias_a, each unit mirroring the reference diode."""
-    density = bias_a / sizes.unit_width_um
-    vgs = 0.5
-    for _ in range(8):
-        vgs = tables.vgs_for_current(LOAD_DEVICE, *corner, sizes.load_length_um, density, vgs,
-                                     width_um=LOAD_TABLE_WIDTH_UM)
-    reference = _per_um(tables, LOAD_DEVICE, corner, "ID", sizes.load_length_um, vgs, vgs)
-    load = _per_um(tables, LOAD_DEVICE, corner, "ID", sizes.load_length_um, vgs, vds)
-    return bias_a * sizes.load_units * load / reference
 
 
 def _gate_load(tables, corner, vin_v, length_um, nmos_um, pmos_um):
@@ -221,7 +251,7 @@ def _gate_load(tables, corner, vin_v, length_um, nmos_um, pmos_um):
 
 
 def _drain_load(tables, corner, vin_v, length_um, nmos_um, pmos_um):
-    """Drains of a logic gate on its output, the gate-drain overlap doubled since input and output move apart."""
+    """Drains on a node that swings the whole supply, the gate-drain overlap doubled since gate and drain move apart."""
     process = corner[0]
     junctions = (junction_capacitance(INPUT_DEVICE, process, nmos_um, 0, vin_v)
                  + junction_capacitance(LOGIC_PMOS, process, pmos_um, 0, vin_v))
@@ -241,95 +271,176 @@ def _gate_delay(tables, corner, vin_v, load_f, device, width_um, length_um, stac
     return math.hypot(step, input_edge_s / 2), 2 * step
 
 
-def hand_delay_s(tables, sizes, process, temperature_c, vin_v, slope_v_per_s, bias_a=None):
+@dataclass(frozen=True)
+class OperatingPoint:
+    """A half at the end of auto-zero: its current, the level of Y and the small-signal figures of N1 and P1."""
+    current_a: float
+    level_v: float
+    pull_up_vsg_v: float
+    input_gm_s: float
+    pull_up_gm_s: float
+    gds_s: float
+    input_coupling: float
+    pull_up_coupling: float
+
+    @property
+    def gm_s(self):
+        """Transconductance from VOUT to Y, through C1 onto N1 and C2 onto P1."""
+        return self.input_coupling * self.input_gm_s + self.pull_up_coupling * self.pull_up_gm_s
+
+
+def operating_point(tables, sizes, corner, vin_v, bias_a):
+    """N1 and P1 at auto-zero, with the stage carrying the target current that the matched reference sets."""
+    if not (bias_a > 0 and vin_v > 0):
+        raise ComparatorError("the hand figures need a positive bias and VIN")
+    current = bias_a * sizes.target_ratio * sizes.units
+    level = 0.6
+    for _ in range(6):
+        level = tables.vgs_for_current(INPUT_DEVICE, *corner, sizes.input_length_um, current / sizes.input_width_um,
+                                       level)
+    vsg = tables.vgs_for_current(PULL_UP_DEVICE, *corner, sizes.pull_up_length_um, current / sizes.pull_up_width_um,
+                                 vin_v - level)
+    input_ = tables.point(INPUT_DEVICE, *corner, sizes.input_length_um, level, level)
+    pull_up = tables.point(PULL_UP_DEVICE, *corner, sizes.pull_up_length_um, vsg, vin_v - level)
+    area, offset = kit.mim_parameters("nom")
+    sampling = area * (sizes.sampling_side_um + offset) ** 2
+    return OperatingPoint(
+        current, level, vsg,
+        input_gm_s=input_["gm_id"] * current,
+        pull_up_gm_s=pull_up["gm_id"] * current,
+        gds_s=(input_["gds_id"] + pull_up["gds_id"]) * current,
+        input_coupling=sampling / (sampling + input_["cgg_per_um"] * sizes.input_width_um),
+        pull_up_coupling=sampling / (sampling + pull_up["cgg_per_um"] * sizes.pull_up_width_um))
+
+
+def hand_delay_s(tables, sizes, process, temperature_c, vin_v, slope_v_per_s, bias_a=None, start_v=0.025):
     """Delay from VOUT falling through REF at slope_v_per_s to OUT rising through VIN/2, with IBIAS sinking bias_a.
 
-    The phases follow one another: Y rising to the second stage's threshold while the first stage's current
-    falls away with the ramp on X, Z falling to VIN/2, then the decision inverter and the two NAND gates.
+    VOUT ramps from start_v above REF, as in the delay bench. Y follows the linear first stage, whose
+    transconductance pulls it up as the ramp moves both gates and whose output conductance pulls it back to
+    its auto-zero level, from where the stage held it while VOUT lay above REF. The phases then follow one
+    another: Y reaching the level where N2 outdraws the starved P2, Z falling to VIN/2 while N2's current
+    grows with Y, and the OUT gate.
     """
     bias = sizes.bias_current_a if bias_a is None else bias_a
-    if not (bias > 0 and slope_v_per_s > 0 and vin_v > 0):
-        raise ComparatorError("the hand delay needs a positive bias, slope and VIN")
+    if not (slope_v_per_s > 0 and start_v > 0):
+        raise ComparatorError("the hand delay needs a positive slope and start")
     corner = (process, temperature_c)
-    stage = stage_current_a(tables, sizes, corner, bias, vin_v / 2)
-    width, length = sizes.input_width_um, sizes.input_length_um
-    load_um, load_length = sizes.unit_width_um * sizes.load_units, sizes.load_length_um
-    reset_um = sizes.reset_width_um
-    logic, logic_length = sizes.logic_width_um, sizes.logic_length_um
+    point = operating_point(tables, sizes, corner, vin_v, bias)
+    length, second = sizes.input_length_um, sizes.second_width_um
+    switch = sizes.switch_width_um
 
     def per_um(device, quantity, length_um, vgs, vds):
         return _per_um(tables, device, corner, quantity, length_um, vgs, vds)
 
-    # threshold of each stage
-    first = tables.vgs_for_current(INPUT_DEVICE, *corner, length, stage / width, vin_v / 2)
-    second = tables.vgs_for_current(INPUT_DEVICE, *corner, length, 2 * stage / width, vin_v)
-    gm_id = per_um(INPUT_DEVICE, "GM_ID", length, first, vin_v / 2)
+    # Y: the gate of N2 with its overlap doubled against Z, the overlaps of N1 and P1 against gates that move the
+    # other way, the middle switch of the T-switch, and the drains' junctions over Y's swing
+    level = point.level_v
+    swing = (0.05, level + 0.1)
+    capacitance = (per_um(INPUT_DEVICE, "CGG", length, level, vin_v / 2) * second
+                   + per_um(INPUT_DEVICE, "CGD", length, level, vin_v / 2) * second
+                   + 2 * per_um(INPUT_DEVICE, "CGD", length, level, level) * sizes.input_width_um
+                   + 2 * per_um(PULL_UP_DEVICE, "CGD", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v - level)
+                   * sizes.pull_up_width_um
+                   + per_um(INPUT_DEVICE, "CGD", sizes.switch_length_um, 0, level) * switch
+                   + per_um(PULL_UP_DEVICE, "CGD", sizes.switch_length_um, 0, vin_v - level) * switch
+                   + junction_capacitance(INPUT_DEVICE, process, sizes.input_width_um + switch, *swing)
+                   + junction_capacitance(PULL_UP_DEVICE, process, sizes.pull_up_width_um + switch,
+                                          vin_v - swing[1], vin_v - swing[0]))
 
-    # C1 against the gate of M1 on X
-    area, offset = kit.mim_parameters("nom")
-    sampling = area * (sizes.sampling_side_um + offset) ** 2
-    coupling = sampling / (sampling + per_um(INPUT_DEVICE, "CGG", length, first, vin_v / 2) * width)
+    # where N2 outdraws P2, whose units mirror P1's with VIN/2 across them
+    starved = sizes.starved_units * point.current_a / sizes.units * (
+        per_um(PULL_UP_DEVICE, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v / 2)
+        / per_um(PULL_UP_DEVICE, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v - level))
+    trip = tables.vgs_for_current(INPUT_DEVICE, *corner, length, starved / second, vin_v / 2)
 
-    # Y from M1's saturation edge to the second stage's threshold: the gate of M2, the overlaps of M1, the
-    # first load and the reset switches, and their junctions
-    start, end = 2 / gm_id, second
-    gate = per_um(INPUT_DEVICE, "CGG", length, np.linspace(start, end, 25), vin_v) * width
-    overlaps = (per_um(INPUT_DEVICE, "CGD", length, first, vin_v / 2) * width
-                + per_um(LOAD_DEVICE, "CGD", load_length, vin_v / 2, vin_v / 2) * load_um
-                + per_um(INPUT_DEVICE, "CGD", sizes.switch_length_um, 0, end) * reset_um
-                + per_um(LOAD_DEVICE, "CGD", LVT_SWITCH_LENGTH_UM, 0, end) * reset_um)
-    junctions = (junction_capacitance(INPUT_DEVICE, process, width + reset_um, start, end)
-                 + junction_capacitance(LOAD_DEVICE, process, load_um + reset_um, vin_v - end, vin_v - start))
-    charge = (gate + overlaps + junctions) * (end - start)
+    # Y from rest through the ramp, t from the ramp's start and the crossing at start / slope
+    tau = capacitance / point.gds_s
+    gain = point.gm_s / point.gds_s
+    rest = max(level - gain * start_v, 0.05)
 
-    # The ramp on X takes M1's current away as exp(-t / ramp), so the net current into Y rises from zero.
-    ramp = 1 / (gm_id * coupling * slope_v_per_s)
-    rising = brentq(lambda t: stage * (t - ramp * (1 - math.exp(-t / ramp))) - charge, 0,
-                    1e3 * ramp + charge / stage)
+    def y(t):
+        fade = math.exp(-t / tau)
+        return level + (rest - level) * fade + gain * (slope_v_per_s * (t - tau * (1 - fade)) - start_v * (1 - fade))
 
-    # Z to VIN/2 on twice the stage current, M2 sinking twice what the second load gives: the decision
-    # inverter's gates, the overlaps of M2 and the second load, and their junctions
-    inverter = _gate_load(tables, corner, vin_v, logic_length, logic / 2, logic)
-    node = (inverter + per_um(INPUT_DEVICE, "CGD", length, end, vin_v / 2) * width
-            + per_um(LOAD_DEVICE, "CGD", load_length, vin_v / 2, vin_v / 2) * 2 * load_um
-            + junction_capacitance(INPUT_DEVICE, process, width, vin_v / 2, vin_v)
-            + junction_capacitance(LOAD_DEVICE, process, 2 * load_um, 0, vin_v / 2))
-    total = rising + node * vin_v / 2 / (2 * stage)
-    edge = node * vin_v / (2 * stage)
+    crossing = start_v / slope_v_per_s
+    if trip <= rest:
+        raise ComparatorError(f"N2 outdraws P2 at {trip:.3f} V, below Y's rest at {rest:.3f} V")
+    reached = brentq(lambda t: y(t) - trip, 0, crossing + 1e3 * tau + 1e-6)
+    total = reached - crossing
 
-    # D, SA and OUT: the decision inverter's PMOS, NA's two NMOS in series and NO's PMOS
-    nand = _gate_load(tables, corner, vin_v, logic_length, logic, logic)
-    for load, device, stack in (
-        (nand + _drain_load(tables, corner, vin_v, logic_length, logic / 2, logic), LOGIC_PMOS, 1),
-        (nand + _drain_load(tables, corner, vin_v, logic_length, logic, 2 * logic), INPUT_DEVICE, 2),
-        (inverter + _drain_load(tables, corner, vin_v, logic_length, logic, 2 * logic), LOGIC_PMOS, 1),
-    ):
-        delay, edge = _gate_delay(tables, corner, vin_v, load, device, logic, logic_length, stack, edge)
-        total += delay
-    return total
+    # Z: N2's current grows exponentially with Y along Y's course, up to its full drive, over the starved current
+    growth = tables.point(INPUT_DEVICE, *corner, length, trip, vin_v / 2)["gm_id"]
+    full = per_um(INPUT_DEVICE, "ID", length, vin_v, vin_v / 2) * second
+
+    def pulled(t):
+        return quad(lambda u: min(starved * math.exp(min(growth * (y(reached + u) - trip), 50.0)), full) - starved,
+                    0, t, limit=200)[0]
+
+    gate = _gate_load(tables, corner, vin_v, sizes.logic_length_um, sizes.logic_width_um, sizes.decision_width_um)
+    node = (gate + per_um(INPUT_DEVICE, "CGD", length, trip, vin_v / 2) * second
+            + per_um(PULL_UP_DEVICE, "CGD", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v / 2)
+            * sizes.pull_up_unit_um * sizes.starved_units
+            + junction_capacitance(INPUT_DEVICE, process, second, vin_v / 2, vin_v)
+            + junction_capacitance(PULL_UP_DEVICE, process, sizes.pull_up_unit_um * sizes.starved_units, 0, vin_v / 2))
+    charge = node * vin_v / 2
+    if pulled(LONGEST_S) < charge:
+        raise ComparatorError(f"N2 does not pull Z to VIN/2 within {LONGEST_S * 1e9:g} ns")
+    falling = brentq(lambda t: pulled(t) - charge, 0, LONGEST_S)
+    total += falling
+
+    # OUT through the two PMOS in series of the OUT gate, loaded by its own drains and the OUTB inverter
+    load = (_gate_load(tables, corner, vin_v, sizes.logic_length_um, sizes.logic_width_um / 2, sizes.logic_width_um)
+            + _drain_load(tables, corner, vin_v, sizes.logic_length_um, 2 * sizes.logic_width_um,
+                          2 * sizes.decision_width_um))
+    delay, _ = _gate_delay(tables, corner, vin_v, load, LOGIC_PMOS, sizes.decision_width_um, sizes.logic_length_um,
+                           2, falling)
+    return total + delay
 
 
-def hand_resting_current_a(tables, sizes, process, temperature_c, vin_v, bias_a=None):
-    """Supply current with half A armed and VOUT above REF, half B powered down, with IBIAS sinking bias_a.
+def hand_resting_current_a(tables, sizes, process, temperature_c, vin_v, bias_a=None, inside_v=0.025):
+    """Supply current with half A armed and VOUT inside_v inside the bound, half B powered down.
 
-    It counts the reference, the first stage of A, whose load mirrors the reference with VIN across it since M1
-    holds Y near VSS, and the off current of every device that then has VIN from drain to source.
+    It counts the reference, the first stage of A, whose device on the far side of the input carries it with
+    VIN across, the starved P2 where Z rests low, and the off current of every device that then has VIN from
+    drain to source.
     """
     bias = sizes.bias_current_a if bias_a is None else bias_a
-    if not (bias > 0 and vin_v > 0):
-        raise ComparatorError("the hand current needs a positive bias and VIN")
     corner = (process, temperature_c)
+    point = operating_point(tables, sizes, corner, vin_v, bias)
     logic, logic_length = sizes.logic_width_um, sizes.logic_length_um
+
+    # reference: IBIAS, the target and the replica, and the comparing pair at the level of Y
+    target = bias * sizes.target_ratio
+    pair = 2 * _per_um(tables, INPUT_DEVICE, corner, "ID", sizes.mirror_length_um, point.level_v, vin_v / 2) \
+        * sizes.compare_width_um / sizes.compare_stack
+    reference = bias + 2 * target + pair
+
+    # A's first stage, held by its device on the far side of the input with Y where the linear stage puts it,
+    # and the second stage
+    shift = point.gm_s / point.gds_s * inside_v
+    if sizes.bound == "low":
+        vsg = point.pull_up_vsg_v - point.pull_up_coupling * inside_v
+        rest = max(point.level_v - shift, 0.05)
+        stage = tables.point(PULL_UP_DEVICE, *corner, sizes.pull_up_length_um, vsg, vin_v - rest)["id_per_um"] \
+            * sizes.pull_up_width_um
+        second = 0.0
+    else:
+        vgs = point.level_v - point.input_coupling * inside_v
+        rest = min(point.level_v + shift, vin_v - 0.05)
+        stage = tables.point(INPUT_DEVICE, *corner, sizes.input_length_um, vgs, rest)["id_per_um"] \
+            * sizes.input_width_um
+        second = tables.point(PULL_UP_DEVICE, *corner, sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v)[
+            "id_per_um"] * sizes.pull_up_unit_um * sizes.starved_units
+
     off = [
-        # A: the AZ inverter's NMOS, the ARM inverter's PMOS, the decision inverter's PMOS and M2
+        # A's AZ inverter's NMOS and ARM inverter's PMOS, B's NMOS of both, and B's footer
         (INPUT_DEVICE, logic / 2, logic_length), (LOGIC_PMOS, logic, logic_length),
-        (LOGIC_PMOS, logic, logic_length), (INPUT_DEVICE, sizes.input_width_um, sizes.input_length_um),
-        # B: the NMOS of the AZ and ARM inverters, the decision inverter's PMOS and the footer
         (INPUT_DEVICE, logic / 2, logic_length), (INPUT_DEVICE, logic / 2, logic_length),
-        (LOGIC_PMOS, logic, logic_length), (INPUT_DEVICE, 4 * sizes.input_width_um, FOOTER_LENGTH_UM),
-        # NA's lower NMOS, NB's stack taken as one device, NO's two PMOS and the OUTB inverter's NMOS
-        (INPUT_DEVICE, logic, logic_length), (INPUT_DEVICE, logic, logic_length),
-        (LOGIC_PMOS, logic, logic_length), (LOGIC_PMOS, logic, logic_length), (INPUT_DEVICE, logic / 2, logic_length),
+        (INPUT_DEVICE, 4 * sizes.input_width_um, FOOTER_LENGTH_UM),
+        # the enable inverters, the OUT gate's PMOS on ZA and the OUTB inverter
+        (LOGIC_PMOS, logic, logic_length), (INPUT_DEVICE, logic / 2, logic_length),
+        (LOGIC_PMOS, sizes.decision_width_um, logic_length), (INPUT_DEVICE, logic / 2, logic_length),
     ]
     leakage = sum(tables.off_current_per_um(device, *corner, length, vin_v) * width for device, width, length in off)
-    return bias + stage_current_a(tables, sizes, corner, bias, vin_v) + leakage
+    return reference + stage + second + leakage

@@ -60,6 +60,13 @@ class Control:
     comparator_delay_s: float = 2e-9
     # (slope in V/s, delay in s) pairs; when given, the delay follows the VOUT slope at each crossing
     comparator_delays: tuple = ()
+    # the VrefH comparator's delay and pairs, where it differs from the VrefL one
+    high_comparator_delay_s: float = None
+    high_comparator_delays: tuple = ()
+    # Pairs for VOUT leaving the outside of each bound, back into the deadzone, where they differ from those for
+    # VOUT crossing out of it: a push-pull comparator decides its event edge faster than the other.
+    return_delays: tuple = ()
+    high_return_delays: tuple = ()
     turn_off_delay_s: float = 0.0
     large_current_a: float = 3e-3
     # large up branch of the fixed-current laws, the same as large_current_a unless given
@@ -160,9 +167,14 @@ def check_inputs(stage, control, load, duration_s):
     for name in ("wiring_output_f", "wiring_rest_f"):
         if getattr(stage, name) < 0:
             raise LoopError(f"{name} must not be negative, not {getattr(stage, name)}")
-    slopes = [pair[0] for pair in control.comparator_delays]
-    if any(not (slope > 0 and delay > 0) for slope, delay in control.comparator_delays) or slopes != sorted(set(slopes)):
-        raise LoopError("comparator_delays must be (slope, delay) pairs, both positive, in rising slope")
+    if control.high_comparator_delay_s is not None and not (
+            math.isfinite(control.high_comparator_delay_s) and control.high_comparator_delay_s > 0):
+        raise LoopError(f"high_comparator_delay_s must be positive, not {control.high_comparator_delay_s}")
+    for name in ("comparator_delays", "high_comparator_delays", "return_delays", "high_return_delays"):
+        pairs = getattr(control, name)
+        slopes = [pair[0] for pair in pairs]
+        if any(not (slope > 0 and delay > 0) for slope, delay in pairs) or slopes != sorted(set(slopes)):
+            raise LoopError(f"{name} must be (slope, delay) pairs, both positive, in rising slope")
     for name in ("turn_off_delay_s", "large_current_a", "small_current_a", "fine_packet_c", "bleeder_width_um",
                  "large_up_current_a", "small_subvt_current_a"):
         if getattr(control, name) is not None and getattr(control, name) < 0:
@@ -187,24 +199,34 @@ def check_inputs(stage, control, load, duration_s):
 MEASURED_SLOPES = (5e6, 20e6, 50e6)
 
 
-def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=None, **settings):
-    """Control with the CT comparator delays that make characterise measured at this corner and VIN.
+def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=None, low_bias_a=None,
+                     high_bias_a=None, **settings):
+    """Control with the CT comparator delays that make characterise measured at this corner and VIN, for each bound
+    at its bias (without one, the bound's sized bias).
 
-    Each delay is the worse of the two edges at one slope through the bound. The model follows the slope at each
-    crossing, and comparator_delay_s holds the delay at slope_v_per_s for reports.
+    Each bound has the delays of VOUT leaving the deadzone through it (falling at VrefL, rising at VrefH) and of
+    VOUT coming back, each at the three measured slopes. The model follows the slope at each crossing, and
+    comparator_delay_s and high_comparator_delay_s hold the leaving delays at slope_v_per_s for reports.
     """
     from ..characterise import TABLE, CharacteriseError, measured
 
-    delays = []
-    for slope in sorted(set(MEASURED_SLOPES) | {slope_v_per_s}):
-        try:
-            found = measured(process, temperature_c, vin_v, slope, table or TABLE)
-        except CharacteriseError as error:
-            raise LoopError(str(error)) from error
-        if not math.isfinite(found.delay_s):
-            raise LoopError(f"the comparator made no decision at {process}, {temperature_c:g} C, VIN {vin_v:g} V")
-        delays.append((slope, found.delay_s))
-    return Control(comparator_delay_s=dict(delays)[slope_v_per_s], comparator_delays=tuple(delays), **settings)
+    found = {}
+    for bound, bias, leaving in (("low", low_bias_a, "falling_s"), ("high", high_bias_a, "rising_s")):
+        out, back = [], []
+        for slope in sorted(set(MEASURED_SLOPES) | {slope_v_per_s}):
+            try:
+                figures = measured(process, temperature_c, vin_v, slope, table or TABLE, bound, bias)
+            except CharacteriseError as error:
+                raise LoopError(str(error)) from error
+            if not math.isfinite(figures.delay_s):
+                raise LoopError(f"the {bound} comparator made no decision at {process}, {temperature_c:g} C, "
+                                f"VIN {vin_v:g} V")
+            out.append((slope, getattr(figures, leaving)))
+            back.append((slope, figures.rising_s if leaving == "falling_s" else figures.falling_s))
+        found[bound] = tuple(out), tuple(back)
+    return Control(comparator_delay_s=dict(found["low"][0])[slope_v_per_s], comparator_delays=found["low"][0],
+                   return_delays=found["low"][1], high_comparator_delay_s=dict(found["high"][0])[slope_v_per_s],
+                   high_comparator_delays=found["high"][0], high_return_delays=found["high"][1], **settings)
 
 
 class Loop:
@@ -313,10 +335,18 @@ class Simulation:
             return control.small_subvt_current_a
         return control.small_current_a
 
-    def comparator_delay(self, time):
-        pairs = self.control.comparator_delays
+    def comparator_delay(self, time, bound="low", leaving=True):
+        """The delay of a bound's comparator at the VOUT slope now, for VOUT leaving the deadzone or coming back."""
+        control = self.control
+        pairs, delay = control.comparator_delays, control.comparator_delay_s
+        if bound == "high" and (control.high_comparator_delays or control.high_comparator_delay_s is not None):
+            pairs = control.high_comparator_delays
+            delay = control.high_comparator_delay_s if control.high_comparator_delay_s is not None else delay
+        back = control.high_return_delays if bound == "high" else control.return_delays
+        if not leaving and back:
+            pairs = back
         if not pairs:
-            return self.control.comparator_delay_s
+            return delay
         slope = abs(self.derivatives(time, self.state)[0])
         if slope <= pairs[0][0]:
             return pairs[0][1]
@@ -463,10 +493,10 @@ class Simulation:
         name, value = kind
         if name == "low":
             self.below_low = value
-            self.schedule(time + self.comparator_delay(time), ("low", self.below_low))
+            self.schedule(time + self.comparator_delay(time, "low", value), ("low", self.below_low))
         elif name == "high":
             self.above_high = value
-            self.schedule(time + self.comparator_delay(time), ("high", self.above_high))
+            self.schedule(time + self.comparator_delay(time, "high", value), ("high", self.above_high))
         elif name == "rail":
             source, value = value
             if source == "gate":
@@ -673,7 +703,7 @@ class Simulation:
         if self.below_low:
             self.schedule(self.comparator_delay(0.0), ("low", True))
         if self.above_high:
-            self.schedule(self.comparator_delay(0.0), ("high", True))
+            self.schedule(self.comparator_delay(0.0, "high"), ("high", True))
         while time < self.duration:
             segments += 1
             if segments > MAX_SEGMENTS:

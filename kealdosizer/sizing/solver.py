@@ -11,8 +11,9 @@ from pathlib import Path
 from scipy.optimize import brentq, minimize_scalar
 
 from .. import coupling
+from ..characterise import CharacteriseError, cycle_current, measured
 from ..devices import TableError, Tables
-from . import loop
+from . import biases, loop
 from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM, STEP_START_S, mim_farad, point_name, step_edges
 
 # the coarse law that the coarse-law study chose (Feasibility of dldo10m, section "Chosen law")
@@ -40,14 +41,12 @@ MOST_FINGERS = 400
 LARGEST_PACKET_C = 0.1e-12
 MOST_UNITS = 64
 
-# quiescent budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets"): clocked comparator,
-# logic, fine pump, ladder and bias, detector, leakage, the parked bleeder and the margin
-UNDRAWN_QUIESCENT_A = 18e-6
 
 # partial steps as fractions of the full load, as 1 to 2, 5 to 10 and 0.1 to 1 mA are of 10 mA
 PARTIAL_STEPS = (("tenth_to_fifth", 0.1, 0.2), ("half_to_full", 0.5, 1.0))
 
-ROWS = ("droop", "opposite_margin", "recovery", "coupling", "ripple", "gate_voltage", "leakage_onto_g")
+ROWS = ("droop", "opposite_margin", "recovery", "coupling", "ripple", "gate_voltage", "quiescent",
+        "leakage_onto_g")
 # rows that the solver cannot judge yet, with the reason
 NOT_EVALUATED = {
     "leakage_onto_g": "the coarse pump's off devices are not drawn yet, so their leakage onto G is not known",
@@ -260,6 +259,11 @@ class Solver:
         self.tables = Tables(self.folder)
         self.comparator_table = Path(comparator_table)
         coverage(spec, self.tables, self.comparator_table, spec_path)
+        try:
+            self.biases = biases.choose(self.comparator_table, [(point.process, point.temperature_c, point.vin_v)
+                                                                for point in spec.corner_points], spec.quiescent.max_a)
+        except (biases.BiasError, CharacteriseError) as error:
+            raise SolverError(str(error)) from error
         self.workers = workers or os.cpu_count() or 1
         self.points = [(point.process, point.temperature_c, point.vin_v) for point in spec.corner_points]
         self.length = max(spec.power_device.length_min_um, 0.35)
@@ -269,10 +273,14 @@ class Solver:
         self.droops = {}
 
     def control(self, point, **extra):
-        measured = loop.measured_control(*point, table=self.comparator_table)
+        measured = loop.measured_control(*point, table=self.comparator_table, low_bias_a=self.biases.low_a,
+                                         high_bias_a=self.biases.high_a)
         settings = dict(CHOSEN_LAW, large_current_a=self.spec.load.max_a, **extra)
         return dict(settings, comparator_delay_s=measured.comparator_delay_s,
-                    comparator_delays=measured.comparator_delays)
+                    comparator_delays=measured.comparator_delays,
+                    high_comparator_delay_s=measured.high_comparator_delay_s,
+                    high_comparator_delays=measured.high_comparator_delays, return_delays=measured.return_delays,
+                    high_return_delays=measured.high_return_delays)
 
     def map(self, jobs):
         if self.workers == 1:
@@ -381,6 +389,12 @@ class Solver:
             "mim_units": units,
             "control": dict(CHOSEN_LAW, large_current_a=spec.load.max_a, fine_packet_c=packet,
                             bleeder_width_um=bleeder, bleeder_length_um=BLEEDER_LENGTH_UM),
+            "comparators": {
+                "low": {"bias_a": self.biases.low_a, "cycle_current_a": self.biases.low_current_a,
+                        "worst_falling_delay_s": self.biases.low_delay_s,
+                        "worst_point": point_name(self.biases.low_delay_point)},
+                "high": {"bias_a": self.biases.high_a, "cycle_current_a": self.biases.high_current_a},
+            },
         }
         unmet = [row.name for row in rows if not row.met]
         return Result(sizes, rows, prediction, time.monotonic() - started, self.evaluations, unmet,
@@ -388,7 +402,8 @@ class Solver:
 
     def rows(self, results, fingers, units, packet, largest_step):
         spec = self.spec
-        rows, prediction = model_rows(results, spec, lambda point: loop_resting_current(self.comparator_table, point))
+        rows, prediction = model_rows(results, spec, lambda point: comparator_figures(self.comparator_table,
+                                                                                     self.biases, point))
         loads = sorted({spec.load_step.low_a, spec.load.max_a})
         efficiency, point, load = coupling_points(self.tables, fingers, units, self.length, self.points, loads,
                                                   spec.output.vout_v)
@@ -400,6 +415,8 @@ class Solver:
         gate, point = min((gate_voltage(self.tables, point, fingers, self.length, spec.load.max_a,
                                         spec.output.vout_v), point) for point in self.headroom_points)
         rows.append(Row("gate_voltage", gate, GATE_HEADROOM_V, "min", f"{point_name(point)}, {spec.load.max_a * 1e3:g} mA"))
+        rows.append(Row("quiescent", self.biases.quiescent_a, spec.quiescent.max_a, "max",
+                        "ff_hot VIN 1.8 V, over an interleave period"))
         rows.append(Row("leakage_onto_g", math.nan, 0.3 * packet * CHOSEN_LAW["clock_hz"], "max", "ff_hot", False,
                         NOT_EVALUATED["leakage_onto_g"]))
         return rows, prediction
@@ -410,7 +427,7 @@ def unjudged(accept):
     return [name for name in ROWS if name in NOT_EVALUATED and name not in accept]
 
 
-def model_rows(results, spec, comparator_current):
+def model_rows(results, spec, comparators):
     """The droop, opposite-bound margin and recovery rows, each at its worst point, and the prediction sheet."""
     if not results:
         raise SolverError("no model results to judge")
@@ -443,8 +460,7 @@ def model_rows(results, spec, comparator_current):
             "rise_after_fall_mv": round(full["fall"]["droop_v"] * 1e3, 2),
             "least_opposite_margin_mv": round(least_margin[2]["opposite_margin_v"] * 1e3, 2),
             "longest_recovery_ns": _rounded(longest[2]["recovery_s"] * 1e9, 1),
-            "comparator_current_ua": round(2 * comparator_current(result["point"]) * 1e6, 3),
-            "quiescent_ua": round((2 * comparator_current(result["point"]) + UNDRAWN_QUIESCENT_A) * 1e6, 3),
+            **comparators(result["point"]),
             "unmet_rows": " ".join(here),
         })
     droop = max(droops, key=lambda entry: entry[0])
@@ -459,9 +475,22 @@ def _rounded(value, digits):
     return value if math.isinf(value) else round(value, digits)
 
 
-def loop_resting_current(table, point):
-    from ..characterise import measured
-    return measured(*point, path=table).resting_current_a
+def comparator_figures(table, chosen, point):
+    """Each bound's delay at 20 mV/ns and current at a point, and the quiescent current there.
+
+    The pairs' current is their resting current at the point plus what an interleave period adds to it at ff_hot,
+    VIN 1.8 V, where the hand-overs and auto-zero are measured.
+    """
+    figures, total = {}, biases.UNDRAWN_QUIESCENT_A
+    for bound, bias in (("low", chosen.low_a), ("high", chosen.high_a)):
+        here = measured(*point, biases.DECISION_SLOPE_V_PER_S, table, bound, bias)
+        hot = measured("ff", 125, 1.8, biases.DECISION_SLOPE_V_PER_S, table, bound, bias)
+        current = here.resting_current_a + cycle_current(table, bound, bias) - hot.resting_current_a
+        figures[f"{bound}_delay_ns"] = round(here.delay_s * 1e9, 3)
+        figures[f"{bound}_current_ua"] = round(current * 1e6, 3)
+        total += current
+    figures["quiescent_ua"] = round(total * 1e6, 3)
+    return figures
 
 
 # files
@@ -483,7 +512,8 @@ def row_line(row):
     if not row.evaluated:
         return f"{row.name}: not evaluated, {row.note}; unmet"
     scale, unit = {"droop": (1e3, "mV"), "opposite_margin": (1e3, "mV"), "recovery": (1e9, "ns"),
-                   "ripple": (1e3, "mV"), "gate_voltage": (1.0, "V"), "coupling": (1.0, "")}.get(row.name, (1.0, ""))
+                   "quiescent": (1e6, "uA"), "ripple": (1e3, "mV"), "gate_voltage": (1.0, "V"),
+                   "coupling": (1.0, "")}.get(row.name, (1.0, ""))
     value = "never" if math.isinf(row.value) else f"{row.value * scale:.4g}{' ' + unit if unit else ''}"
     limit = f"{row.limit * scale:.4g}{' ' + unit if unit else ''}"
     sense = "at most" if row.kind == "max" else "at least"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from ..devices import Tables
-from . import loop
+from . import biases, loop
 
 # load steps of the study, each up at STEP_START_S and back one window later
 STEPS = (
@@ -40,6 +40,10 @@ BASE_CONTROL = dict(
 )
 
 
+# the comparator biases of a case, which apply only with the measured delays
+BIAS_KEYS = ("low_bias_a", "high_bias_a")
+
+
 class StudyError(ValueError):
     pass
 
@@ -57,8 +61,14 @@ class Case:
 
     def describe(self):
         parts = [self.law]
-        parts += [f"{key} {value:g}" for key, value in sorted(self.control.items())]
-        parts.append("delay measured" if self.delay == "measured" else f"delay {self.delay * 1e9:g} ns")
+        parts += [f"{key} {value:g}" for key, value in sorted(self.control.items()) if key not in BIAS_KEYS]
+        if self.delay != "measured":
+            parts.append(f"delay {self.delay * 1e9:g} ns")
+        elif all(key in self.control for key in BIAS_KEYS):
+            parts.append(f"delay measured at biases of {self.control['low_bias_a'] * 1e9:.4g} nA (VrefL) and "
+                         f"{self.control['high_bias_a'] * 1e9:.4g} nA (VrefH)")
+        else:
+            parts.append("delay measured")
         parts.append(f"M1 {self.m1_width_um:g} um, C_C {self.mim_units} units")
         return ", ".join(parts)
 
@@ -75,8 +85,9 @@ def stage_for(case, point):
 
 def control_for(case, point, table=None):
     settings = dict(BASE_CONTROL, law=case.law, **case.control)
+    chosen = {key: settings.pop(key) for key in BIAS_KEYS if key in settings}
     if case.delay == "measured":
-        return loop.measured_control(*point, table=table, **settings)
+        return loop.measured_control(*point, table=table, **chosen, **settings)
     return loop.Control(comparator_delay_s=float(case.delay), **settings)
 
 
@@ -371,7 +382,10 @@ def study(root, workers=None, only=None):
                      if point[0] == "ss" and point[2] == design.supply.vin_min_v}
              for width in (640.0, 800.0, 1000.0)}
 
-    grid = cases(least, least_wide)
+    # every case runs with the comparator biases that the solver would choose from the measured tables
+    chosen_biases = biases.choose(table, points, design.quiescent.max_a)
+    grid = [with_control(case, case.name, low_bias_a=chosen_biases.low_a, high_bias_a=chosen_biases.high_a)
+            for case in cases(least, least_wide)]
     chosen = next(case for case in grid if case.name == CHOSEN)
     grid += fault_cases(chosen)
     if only:
@@ -396,6 +410,7 @@ def study(root, workers=None, only=None):
         "summaries": [summarise(runs["results"], case.name, limits) for case in grid],
         "results": runs["results"],
         "steady": steady,
+        "comparator_biases": asdict(chosen_biases),
         "least_mim_units": least,
         "least_mim_units_wide": least_wide,
         "coupling": coupling,

@@ -1,4 +1,4 @@
-xdut vin 0 vout ref ibias ona aza arma ena onb azb armb enb out outb ct_comparator
+xdut vin 0 vout ref ibias ona aza arma ena onb azb armb enb out outb {cell}
 vin vin 0 {vin}
 vref ref 0 {ref}
 ib ibias 0 {bias}

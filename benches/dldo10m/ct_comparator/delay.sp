@@ -1,6 +1,6 @@
 ct_comparator delay and supply current
 * A is powered and auto-zeroed with its input on REF, then armed at 221 ns, and VOUT ramps through REF
-* from 300 ns. B stays powered down.
+* from 300 ns. B stays powered down. The resting current is taken with VOUT at 1.0 V, inside either bound.
 vona ona 0 {vin}
 vaza aza 0 pwl(0 {vin} 200n {vin} 201n 0)
 varma arma 0 pwl(0 0 220n 0 221n {vin})
@@ -36,11 +36,14 @@ end
 alter vona dc = $&supply
 echo "figure off_a $&off"
 
-* delay from the crossing of REF to the decision, falling and rising at each slope
+* Delay from the crossing of REF to the decision, falling and rising at each slope. Each ramp starts 25 mV
+* from REF and runs 100 mV.
 foreach slope {slopes}
+  let fall_from = bound + 0.025
+  let fall_to = bound - 0.075
   let fall_end = 300n + 0.1 / $slope
   let stop = fall_end + 30n
-  alter @vout[pwl] = [ 0 1.0 300n 1.0 $&fall_end 0.9 ]
+  alter @vout[pwl] = [ 0 $&fall_from 300n $&fall_from $&fall_end $&fall_to ]
   tran 10p $&stop 0 10p
   let cross = unset
   let decide = unset
@@ -58,9 +61,11 @@ foreach slope {slopes}
     echo "figure delay_falling_$slope $&delay"
   end
 
+  let rise_from = bound - 0.025
+  let rise_to = bound + 0.075
   let rise_end = 300n + 0.1 / $slope
   let stop = rise_end + 30n
-  alter @vout[pwl] = [ 0 0.95 300n 0.95 $&rise_end 1.05 ]
+  alter @vout[pwl] = [ 0 $&rise_from 300n $&rise_from $&rise_end $&rise_to ]
   tran 10p $&stop 0 10p
   let cross = unset
   let decide = unset

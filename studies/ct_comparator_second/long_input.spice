@@ -1,0 +1,52 @@
+* ct_comparator_long: an earlier trial form, written by the trial's netlist writer
+.subckt ct_comparator_long_half VIN VSS IN REF VBP R ON AZ ARM Z
+XIZN AZN AZ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XIZP AZN AZ VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XIAN ARMN ARM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XIAP ARMN ARM VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XRN P ARMN REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XRP P ARM REF VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XIN P ARM IN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XIP P ARMN IN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XC1 P XN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+XC2 P XP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+XS1N XN AZ M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XS1P XN AZN M VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XS2N M AZ Y VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XS2P M AZN Y VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XS3N M AZN R VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XS3P M AZ R VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XT1N XP AZ MP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XT1P XP AZN MP VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XT2N MP AZ VBP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XT2P MP AZN VBP VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XF FS ON VSS VSS sky130_fd_pr__nfet_01v8 W=21.8 L=0.15
+XN1 Y XN FS VSS sky130_fd_pr__nfet_01v8 W=0.61 L=0.5 m=9
+XP1 Y XP VIN VIN sky130_fd_pr__pfet_01v8 W=0.45 L=0.15 m=9
+XN2 Z Y FS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XP2 Z VBP VIN VIN sky130_fd_pr__pfet_01v8 W=0.45 L=0.15 m=3
+.ends ct_comparator_long_half
+.subckt ct_comparator_long VIN VSS VOUT REF IBIAS ONA AZA ARMA ENA ONB AZB ARMB ENB OUT OUTB
+XPR R IBIAS VIN VIN sky130_fd_pr__pfet_01v8 W=0.45 L=0.15
+XNR R R VSS VSS sky130_fd_pr__nfet_01v8 W=0.61 L=0.5
+XNM Q R VSS VSS sky130_fd_pr__nfet_01v8 W=0.61 L=0.5
+XPM Q Q VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1
+XPB IBIAS Q VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1
+XDEC VIN IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=10 m=1
+XA VIN VSS VOUT REF IBIAS R ONA AZA ARMA ZA ct_comparator_long_half
+XB VIN VSS VOUT REF IBIAS R ONB AZB ARMB ZB ct_comparator_long_half
+XIEAN ENAN ENA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XIEAP ENAN ENA VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XIEBN ENBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XIEBP ENBN ENB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XO1 OUT ZA OM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XO2 OUT ENAN OM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XO3 OM ZB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XO4 OM ENBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XO5 OUT ZA OA VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XO6 OA ENAN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XO7 OUT ZB OB VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XO8 OB ENBN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XION OUTB OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XIOP OUTB OUT VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends ct_comparator_long

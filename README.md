@@ -4,7 +4,7 @@ kealdosizer sizes and builds capless digital LDOs on SKY130. It reads a specific
 
 ## State of the block
 
-The block is built cell by cell, and it does not yet meet its specification. The power stage (the power PMOS M1 and the coupling capacitor C_C) is sized by the tool's solver, laid out through laygo2 and taken through sign-off. The CT comparator of the deadzone bounds is drawn in transistors and characterised. The other cells are not built. The solver predicts a droop of 245.7 mV for the sized block against the limit of 180 mV, and an opposite-bound margin below zero, because the CT comparator decides too slowly (Sizing, section "dldo10m"). Every row that is not met, and every cell, bench and check that is not built yet, is a row of `signoff/pending`, which CI prints. `build/dldo10m/sizes.json` holds each row of the solver with its figure and whether it is met.
+The block is built cell by cell, and it does not yet meet its specification. The power stage (the power PMOS M1 and the coupling capacitor C_C) is sized by the tool's solver, laid out through laygo2 and taken through sign-off. The CT comparators of the two deadzone bounds are drawn in transistors and characterised. The other cells are not built. With the measured comparators the solver predicts a droop of 154.7 mV for the sized block against the limit of 180 mV, but an opposite-bound margin below zero at six of the 12 points, since the VrefH comparator decides a rising VOUT slowly (Sizing, section "dldo10m"). Every row that is not met, and every cell, bench and check that is not built yet, is a row of `signoff/pending`, which CI prints. `build/dldo10m/sizes.json` holds each row of the solver with its figure and whether it is met.
 
 ## Setting up
 
@@ -24,7 +24,7 @@ make test
 | `make test` | runs the tests |
 | `make signoff` | runs `signoff run signoff/dldo10m.toml` |
 | `make tables` | regenerates the device tables in `tables/` (about two minutes on 8 cores, not part of CI) |
-| `make characterise` | runs the CT comparator's cell benches and rewrites `tables/ct_comparator.yaml` (about seven minutes on 8 cores, not part of CI) |
+| `make characterise` | runs the cell benches of both CT comparators at every corner, VIN end and bias and rewrites `tables/ct_comparator.yaml` (164 runs in 45 minutes on 8 cores, not part of CI) |
 | `make coupling` | extracts the power stage and prints the tool's C_C/(C_C+C_G) at every corner |
 | `make study` | runs the coarse-law study and rewrites `studies/coarse_law/results.md` (about 25 minutes on 8 cores, not part of CI) |
 | `make lock` | refreshes the copies of the locked specification and limits |

@@ -48,7 +48,7 @@ The top-level layout carries labels on G, B, VrefH, Vref, VrefL and `armed`, and
 | Cell | Function | Status |
 |---|---|---|
 | power stage | M1 in 10 um fingers, and C_C as a common MIM array with dummy units inside a VSS tap ring | Drawn, with its layout generated through laygo2 and passed by signoff's DRC, LVS and coupling bench. The solver gives M1 118 fingers (1,180 um at L 0.35 um) and C_C 20 units of 25 um (25.30 pF nominal), as Sizing and Power stage of dldo10m describe. |
-| CT comparators | one per bound, each a pair of auto-zeroed comparators (A and B) that take turns, with a sampling capacitor C1, NMOS or stacked reset switches and a power gate. The VrefL pair is sized for delay and the VrefH pair for current. | Netlist, sizing and cell benches built, no layout. The present form misses the delay that law (g) needs, and its stored threshold moves after a deep droop at ff_hot (CT comparator, sections "Delay" and "Input steps while armed"). |
+| CT comparators | one per bound, `ct_comparator_low` and `ct_comparator_high`, each a pair of auto-zeroed comparators (A and B) that take turns, with a push-pull first stage on two sampling capacitors, stacked reset switches of plain devices, a power gate and a bias reference matched to the stage. The VrefL pair is sized for delay and the VrefH pair for current. | Netlists, sizing and cell benches built for both bounds, no layout. The solver chooses each bound's bias from the measured tables (CT comparator, section "Characterisation"). |
 | coarse pump | large and small branches onto G in both directions, with stacked or long-L off devices and never lvt | Sized, not drawn. The solver sets its currents for law (g). |
 | slope detector | judges from the VOUT slope, less the running branch's own share, whether M1 carries the load, and switches the large branch | Not built. Its lag and band come from the coarse-law study. |
 | fine pump | up and down packets onto G, and onto the bleeder gate B while `rail` is set | Sized, not drawn. The solver sets the packet at 0.1 pC. |
@@ -147,7 +147,7 @@ The specification allows 30 uA at 1 mA load, and the budget below splits that fi
 | margin | 1 uA |
 | total | 30 uA |
 
-The first CT comparator was characterised against a comparator share of 8 uA, and it rests at 4 uA a cell at ff_hot and VIN 1.8 V (CT comparator, section "Characterisation", one run of `make characterise`). Its delay then proved too long, so the share went up to 12 uA and the logic, ladder and detector lines came down to make room. Any sensing that the coarse law adds and the clamp branch may draw current only during events, or they take a line of the table. A longer interleave period cuts the cost of hand-overs, and the clock frequency sets most of the logic line as well as the ripple.
+The first form of the CT comparator was characterised against a comparator share of 8 uA, at which it rested at 4 uA a cell at ff_hot and VIN 1.8 V. Its delay proved too long, so the share went up to 12 uA and the logic, ladder and detector lines came down to make room. The solver's quiescent row holds both pairs, averaged over an interleave period at ff_hot and VIN 1.8 V, with the 18 uA of the other lines (Sizing, section "Rows"). Any sensing that the coarse law adds and the clamp branch may draw current only during events, or they take a line of the table. A longer interleave period cuts the cost of hand-overs, and the clock frequency sets most of the logic line as well as the ripple.
 
 Over the corners from ss_cold to ff_hot the bias current may vary by no more than about 1.3 to 1. Taken as VREF over an xhigh_po resistor it would vary by 2 to 1 (design review R11), and the design would have to give up either the comparator delay at ss_cold or the quiescent row at ff_hot.
 
@@ -166,9 +166,9 @@ The architecture assumed a 2 ns CT comparator before the coarse-law study. The s
 | 3 ns | 223.9 mV |
 | measured, 3.18 ns to 4.04 ns at 20 mV/ns | 259.2 mV |
 
-The figures come from Feasibility of dldo10m, section "Comparator delay" (`make study`). Law (g) meets 180 mV with about 1.8 ns at every point, and 162 mV, the solver's 10% margin, with about 1.2 ns. The target for the VrefL comparator is at most about 1.5 ns at 20 mV/ns at every point, with the power-up of the slope detector counted in it. A wider M1 shortens the gate travel, but the delay that the solver's power stage needs is not yet recorded in a project document. With the measured comparator the sized block is predicted at 245.7 mV at ss_hot and VIN 1.8 V (Sizing, section "dldo10m").
+The figures come from Feasibility of dldo10m, section "Comparator delay" (`make study`). Law (g) meets 180 mV with about 1.8 ns at every point, and 162 mV, the solver's 10% margin, with about 1.2 ns. The target for the VrefL comparator is at most about 1.5 ns at 20 mV/ns at every point, with the power-up of the slope detector counted in it. A wider M1 shortens the gate travel, but the delay that the solver's power stage needs is not yet recorded in a project document. With the measured second form of the comparator, whose VrefL pair decides in at most 1.50 ns at its chosen bias, the sized block is predicted at 154.7 mV at ss_hot and VIN 1.2 V (Sizing, section "dldo10m").
 
-The present CT comparator, two class A common-source stages, decides in 3.18 ns to 4.04 ns at 20 mV/ns at the bias that holds its resting current to 4 uA at ff_hot. Each stage slews on its fixed bias, so current buys little. At ss_hot and VIN 1.2 V twice the bias gives 3.24 ns and four times the bias 3.17 ns (CT comparator, section "Delay", `make characterise`). The VrefL comparator needs a faster form, not more current.
+The first form of the CT comparator, two class A common-source stages, decided in 3.18 ns to 4.04 ns at 20 mV/ns, and four times its bias brought only 3.17 ns, since each stage slewed on its fixed bias. Transistor-level trials of a push-pull first stage, recorded with the third revision of the architecture, decided a falling VOUT at ss_hot and 20 mV/ns in about 2.1 ns to 2.2 ns at 3.4 uA resting at ff_hot, VIN 1.8 V, and in 1.3 ns to 1.5 ns at 8.9 uA, and took 2.9 ns at ff_cold, VIN 1.2 V. These trials' decks are not in the project. The second form has a push-pull first stage that pulls harder than its resting current, and its measured delay against bias at every point is in CT comparator, section "Characterisation".
 
 ### Area
 
@@ -181,7 +181,7 @@ The present CT comparator, two class A common-source stages, decides in 3.18 ns 
 | routing and power straps | 10,000 um2 | estimate |
 | total | about 46,500 um2 | against the 80,000 um2 stretch row |
 
-The drawn power stage replaces the first estimate of 4,000 um2 for M1 of 640 um and 13,000 um2 for 20 pF of C_C. The comparators' line includes the bias-node capacitors of each CT comparator, about 500 um2 (CT comparator, section "Circuit").
+The drawn power stage replaces the first estimate of 4,000 um2 for M1 of 640 um and 13,000 um2 for 20 pF of C_C. The comparators' line includes the VBP capacitor and the four 200 fF MIM units of each CT comparator (CT comparator, section "Sizing").
 
 ## Known risks
 

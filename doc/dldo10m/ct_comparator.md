@@ -1,129 +1,223 @@
 # CT comparator
 
-`ct_comparator` is the continuous-time comparator of one deadzone bound. It holds two auto-zeroed comparators, A and B, that take turns, so that one of them always watches VOUT while the other is powered down and then auto-zeroed for its next turn, as in the charge-pump DLDO paper (section III). The same cell serves VrefL and VrefH. `kealdosizer.netlist.ct_comparator` writes it into `build/dldo10m/netlist/ct_comparator.spice` from the sizes that `kealdosizer.sizing.comparator` works out from the device tables. It has no layout yet.
+`ct_comparator_low` and `ct_comparator_high` are the continuous-time comparators of the two deadzone bounds, VrefL and VrefH. Each holds two auto-zeroed comparators, A and B, that take turns, so that one of them always watches VOUT while the other is powered down and then auto-zeroed for its next turn, as in the charge-pump DLDO paper (section III). A half samples VOUT on two capacitors, one onto the gate of an NMOS and one onto the gate of a PMOS of a push-pull first stage, which drives an inverter starved on its PMOS side. Both bounds are the same circuit with their own sizes. The VrefL comparator is sized for delay, since its delay sets the droop, and the VrefH comparator for current (Architecture of dldo10m, section "Comparator delay"). `kealdosizer.netlist.ct_comparator` writes each bound from the sizes that `kealdosizer.sizing.comparator.size(tables, bound)` works out from the device tables. The cells have no layout yet.
 
 ## Ports
+
+Both cells have the same ports.
 
 | Port | Direction | Function |
 |---|---|---|
 | VIN, VSS | supply | supply and ground |
 | VOUT | input | the regulated output |
 | REF | input | the bound, VrefL or VrefH |
-| IBIAS | input | bias current sunk from a diode-connected lvt PMOS, one load unit wide |
+| IBIAS | input | bias current sunk from a diode-connected lvt PMOS of the bias reference, which scales it up by four |
 | ONA, ONB | input | powers the half up |
-| AZA, AZB | input | auto-zero: C1's input plate on REF and the first stage shorted from input to output |
-| ARMA, ARMB | input | puts VOUT on C1's input plate |
+| AZA, AZB | input | auto-zero: the input plate on REF, N1 shorted from gate to drain and P1's gate on VBP |
+| ARMA, ARMB | input | puts VOUT on the input plate |
 | ENA, ENB | input | lets the half's decision through |
-| OUT | output | high while VOUT lies below REF, as the enabled half decides |
+| OUT | output | high while VOUT lies below REF, as the enabled halves decide |
 | OUTB | output | the inverse of OUT, high while VOUT lies above REF |
 
-The VrefL comparator's event is OUT and the VrefH comparator's is OUTB. All control inputs are in the VIN domain. The benches drive them from ideal sources until the control cell exists.
+The VrefL comparator's event is OUT rising and the VrefH comparator's is OUTB rising. All control inputs are in the VIN domain, and the benches drive them from ideal sources until the control cell exists.
 
 ## Circuit
 
-Each half has a sampling capacitor C1 of 200 fF (one MIM unit) from a plate P to the input X of a common-source NMOS stage with an lvt PMOS current-source load. Its output Y drives a second common-source stage whose load carries twice the first's current, so that Z rests high and the inverter that follows draws no current between events. During auto-zero P sits on REF through a transmission gate and X is shorted to Y, so X settles where the first stage carries its load current. Arming moves P from REF to VOUT, so X then follows VOUT less REF, scaled by C1 over all the capacitance at X (0.946 to 0.948 measured). The reset switch on X is an NMOS with a half-width dummy, with an lvt PMOS beside it. At VIN 1.2 V and ss an NMOS alone does not close with X near 0.8 V, and a plain PMOS does not either.
+### A half
 
-The power gate of each half is an NMOS footer under both stages. The loads stay biased while a half is off and pull Y and Z up, so powering a half up or down leaves the shared bias node where it is, except for what the loads' gate-drain capacitance couples into it. Two earlier forms failed here. An lvt header leaked microamperes at ff_hot, and switching the loads' gates moved the bias node by 165 mV when the other half powered up, which shifted the running half's threshold and gave false decisions. With the footer and 0.8 pF on the bias node, trial runs of the hand-over bench showed a half powering down lifting the bias node by 4 mV through its loads. The 0.32 uA of the reference took a few hundred nanoseconds to bring it back, and the running half's threshold moved by about 4 mV meanwhile, enough to lose its decision with VOUT 5 mV outside the bound at 4 of the 12 points. The bias node therefore carries about 4 pF, five lvt MOS capacitors of 10 um by 10 um, some 500 um2. The two decisions are combined as (ENA and DA) or (ENB and DB) in NAND gates, so a half's decision counts only once it has been enabled a few nanoseconds after arming.
+The input plate P sits on REF through a transmission gate until ARM moves it to VOUT through another. Two sampling capacitors hang from P, C1 onto XN, the gate of the NMOS N1, and C2 onto XP, the gate of the PMOS P1. N1 and P1 share their drain, Y. During auto-zero XN is shorted to Y, so N1 carries what P1 gives, and XP takes VBP from the bias reference, so P1 gives the reference's current. Once armed, a fall of VOUT lowers both gates at once. N1's current falls while P1's rises, and Y rises on their difference, which grows from both sides. A rise of VOUT pulls Y down the same way.
+
+Y drives an inverter of N2 and the PMOS P2, units of P1 whose gate is VBP. N2 pulls Z down with all its drive when Y rises, while P2 pulls Z up with the current of its units. N2 is sized against P2 so that, by the hand calculation, it outdraws P2 43 mV to 52 mV of Y above Y's auto-zero level at VIN 1.2 V and 16 mV below it at ff_hot, VIN 1.8 V. Through the first stage's gain of 9 to 14, that puts the VrefL threshold 3 mV to 5 mV below the stored REF level at VIN 1.2 V and 2 mV above it at ff_hot, VIN 1.8 V. The delay benches measure from the crossing of REF, so their figures include it. A wider N2 against one unit of P2 decided about 0.3 ns sooner, but the same calculation put its trip some 90 mV of Y below the auto-zero level, which would move the VrefL threshold about 6 mV up, into the deadzone. Z is therefore high while VOUT lies above the stored REF level, and it falls fast when VOUT falls through it. While VOUT lies above REF, Y rests low and N2 is off, so the VrefL comparator's second stage draws nothing at rest. The power gate of each half is an NMOS footer under N1 and N2. With it open, P1 and P2 pull Y and Z up and the half draws only leakage.
+
+XN's reset switch is a T-switch of two transmission gates of plain devices in series, from XN to a middle node M and from M to Y. While it is open a third gate holds M on R, the reference's copy of Y's auto-zero level, so the device next to XN has about XN's own stored level on its far side and a gate driven beyond the rails. XP's switch is two transmission gates in series to VBP, which is the level XP stores. No lvt device has a terminal on XN or XP. After a droop that held VOUT 0.3 V below REF for 300 ns at ff_hot, the stored threshold moves by a fraction of a millivolt (section "Threshold hold").
+
+### Bias reference
+
+The reference sets VBP so that a replica of a half's first stage at auto-zero carries the target current. The replica is one unit of P1 with its gate on VBP, whose drain R is held by a diode of long NMOS devices sized to sit at N1's gate voltage at the stage current. The replica's PMOS thus sees the same gate and drain voltages as P1 at the end of auto-zero, and the short-channel P1's dependence on its drain voltage no longer sets the stage current.
+
+IBIAS is sunk from a diode of two lvt PMOS in series, and a copy four times as wide puts four times IBIAS into a second long NMOS diode, whose voltage RT is the target. A pseudo-differential pair of long NMOS stacks compares R with RT, and an lvt PMOS mirror turns the difference into VBP, which falls while the replica carries less than the target. The long devices follow their drain voltages little. At IBIAS 250 nA the VrefL stage carried 3.64 uA at ss_cold, VIN 1.2 V and 4.38 uA at ff_hot, VIN 1.8 V at the end of auto-zero, against a target of 4 uA (`probe_low_ss_cold_vin1.2.sp` and `probe_low_ff_hot_vin1.8.sp` in `studies/ct_comparator_second/`). VBP carries an lvt MOS capacitor of 10 um by 10 um. Only the starved P2s and the auto-zeroing half draw on VBP, and an armed half keeps its own copy of VBP on C2, so a disturbance of VBP does not move an armed half's threshold.
+
+With IBIAS at zero the reference has no defined operating point, VBP may fall and P1 then carries tens of microamperes. The bias cell must not be left off while the comparators are powered.
+
+### Decision
+
+The two halves' decisions are combined in one gate, OUT = NOT((ZA OR NOT ENA) AND (ZB OR NOT ENB)), so that a half counts only while it is enabled, and an inverter makes OUTB. In each branch of the gate the Z input is next to OUT. A falling Z lifts OUT through two PMOS in series, drawn twice as wide as the gate's NMOS.
+
+## Control sequence
+
+A half is powered and auto-zeroed for 150 ns, armed, enabled, and then watches alone until the other half has taken over. The other half follows half a period later. The table gives one interleave period T from the moment A is powered. The cycle bench and `make characterise` run it with T of 4 us, since the threshold drifts by only about 0.2 mV in 2 us at ff_hot (section "Threshold hold") and the longer period halves the share of the hand-overs.
+
+| Time | A | B |
+|---|---|---|
+| before 0 | powered down, ONA, AZA, ARMA and ENA low | watching, ONB, ARMB and ENB high |
+| 0 | ONA and AZA rise: powered and auto-zeroed | watching |
+| 150 ns | AZA falls | watching |
+| 160 ns | ARMA rises | watching |
+| 170 ns | ENA rises, both halves watch | watching |
+| 200 ns | watching | ENB falls |
+| 205 ns | watching | ARMB falls |
+| 210 ns | watching | ONB falls |
+| T/2 | watching | ONB and AZB rise, and B follows the same steps |
+| T/2 + 200 ns to T/2 + 210 ns | ENA, ARMA and ONA fall in turn | watching |
+
+ON and AZ rise together. AZ ends 10 ns before ARM, so that the plate is still on REF when the switches open. Both halves watch for 30 ns at each hand-over, many comparator delays. Each half is powered for T/2 + 210 ns of each period.
 
 ## Sizing
 
-`comparator.size` takes the stage current and gm/ID targets and reads the widths from the tables at tt, 27 C.
+`comparator.size(tables, bound)` reads the widths from the tables at tt, 27 C, from each bound's stage current and gm/ID targets. N1 and P1 are at L 0.15 um. P1 is drawn in units of at least 0.42 um, the reference's replica is one unit and P2 one or more. The replica's diode is an NMOS at L 1 um whose width is set from the table to carry the unit current at N1's gate voltage, drawn as a stack of minimum-width devices where it would be narrower than 0.42 um.
 
-| Device | Target | Size |
+| Device | VrefL (`low`) | VrefH (`high`) |
 |---|---|---|
-| input NMOS of each stage (`nfet_01v8`) | gm/ID 15 at 2.4 uA, VDS 0.4 V | W 0.98 um, L 0.5 um |
-| load unit (`pfet_01v8_lvt`) | gm/ID 10 at 2.4 uA over eight units, VDS 0.3 V | W 0.46 um, L 1 um, 8 units in the first stage and 16 in the second |
-| bias reference | one load unit | W 0.46 um, L 1 um |
-| C1 | 200 fF at the kit's nominal capacitance | one `cap_mim_m3_1` of 9.85 um |
+| stage current at the sized bias | 4 uA | 0.9 uA |
+| N1, `nfet_01v8` | gm/ID 15, W 0.76 um, L 0.15 um | gm/ID 18, W 0.48 um, L 0.15 um |
+| P1, `pfet_01v8` | gm/ID 12, 4 units of W 0.46 um, L 0.15 um | gm/ID 14, 2 units of W 0.48 um, L 0.15 um |
+| N2, `nfet_01v8` | W 0.42 um, L 0.15 um | W 0.42 um, L 0.15 um |
+| P2, `pfet_01v8` | three units of P1 | one unit of P1 |
+| replica and target diodes, `nfet_01v8` | 2 in series, W 0.59 um, L 1 um | 2 in series, W 0.57 um, L 1 um |
+| IBIAS mirror, `pfet_01v8_lvt` | 2 in series, W 0.84 um, L 1 um, copy four wide | the same |
+| comparing pair, `nfet_01v8` | 4 in series, W 0.42 um, L 1 um | the same |
+| its mirror, `pfet_01v8_lvt` | 2 in series, W 0.84 um, L 1 um | the same |
+| C1, C2 | 200 fF each, one `cap_mim_m3_1` of 9.85 um | the same |
+| reset and plate switches | W 0.42 um, L 0.15 um, the plate's PMOS lvt at L 0.35 um | the same |
+| VBP capacitor | one lvt MOS capacitor, W 10 um, L 10 um | the same |
+| sized bias, IBIAS | 250 nA | 112.5 nA |
 
-The bias current is the stage current over the eight units. The characterisation then sets the bias from the quiescent budget, as below, so the stage current in use is eight times that bias.
+The bias is an input of the benches, and the solver chooses each bound's bias from the measured tables. The stage current is four times IBIAS per unit of P1.
 
 ## Characterisation
 
-`make characterise` runs the benches in `benches/dldo10m/ct_comparator/`, each a plain ngspice deck, one thread and one run folder a run under `build/characterise/ct_comparator/`. It writes `build/dldo10m/ct_comparator.json` and the measured table `tables/ct_comparator.yaml`, which the loop model reads. All figures below come from one run of `make characterise` on the 8-core development machine, which took 5 min 12 s.
+`make characterise` runs the benches in `benches/dldo10m/ct_comparator/` on both bounds, each a plain ngspice deck with one thread and one run folder under `build/characterise/ct_comparator/`. `common.spice` instantiates the cell named by `{cell}`, `ct_comparator_low` or `ct_comparator_high`, with REF at the bound.
 
-Each run leaves its folder under `build/characterise/ct_comparator/`, named after the run, such as `delay_tt_hot_1.8`. The folder holds the rendered deck `bench.sp`, its `.spiceinit` and the ngspice output `bench.out`. The deck names the PDK's model library and the built comparator netlist by absolute path and carries the bias and supply values, and the `.spiceinit` selects ngspice's HSPICE compatibility mode, which a deck cannot set for itself. A deck therefore runs as it stands, against the netlist that is built at the time.
+| Bench | What it runs | Figures |
+|---|---|---|
+| `delay.sp` | A auto-zeroed and armed, VOUT ramping through REF from 25 mV on the far side at each slope, falling and rising | `resting_a`, `off_a`, `delay_falling_<slope>`, `delay_rising_<slope>` or `missed_...` |
+| `current.sp` | A armed with VOUT at 1.0 V, inside either bound, then both halves off | `resting_a`, `off_a` |
+| `cycle.sp` | one interleave period of `{period}` at the control sequence above, with VOUT at 1.0 V | `average_a`, the supply current averaged over the period with the reference, and the extremes of OUT |
+| `handover.sp` | A, then B, then A again, with VOUT held 5 mV outside or inside the bound | `lowest_v`, `highest_v` of OUT |
+| `hold.sp` | A armed with VOUT held at `{inside}` for one interleave period, T2 taking it 25 mV below REF | `drift_v`, the larger of the two sampling nodes' drifts referred to VOUT, and each node's attenuation, injection and drift |
+| `step.sp` | A armed, VOUT stepped to `{top}` for 300 ns and back, T2 taking it 0.3 V below REF | `threshold_shift_v`, the larger of the two nodes' shifts referred to VOUT, and each node's attenuation and shift |
+
+Since the threshold depends on both sampling nodes, weighted by the transconductances of N1 and P1, the larger of the two nodes' shifts bounds its shift. The delay runs from VOUT crossing REF to OUT crossing VIN/2. The resting current is taken with VOUT 25 mV inside the bound. The figures at every corner, VIN end and bias are in `tables/ct_comparator.yaml` and `build/dldo10m/ct_comparator.json`, and section "Results" gives them.
+
+Each run leaves its folder under `build/characterise/ct_comparator/`, named after the run, such as `delay_low_tt_hot_1.8_250n`. The folder holds the rendered deck `bench.sp`, its `.spiceinit` and the ngspice output `bench.out`. The deck names the PDK's model library and the built comparator netlist by absolute path and carries the bias and supply values, and the `.spiceinit` selects ngspice's HSPICE compatibility mode, which a deck cannot set for itself. A deck therefore runs as it stands, against the netlist that is built at the time.
 
 ```
-cd build/characterise/ct_comparator/delay_tt_hot_1.8 && ngspice -b bench.sp
+cd build/characterise/ct_comparator/delay_low_tt_hot_1.8_250n && ngspice -b bench.sp
 ```
 
-`kealdosizer characterise --spec PATH` runs the delay bench only at the corner points of a specification that the table lacks, at the table's own bias, and adds them to `tables/ct_comparator.yaml` marked `added_for_spec`. `make characterise` writes the table afresh without them. At tt_hot the worse-edge delay at VIN 1.4 V (5.81, 3.58 and 2.77 ns at 5, 20 and 50 mV/ns, from `tests/test_characterise.py`) lies below the figures at both 1.2 V and 1.8 V, because the worse edge changes from falling to rising between 1.4 V and 1.8 V, so the table is not interpolated between VIN ends.
+`kealdosizer characterise --spec PATH` runs the delay bench only at the corner points of a specification that the table lacks, at every bias of both bounds, and adds them to `tables/ct_comparator.yaml` marked `added_for_spec`. `make characterise` writes the table afresh without them. The table is not interpolated between VIN ends. At tt_hot the VrefL cell's worse-edge delay at 250 nA and 5 mV/ns is 1.56 ns at VIN 1.4 V, below both VIN ends (`tests/test_characterise.py`).
 
-The bias current is an ideal source in the benches. It is set once from the budget of 8 uA for two active comparators: at ff, 125 C and VIN 1.8 V, the resting current of a cell with one half armed is 4 uA at a bias of 319.5 nA, interpolated between runs at 0.1 to 0.6 uA. That bias is then used at every corner, as a bias cell held within 1.3 to 1 over the corners (Architecture of dldo10m, section "Budgets") would give at most. The bias cell itself is not built.
+## Results
 
-### Delay
+The figures in this section come from one run of `make characterise` on this form, 164 runs in 45 min on 8 cores, with an interleave period of 4 us. Delays are at 20 mV/ns unless named otherwise, and the resting current is taken with VOUT 25 mV inside the bound.
 
-The delay runs from the moment VOUT crosses REF to OUT crossing VIN/2, with VOUT ramping through REF at 5, 20 and 50 mV/ns, falling and rising. The table gives the worse of the two edges.
+### VrefL
 
-| Corner | VIN | 5 mV/ns | 20 mV/ns | 50 mV/ns |
-|---|---|---|---|---|
-| tt_cold | 1.2 V | 5.27 ns | 3.42 ns | 2.72 ns |
-| tt_cold | 1.8 V | 5.28 ns | 3.43 ns | 2.55 ns |
-| tt_hot | 1.2 V | 5.98 ns | 3.69 ns | 2.88 ns |
-| tt_hot | 1.8 V | 5.83 ns | 3.78 ns | 2.84 ns |
-| ss_cold | 1.2 V | 5.69 ns | 3.77 ns | 3.06 ns |
-| ss_cold | 1.8 V | 5.74 ns | 3.71 ns | 2.79 ns |
-| ss_hot | 1.2 V | 6.28 ns | 3.93 ns | 3.11 ns |
-| ss_hot | 1.8 V | 6.30 ns | 4.04 ns | 3.08 ns |
-| ff_cold | 1.2 V | 4.99 ns | 3.18 ns | 2.48 ns |
-| ff_cold | 1.8 V | 4.92 ns | 3.22 ns | 2.38 ns |
-| ff_hot | 1.2 V | 5.72 ns | 3.48 ns | 2.67 ns |
-| ff_hot | 1.8 V | 5.24 ns | 3.48 ns | 2.61 ns |
+At the sized bias of 250 nA, a stage current of 4 uA:
 
-The worst delay is 6.30 ns at ss_hot, VIN 1.8 V, 5 mV/ns on a rising VOUT, and 4.04 ns at the same point at 20 mV/ns, about the slope with which VOUT reaches VrefL on the 0.1 to 10 mA edge. Both miss the 1 ns target and the 2 ns that the architecture assumed before the coarse-law study (Architecture of dldo10m, section "Comparator delay"). At these currents Y rises from near VSS to the second stage's threshold only as fast as the ramp on X takes the first stage's current away, and the second stage pulls Z down against twice that current, so the delay is set by the input slope and by current over node capacitance rather than by gain (section "Hand calculations").
+| Corner | VIN | Falling, 5 mV/ns | Falling, 20 mV/ns | Falling, 50 mV/ns | Rising, 20 mV/ns | Resting current |
+|---|---|---|---|---|---|---|
+| tt_cold | 1.2 V | 2.08 ns | 1.18 ns | 0.90 ns | 1.11 ns | 6.61 uA |
+| tt_cold | 1.8 V | 1.45 ns | 0.99 ns | 0.78 ns | 1.31 ns | 7.04 uA |
+| tt_hot | 1.2 V | 1.68 ns | 1.12 ns | 0.88 ns | 1.32 ns | 7.06 uA |
+| tt_hot | 1.8 V | 1.37 ns | 0.98 ns | 0.76 ns | 1.54 ns | 7.36 uA |
+| ss_cold | 1.2 V | 2.58 ns | 1.50 ns | 1.15 ns | 1.24 ns | 6.34 uA |
+| ss_cold | 1.8 V | 2.09 ns | 1.34 ns | 1.03 ns | 1.57 ns | 6.80 uA |
+| ss_hot | 1.2 V | 2.29 ns | 1.41 ns | 1.07 ns | 1.37 ns | 6.85 uA |
+| ss_hot | 1.8 V | 1.98 ns | 1.28 ns | 0.98 ns | 1.68 ns | 7.13 uA |
+| ff_cold | 1.2 V | 1.74 ns | 0.99 ns | 0.74 ns | 0.95 ns | 6.91 uA |
+| ff_cold | 1.8 V | 0.97 ns | 0.77 ns | 0.61 ns | 1.11 ns | 7.32 uA |
+| ff_hot | 1.2 V | 1.04 ns | 0.87 ns | 0.72 ns | 1.24 ns | 7.40 uA |
+| ff_hot | 1.8 V | 0.66 ns | 0.72 ns | 0.60 ns | 1.46 ns | 7.98 uA |
 
-Delay against bias current at VIN 1.2 V, 20 mV/ns, worse edge:
+The falling decision, the VrefL event, takes 0.72 ns to 1.50 ns, within 1.5 ns at every point and within 1.2 ns at eight of the 12. ss_cold at VIN 1.2 V binds, at 1.496 ns, and no ss point reaches 1.2 ns.
 
-| Bias | Resting current, ss_cold | Delay, ss_cold | Resting current, ss_hot | Delay, ss_hot |
-|---|---|---|---|---|
-| 160 nA | 1.56 uA | 5.01 ns | 1.60 uA | 5.17 ns |
-| 319 nA | 3.02 uA | 3.77 ns | 3.09 uA | 3.93 ns |
-| 639 nA | 5.91 uA | 3.11 ns | 6.00 uA | 3.24 ns |
-| 1278 nA | 11.6 uA | 2.94 ns | 11.7 uA | 3.17 ns |
+| IBIAS | Worst falling | Its point | Worst rising | Its point | Current over a period, ff_hot, VIN 1.8 V |
+|---|---|---|---|---|---|
+| 125 nA | 1.74 ns | ss_cold, VIN 1.2 V | 2.91 ns | ss_hot, VIN 1.8 V | 4.73 uA |
+| 187.5 nA | 1.58 ns | ss_cold, VIN 1.2 V | 2.09 ns | ss_hot, VIN 1.8 V | 6.76 uA |
+| 250 nA | 1.50 ns | ss_cold, VIN 1.2 V | 1.68 ns | ss_hot, VIN 1.8 V | 8.79 uA |
+| 375 nA | 1.43 ns | ss_cold, VIN 1.2 V | 1.27 ns | ss_hot, VIN 1.8 V | 12.89 uA |
 
-Beyond twice the budget the delay hardly falls, and at four times it the rising edge at ss_hot decides before the crossing (-2.8 ns at 5 mV/ns), so the auto-zeroed threshold has moved by some 14 mV there. The sweep is for the solver's trade-off and is not a design point.
+The delay falls slowly with current, since the devices' capacitance grows with their current at fixed gm/ID (section "How the form was found"). At 250 nA the VrefL pair fits its 9 uA share of the budget, and at 375 nA it does not.
 
-### Supply current
+### VrefH
 
-| Corner | VIN | One half armed | Both halves off |
+The VrefH event is the rising decision. At the sized bias of 112.5 nA, a stage current of 0.9 uA:
+
+| Corner | VIN | Rising, 5 mV/ns | Rising, 20 mV/ns | Rising, 50 mV/ns | Falling, 20 mV/ns | Resting current |
+|---|---|---|---|---|---|---|
+| tt_cold | 1.2 V | 4.61 ns | 4.60 ns | 4.48 ns | 1.54 ns | 2.89 uA |
+| tt_cold | 1.8 V | 6.03 ns | 5.95 ns | 5.83 ns | 1.35 ns | 3.18 uA |
+| tt_hot | 1.2 V | 5.84 ns | 5.45 ns | 5.27 ns | 1.57 ns | 2.99 uA |
+| tt_hot | 1.8 V | 7.99 ns | 7.56 ns | 7.38 ns | 1.51 ns | 3.21 uA |
+| ss_cold | 1.2 V | 5.06 ns | 5.05 ns | 4.90 ns | 1.79 ns | 2.67 uA |
+| ss_cold | 1.8 V | 6.37 ns | 6.36 ns | 6.19 ns | 1.60 ns | 3.02 uA |
+| ss_hot | 1.2 V | 5.94 ns | 5.65 ns | 5.44 ns | 1.82 ns | 2.82 uA |
+| ss_hot | 1.8 V | 8.01 ns | 7.74 ns | 7.52 ns | 1.75 ns | 3.05 uA |
+| ff_cold | 1.2 V | 4.06 ns | 4.03 ns | 3.97 ns | 1.33 ns | 3.17 uA |
+| ff_cold | 1.8 V | 5.65 ns | 5.52 ns | 5.45 ns | 1.15 ns | 3.41 uA |
+| ff_hot | 1.2 V | 5.75 ns | 5.16 ns | 5.02 ns | 1.31 ns | 3.28 uA |
+| ff_hot | 1.8 V | 8.00 ns | 7.30 ns | 7.16 ns | 1.27 ns | 3.66 uA |
+
+| IBIAS | Worst rising | Its point | Worst falling | Its point | Current over a period, ff_hot, VIN 1.8 V |
+|---|---|---|---|---|---|
+| 56.25 nA | 14.79 ns | ss_hot, VIN 1.8 V | 2.51 ns | ss_hot, VIN 1.2 V | 2.20 uA |
+| 84.38 nA | 10.11 ns | ss_hot, VIN 1.8 V | 2.08 ns | ss_hot, VIN 1.2 V | 3.05 uA |
+| 112.5 nA | 7.74 ns | ss_hot, VIN 1.8 V | 1.82 ns | ss_hot, VIN 1.2 V | 3.89 uA |
+| 168.8 nA | 5.34 ns | ss_hot, VIN 1.8 V | 1.54 ns | ss_cold, VIN 1.2 V | 5.56 uA |
+
+The push-pull stage is fast on a falling input and slow on a rising one, so the VrefH cell, the same circuit as the VrefL one, decides its own event four to six times more slowly than a falling VOUT. The solver chose 250 nA for VrefL and 56.25 nA for VrefH, 11.0 uA for both pairs over a period at ff_hot, VIN 1.8 V (Sizing, section "dldo10m").
+
+### Threshold hold
+
+Design review T2 allows the stored threshold to move by at most 3 mV. Both cells stay far within it. The step bench holds VOUT 0.3 V below REF for 300 ns and the hold bench 25 mV below REF for one period of 4 us, each at ff_hot. XP's drift is the larger in each.
+
+| Bench | Point | VrefL | VrefH |
 |---|---|---|---|
-| tt_cold | 1.2 V, 1.8 V | 3.08 uA, 3.37 uA | 0.32 uA, 0.32 uA |
-| tt_hot | 1.2 V, 1.8 V | 3.19 uA, 3.47 uA | 0.37 uA, 0.43 uA |
-| ss_cold | 1.2 V, 1.8 V | 3.02 uA, 3.30 uA | 0.32 uA, 0.32 uA |
-| ss_hot | 1.2 V, 1.8 V | 3.09 uA, 3.31 uA | 0.33 uA, 0.35 uA |
-| ff_cold | 1.2 V, 1.8 V | 3.14 uA, 3.42 uA | 0.32 uA, 0.32 uA |
-| ff_hot | 1.2 V, 1.8 V | 3.44 uA, 4.00 uA | 0.52 uA, 0.86 uA |
-
-The resting current is measured with VOUT 25 mV inside the bound. With both halves off the cell still draws the bias reference, 319.5 nA, and leakage. During a decision the second stage draws its load current as well, and during a hand-over both halves run for about 200 ns.
-
-### Auto-zero and hold
-
-At ff, 125 C with VOUT held 5 mV inside the bound, the threshold after auto-zero lies 2.32 mV (VIN 1.2 V) and 1.42 mV (VIN 1.8 V) off REF, from the reset switch's charge, and it drifts by 0.02 mV or less over a 2 us interleave period. Both are referred to VOUT through the measured ratio from VOUT to X of 0.946 to 0.948.
+| step, 300 ns at 0.3 V below REF | ff_hot, VIN 1.8 V | 0.113 mV | 0.107 mV |
+| step | ff_hot, VIN 1.2 V | 0.010 mV | 0.092 mV |
+| step | ss_cold, VIN 1.2 V | 0.005 mV | -0.004 mV |
+| step | ss_cold, VIN 1.8 V | 0.003 mV | -0.002 mV |
+| hold, 4 us at 25 mV below REF | ff_hot, VIN 1.8 V | 0.246 mV | 0.220 mV |
+| hold | ff_hot, VIN 1.2 V | 0.035 mV | 0.199 mV |
 
 ### Hand-over
 
-A runs, B is powered and auto-zeroed and takes over, then A is powered and auto-zeroed and takes over again, with VOUT held 5 mV inside or 5 mV outside the bound at every corner and both VIN ends. OUT stayed low throughout with VOUT inside and high throughout with VOUT outside at all 12 points, so no decision was missed and none was false. The check starts once A's first decision has been made, since 5 mV from the bound takes a half tens of nanoseconds to decide after it is armed.
+The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. The VrefL cell decided rightly at all 24 runs. At ff_hot, VIN 1.8 V, 5 mV inside the bound, OUT stayed between 0.07 V and 0.30 V, low but off the rail, since the stage's gain of about 9 there leaves Y close to the trip. The VrefH cell decided rightly with VOUT inside the bound at all 12 points, and with VOUT 5 mV above VrefH at nine. At ff_hot it held OUT high, the wrong decision, at both VIN ends (0.73 V to 1.20 V at VIN 1.2 V and 1.69 V to 1.81 V at VIN 1.8 V), and at ff_cold and tt_hot at VIN 1.8 V OUT rose to 0.57 V and 0.65 V during a hand-over before it fell back. The built-in offset of the second stage puts the VrefH threshold more than 5 mV above REF at ff_hot. This miss is a row of `signoff/pending`.
 
-### Input steps while armed
+Both halves are auto-zeroed at the start of each bench, as after start-up. In an earlier bench that started B without a first auto-zero, B's first auto-zero moved VBP by about 50 mV at ss_cold, VIN 1.2 V and at ff_hot, VIN 1.8 V, B then stored XP 75 mV to 120 mV off and decided falsely with VOUT 5 mV inside the bound. The control must therefore auto-zero both halves at start-up, for longer than one auto-zero.
 
-With A armed and VOUT stepped by -0.6 V for 200 ns and back, the threshold at ss, -40 C is unchanged. At ff, 125 C, X rises by 0.35 V (VIN 1.2 V) and 0.45 V (VIN 1.8 V) during the step and stays there, still 0.26 V and 0.45 V off 2 us later, so the threshold stays corrupted until the half is next auto-zeroed. While VOUT is far below REF, Y sits at VIN and the lvt PMOS of the reset gate, with its gate at VIN and about 1 V to 1.7 V across it, leaks into X. A step up to VIN leaves the threshold within 1 mV at both corners. The droop of a load step takes VOUT well below VrefL for tens of nanoseconds, so this leakage also acts in normal operation at ff_hot. It is a listed miss. In a trial run of the step bench with the lvt PMOS split into two in series, the shift at ff, 125 C fell to 0.14 V (VIN 1.2 V) and 0.15 V (VIN 1.8 V), which is not enough, and that form was not adopted.
+## How the form was found
+
+| Form | Falling decision at 20 mV/ns | Current at ff_hot, VIN 1.8 V | Source |
+|---|---|---|---|
+| first form, class A stages | 3.18 ns to 4.04 ns over the 12 points | 4 uA resting, one half armed | one run of `make characterise` on that form |
+| push-pull trials for Architecture of dldo10m | about 2.1 ns to 2.2 ns at ss_hot, and 2.9 ns at ff_cold, VIN 1.2 V | 3.4 uA resting | Architecture of dldo10m, section "Comparator delay" |
+| the same trials at a higher bias | 1.3 ns to 1.5 ns at ss_hot | 8.9 uA resting | the same |
+| this form, VrefL at 250 nA | 0.72 ns to 1.50 ns over the 12 points | 7.98 uA resting, 8.79 uA over a 4 us period | section "Results" |
+
+The first form, a pair of halves each with C1 onto a class-A NMOS common-source stage with an lvt PMOS current-source load, a second class-A stage and an inverter, decided a falling VOUT at 20 mV/ns in 3.18 ns to 4.04 ns over the 12 points at a bias that held its resting current to 4 uA at ff_hot, VIN 1.8 V, and four times that bias only reached 2.94 ns to 3.17 ns, since each stage slews on its fixed current. Its stored threshold moved by 0.35 V to 0.45 V after a -0.6 V step at ff_hot through an lvt PMOS beside the NMOS reset switch (one run of `make characterise` on that form). It was replaced because neither figure could be brought to its limit.
+
+The push-pull stage takes its speed from both devices at once, and its current rises with the input instead of staying fixed. Its delay is set by the capacitance on Y over the stage's transconductance, and both grow with the devices' width at fixed gm/ID, so a larger current buys little and denser devices buy more. In trial runs of the trace deck at ss_hot, VIN 1.2 V, gm/ID of 18 for N1 and 13 for P1 at 6 uA decided in 1.59 ns, 16 and 13 at 4 uA in 1.28 ns and at 4.5 uA in 1.33 ns, and 15 and 12 at 4 uA in 1.14 ns. These ran with an earlier second stage, one unit of P2 against an N2 of 0.84 um, and their netlists were not kept. That second stage put the trip of Z well below Y's auto-zero level (section "A half"), and the chosen one costs about 0.3 ns at ss_hot, most of it in Z's fall on an N2 of 0.42 um. An N2 of 0.84 um against six units of P2 keeps the trip and pulls Z down harder. In trial runs it decided in 1.35 ns at ss_hot and 1.40 ns at ss_cold, both at VIN 1.2 V, but drew 8.99 uA over a 4 us period at ff_hot, VIN 1.8 V, at the edge of the 9 uA, so it was not taken.
+
+The reference took three forms. A replica whose current a short NMOS mirrored into an lvt mirror set the stage current by the mirror's drain voltage, which lay between 0.29 V and 1.30 V where the replica's lay at 0.55 V to 0.84 V (`probe_mirror_*.sp`). At IBIAS 1 uA the first stage then carried between about 4 uA and 12 uA at auto-zero over the corners, and the mirror, not the stage, set both the current at ff_hot and the speed elsewhere. N1 at L 0.5 um shrank the NMOS mirror's error but decided in 3.10 ns at ss_hot, VIN 1.2 V, against 1.98 ns at L 0.15 um (`delay_long_input_ss_hot_vin1.2.sp`). A replica at N1's own density, compared with a target diode through long devices, matched the stage, but at gm/ID 16 a replica unit carried 2 uA, and the cell rested at 10.3 uA at ff_hot while deciding in 1.15 ns at ss_hot. The replica's diode is therefore a long NMOS at N1's gate voltage, which lets P1 be drawn in four units and a unit carry 1 uA. With the long devices the stage current per IBIAS came within 10% of its target at the two points probed (section "Bias reference").
+
+The reset switches are plain devices in T-switches and stacks. The first form's lvt PMOS beside the reset switch leaked into X with VOUT far below the bound, and an NMOS alone does not close at ss and VIN 1.2 V. Transmission gates of plain devices close there slowly, which 150 ns of auto-zero allows, and their middle node held at the stored level keeps the open switch's leakage far below what T2 allows.
 
 ## Hand calculations
 
-`tests/test_ct_comparator.py` reruns the ss_cold delay at 20 mV/ns and the ff_hot current at VIN 1.8 V and compares them with the hand figures of `kealdosizer.sizing.comparator`. These take the device figures from the tables and the junction capacitance from the kit's models. The comparison in `kealdosizer.hand` accepts a measured figure that lies strictly between 0.7 and 1.4 times the hand figure, so a halved or doubled figure fails.
+`kealdosizer.sizing.comparator` gives `hand_delay_s` for the falling decision and `hand_resting_current_a`, from the device tables and the kit's junction models, at a corner, VIN and bias. `tests/test_ct_comparator.py` compares them with the delay bench at ss_hot, VIN 1.2 V and the current bench at ff_hot, VIN 1.8 V through `kealdosizer.hand`, which accepts a measured figure strictly between 0.7 and 1.4 times the hand figure.
 
 | Figure | Hand | Simulated | Simulated over hand |
 |---|---|---|---|
-| Resting current, ff_hot, VIN 1.8 V | 4.09 uA | 4.00 uA | 0.98 |
-| Delay, ss_cold, VIN 1.2 V, 20 mV/ns, falling VOUT | 3.92 ns | 3.77 ns | 0.96 |
+| Delay, ss_hot, VIN 1.2 V, 20 mV/ns, falling VOUT | 1.12 ns | 1.41 ns | 1.26 |
+| Resting current, ff_hot, VIN 1.8 V | 8.01 uA | 7.98 uA | 1.00 |
 
-The resting current is the reference's 0.32 uA, the first stage's 3.14 uA and 0.64 uA of leakage. The first stage's load units mirror the reference with VIN across them, since M1 holds Y near VSS, and so carry 23% more than the eight units' share of the bias. The leakage is the off current of the devices that then have VIN across them, mostly the five logic PMOS in the ARM and decision inverters of A, the decision inverter of B and the NAND gate that drives OUT.
+The stage current is the IBIAS current times four times the units of P1, as the matched reference sets it. N1's gate voltage at that current is Y's auto-zero level, and P1's gate voltage follows from its current with VIN less that level across it. The delay follows Y through a linear first stage. The ramp drives Y through the transconductances of N1 and P1, each scaled by its sampling capacitor's share of the node, and the stages' output conductance pulls Y back to its auto-zero level from where VOUT held it, 25 mV inside the bound. Y's capacitance is N2's gate, the gate-drain overlaps, the T-switch and the drains' gate-edge junctions, as the netlist draws no diffusion areas. Z then falls on N2's current, which grows exponentially with Y from where N2 outdraws P2, less P2's current, and the OUT gate adds its step delay on its two PMOS in series, with half Z's fall time in quadrature. The resting current is the reference, the first stage carried by its device on the far side of the input, the starved P2 where Z rests low, and the off current of the devices that have VIN across them.
 
-The delay is 2.93 ns for Y to rise from M1's saturation edge to the second stage's threshold, 0.40 ns for Z to fall to VIN/2 on twice the stage current and 0.59 ns for the decision inverter and the two NAND gates. Y is slow because the ramp on X takes the first stage's current away gradually, at a rate set by the slope, the coupling through C1 and M1's gm/ID. The node capacitances are the gates and overlaps from the tables and the junctions of the drains. Since the netlist draws no diffusion area or perimeter, only the gate-edge sidewall of each junction counts, as it does in the simulation. Each logic gate's delay is its step delay added in quadrature to half its input's transition time. Wiring is not counted, as the cell has no layout. The same test file holds every point and slope of the measured table to the same band.
-
-The simulated figures come from the benches that `.venv/bin/python -m pytest -q tests/test_ct_comparator.py` ran in `build/characterise/tests`.
+Over the 12 points at the sized bias and 20 mV/ns the simulated delay lies between 0.60 (ff_hot, VIN 1.8 V) and 1.55 (ss_cold, VIN 1.2 V) times the hand figure, and over every bias and slope of the measured table between 0.23 and 1.90, so 51 of the table's 192 figures of the VrefL cell fall outside the band. The test that holds the whole table to the band is a listed miss. The hand figure is short at the cold points and long at the hot ones at VIN 1.8 V, most likely because the tables' gate-drain capacitance of `pfet_01v8` at 0.15 um is a fifth of the NMOS's and Y's capacitance is counted short. The resting current lies between 0.82 and 1.00 times its hand figure. The simulated figures at the two test points come from the benches that `tests/test_ct_comparator.py` runs, and the ratios over the 12 points from the table of the `make characterise` run (section "Results").
 
 ## Not covered
 
-The cell has no layout, so nothing here is extracted. Offset from mismatch was not simulated. The benches use an ideal bias current, ideal control signals and a VOUT source of zero impedance, and REF is a source where the ladder will be a high-impedance tap that the transmission gates load while switching. Start-up with the CT comparators held in reset is the control's (case S2).
+The cells have no layout, so nothing here is extracted. Offset from mismatch was not simulated, nor was the charge that the reset switches inject referred to a spread of devices. The benches use an ideal bias current, ideal control signals and a VOUT source of zero impedance, and REF is a source where the ladder will be a high-impedance tap that the plate's transmission gates load while switching. The bias reference was not run with IBIAS switched on while the halves are powered. Both cells were run at all 12 points, and the hand calculations cover the VrefL cell only. Start-up with the CT comparators held in reset is the control's (case S2).

@@ -18,8 +18,9 @@ The coarse law is law (g) with the parameters that the coarse-law study chose (F
 | small branches, detector, clamp | as the study chose |
 | fine packet | the largest that keeps the ripple row with 10% margin at the ripple loads and the least load, at most the 0.1 pC with which the coarse-law study ran the loop |
 | bleeder | the fewest 0.5 um (L 0.5 um) that sink 1.1 times M1's leakage beyond the least load with B at 1.2 V, at every point |
+| comparator biases | from the measured tables of delay and current against bias. The VrefH pair takes its least bias that decides both edges at every point, since only recovery and the opposite-bound margin see its delay. The VrefL pair takes the bias of its fastest falling decision at 20 mV/ns over the points whose current fits the quiescent row with the VrefH pair. Where no bias fits, both take their least and the row is left unmet. |
 
-The objective is the area of M1 and C_C, both of which grow with the width, plus the quiescent current. No size that the solver chooses changes the quiescent current in the model, since the CT comparators run at the bias that `make characterise` measured, so the weight on it does not enter the choice. The search has fixed bounds and step counts and draws nothing at random, and two runs give the same sizes.
+The objective is the area of M1 and C_C, both of which grow with the width, plus the quiescent current. The biases are chosen first, from the measured tables alone, and the widths then follow with the delays of those biases, so the weight on the quiescent current does not enter the search over widths. The search has fixed bounds and step counts and draws nothing at random, and two runs give the same sizes.
 
 The wiring allowance comes from the first-cut power stage's extraction. G to other nets, which lowers the coupling, is scaled per finger. G to VOUT, which raises it, is held at the first cut's 971 fF, because it grows more slowly than the finger count (1,224 fF at 118 fingers).
 
@@ -35,6 +36,7 @@ Each row is judged at all 12 corner and VIN points of the specification. Droop, 
 | `coupling` | the specification's coupling efficiency | least C_C/(C_C + C_G) from the tables and the wiring allowance |
 | `ripple` | the specification's ripple | twice the VOUT step of one fine packet, at the ripple loads and the least load |
 | `gate_voltage` | 0.3 V | G at the full load at ss and the lowest VIN |
+| `quiescent` | the specification's quiescent current | both comparator pairs averaged over an interleave period at ff_hot, VIN 1.8 V, plus 18 uA, the budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets") |
 | `leakage_onto_g` | 30% of the packet charge times f_CLK | not evaluated, since the coarse pump's off devices are not drawn yet |
 
 A row that is not met and not named with `--accept-unmet` makes the command exit with status 1, print each row with its best figure and its point, and write no files. The refusal names `--accept-unmet` with the rows that it would take. Named rows are written into `sizes.json` as unmet. A row that cannot be evaluated counts as unmet. `leakage_onto_g` can never be evaluated until the coarse pump is drawn, so a command that does not name it is refused at once, before the loop-model runs.
@@ -47,7 +49,7 @@ The solver sizes from the specification's own corner points, each process corner
 .venv/bin/python -m kealdosizer characterise --spec tests/cases/dldo10m_vin_1v4.yaml
 ```
 
-which runs the delay bench at each missing point at the table's own bias and adds the points to the table, after which the same specification sizes. `tests/cases/dldo10m_vin_1v4.yaml` is the locked specification with VIN from 1.4 V to 1.8 V.
+which runs the delay bench at each missing point at every bias of both bounds and adds the points to the table, after which the same specification sizes. `tests/cases/dldo10m_vin_1v4.yaml` is the locked specification with VIN from 1.4 V to 1.8 V.
 
 ## Files
 
@@ -61,13 +63,14 @@ which runs the delay bench at each missing point at the table's own bias and add
 | `rise_after_fall_mv` | rise of VOUT after the full load falls |
 | `least_opposite_margin_mv` | least opposite-bound margin over every step and edge |
 | `longest_recovery_ns` | longest recovery over every step and edge |
-| `comparator_current_ua` | the two CT comparator pairs at their measured resting current |
-| `quiescent_ua` | that current plus 18 uA, the quiescent budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets") |
+| `low_delay_ns`, `high_delay_ns` | each bound's measured delay at 20 mV/ns at its chosen bias, the worse of the two edges |
+| `low_current_ua`, `high_current_ua` | each pair's resting current at the point plus what an interleave period adds at ff_hot, VIN 1.8 V |
+| `quiescent_ua` | both pairs plus 18 uA, the quiescent budget of the parts not drawn yet |
 | `unmet_rows` | the rows of the loop model (`droop`, `opposite_margin`, `recovery`) that miss at this point; the verdict over every point and every row is in `sizes.json` |
 
 ## dldo10m
 
-The figures below come from one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7` on this change (142 s). The `make` step of the CI runs of b56298d and 3aba535 gave the same sizes and rows in 151 s and 130 s.
+The figures below come from one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin recovery quiescent leakage_onto_g --jobs 5` with the tables of the second CT comparator (80 s, two loop-model evaluations).
 
 | Size | Value |
 |---|---|
@@ -76,20 +79,23 @@ The figures below come from one run of `kealdosizer size dldo10m --accept-unmet 
 | large branch | 10 mA |
 | fine packet | 0.1 pC |
 | bleeder | 6 um at L 0.5 um |
+| VrefL bias | 250 nA, worst falling decision 1.496 ns at ss_cold, VIN 1.2 V, 8.79 uA over a period |
+| VrefH bias | 56.25 nA, 2.20 uA over a period |
 
 | Row | Value | Point | Met |
 |---|---|---|---|
-| droop | 245.7 mV | ss_hot, VIN 1.8 V | no |
-| opposite_margin | -19.46 mV | ss_hot, VIN 1.2 V, fall from a tenth of the load | no |
-| recovery | 297.6 ns | ss_hot, VIN 1.8 V, fall from a tenth of the load | yes |
+| droop | 154.7 mV | ss_hot, VIN 1.2 V | yes |
+| opposite_margin | -34.67 mV | ff_hot, VIN 1.8 V, rise from half to all of the load | no |
+| recovery | 410.2 ns | ss_hot, VIN 1.2 V, fall of the full step | yes |
 | coupling | 0.9025 | ff_cold, VIN 1.2 V, 10 mA | yes |
 | ripple | 1.92 mV | ss_cold, VIN 1.2 V, 10 uA | yes |
 | gate_voltage | 0.3008 V | ss_cold, VIN 1.2 V, 10 mA | yes |
+| quiescent | 29.0 uA | ff_hot, VIN 1.8 V, over an interleave period | yes |
 | leakage_onto_g | not evaluated | | no |
 
-The fewest fingers for the gate voltage also gave the least droop of the widths that the search tried, so the droop row, out of reach with the measured comparator, leaves M1 at the N3 width. After extraction signoff's coupling bench read 0.9032 at ff_cold, VIN 1.2 V, 10 mA on this power stage, and the coupling assertion on the same extraction 0.9035 (`make coupling`).
+The droop row is met with its 10% margin at the fewest fingers for the gate voltage, so M1 stays at the N3 width. The opposite-bound margin is missed at six of the 12 points, and the rise after the full load falls reaches 191 mV to 350 mV above the level before it, since the VrefH pair at its least bias decides a rising VOUT in 7.5 ns to 14.8 ns (`build/dldo10m/prediction.csv`). After extraction signoff's coupling bench read 0.9032 at ff_cold, VIN 1.2 V, 10 mA on this power stage, and the coupling assertion on the same extraction 0.9035 (`make coupling`).
 
-The three unmet rows are named in the Makefile (`ACCEPT_UNMET`) and are rows of `signoff/pending` with these figures.
+The two unmet rows are named in the Makefile (`ACCEPT_UNMET`) and are rows of `signoff/pending` with these figures.
 
 ## A 2 mA variant
 
