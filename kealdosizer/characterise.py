@@ -432,22 +432,31 @@ class MeasuredComparator:
 def biases(path=TABLE, bound="low"):
     """The biases at which the table holds each bound's delays."""
     _, data = read_table(path)
+    return tuple(float(bias) for bias in _levels(data, bound))
+
+
+def _levels(data, bound):
     if bound not in BOUNDS:
         raise CharacteriseError(f"no bound {bound!r}; the bounds are {', '.join(BOUNDS)}")
-    return tuple(float(bias) for bias in data["biases"][bound])
+    return data["biases"][bound]
+
+
+def _bias(path, data, bound, bias_a):
+    """The bias asked for, or without one the bound's sized bias where the table holds every factor of it."""
+    levels = _levels(data, bound)
+    if bias_a is not None:
+        return bias_a
+    if len(levels) != len(BIAS_FACTORS):
+        raise CharacteriseError(f"{path}: name a bias of the {bound} bound, one of "
+                                f"{', '.join(f'{level:g}' for level in levels)} A")
+    return levels[BIAS_FACTORS.index(1.0)]
 
 
 def measured(process, temperature_c, vin_v, slope_v_per_s=20e6, path=TABLE, bound="low", bias_a=None):
     """The measured delay (the worse of the two edges, and each edge) and resting current of one bound at a corner,
     VIN and bias. Without a bias, the bound's sized bias."""
     _, data = read_table(path)
-    if bound not in BOUNDS:
-        raise CharacteriseError(f"no bound {bound!r}; the bounds are {', '.join(BOUNDS)}")
-    levels = data["biases"][bound]
-    bias = levels[BIAS_FACTORS.index(1.0)] if bias_a is None and len(levels) == len(BIAS_FACTORS) else bias_a
-    if bias is None:
-        raise CharacteriseError(f"{path}: name a bias of the {bound} bound, one of "
-                                f"{', '.join(f'{level:g}' for level in levels)} A")
+    bias = _bias(path, data, bound, bias_a)
     edges = [f"{edge}_s_at_{slope_v_per_s / 1e6:g}_mv_per_ns" for edge in ("falling", "rising")]
     for point in data["points"]:
         if (point["bound"], point["process"], point["temperature_c"], point["vin_v"]) == \
@@ -463,11 +472,8 @@ def measured(process, temperature_c, vin_v, slope_v_per_s=20e6, path=TABLE, boun
 def cycle_current(path=TABLE, bound="low", bias_a=None):
     """A bound's supply current averaged over one interleave period at ff_hot, VIN 1.8 V, at a bias of its table."""
     _, data = read_table(path)
-    levels = data["biases"].get(bound) if bound in BOUNDS else None
-    if levels is None:
-        raise CharacteriseError(f"no bound {bound!r}; the bounds are {', '.join(BOUNDS)}")
-    bias = levels[BIAS_FACTORS.index(1.0)] if bias_a is None and len(levels) == len(BIAS_FACTORS) else bias_a
+    bias = _bias(path, data, bound, bias_a)
     for entry in data["cycle"]:
-        if entry["bound"] == bound and bias is not None and math.isclose(entry["bias_a"], bias, rel_tol=1e-9):
+        if entry["bound"] == bound and math.isclose(entry["bias_a"], bias, rel_tol=1e-9):
             return float(entry["average_current_a"])
-    raise CharacteriseError(f"{path}: no interleave-period current of the {bound} bound at bias {bias} A")
+    raise CharacteriseError(f"{path}: no interleave-period current of the {bound} bound at bias {bias:g} A")

@@ -184,7 +184,7 @@ Design review T2 allows the stored threshold to move by at most 3 mV. Both cells
 
 ### Hand-over
 
-The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. The VrefL cell decided rightly at all 24 runs. At ff_hot, VIN 1.8 V, 5 mV inside the bound, OUT stayed between 0.07 V and 0.30 V, low but off the rail, since the stage's gain of about 9 there leaves Y close to the trip. The VrefH cell decided rightly with VOUT inside the bound at all 12 points, and with VOUT 5 mV above VrefH at nine. At ff_hot it held OUT high, the wrong decision, at both VIN ends (0.73 V to 1.20 V at VIN 1.2 V and 1.69 V to 1.81 V at VIN 1.8 V), and at ff_cold and tt_hot at VIN 1.8 V OUT rose to 0.57 V and 0.65 V during a hand-over before it fell back. The built-in offset of the second stage puts the VrefH threshold more than 5 mV above REF at ff_hot. This miss is a row of `signoff/pending`.
+The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. The VrefL cell decided rightly at all 24 runs. At ff_hot, VIN 1.8 V, 5 mV inside the bound, OUT stayed between 0.07 V and 0.30 V, low but off the rail. The hand calculation gives the stage a gain of about 9 there, which would leave Y close to the trip. The VrefH cell decided rightly with VOUT inside the bound at all 12 points, and with VOUT 5 mV above VrefH at nine. At ff_hot it held OUT high, the wrong decision, at both VIN ends (0.73 V to 1.20 V at VIN 1.2 V and 1.69 V to 1.81 V at VIN 1.8 V), and at ff_cold and tt_hot at VIN 1.8 V OUT reached 0.57 V and 0.65 V at its highest, below VIN/2. The bench reports only the extremes of OUT, not when they fell. By the hand calculation of the second stage's trip (section "A half") the likely cause is the built-in offset, which would put the VrefH threshold more than 5 mV above REF at ff_hot, but the threshold itself was not measured. This miss is a row of `signoff/pending`.
 
 Both halves are auto-zeroed at the start of each bench, as after start-up. In an earlier bench that started B without a first auto-zero, B's first auto-zero moved VBP by about 50 mV at ss_cold, VIN 1.2 V and at ff_hot, VIN 1.8 V, B then stored XP 75 mV to 120 mV off and decided falsely with VOUT 5 mV inside the bound. The control must therefore auto-zero both halves at start-up, for longer than one auto-zero.
 
