@@ -8,10 +8,10 @@ JOBS ?= $(shell nproc)
 
 # Rows of the locked specification that the sizing model cannot meet, each a row of signoff/pending with its
 # best figure. The sizes of the best point are written with them marked unmet.
-ACCEPT_UNMET ?= opposite_margin leakage_onto_g
+ACCEPT_UNMET ?= opposite_margin recovery event_count leakage_onto_g
 SIZES := build/$(DESIGN)/sizes.json
 
-.PHONY: all build size test signoff lock tables coupling characterise study
+.PHONY: all build size results test signoff lock tables coupling characterise study
 
 all: build
 
@@ -21,13 +21,17 @@ $(BIN)/kealdosizer: pyproject.toml
 	$(BIN)/python -m pip install --quiet '.[test]'
 	touch $@
 
-$(SIZES): $(BIN)/kealdosizer specs/$(DESIGN).yaml tables/ct_comparator.yaml $(wildcard kealdosizer/sizing/*.py)
+$(SIZES): $(BIN)/kealdosizer specs/$(DESIGN).yaml tables/ct_comparator.yaml kealdosizer/cli.py $(wildcard kealdosizer/sizing/*.py)
 	$(BIN)/python -m kealdosizer size $(DESIGN) --accept-unmet $(ACCEPT_UNMET) --jobs $(JOBS)
 
 size: $(SIZES)
 
+# the committed copy of the sizing's results page, which a test holds to the sizes that make writes
+results: $(SIZES)
+	cp build/$(DESIGN)/sizing_results.md doc/$(DESIGN)/sizing_results.md
+
 build: $(SIZES)
-	$(BIN)/python -m kealdosizer build $(DESIGN)
+	$(BIN)/python -m kealdosizer build $(DESIGN) --spec specs/$(DESIGN).yaml
 
 test: $(SIZES)
 	$(BIN)/python -m pytest -q tests

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the failing cases that the design reviews of the dldo10m architecture found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews, cases S1 and S2 from the second and T1 to T5 from the third. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
+This page keeps the failing cases that the design reviews of the dldo10m architecture found, the rule that the design follows for each, and the test, run or pending row that covers it. Findings R1 to R14 come from the first reviews, cases S1 and S2 from the second, T1 to T5 from the third, and F1 to F5 and U1 to U5 from the fourth. Most of them wait for cells and benches that are not built yet, and for those the page names the planned test or bench and the row of ``signoff/pending`` that holds it.
 
 First reviews
 -------------
@@ -206,9 +206,74 @@ The third review worked from the requirements and the architecture after it took
      - The comparator line of the quiescent budget was filled from resting figures with one half armed. Hand-overs run both halves for about 200 ns of each 2 us period, a push-pull stage draws more at its balance point during auto-zero, and the parked bleeder had no line, so the total at ff_hot, VIN 1.8 V and 1 mA exceeds 30 uA.
      - blocks quiescent
      - Every line of the budget is an average over the block's own sequence, measured in each cell's issue. The interleave period grows once T2 holds, and the parked bleeder has a line of its own.
-     - the CT comparator's cycle bench, the current of each pair averaged over one interleave period at ff_hot, VIN 1.8 V at every bias (``make characterise``), and the solver's quiescent row, which adds the two pairs to the 18 uA budget of the parts not drawn and is met at 29.0 uA (Sizing, section "dldo10m"); the steady bench at 1 mA at ff_hot, pending row ``dldo10m:spec:quiescent``
+     - the CT comparator's cycle bench, the current of each pair averaged over one interleave period at ff_hot, VIN 1.8 V at every bias (``make characterise``), and the solver's quiescent row, which adds the two pairs to the 18 uA budget of the parts not drawn at the worst of the specification's points and is met (Sizing results of dldo10m, section "Rows"); the steady bench at 1 mA at ff_hot, pending row ``dldo10m:spec:quiescent``
    * - T5
      - A steady bench whose disturbance comes at the start of the run meets start-up with all four CT comparators in reset. Start-up packets bring VOUT back, no coarse event runs and `subvt` is never latched, so the tied-off detector fault, which the model catches only at ss_hot and 10 uA, shows the same deadzone crossings as the clean build.
      - blocks a planted fault, and weakens the limit-cycle and regulation rows
      - Disturbances and load edges come only after the labelled `armed` net has risen, and the fault check needs the clean run to show at least one coarse event.
      - pending rows ``plan:cell:control``, ``plan:bench:steady`` and ``plan:fault:subvt_tied_off``; a control bench of `armed`, then the steady and load_step benches
+
+Fourth review
+-------------
+
+The fourth revision followed measurements rather than a reading of the architecture: a clean clone of the project on another CPU, independent decks of the second CT comparator, a transistor-level trial of the slope detector that law (g) needs, and the project's model with realistic actuators (F1 to F5). One review of that revision, from the requirements and the whole architecture, followed (U1 to U5). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - F1
+     - At the same sizes ``make`` read a recovery of 500.8 ns at tt_hot, VIN 1.8 V on one CPU and stopped, and 293 ns on another. Law (g)'s small-branch restart and the clamp's charge test are one function of the state when ``small_time_s`` equals ``clamp_time_s``. The integrator stopped on one, and the other was lost whenever its residual came out just past zero and inside the slope tolerance, which the BLAS kernel that NumPy picked decided.
+     - blocks ``make`` on some machines, and makes every model figure near a bound untrustworthy
+     - Every event test within tolerance of zero acts when the integrator stops, and no figure depends on the sign of a residual. The solver confirms its sizes over a sweep of the comparator delays (U5).
+     - ``tests/test_loop_model.py``: tests that cross at one instant all act whatever the sign of their residuals, the traced case reads 291.4 ns and holds within 1 ns with tolerances ten times tighter and with no slope tolerance, and the compiled kernel integrates as ``solve_ivp`` does; ``tests/test_solver.py``: dldo10m sized with one worker and with three gives identical files (Loop model, section "Integration")
+   * - F2
+     - Law (g) needs a slope detector of about 0.1 ns lag and 0.5 mV/ns band, and lag times band is bounded by the detector's offset, near 1 mV. A trial sensor reached 1.7 ns to 3.6 ns and 4 mV/ns to 9 mV/ns, and at 0.5 ns of lag law (g) fails 48 to 55 of 96 edges in the model.
+     - blocks no_deadzone_crossing and recovery, and with 2 ns of lag droop
+     - Law (g) is withdrawn, and the law is chosen again with measured actuators under the rules of Architecture of dldo10m, section "Coarse law".
+     - pending rows ``plan:case:coarse_law_choice`` and ``plan:cell:slope_detector``; the solver and the study still run law (g) until the new study chooses
+   * - F3
+     - The VrefH comparator trips 7.7 mV above its reference at ff_hot, VIN 1.8 V, so with VOUT 5 mV above VrefH it does not fire, and the VrefL trip is 3 mV above at the same point. Under mismatch at ss_cold the VrefL trip error has a sigma of 3.2 mV and one of 40 samples at -15.3 mV.
+     - blocks regulation and the limit-cycle rows, and erodes the mismatch rows
+     - Each trip lies within 3 mV of its reference at every point, from the circuit, and the 40-sample spread of trip and delay is reported.
+     - pending rows ``plan:cell:ct_comparator:high_threshold`` and ``plan:cell:ct_comparator:trip``
+   * - F4
+     - At its starved bias the VrefH pair decides a rising VOUT in 7.5 ns to 14.8 ns, and the model's least opposite-bound margin is about -35 mV, against about -19 mV with a 1 ns VrefH pair.
+     - erodes no_deadzone_crossing
+     - The VrefH bias is raised during an event and a hold time after it and is low at rest, counted as an average.
+     - pending row ``plan:cell:ct_comparator:high_boost``
+   * - F5
+     - A specification at tt, 27 C recovers in 987.4 ns in the model, against 237 ns at -40 C and 386 ns at 125 C for the default one. Room temperature is not among the specification's corners, but every user runs there.
+     - a surprise for every user
+     - The default design is run at tt, 27 C at both VIN ends and listed as a case if it misses.
+     - pending row ``plan:case:room_temperature``
+   * - U1
+     - The fine loop dithers VOUT around the clocked comparator's threshold, and the first budget of clocked offset, half-ripple, CT trip error and drift came to 28 mV against the 25 mV from Vref to a bound, so coarse events would fire in steady state in some mismatch samples.
+     - blocks mismatch_yield_cold and mismatch_yield_hot
+     - One spacing row in the solver, with the systematic parts added and the clocked offset and CT trip sigmas taken together at 2.5 sigma, all inside 25 mV.
+     - pending row ``plan:size:spacing``
+   * - U2
+     - The VrefL pair's 8.79 uA is an average over a 4 us period, while the steady bench's windows last 1 us to 3 us, so a window can read 21.5 uA or 38.5 uA for a block at 30 uA, and can hold no hand-over at all.
+     - blocks quiescent and quiescent_agreement, and weakens both limit-cycle rows
+     - Steady windows span whole interleave periods aligned to the sequence, each with a hand-over of each pair.
+     - pending row ``plan:bench:steady``
+   * - U3
+     - The re-entry excess and the late charge of a stopped branch each claimed the whole 50 mV to the far bound. A law at both limits re-enters at VrefL and rises 24 mV past VrefH.
+     - blocks no_deadzone_crossing, recovery and the limit-cycle rows after partial steps
+     - One excursion budget on every edge: the re-entry excess, the late charge, the trip error and the drift together below 50 mV with margin.
+     - pending row ``plan:size:excursion_budget``
+   * - U4
+     - A VrefH half auto-zeroed at its starved bias and boosted 5 to 10 times after an event moves its second stage's balance point by n U_T ln k, 6 mV to 9 mV at the input.
+     - breaks the 3 mV trip rule during every hold time
+     - The boost scales every source of a stage together, and the trip is measured at both biases and through the switch-over.
+     - pending row ``plan:cell:ct_comparator:high_boost``
+   * - U5
+     - Three delay points cannot bound a recovery that jumps with one extra event, and extracted delays differ from the tables by more than a few percent, so signoff could read twice the predicted recovery.
+     - blocks recovery and recovery_agreement
+     - The solver accepts sizes only where every edge keeps its count of coarse events and some far-bound margin with each bound's delays swept from 0.8 to 1.25 times the measured ones, and reports the worst figure of the sweep. The model runs in one thread, and the machine's BLAS settings are left alone.
+     - the solver's delay sweep and its ``event_count`` row (Sizing, section "Delay sweep"); ``tests/test_solver.py`` refuses a point whose event count changes within the sweep; pending rows ``plan:size:event_count``, ``plan:size:recovery`` and ``plan:size:opposite_margin`` with their figures

@@ -1,4 +1,6 @@
+import hashlib
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,6 +57,42 @@ def load(path):
     if not isinstance(data, dict) or not isinstance(data.get("power_stage"), dict):
         raise SizesError(f"{path}: missing table 'power_stage'")
     return data
+
+
+def spec_entry(spec_path, root=Path(".")):
+    """The spec key of sizes.json: the specification's path, relative to the project root where it lies inside it,
+    and the SHA-256 of its bytes."""
+    spec_path = Path(spec_path)
+    try:
+        shown = spec_path.resolve().relative_to(Path(root).resolve())
+    except ValueError:
+        shown = spec_path.resolve()
+    return {"path": shown.as_posix(), "sha256": hashlib.sha256(spec_path.read_bytes()).hexdigest()}
+
+
+def sized_spec(table, sizes_path, root=Path(".")):
+    """The path of the specification that sizes_path records, refused where the file's bytes no longer match the
+    SHA-256 recorded with it or the record is missing or garbled."""
+    design = Path(sizes_path).parent.name
+    entry = table.get("spec")
+    anew = f"size the design again with `kealdosizer size {design} --spec PATH`"
+    if entry is None:
+        raise SizesError(f"{sizes_path} records no specification (no key 'spec'), since it was written before "
+                         f"kealdosizer size recorded one; {anew}")
+    if not (isinstance(entry, dict) and isinstance(entry.get("path"), str) and entry["path"].strip()
+            and isinstance(entry.get("sha256"), str) and re.fullmatch(r"[0-9a-f]{64}", entry["sha256"])):
+        raise SizesError(f"{sizes_path}: the key 'spec' is garbled ({entry!r}), not a path and a SHA-256; {anew}")
+    shown = entry["path"]
+    path = Path(shown) if Path(shown).is_absolute() else Path(root) / shown
+    again = f"size the design again with `kealdosizer size {design} --spec {shown}`"
+    try:
+        found = hashlib.sha256(path.read_bytes()).hexdigest()
+    except OSError as error:
+        raise SizesError(f"{sizes_path} was sized from {shown}, which cannot be read ({error.strerror or error}); "
+                         f"{anew}") from error
+    if found != entry["sha256"]:
+        raise SizesError(f"{shown} has changed since {sizes_path} was sized from it; {again}")
+    return path
 
 
 def plan_power_stage(table, finger_width_um=10.0, unit_side_um=25.0, where="power_stage"):

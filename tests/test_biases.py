@@ -20,24 +20,32 @@ def entry(bound, bias, point, falling, rising=1e-9, resting=1e-6):
     return lines
 
 
-def table(path, falling=None, high_missed=(), cycle=None, order=1):
+def table(path, falling=None, high_missed=(), cycle=None, order=1, low=LOW, resting=lambda point: 1e-6):
     """A table whose VrefL decision quickens with bias, 1 uA of interleave current per 100 nA, and a slower
-    decision at ss_hot than at tt_hot unless order is -1."""
+    decision at ss_hot than at tt_hot unless order, or order(bias) for each VrefL bias, is -1. The VrefL biases
+    are listed as in low."""
     cycle = cycle or (lambda bound, bias: bias * 10)
-    lines = [characterise.GENERATED, "biases:", f"  low: [{', '.join(f'{bias:g}' for bias in LOW)}]",
+    lines = [characterise.GENERATED, "biases:", f"  low: [{', '.join(f'{bias:g}' for bias in low)}]",
              f"  high: [{', '.join(f'{bias:g}' for bias in HIGH)}]", "cycle:"]
-    for bound, levels in (("low", LOW), ("high", HIGH)):
+    for bound, levels in (("low", low), ("high", HIGH)):
         for bias in levels:
             lines += [f"  - bound: {bound}", f"    bias_a: {bias:g}", "    process: ff", "    temperature_c: 125",
                       "    vin_v: 1.8", f"    average_current_a: {cycle(bound, bias):g}"]
     lines.append("points:")
     for index, point in enumerate(POINTS):
-        slower = 1.0 + 0.1 * (index if order == 1 else 1 - index)
-        for bias in LOW:
+        for bias in low:
+            sign = order(bias) if callable(order) else order
+            slower = 1.0 + 0.1 * (index if sign == 1 else 1 - index)
             delay = (falling or (lambda bias: 1e-9 * 3e-7 / bias))(bias) * slower
-            lines += entry("low", bias, point, delay)
+            lines += entry("low", bias, point, delay, resting=resting(point))
         for bias in HIGH:
-            lines += entry("high", bias, point, math.inf if (bias, point) in high_missed else 2e-9)
+            lines += entry("high", bias, point, math.inf if (bias, point) in high_missed else 2e-9,
+                           resting=resting(point))
+    # the interleave period's point, which the sizes are not judged at here
+    for bias in low:
+        lines += entry("low", bias, biases.PERIOD_POINT, 1e-9)
+    for bias in HIGH:
+        lines += entry("high", bias, biases.PERIOD_POINT, 1e-9)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -69,6 +77,24 @@ def test_nothing_fits_leaves_the_row_unmet_at_the_least_biases(tmp_path):
     assert not found.fits and (found.low_a, found.high_a) == (1e-7, 1e-7)
 
 
+# VrefL delays and interleave currents that do not follow the bias, and the least bias alone slower at tt_hot
+UNORDERED_FALLING = {1e-7: 2e-9, 2e-7: 3e-9, 3e-7: 1e-9, 4e-7: 1.5e-9}
+UNORDERED_CYCLE = {1e-7: 2e-6, 2e-7: 1e-6, 3e-7: 3e-6, 4e-7: 4e-6}
+
+
+@pytest.mark.parametrize("low", [LOW, LOW[::-1]])
+def test_nothing_fits_takes_the_least_bias_in_either_order(tmp_path, low):
+    # the least bias is neither listed first, nor the slowest or fastest, nor the least current, nor the least point
+    path = table(tmp_path / "table.yaml", falling=UNORDERED_FALLING.get, low=low,
+                 cycle=lambda bound, bias: UNORDERED_CYCLE[bias] if bound == "low" else bias * 10,
+                 order=lambda bias: -1 if bias == 1e-7 else 1)
+    found = biases.choose(path, POINTS, 19e-6)
+    assert not found.fits and (found.low_a, found.high_a) == (1e-7, 1e-7)
+    assert found.low_current_a == pytest.approx(2e-6) and found.low_delay_point == POINTS[0]
+    assert found.low_delay_s == pytest.approx(2e-9 * 1.1)
+    assert found.quiescent_a == pytest.approx(18e-6 + 2e-6 + 1e-6)
+
+
 def test_equal_delays_take_the_lower_bias(tmp_path):
     path = table(tmp_path / "table.yaml", falling=lambda bias: 1e-9)
     assert biases.choose(path, POINTS, 30e-6).low_a == 1e-7
@@ -96,3 +122,21 @@ def test_garbled_table_fails(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError):
         biases.choose(tmp_path / "absent.yaml", POINTS, 30e-6)
+
+
+@pytest.mark.parametrize("worst", POINTS)
+def test_quiescent_row_at_the_worst_point_of_the_spec(tmp_path, worst):
+    # 0.5 uA more resting current a pair at one point than at the other and at the interleave period's point
+    found = biases.choose(table(tmp_path / "table.yaml", resting=lambda point: 1.5e-6 if point == worst else 1e-6),
+                          POINTS, 40e-6)
+    assert found.quiescent_point == worst
+    assert found.quiescent_a == pytest.approx(18e-6 + found.low_a * 10 + found.high_a * 10 + 2 * 0.5e-6)
+
+
+def test_quiescent_row_needs_the_interleave_period_point(tmp_path):
+    path = table(tmp_path / "table.yaml")
+    head, points = path.read_text().split("points:\n")
+    entries = points.split("  - bound:")
+    path.write_text(head + "points:\n" + "  - bound:".join(entry for entry in entries if "corner: ff" not in entry))
+    with pytest.raises(characterise.CharacteriseError):
+        biases.choose(path, POINTS, 40e-6)

@@ -1,5 +1,8 @@
+import hashlib
+import io
 import math
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -129,6 +132,27 @@ def test_measured_names_the_bound_and_bias(tmp_path):
 
 # adding points
 
+@pytest.fixture
+def project(tmp_path):
+    """A project with the limits and stand-ins for the built comparator netlists, for runs that are stubbed."""
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copyfile(ROOT / "signoff" / "dldo10m.limits.toml", root / "signoff" / "dldo10m.limits.toml")
+    for bound in characterise.BOUNDS:
+        path = characterise.netlist_path(root, bound)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {characterise.cell(bound)}: stands in for the built netlist\n")
+    return root
+
+
+def out_of(root, block="dldo10m"):
+    return root / "build" / block / "ct_comparator.yaml"
+
+
+def sha256(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
 @pytest.mark.parametrize("point, match", [
     (("ll", 125, 1.4), "not one of the kit corners"),
     (("nokit", 125, 1.4), "not one of the kit corners"),
@@ -137,33 +161,34 @@ def test_measured_names_the_bound_and_bias(tmp_path):
     (("tt", 125, math.nan), "is not a positive number"),
     (("tt", 125), "is not a point"),
 ])
-def test_characterise_points_refuses(tmp_path, monkeypatch, point, match):
-    path = small_table(tmp_path / "ct_comparator.yaml")
+def test_characterise_points_refuses(project, monkeypatch, point, match):
+    path = small_table(project / "committed.yaml")
     before = path.read_bytes()
     monkeypatch.setattr(characterise, "run", forbidden)
     with pytest.raises(characterise.CharacteriseError, match=match):
-        characterise.characterise_points(ROOT, [NEW, point], path=path)
-    assert path.read_bytes() == before
+        characterise.characterise_points(project, [NEW, point], out_of(project), base=path)
+    assert path.read_bytes() == before and not out_of(project).exists()
 
 
-def test_characterise_points_refuses_a_table_it_did_not_write(tmp_path, monkeypatch):
-    path = small_table(tmp_path / "ct_comparator.yaml", generated=False)
+def test_characterise_points_refuses_a_table_it_did_not_write(project, monkeypatch):
+    path = small_table(project / "committed.yaml", generated=False)
     before = path.read_text()
     monkeypatch.setattr(characterise, "run", forbidden)
     with pytest.raises(characterise.CharacteriseError, match="not a table written by make characterise"):
-        characterise.characterise_points(ROOT, [NEW], path=path)
-    assert path.read_text() == before
+        characterise.characterise_points(project, [NEW], out_of(project), base=path)
+    assert path.read_text() == before and not out_of(project).exists()
 
 
 def test_characterise_points_needs_the_netlist(tmp_path, monkeypatch):
-    path = small_table(tmp_path / "ct_comparator.yaml")
+    path = small_table(tmp_path / "committed.yaml")
+    (tmp_path / "signoff").symlink_to(ROOT / "signoff")
     monkeypatch.setattr(characterise, "run", forbidden)
     with pytest.raises(characterise.CharacteriseError, match="ct_comparator_low.spice is missing; run make first"):
-        characterise.characterise_points(tmp_path, [NEW], path=path)
+        characterise.characterise_points(tmp_path, [NEW], out_of(tmp_path), base=path)
 
 
-def test_failed_run_leaves_the_table(tmp_path, monkeypatch):
-    path = small_table(tmp_path / "ct_comparator.yaml")
+def test_failed_run_leaves_the_tables(project, monkeypatch):
+    path = small_table(project / "committed.yaml")
     before = path.read_bytes()
 
     def failing(root, netlist, work, job):
@@ -171,49 +196,224 @@ def test_failed_run_leaves_the_table(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "run", failing)
     with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
-        characterise.characterise_points(ROOT, [NEW], path=path)
+        characterise.characterise_points(project, [NEW], out_of(project), base=path, progress=io.StringIO())
     assert path.read_bytes() == before
-    assert sorted(item.name for item in tmp_path.iterdir()) == ["ct_comparator.yaml"]
+    assert sorted(item.name for item in out_of(project).parent.iterdir()) == ["netlist"]
 
 
-def test_points_merge_in_the_given_order(tmp_path, monkeypatch):
-    path = small_table(tmp_path / "ct_comparator.yaml")
+def test_points_go_to_the_table_of_the_block_in_the_given_order(project, monkeypatch):
+    path = small_table(project / "committed.yaml")
+    before = path.read_bytes()
     old = points_of(path)
+    out = out_of(project)
     monkeypatch.setattr(characterise, "run", standing_in)
-    first = [("ss", 85, 1.4), ("tt", -40, 1.2), ("tt", 125, 1.4)]
-    assert characterise.characterise_points(ROOT, first, path=path) == [first[0], first[2]]
-    assert characterise.characterise_points(ROOT, [("ff", -40, 1.55)], path=path) == [("ff", -40, 1.55)]
-    text = path.read_text()
-    assert text.count(characterise.ADDED) == 1 and text.startswith(characterise.GENERATED + "\n" + characterise.ADDED)
-    points = points_of(path)
+    first = [("ss", 85, 1.4), ("tt", -40, 1.2), ("tt", 125, 1.4), ("tt", 27, 1.8)]
+    assert characterise.characterise_points(project, first, out, base=path) == [first[0], first[2], first[3]]
+    assert characterise.characterise_points(project, [("ff", -40, 1.55)], out, base=path) == [("ff", -40, 1.55)]
+
+    # the committed table stays as it was, and the new one extends it
+    assert path.read_bytes() == before
+    lines = out.read_text().split("\n")
+    assert lines[:4] == [characterise.EXTENDED, "extends:", "  path: tables/ct_comparator.yaml",
+                         f'  sha256: "{sha256(path)}"']
+    assert lines[4:4 + len(before.decode().split("\n")) - 2] == before.decode().split("\n")[1:-1]
+    assert yamlfile.load(out)["extends"] == {"path": "tables/ct_comparator.yaml", "sha256": sha256(path)}
+    assert characterise.extended_base(out) == sha256(path)
+
+    points = points_of(out)
     assert points[:len(old)] == old
     added = [(point["bound"], point["bias_a"], point["corner"], characterise.point_key(point))
              for point in points[len(old):]]
     expected = [(bound, bias, corner, point) for corner, point in
-                (("ss_85C", ("ss", 85, 1.4)), ("tt_hot", ("tt", 125, 1.4)), ("ff_cold", ("ff", -40, 1.55)))
-                for bound, levels in BIASES.items() for bias in levels]
+                (("ss 85 C", ("ss", 85, 1.4)), ("tt_hot", ("tt", 125, 1.4)), ("tt 27 C", ("tt", 27, 1.8)),
+                 ("ff_cold", ("ff", -40, 1.55))) for bound, levels in BIASES.items() for bias in levels]
     assert added == expected
-    assert characterise.measured("ff", -40, 1.55, 50e6, path, "high", 1e-7).delay_s == 4e-9
+    assert all(point["added_for_spec"] is True for point in points[len(old):])
+    assert characterise.measured("ff", -40, 1.55, 50e6, out, "high", 1e-7).delay_s == 4e-9
+
+    # nothing more to measure
+    monkeypatch.setattr(characterise, "run", forbidden)
+    kept = out.read_bytes()
+    assert characterise.characterise_points(project, first, out, base=path) == []
+    assert out.read_bytes() == kept
+
+
+def test_table_on_another_committed_table_is_measured_afresh(project, monkeypatch):
+    path = small_table(project / "committed.yaml")
+    out = out_of(project)
+    monkeypatch.setattr(characterise, "run", standing_in)
+    assert characterise.characterise_points(project, [NEW], out, base=path) == [NEW]
+
+    # make characterise rewrites the committed table, so the old points are dropped and measured again
+    small_table(path, points=(("tt", -40, 1.2),))
+    assert characterise.characterise_points(project, [("ss", 125, 1.8)], out, base=path) == [("ss", 125, 1.8)]
+    assert characterise.extended_base(out) == sha256(path)
+    assert [characterise.point_key(point) for point in points_of(out) if point.get("added_for_spec")] == \
+        [("ss", 125, 1.8)] * 3
+
+    # once the committed table holds every point, the stale table is removed rather than rewritten
+    small_table(path)
+    monkeypatch.setattr(characterise, "run", forbidden)
+    assert characterise.characterise_points(project, [("ss", 125, 1.8)], out, base=path) == []
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda text: text.replace("extends:\n", "extended:\n"), "no extends entry"),
+    (lambda text: re.sub(r'sha256: "([0-9a-f]+)"', lambda found: f'sha256: "{found[1][:-1]}"', text),
+     "no extends entry"),
+    (lambda text: text.replace("points:\n", "points:\n  - {bound: low, bias_a: 2e-07, process: tt, "
+                                            "temperature_c: 0, vin_v: 1.2}\n", 1), "not tables/ct_comparator.yaml "
+                                                                                   "with points added"),
+    (lambda text: text + "points: [\n", "not readable as YAML"),
+])
+def test_garbled_table_of_the_block_is_refused(project, monkeypatch, edit, match):
+    path = small_table(project / "committed.yaml")
+    out = out_of(project)
+    monkeypatch.setattr(characterise, "run", standing_in)
+    characterise.characterise_points(project, [NEW], out, base=path)
+    out.write_text(edit(out.read_text()))
+    garbled = out.read_bytes()
+    with pytest.raises(characterise.CharacteriseError, match=match) as refused:
+        characterise.characterise_points(project, [("ss", 85, 1.4)], out, base=path)
+    assert "remove it" in str(refused.value) and out.read_bytes() == garbled
+
+
+def test_table_for_a_block(project):
+    path = project / characterise.TABLE
+    path.parent.mkdir(parents=True)
+    small_table(path)
+    out = out_of(project)
+    assert characterise.table_for(project, "dldo10m") == path
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join([characterise.EXTENDED, "extends:", "  path: tables/ct_comparator.yaml",
+                              f'  sha256: "{sha256(path)}"', *path.read_text().split("\n")[1:]]))
+    assert characterise.table_for(project, "dldo10m") == out
+    path.write_text(path.read_text() + "\n")
+    with pytest.raises(characterise.CharacteriseError, match="extends another version of tables/ct_comparator.yaml"
+                                                             r".*`kealdosizer characterise --spec x.yaml`"):
+        characterise.table_for(project, "dldo10m", "x.yaml")
 
 
 @pytest.mark.parametrize("text, match", [
     ("cycle_note: 1\n", "points is not the last entry"),
 ])
-def test_table_that_cannot_take_points(tmp_path, monkeypatch, text, match):
-    path = small_table(tmp_path / "ct_comparator.yaml", tail=text)
+def test_table_that_cannot_take_points(project, monkeypatch, text, match):
+    path = small_table(project / "committed.yaml", tail=text)
     before = path.read_text()
     monkeypatch.setattr(characterise, "run", standing_in)
     with pytest.raises(characterise.CharacteriseError, match=match):
-        characterise.characterise_points(ROOT, [NEW], path=path)
-    assert path.read_text() == before
-    assert sorted(item.name for item in tmp_path.iterdir()) == ["ct_comparator.yaml"]
+        characterise.characterise_points(project, [NEW], out_of(project), base=path)
+    assert path.read_text() == before and not out_of(project).exists()
 
 
-def test_points_of_the_specification_need_no_runs(monkeypatch):
+def test_points_of_the_specification_need_no_runs(project, monkeypatch):
     design = spec.load(ROOT / "specs" / "dldo10m.yaml")
     monkeypatch.setattr(characterise, "run", forbidden)
     points = [(point.process, point.temperature_c, point.vin_v) for point in design.corner_points]
-    assert characterise.characterise_points(ROOT, points, path=TABLE) == []
+    assert characterise.characterise_points(project, points, out_of(project), base=TABLE) == []
+    assert not out_of(project).exists()
+
+
+# progress
+
+class Stream:
+    """Keeps what is written and where each flush falls."""
+
+    def __init__(self):
+        self.parts = []
+
+    def write(self, text):
+        self.parts.append(text)
+
+    def flush(self):
+        self.parts.append(None)
+
+    def lines(self):
+        return "".join(part for part in self.parts if part is not None).split("\n")[:-1]
+
+
+def test_each_run_is_reported_and_flushed_as_it_ends(project, monkeypatch):
+    path = small_table(project / "committed.yaml")
+    stream = Stream()
+    monkeypatch.setattr(characterise, "run", standing_in)
+    characterise.characterise_points(project, [("tt", 27, 1.8), NEW], out_of(project), 2, path, stream)
+    lines = stream.lines()
+    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of 6" for count in range(1, 7)]
+    assert sum("tt 27 C VIN 1.8 V" in line for line in lines) == 3
+    assert sum("tt 125 C VIN 1.4 V" in line for line in lines) == 3
+    # a flush follows each line
+    assert [index for index, part in enumerate(stream.parts) if part is None] == \
+        [index + 1 for index, part in enumerate(stream.parts) if part is not None and part.endswith("\n")]
+
+
+def test_make_characterise_reports_each_run(tmp_path, monkeypatch, capsys):
+    root = tmp_path / "project"
+    (root / "tables").mkdir(parents=True)
+    for item in (ROOT / "tables").iterdir():
+        if item.name != "ct_comparator.yaml":
+            (root / "tables" / item.name).symlink_to(item)
+    (root / "signoff").symlink_to(ROOT / "signoff")
+    for bound in characterise.BOUNDS:
+        path = characterise.netlist_path(root, bound)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("* stands in for the built netlist\n")
+    whole = characterise.plan
+    monkeypatch.setattr(characterise, "plan", lambda root, biases: [job for job in whole(root, biases)
+                                                                     if job.bench == "delay"][:5])
+    monkeypatch.setattr(characterise, "run", standing_in)
+    report = characterise.characterise(root, 2)
+    assert len(report["runs"]) == 5 and (root / characterise.TABLE).is_file()
+    lines = capsys.readouterr().err.split("\n")[:-1]
+    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of 5" for count in range(1, 6)]
+
+
+def test_characterise_spec_through_the_command_line(project, monkeypatch, capsys):
+    from kealdosizer import cli
+
+    (project / "tables").mkdir()
+    committed = project / characterise.TABLE
+    shutil.copyfile(TABLE, committed)
+    before = committed.read_bytes()
+    text = (ROOT / "tests" / "cases" / "dldo10m_tt_hot.yaml").read_text()
+    (project / "warm.yaml").write_text(text.replace("temperature_c: [125]", "temperature_c: [27]"))
+    monkeypatch.setattr(characterise, "run", standing_in)
+    monkeypatch.chdir(project)
+    assert cli.main(["characterise", "--spec", "warm.yaml", "--jobs", "2"]) == 0
+    out, err = capsys.readouterr()
+    levels = sum(len(levels) for levels in yamlfile.load(TABLE)["biases"].values())
+    assert out == (f"2 points added to build/dldo10m/ct_comparator.yaml, tt 27 C VIN 1.2 V, tt 27 C VIN 1.8 V; "
+                   f"kealdosizer size dldo10m reads it, and tables/ct_comparator.yaml is unchanged\n")
+    lines = err.split("\n")[:-1]
+    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of {2 * levels}"
+                                                               for count in range(1, 2 * levels + 1)]
+    assert all(line.endswith(("tt 27 C VIN 1.2 V", "tt 27 C VIN 1.8 V")) for line in lines)
+    assert committed.read_bytes() == before
+    table = project / "build" / "dldo10m" / "ct_comparator.yaml"
+    added = [point for point in points_of(table) if point.get("added_for_spec")]
+    assert len(added) == 2 * levels and {point["corner"] for point in added} == {"tt 27 C"}
+    assert "tt_cold" not in out + err
+
+    monkeypatch.setattr(characterise, "run", forbidden)
+    assert cli.main(["characterise", "--spec", "warm.yaml"]) == 0
+    assert capsys.readouterr().out == "build/dldo10m/ct_comparator.yaml already holds every corner point of warm.yaml\n"
+
+
+# the plan of make characterise
+
+def test_plan_runs_handover_hold_and_step_at_the_nominal_bias():
+    tables = Tables(ROOT / "tables")
+    biases = characterise.sized_biases(ROOT)
+    jobs = characterise.plan(ROOT, biases)
+    for bound in characterise.BOUNDS:
+        nominal = comparator.size(tables, bound).bias_current_a
+        # the table calls this level nominal, and every factor gives its own level
+        assert characterise.biases(TABLE, bound)[characterise.BIAS_FACTORS.index(1.0)] == pytest.approx(nominal)
+        assert len(set(biases[bound])) == len(characterise.BIAS_FACTORS) and nominal in biases[bound]
+        for bench in ("handover", "hold", "step"):
+            runs = [job for job in jobs if job.bench == bench and job.bound == bound]
+            assert runs, (bench, bound)
+            assert {job.bias for job in runs} == {nominal}, (bench, bound)
 
 
 @pytest.fixture(scope="module")
@@ -221,8 +421,7 @@ def benches(tmp_path_factory):
     """The points added at VIN 1.4 V, one delay run through run(), and the same deck run plainly, all at once."""
     for bound in characterise.BOUNDS:
         assert characterise.netlist_path(ROOT, bound).is_file(), "the comparator netlists are not built; run make"
-    path = tmp_path_factory.mktemp("table") / "ct_comparator.yaml"
-    shutil.copyfile(TABLE, path)
+    path = tmp_path_factory.mktemp("build") / "dldo10m" / "ct_comparator.yaml"
     biases = {bound: characterise.biases(TABLE, bound) for bound in characterise.BOUNDS}
     job = next(job for job in characterise.plan(ROOT, biases) if job.bench == "delay" and job.bound == "low"
                and (job.process, job.temperature_c, job.vin) == ("tt", 125, 1.8)
@@ -233,7 +432,7 @@ def benches(tmp_path_factory):
         through = pool.submit(characterise.run, ROOT, None, tmp_path_factory.mktemp("run"), job)
         plain = pool.submit(subprocess.run, ["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
-        added = characterise.characterise_points(ROOT, [NEW, NEW], 4, path)
+        added = characterise.characterise_points(ROOT, [NEW, NEW], path, 4, TABLE)
         return {"added": (path, added), "job": job, "run": through.result()[1], "folder": folder,
                 "plain": plain.result(), "biases": biases}
 
@@ -248,8 +447,9 @@ def test_added_point_is_merged(benches, added):
     assert points == [NEW]
     old = TABLE.read_text().split("\n")
     new = path.read_text().split("\n")
-    assert new[:2] == [characterise.GENERATED, characterise.ADDED]
-    assert new[2:len(old)] == old[1:-1]
+    assert new[:4] == [characterise.EXTENDED, "extends:", "  path: tables/ct_comparator.yaml",
+                       f'  sha256: "{sha256(TABLE)}"']
+    assert new[4:len(old) + 2] == old[1:-1]
     assert points_of(path)[:len(points_of(TABLE))] == points_of(TABLE)
 
     fresh = points_of(path)[len(points_of(TABLE)):]
@@ -289,10 +489,11 @@ def test_added_delay_lies_between_the_supplies(benches, added):
 
 
 def test_second_call_runs_nothing(added, tmp_path, monkeypatch):
-    path = tmp_path / "ct_comparator.yaml"
+    path = tmp_path / "build" / "dldo10m" / "ct_comparator.yaml"
+    path.parent.mkdir(parents=True)
     shutil.copyfile(added[0], path)
     monkeypatch.setattr(characterise, "run", forbidden)
-    assert characterise.characterise_points(ROOT, [NEW, ("tt", 125, 1.8)], path=path) == []
+    assert characterise.characterise_points(ROOT, [NEW, ("tt", 125, 1.8)], path, base=TABLE) == []
     assert path.read_bytes() == added[0].read_bytes()
 
 

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -42,8 +43,9 @@ def margin_runs(chosen):
     return {(tuple(result["point"]), result["step"]): result for result in runs["results"]}
 
 
-# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V undershoots through VrefL (plan:case:coarse_law_falls).
-FALL_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall")}
+# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V and the fall from 10 to 5 mA at tt_hot, VIN 1.8 V undershoot
+# through VrefL (plan:case:coarse_law_falls).
+FALL_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall"), (TT_HOT_HIGH, "5_to_10", "fall")}
 MARGIN_CASES = [
     pytest.param(point, step, edge, marks=pytest.mark.xfail(
         strict=True, reason="listed miss plan:case:coarse_law_falls")
@@ -236,3 +238,100 @@ def test_results_page_from_a_small_report():
 def test_study_refuses_another_design():
     from kealdosizer import cli
     assert cli.main(["study", "nodesign"]) == 1
+
+
+# the cases carry what their names state
+
+# what each law's names give first, and the settings that a law's cases share without naming them
+HEADS = {"reentry": ("large_current_a",), "valley": ("large_current_a",), "slope_stop": ("large_current_a",),
+         "replica": ("alpha",), "replica_valley": ("alpha",), "slope_branches": ("slope_gain_f", "slope_idle_a"),
+         "slope_regulated": ("large_current_a",)}
+UNNAMED = {"replica_valley": {"large_current_a": 20e-3},
+           "slope_regulated": {"regulation_band_v_per_s": 0.5e6, "turn_off_delay_s": 0.1e-9}}
+PREFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def figure(name, text, prefixed=True):
+    found = re.fullmatch(r"(\d+(?:\.\d+)?)([pnum]?)", text)
+    if not found or bool(found.group(2)) != prefixed:
+        pytest.fail(f"{name}: cannot read {text!r}")
+    return float(found.group(1)) * PREFIXES.get(found.group(2), 1.0)
+
+
+def named_settings(name, least_units, least_units_wide):
+    """The law, control, delay, M1 width and C_C units that a case's name states, over the study's defaults."""
+    letters = {}
+    for law, description in loop.LAWS.items():
+        letter = re.search(r"\(law (\w)\)$", description)
+        if not letter:
+            pytest.fail(f"loop.LAWS gives {law} no letter")
+        letters[letter.group(1)] = law
+    letter, *parts = name.split("_")
+    if letter not in letters or len(parts) < len(HEADS[letters[letter]]):
+        pytest.fail(f"{name}: no law {letter!r} in loop.LAWS, or too few parts for it")
+    law = letters[letter]
+    head = HEADS[law]
+    control = dict(UNNAMED.get(law, {}))
+    for key, text in zip(head, parts):
+        control[key] = figure(name, text, prefixed=key != "alpha")
+    # e names the slope branches by K, the sense capacitance times the mirror gain
+    if "slope_gain_f" in control:
+        control["slope_capacitance_f"] = control.pop("slope_gain_f") / loop.Control().slope_gain
+
+    settings = {"delay": "measured", "m1_width_um": 640.0, "mim_units": 16}
+    rest = parts[len(head):]
+    if len(rest) % 2:
+        pytest.fail(f"{name}: {rest[-1]!r} has no value")
+    for key, text in zip(rest[::2], rest[1::2]):
+        if key == "up":
+            control["large_up_current_a"] = figure(name, text)
+        elif key == "lag":
+            control["turn_off_delay_s"] = figure(name, text)
+        elif key == "band":
+            control["regulation_band_v_per_s"] = figure(name, text, prefixed=False) * 1e6
+        elif key == "delay":
+            settings["delay"] = figure(name, text)
+        elif key == "m1":
+            settings["m1_width_um"] = figure(name, text, prefixed=False)
+        elif key == "cc" and text == "least":
+            settings["mim_units"] = "least"
+        elif key == "cc":
+            # C_C named by its nominal capacitance
+            settings["mim_units"] = round(figure(name, text) / study.mim_farad(1, "tt"))
+        else:
+            pytest.fail(f"{name}: no setting {key!r}")
+
+    if settings["mim_units"] == "least":
+        settings["mim_units"] = {640.0: least_units, 1000.0: least_units_wide}.get(settings["m1_width_um"])
+        if settings["mim_units"] is None:
+            pytest.fail(f"{name}: the study finds no least C_C for M1 of {settings['m1_width_um']:g} um")
+    return law, control, settings
+
+
+@pytest.mark.parametrize("least_units, least_units_wide", [(11, 13), (13, 11)])
+def test_every_case_carries_the_settings_its_name_states(least_units, least_units_wide):
+    cases = study.cases(least_units, least_units_wide)
+    assert len(cases) >= 2 * len(loop.LAWS)
+    for case in cases:
+        law, control, settings = named_settings(case.name, least_units, least_units_wide)
+        delay = settings["delay"] if settings["delay"] == "measured" else pytest.approx(settings["delay"])
+        assert (case.law, case.delay, case.m1_width_um, case.mim_units) == \
+            (law, delay, settings["m1_width_um"], settings["mim_units"]), case.name
+        assert case.control == pytest.approx(control, rel=1e-9), case.name
+
+
+def test_cc_24p_is_19_units():
+    assert named_settings("g_10m_cc_24p", 11, 13)[2]["mim_units"] == 19
+
+
+@pytest.mark.parametrize("name", ["h_3m", "g", "g_10m_up", "g_10m_slew_2", "g_10m_delay_1x", "d_0.1m", "a_3",
+                                  "g_10m_m1_800_cc_least", "e_60p"])
+def test_a_name_with_parts_the_parser_does_not_know_fails(name):
+    with pytest.raises(pytest.fail.Exception):
+        named_settings(name, 11, 13)
+
+
+@pytest.mark.parametrize("point, name", [(("tt", 125.0, 1.8), "tt_hot VIN 1.8 V"), (("ss", -40, 1.2), "ss_cold VIN 1.2 V"),
+                                         (("tt", 27, 1.8), "tt_27C VIN 1.8 V"), (("ff", 85, 1.4), "ff_85C VIN 1.4 V")])
+def test_points_named_by_their_temperature(point, name):
+    assert study.point_name(point) == name

@@ -354,6 +354,17 @@ def test_stage_runs_at_the_reference_current(tables, sizes):
     assert doubled.current_a == pytest.approx(2 * point.current_a) and doubled.level_v > point.level_v
 
 
+def test_resting_current_at_ss_hot_is_pinned(tables, sizes):
+    # The bench check allows 0.7 to 1.4 of the measured current, wide enough to pass a changed hand figure, so
+    # the figure of the low bound at its sized bias of 250 nA and VOUT 25 mV inside VrefL is held to 0.2 %.
+    assert sizes.bias_current_a == pytest.approx(250e-9)
+    figure = comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2)
+    assert figure == pytest.approx(7.2725e-6, rel=2e-3)
+    assert figure == comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2, 250e-9, inside_v=0.025)
+    assert figure != pytest.approx(comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2,
+                                                                      inside_v=0.0125), rel=2e-3)
+
+
 def test_delay_falls_with_slope_and_current(tables, sizes):
     slow = comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 5e6)
     fast = comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 50e6)

@@ -347,3 +347,134 @@ def test_coming_back_into_the_deadzone_takes_the_return_delay(tables, back):
     crossed = np.interp(control.vref_low_v, trace.vout[rising:rising + 2], trace.time[rising:rising + 2])
     assert started == pytest.approx(1e-9)
     assert ended - crossed == pytest.approx(back, abs=0.05e-9)
+
+
+# tests that reach zero together
+
+def ramp(slope=2e8):
+    """A piece whose last step runs VOUT up a straight ramp from 0.9 V, stopping at 1 ns."""
+    times = np.array([0.0, 0.5e-9, 1e-9])
+    states = np.zeros((5, 3))
+    states[0] = 0.9 + slope * times
+    return loop.Piece(times, states, 1, [[1e-9], []])
+
+
+def rising(level, name):
+    def test(time, state):
+        return state[0] - level
+    test.direction, test.kind = 1, name
+    return test
+
+
+@pytest.mark.parametrize("offset", [-0.5e-12, 0.0, 0.5e-12])
+def test_a_test_that_crosses_with_the_stopping_one_acts_whatever_the_sign_of_its_residual(offset):
+    piece = ramp()
+    level = float(piece.y[0, -1])
+    stopping, other = rising(level, "stopping"), rising(level + 2e8 * offset, "other")
+    assert [test.kind for test in loop.reached([stopping, other], piece)] == ["stopping", "other"]
+    assert [test.kind for test in loop.reached([other, stopping], piece)] == ["other", "stopping"]
+
+
+@pytest.mark.parametrize("offset", [-1.5 * loop.COINCIDENCE_S, 1.5 * loop.COINCIDENCE_S])
+def test_a_test_just_past_the_coincidence_time_does_not_act(offset):
+    piece = ramp()
+    level = float(piece.y[0, -1])
+    later = rising(level - 2e8 * offset, "other")
+    found = [test.kind for test in loop.reached([rising(level, "stopping"), later], piece)]
+    # one that crossed earlier than the stop within the last step would have stopped the integrator itself
+    assert found == (["stopping"] if offset < 0 else ["stopping", "other"])
+
+
+def test_a_test_already_past_zero_before_the_last_step_does_not_act_again():
+    piece = ramp()
+    passed = rising(0.85, "passed")
+    assert [test.kind for test in loop.reached([rising(float(piece.y[0, -1]), "stopping"), passed], piece)] == \
+        ["stopping"]
+
+
+def traced_fall(tables):
+    """The fall of the full step at tt_hot, VIN 1.8 V, on the sizes of the fourth review's trace."""
+    from kealdosizer.sizing import solver, study
+    point = ("tt", 125, 1.8)
+    control = loop.measured_control(*point, table=ROOT / "tables" / "ct_comparator.yaml", low_bias_a=250e-9,
+                                    high_bias_a=56.25e-9, **dict(solver.CHOSEN_LAW, large_current_a=10e-3,
+                                                                 bleeder_width_um=6.0, bleeder_length_um=0.5,
+                                                                 fine_packet_c=0.1e-12))
+    model = loop.Loop(tables, solver.stage_for(point, 118, 20, 0.35, 100e-12), control)
+    back = study.STEP_START_S + study.WINDOW_S
+    trace = model.simulate(loop.Load.step(0.1e-3, 10e-3, study.STEP_START_S, back_s=back), back + study.WINDOW_S)
+    return trace, study.edge_figures(trace, control, back, 1), control
+
+
+def test_small_restart_and_clamp_charge_act_at_one_instant(tables):
+    trace, figures, control = traced_fall(tables)
+    # small_time_s and clamp_time_s are equal, so the two tests are one function of the state
+    assert control.small_time_s == control.clamp_time_s
+    charges = [time for time, text in trace.events if text == "clamp charging B"]
+    restarts = [time - control.turn_off_delay_s for time, text in trace.events if text == "small up branch running"]
+    together = [time for time in charges if any(abs(time - restart) < 1e-12 for restart in restarts)]
+    assert len(together) >= 2
+    assert figures["recovery_s"] == pytest.approx(291.4e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"RELATIVE_TOLERANCE": loop.RELATIVE_TOLERANCE / 10, "ABSOLUTE_TOLERANCE": loop.ABSOLUTE_TOLERANCE / 10},
+    {"SLOPE_TOLERANCE_V_PER_S": 0.0}])
+def test_traced_recovery_holds_with_tighter_tolerances(tables, monkeypatch, changes):
+    reference = traced_fall(tables)[1]
+    for name, value in changes.items():
+        monkeypatch.setattr(loop, name, value)
+    figures = traced_fall(tables)[1]
+    assert figures["recovery_s"] == pytest.approx(reference["recovery_s"], abs=1e-9)
+    assert figures["opposite_margin_v"] == pytest.approx(reference["opposite_margin_v"], abs=0.5e-3)
+    assert figures["coarse_events"] == reference["coarse_events"] == 1
+
+
+def test_kernel_integrates_one_piece_as_solve_ivp_does(tables):
+    from scipy.integrate import solve_ivp
+    from kealdosizer.sizing import solver
+    point = ("tt", 125, 1.8)
+    control = loop.Control(**dict(solver.CHOSEN_LAW, large_current_a=10e-3, bleeder_width_um=6.0,
+                                  bleeder_length_um=0.5))
+    model = loop.Loop(tables, solver.stage_for(point, 118, 20, 0.35, 100e-12), control)
+    simulation = loop.Simulation(model, loop.Load.step(0.1e-3, 10e-3, START), 1e-6, None, None)
+    tests = simulation.event_functions()
+    piece = simulation.integrate(0.0, 100e-9, tests)
+
+    # the same piece through scipy, on the kernel's right-hand side and tests
+    for test in tests:
+        test.terminal = True
+    reference = solve_ivp(simulation.derivatives, (0.0, 100e-9), simulation.state, method="RK45", events=tests,
+                          rtol=loop.RELATIVE_TOLERANCE, atol=loop.ABSOLUTE_TOLERANCE, max_step=loop.MAX_STEP_S)
+    assert reference.status == piece.status == 1
+    fired = [index for index, found in enumerate(reference.t_events) if len(found)]
+    # G starts within the rail margin at 0.1 mA and leaves it as the step pulls it down
+    assert fired == [index for index, found in enumerate(piece.t_events) if len(found)]
+    assert [tests[index].kind for index in fired] == [("rail", ("gate", False))]
+    assert len(piece.t) == len(reference.t)
+    assert piece.t == pytest.approx(reference.t, rel=1e-12, abs=1e-21)
+    assert piece.y == pytest.approx(reference.y, rel=1e-9, abs=1e-12)
+
+
+def test_kernel_runs_a_whole_step_as_solve_ivp_does(tables, monkeypatch):
+    from scipy.integrate import solve_ivp
+    from kealdosizer.sizing import study
+    trace, kernel_fall, control = traced_fall(tables)
+    kernel_rise = study.edge_figures(trace, control, study.STEP_START_S, -1)
+
+    def through_scipy(simulation, start, end, functions):
+        for test in functions:
+            test.terminal = True
+        found = solve_ivp(simulation.derivatives, (start, end), simulation.state, method="RK45",
+                          events=functions or None, rtol=loop.RELATIVE_TOLERANCE, atol=loop.ABSOLUTE_TOLERANCE,
+                          max_step=loop.MAX_STEP_S)
+        return loop.Piece(found.t, found.y, found.status, list(found.t_events or []))
+
+    monkeypatch.setattr(loop.Simulation, "integrate", through_scipy)
+    trace, scipy_fall, _ = traced_fall(tables)
+    scipy_rise = study.edge_figures(trace, control, study.STEP_START_S, -1)
+    for ours, theirs in ((kernel_rise, scipy_rise), (kernel_fall, scipy_fall)):
+        assert ours["coarse_events"] == theirs["coarse_events"]
+        for name in ("droop_v", "extreme_v", "opposite_margin_v"):
+            assert ours[name] == pytest.approx(theirs[name], abs=1e-6), name
+        assert ours["recovery_s"] == pytest.approx(theirs["recovery_s"], abs=0.01e-9)

@@ -48,7 +48,19 @@ def test_quiescent_row_takes_both_pairs_at_their_chosen_biases(one_corner, first
     pairs = chosen["low"]["cycle_current_a"] + chosen["high"]["cycle_current_a"]
     assert pairs == characterise.cycle_current(TABLE, "low", chosen["low"]["bias_a"]) + \
         characterise.cycle_current(TABLE, "high", chosen["high"]["bias_a"])
-    assert row.value == pytest.approx(pairs + biases.UNDRAWN_QUIESCENT_A) and row.limit == one_corner.quiescent.max_a
+    assert row.limit == one_corner.quiescent.max_a
+    # judged at the spec's own worst point, tt_hot VIN 1.8 V, and not at ff_hot where the period is measured
+    at = {vin: sum(biases.pair_current(TABLE, bound, chosen[bound]["bias_a"], ("tt", 125, vin))
+                   for bound in ("low", "high")) for vin in (1.2, 1.8)}
+    assert at[1.8] > at[1.2] and row.point == "tt_hot VIN 1.8 V, over an interleave period"
+    assert row.value == pytest.approx(at[1.8] + biases.UNDRAWN_QUIESCENT_A)
+    low, high = (characterise.measured(*biases.PERIOD_POINT, 20e6, TABLE, bound, chosen[bound]["bias_a"])
+                 for bound in ("low", "high"))
+    assert row.value < pairs + biases.UNDRAWN_QUIESCENT_A
+    assert row.value == pytest.approx(pairs + biases.UNDRAWN_QUIESCENT_A - low.resting_current_a
+                                      - high.resting_current_a + sum(
+        characterise.measured("tt", 125, 1.8, 20e6, TABLE, bound, chosen[bound]["bias_a"]).resting_current_a
+        for bound in ("low", "high")))
 
 
 def best_droop(result):
@@ -76,11 +88,11 @@ def test_unmet_row_not_named_writes_no_sizes(tmp_path, monkeypatch, capsys):
     (project / "specs" / "dldo10m.yaml").write_text(text)
     monkeypatch.chdir(project)
     assert cli.main(["size", "dldo10m", "--jobs", str(WORKERS), "--accept-unmet", "opposite_margin",
-                     "leakage_onto_g"]) == 1
+                     "event_count", "leakage_onto_g"]) == 1
     out, err = capsys.readouterr()
     assert "unmet" in out and "droop:" in out
     assert "unmet rows not accepted: droop;" in err
-    assert "--accept-unmet droop opposite_margin leakage_onto_g" in err
+    assert "--accept-unmet droop opposite_margin event_count leakage_onto_g" in err
     assert not (project / "build" / "dldo10m" / "sizes.json").exists()
 
 
@@ -111,10 +123,10 @@ def comparator_figures(point):
             "quiescent_ua": 28.0}
 
 
-def model_result(point, droop, margin=0.01, recovery=100e-9):
-    edge = {"droop_v": droop, "opposite_margin_v": margin, "recovery_s": recovery}
+def model_result(point, droop, margin=0.01, recovery=100e-9, scales=(1.0, 1.0), events=1):
+    edge = {"droop_v": droop, "opposite_margin_v": margin, "recovery_s": recovery, "coarse_events": events}
     figures = {name: {"rise": dict(edge), "fall": dict(edge, droop_v=0.1)} for name in ("full", "partial")}
-    return {"point": list(point), "figures": figures, "cpu_s": 1.0}
+    return {"point": list(point), "scales": list(scales), "figures": figures, "cpu_s": 1.0}
 
 
 @pytest.mark.parametrize("first_droop,second_droop", [(0.1801, 0.1799), (0.1799, 0.1801)])
@@ -123,7 +135,8 @@ def test_worst_droop_in_either_order(one_corner, first_droop, second_droop):
     rows, prediction = solver.model_rows(results, one_corner, comparator_figures)
     droop = rows[0]
     assert droop.value == 0.1801 and not droop.met
-    assert droop.point == ("tt_hot VIN 1.2 V" if first_droop > second_droop else "tt_hot VIN 1.8 V")
+    assert droop.point == ("tt_hot VIN 1.2 V" if first_droop > second_droop else "tt_hot VIN 1.8 V") + \
+        ", measured delays"
     assert [row["droop_mv"] for row in prediction] == pytest.approx([first_droop * 1e3, second_droop * 1e3])
     assert {key: prediction[0][key] for key in comparator_figures(None)} == comparator_figures(None)
     # each line names the rows that miss at its own point
@@ -135,10 +148,20 @@ def test_prediction_lines_name_their_own_rows(one_corner, tmp_path):
     results = [model_result(("tt", 125, 1.2), 0.1, -1e-4, 501e-9), model_result(("tt", 125, 1.8), 0.1)]
     rows, prediction = solver.model_rows(results, one_corner, comparator_figures)
     assert [row["unmet_rows"] for row in prediction] == ["opposite_margin recovery", ""]
-    solver.write(solver.Result({"power_stage": {}}, rows, prediction, unmet=["opposite_margin", "recovery"]), tmp_path)
+    sizes = {"power_stage": {"m1_length_um": 0.35, "m1_width_um": 1180.0, "cc_farad": 25.3e-12}, "m1_fingers": 118,
+             "m1_finger_um": 10.0, "mim_units": 20,
+             "control": {"large_current_a": 10e-3, "fine_packet_c": 0.1e-12, "bleeder_width_um": 6.0,
+                         "bleeder_length_um": 0.5},
+             "comparators": {"low": {"bias_a": 250e-9, "cycle_current_a": 8.79e-6, "worst_falling_delay_s": 1.5e-9,
+                                     "worst_point": "ss_cold VIN 1.2 V"},
+                             "high": {"bias_a": 56.25e-9, "cycle_current_a": 2.2e-6}}}
+    solver.write(solver.Result(sizes, rows, prediction, unmet=["opposite_margin", "recovery"]), tmp_path)
     lines = (tmp_path / "prediction.csv").read_text().splitlines()
     assert lines[0].endswith(",unmet_rows") and lines[1].endswith(",opposite_margin recovery")
     assert lines[2].endswith(",")
+    page = (tmp_path / "sizing_results.md").read_text()
+    assert page.startswith("<!-- Generated by `kealdosizer size ") and "--accept-unmet opposite_margin recovery" in page
+    assert "| opposite_margin recovery |" in page and "| 118 fingers of 10 um, 1,180 um at L 0.35 um |" in page
 
 
 @pytest.mark.parametrize("first_margin,second_margin", [(-1e-4, 1e-4), (1e-4, -1e-4)])
@@ -155,11 +178,165 @@ def test_recovery_never_is_the_worst(one_corner):
 
 
 def test_a_failed_model_run_leaves_the_rows_unmet(one_corner):
-    failed = {"point": [ "tt", 125, 1.2], "error": "chatters", "cpu_s": 1.0}
+    failed = {"point": ["tt", 125, 1.2], "scales": [1.25, 1.0], "error": "chatters", "cpu_s": 1.0}
     rows, _ = solver.model_rows([failed, model_result(("tt", 125, 1.8), 0.1)], one_corner, comparator_figures)
     assert all(not row.met and not row.evaluated for row in rows)
     with pytest.raises(solver.SolverError):
         solver.model_rows([], one_corner, comparator_figures)
+
+
+# the delay sweep
+
+def sweep(point, nominal, slower, **changes):
+    """The measured delays and the VrefL delays at 1.25 times them, with the second run's figures changed."""
+    first = model_result(point, nominal)
+    second = model_result(point, slower, scales=(1.25, 1.0))
+    for edges in second["figures"].values():
+        for edge in edges.values():
+            edge.update(changes)
+    return [first, second]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_droop_row_takes_the_worst_of_the_sweep_in_either_order(one_corner, reverse):
+    results = sweep(("tt", 125, 1.8), 0.150, 0.170)
+    rows, prediction = solver.model_rows(results[::-1] if reverse else results, one_corner, comparator_figures)
+    assert rows[0].value == 0.170 and rows[0].point == "tt_hot VIN 1.8 V, VrefL delays x1.25"
+    assert prediction[0]["droop_mv"] == 150.0 and prediction[0]["sweep_droop_mv"] == 170.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_margin_and_recovery_rows_take_the_worst_of_the_sweep_in_either_order(one_corner, reverse):
+    results = sweep(("tt", 125, 1.8), 0.15, 0.15, opposite_margin_v=-2e-3, recovery_s=510e-9)
+    rows, prediction = solver.model_rows(results[::-1] if reverse else results, one_corner, comparator_figures)
+    margin, recovery = rows[1], rows[2]
+    assert margin.value == -2e-3 and margin.point.endswith("VrefL delays x1.25") and not margin.met
+    assert recovery.value == 510e-9 and not recovery.met
+    assert prediction[0]["least_opposite_margin_mv"] == 10.0 and prediction[0]["sweep_least_opposite_margin_mv"] == -2.0
+    assert prediction[0]["unmet_rows"] == "opposite_margin recovery"
+
+
+@pytest.mark.parametrize("counts", [(1, 2), (2, 1)])
+def test_an_edge_whose_event_count_changes_inside_the_sweep_is_unmet(one_corner, counts):
+    results = [model_result(("tt", 125, 1.8), 0.15, events=counts[0]),
+               model_result(("tt", 125, 1.8), 0.15, scales=(1.0, 0.8), events=counts[1])]
+    row = solver.model_rows(results, one_corner, comparator_figures)[0][3]
+    assert row.name == "event_count" and row.value == 4 and not row.met
+    assert row.point == "tt_hot VIN 1.8 V, full rise, 1 to 2 coarse events"
+
+
+def test_an_event_count_kept_over_the_sweep_is_met(one_corner):
+    results = [model_result(("tt", 125, 1.8), 0.15, events=3),
+               model_result(("tt", 125, 1.8), 0.16, scales=(0.8, 1.0), events=3)]
+    row = solver.model_rows(results, one_corner, comparator_figures)[0][3]
+    assert row.value == 0 and row.met
+
+
+def test_results_without_the_measured_delays_or_their_scales_fail(one_corner):
+    with pytest.raises(solver.SolverError, match="measured delays"):
+        solver.model_rows([model_result(("tt", 125, 1.8), 0.15, scales=(1.1, 1.0))], one_corner, comparator_figures)
+    garbled = model_result(("tt", 125, 1.8), 0.15)
+    del garbled["scales"]
+    with pytest.raises(solver.SolverError, match="delay scales"):
+        solver.model_rows([garbled], one_corner, comparator_figures)
+
+
+def test_sweep_scales_each_bound_apart_from_0_8_to_1_25():
+    settings = solver.delay_settings()
+    assert settings[0] == (1.0, 1.0) and len(set(settings)) == len(settings)
+    assert all(low == 1.0 or high == 1.0 for low, high in settings)
+    for bound in (0, 1):
+        scales = sorted(setting[bound] for setting in settings)
+        assert scales[0] == 0.8 and scales[-1] == 1.25 and len(set(scales)) >= 5
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 1.25), (1.25, 0.8)])
+def test_scaled_delays_move_only_their_own_bound(low, high):
+    control = {"comparator_delay_s": 1e-9, "comparator_delays": ((5e6, 2e-9), (20e6, 1e-9)),
+               "return_delays": ((20e6, 3e-9),), "high_comparator_delay_s": 10e-9,
+               "high_comparator_delays": ((20e6, 10e-9),), "high_return_delays": ((20e6, 4e-9),), "law": "x"}
+    found = solver.scaled(control, low, high)
+
+    def flat(name):
+        return [figure for pair in found[name] for figure in pair]
+    assert found["comparator_delay_s"] == pytest.approx(low * 1e-9)
+    assert flat("comparator_delays") == pytest.approx([5e6, low * 2e-9, 20e6, low * 1e-9])
+    assert flat("return_delays") == pytest.approx([20e6, low * 3e-9])
+    assert found["high_comparator_delay_s"] == pytest.approx(high * 10e-9)
+    assert flat("high_comparator_delays") == pytest.approx([20e6, high * 10e-9])
+    assert flat("high_return_delays") == pytest.approx([20e6, high * 4e-9])
+    assert found["law"] == "x"
+
+
+def test_a_point_whose_event_count_changes_inside_the_sweep_is_refused(one_corner):
+    # at ff, 125 C the half-to-full rise at VIN 1.8 V takes one coarse event at the measured delays and four with
+    # some delays of the sweep
+    hot = dataclasses.replace(one_corner, corners=dataclasses.replace(one_corner.corners, process=("ff",)))
+    accept = tuple(name for name in solver.ROWS if name != "event_count")
+    result = solve(hot, accept=accept)
+    row = next(row for row in result.rows if row.name == "event_count")
+    assert not row.met and row.point.startswith("ff_hot VIN 1.8 V, half_to_full rise")
+    assert result.refused == ["event_count"]
+    assert solve(hot).refused == []
+
+
+def test_sizes_do_not_depend_on_how_the_work_is_split(tmp_path):
+    design = spec.load(ROOT / "specs" / "dldo10m.yaml")
+    for workers in (1, 3):
+        found = solver.Solver(design, ROOT / "tables", TABLE, workers).solve(solver.ROWS)
+        solver.write(found, tmp_path / f"jobs{workers}")
+    for name in ("sizes.json", "prediction.csv"):
+        assert (tmp_path / "jobs1" / name).read_bytes() == (tmp_path / "jobs3" / name).read_bytes()
+
+
+
+# the sized design at room temperature (design review F5)
+
+@pytest.fixture(scope="module")
+def room():
+    # the table is the committed one with the tt, 27 C points that
+    # `kealdosizer characterise --spec tests/cases/dldo10m_tt_room.yaml` measured and added
+    sizes = json.loads((ROOT / "build" / "dldo10m" / "sizes.json").read_text())
+    rows, prediction = solver.judge(spec.load(CASES / "dldo10m_tt_room.yaml"), sizes, ROOT / "tables",
+                                    CASES / "ct_comparator_tt_27c.yaml", WORKERS)
+    return {row.name: row for row in rows}, prediction
+
+
+def test_sized_design_at_room_temperature_meets_droop_and_recovery(room):
+    rows, prediction = room
+    assert [entry["point"] for entry in prediction] == ["tt_27C VIN 1.2 V", "tt_27C VIN 1.8 V"]
+    assert rows["droop"].met and rows["recovery"].met
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case:room_temperature")
+@pytest.mark.parametrize("name", ["opposite_margin", "event_count"])
+def test_sized_design_at_room_temperature_keeps_the_margin_and_its_events(room, name):
+    assert room[0][name].met
+
+# the droop search's margin
+
+class Search(solver.Solver):
+    """The width search alone, on a droop that falls with the width."""
+
+    def __init__(self, droop_at_least, least=10):
+        self.spec = spec.load(CASES / "dldo10m_tt_hot.yaml")
+        self.droops, self.evaluations, self.least = {}, 0, least
+        self.droop_at_least = droop_at_least
+
+    def droop(self, fingers):
+        self.droops[fingers] = (self.droop_at_least - 1e-3 * (fingers - self.least), "x")
+        return self.droops[fingers]
+
+
+@pytest.mark.parametrize("step, moves", [(-1e-6, False), (1e-6, True)])
+def test_width_search_keeps_the_least_width_just_inside_its_margin(step, moves):
+    # the solver's 10% margin on the 180 mV droop row (Sizing, section "What it sizes")
+    goal = 0.162
+    search = Search(goal + step)
+    fingers = search.choose_fingers(search.least)
+    assert (fingers > search.least) == moves
+    if moves:
+        assert search.droop(fingers)[0] <= goal < search.droop(fingers - 1)[0]
 
 
 def test_row_margins_just_past_each_limit():
@@ -235,7 +412,7 @@ def test_solver_judges_a_step_as_the_study_does(one_corner):
     point = ("tt", 125, 1.8)
     control = solver.Solver(one_corner, ROOT / "tables", TABLE, 1).control(
         point, bleeder_width_um=4.0, bleeder_length_um=0.5, fine_packet_c=0.1e-12)
-    job = (str(ROOT / "tables"), point, 64, 16, 0.35, 100e-12, control, (("full", 0.1e-3, 10e-3),))
+    job = (str(ROOT / "tables"), point, 64, 16, 0.35, 100e-12, control, (("full", 0.1e-3, 10e-3),), (1.0, 1.0))
     found = solver._run(job)["figures"]["full"]
 
     # the same sizes and control as a case of the coarse-law study

@@ -1,9 +1,8 @@
-import math
-
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from ..devices import TableError
+from . import kernel
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
@@ -35,49 +34,28 @@ class DeviceModel:
             raise TableError(f"{table.path.name}: the table holds no current at some point")
         self.vgs_range = (float(vgs[0]), float(vgs[-1]))
         self.vds_range = (float(dense[0]), float(dense[-1]))
-        self._vgs_step = float(vgs[1] - vgs[0])
-        self._vds_step = float(dense[1] - dense[0])
-        self._shape = (len(vgs), len(dense))
-
-        # Plain lists and bilinear interpolation keep one evaluation near 2 us, which the
-        # integrator calls some 30,000 times a microsecond. Log current is interpolated,
-        # which is exact in weak inversion.
-        self._log_current = np.log(current).tolist()
-        self._cgg = grid("CGG").tolist()
-        self._cgd = grid("CGD").tolist()
         log = np.log(current)
-        self._tail = float(np.mean(log[1, :] - log[0, :]) / self._vgs_step)
+        vgs_step = float(vgs[1] - vgs[0])
+
+        # Log current is interpolated bilinearly, which is exact in weak inversion. The compiled kernel reads the
+        # grid and the three tables.
+        self.grid = np.zeros(kernel.GRID)
+        self.grid[[kernel.VGS_LOW, kernel.VGS_HIGH, kernel.VGS_STEP]] = (*self.vgs_range, vgs_step)
+        self.grid[[kernel.VDS_LOW, kernel.VDS_HIGH, kernel.VDS_STEP]] = (*self.vds_range, float(dense[1] - dense[0]))
+        self.grid[[kernel.ROWS, kernel.COLUMNS]] = (len(vgs), len(dense))
+        self.grid[kernel.TAIL] = float(np.mean(log[1, :] - log[0, :]) / vgs_step)
+        self.log_current = np.ascontiguousarray(log)
+        self.cgg = np.ascontiguousarray(grid("CGG"))
+        self.cgd = np.ascontiguousarray(grid("CGD"))
         self.width_um = width_um
-
-    def _cell(self, vgs, vds):
-        x = (vgs - self.vgs_range[0]) / self._vgs_step
-        y = (vds - self.vds_range[0]) / self._vds_step
-        i = min(max(int(x), 0), self._shape[0] - 2)
-        j = min(max(int(y), 0), self._shape[1] - 2)
-        return i, j, x - i, y - j
-
-    @staticmethod
-    def _blend(table, i, j, u, v):
-        row, above = table[i], table[i + 1]
-        return ((1 - u) * ((1 - v) * row[j] + v * row[j + 1]) + u * ((1 - v) * above[j] + v * above[j + 1]))
 
     def current(self, vgs, vds):
         """Drain current from drain to source, with VGS and VDS as magnitudes for either polarity."""
-        low, high = self.vds_range
-        if vds < low:
-            return self.current(vgs, low) * vds / low
-        vds = min(vds, high)
-        if vgs < self.vgs_range[0]:
-            return self.current(self.vgs_range[0], vds) * math.exp(self._tail * (vgs - self.vgs_range[0]))
-        i, j, u, v = self._cell(min(vgs, self.vgs_range[1]), vds)
-        return math.exp(self._blend(self._log_current, i, j, u, v))
+        return kernel.device_current(self.grid, self.log_current, float(vgs), float(vds))
 
     def capacitances(self, vgs, vds):
         """Cgg and Cgd in farads, held at the table's edge outside it."""
-        vgs = min(max(vgs, self.vgs_range[0]), self.vgs_range[1])
-        vds = min(max(vds, self.vds_range[0]), self.vds_range[1])
-        i, j, u, v = self._cell(vgs, vds)
-        return self._blend(self._cgg, i, j, u, v), self._blend(self._cgd, i, j, u, v)
+        return kernel.device_capacitances(self.grid, self.cgg, self.cgd, float(vgs), float(vds))
 
     def vgs_for(self, current, vds):
         """VGS at which the device carries current, found by bisection."""

@@ -2,9 +2,9 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
+from . import kernel
 from .devices import DeviceModel, thermal_voltage
 
 POWER_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
@@ -29,6 +29,11 @@ ABSOLUTE_TOLERANCE = 1e-9
 MAX_STEP_S = 0.2e-9
 MAX_SEGMENTS = 5000
 SLOPE_TOLERANCE_V_PER_S = 1e-3
+# Tests that reach zero within this time of the one the integrator stopped on act with it. solve_ivp places a
+# root only within about 1e-15 s, so two tests that are one function of the state, as the small branch's restart
+# and the clamp's charge test are when small_time_s equals clamp_time_s, stop it in either order and leave the
+# other a residual of either sign.
+COINCIDENCE_S = 1e-12
 
 
 class LoopError(ValueError):
@@ -289,6 +294,58 @@ class Loop:
         return Simulation(self, load, duration_s, initial, vout_v).run()
 
 
+NO_GRID = np.zeros(0)
+NO_TABLE = np.zeros((0, 0))
+TEST_WIDTH = 5
+LAW_CODES = {"replica": kernel.LAW_REPLICA, "replica_valley": kernel.LAW_REPLICA_VALLEY,
+             "slope_branches": kernel.LAW_SLOPE_BRANCHES}
+
+
+def settings(loop, control):
+    """The stage and control as the kernel reads them, with every flag clear."""
+    stage = loop.stage
+    found = np.zeros(kernel.SETTINGS)
+    values = {
+        kernel.VIN: stage.vin_v, kernel.VREF: control.vref_v, kernel.MIM: stage.mim_f,
+        kernel.WIRING_OUTPUT: stage.wiring_output_f, kernel.WIRING_REST: stage.wiring_rest_f,
+        kernel.LOAD_CAPACITANCE: stage.load_capacitance_f, kernel.HEADROOM: control.headroom_v,
+        kernel.CLAMP_CURRENT: control.clamp_current_a, kernel.HOLD_CAPACITANCE: control.hold_capacitance_f,
+        kernel.LAW: LAW_CODES.get(control.law, kernel.LAW_OTHER), kernel.ALPHA: control.alpha,
+        kernel.LARGE: control.large_current_a,
+        kernel.LARGE_UP: math.nan if control.large_up_current_a is None else control.large_up_current_a,
+        kernel.SMALL: control.small_current_a,
+        kernel.SMALL_SUBVT: math.nan if control.small_subvt_current_a is None else control.small_subvt_current_a,
+        kernel.SLOPE_GAIN: control.slope_gain, kernel.SLOPE_IDLE: control.slope_idle_a,
+        kernel.SLOPE_CAPACITANCE: control.slope_capacitance_f, kernel.SLOPE_NODE: control.slope_node_f,
+        kernel.N_UT: loop.n_ut, kernel.RAIL_STOP: control.rail_stop, kernel.SMALL_TIME: control.small_time_s,
+        kernel.CLAMP_TIME: control.clamp_time_s,
+    }
+    for index, value in values.items():
+        found[index] = value
+    return found
+
+
+class Test:
+    """One event test of a piece, as a row that the kernel reads."""
+
+    def __init__(self, simulation, kind, direction, test, *figures):
+        self.simulation, self.kind, self.direction = simulation, kind, direction
+        self.row = np.zeros(TEST_WIDTH)
+        self.row[:2 + len(figures)] = (test, direction, *figures)
+
+    def __call__(self, time, state):
+        return kernel.event_value(self.row, float(time), np.ascontiguousarray(state, dtype=float),
+                                  *self.simulation.arguments())
+
+
+@dataclass(frozen=True)
+class Piece:
+    t: np.ndarray
+    y: np.ndarray
+    status: int
+    t_events: list
+
+
 class Simulation:
     def __init__(self, loop, load, duration_s, initial, vout_v):
         self.loop, self.load, self.duration = loop, load, duration_s
@@ -300,6 +357,9 @@ class Simulation:
         if not 0 < vout < self.stage.vin_v:
             raise LoopError(f"the starting VOUT {vout:g} V must lie above 0 V and below VIN {self.stage.vin_v:g} V")
         self.state = [vout, gate, bleeder_gate, 0.0, 0.0]
+        self.settings = settings(loop, self.control)
+        self.load_times = np.array([point[0] for point in load.points], dtype=float)
+        self.load_currents = np.array([point[1] for point in load.points], dtype=float)
         self.low = self.high = False
         self.below_low = self.state[0] < self.control.vref_low_v
         self.above_high = self.state[0] > self.control.vref_high_v
@@ -320,14 +380,8 @@ class Simulation:
     # currents into G and out of VOUT
 
     def large_current(self, gate, vout, direction=-1):
-        control = self.control
-        if control.law == "replica":
-            return control.alpha * self.loop.m1_current(gate, vout)
-        if control.law == "replica_valley":
-            return min(control.alpha * self.loop.m1_current(gate, vout), control.large_current_a)
-        if direction > 0 and control.large_up_current_a is not None:
-            return control.large_up_current_a
-        return control.large_current_a
+        m1 = self.loop.m1
+        return kernel.large_current(self.settings, m1.grid, m1.log_current, gate, vout, direction)
 
     def small_current(self):
         control = self.control
@@ -355,61 +409,20 @@ class Simulation:
         logs = [math.log(pair[0]) for pair in pairs]
         return float(np.interp(math.log(slope), logs, [pair[1] for pair in pairs]))
 
-    def gate_current(self, time, state):
-        vout, gate = state[0], state[1]
-        control, vin = self.control, self.stage.vin_v
-        small = 0.0 if self.small_held else self.small_current()
-        down = (self.large_current(gate, vout) if self.down_large else 0.0) + (small if self.down_small else 0.0)
-        # the rail flag holds the up branches off while M1 is off (case C2)
-        held = control.rail_stop and self.rail
-        small_up = self.up_small and not held
-        large_up = self.up_large and not held
-        up = (self.large_current(gate, vout, 1) if large_up else 0.0) + (small if small_up else 0.0)
-        if control.law == "slope_branches":
-            idle = control.slope_gain * control.slope_idle_a
-            down += idle * math.exp(state[3] / self.loop.n_ut)
-            up += idle * math.exp(state[4] / self.loop.n_ut)
-        # branches fade within the headroom of the rails, as MOS switches do
-        return up * math.tanh(max(vin - gate, 0.0) / control.headroom_v) - down * math.tanh(
-            max(gate, 0.0) / control.headroom_v)
+    def arguments(self):
+        """What the kernel reads: the settings with the flags as they stand, the device tables and the load."""
+        flags = self.settings
+        flags[kernel.DOWN_LARGE], flags[kernel.DOWN_SMALL] = self.down_large, self.down_small
+        flags[kernel.UP_LARGE], flags[kernel.UP_SMALL] = self.up_large, self.up_small
+        flags[kernel.SMALL_HELD], flags[kernel.SUBVT], flags[kernel.RAIL] = self.small_held, self.subvt, self.rail
+        flags[kernel.CLAMP] = self.clamp
+        m1, bleeder = self.loop.m1, self.loop.bleeder
+        bleeder_grid, bleeder_current = (bleeder.grid, bleeder.log_current) if bleeder else (NO_GRID, NO_TABLE)
+        return (flags, m1.grid, m1.log_current, m1.cgg, m1.cgd, bleeder_grid, bleeder_current, self.load_times,
+                self.load_currents)
 
     def derivatives(self, time, state):
-        vout, gate, bleeder_gate = state[0], state[1], state[2]
-        loop, control = self.loop, self.control
-        coupling, rest = loop.capacitances(gate, vout)
-        output = loop.m1_current(gate, vout) - self.load(time) - loop.bleeder_current(bleeder_gate, vout)
-        into_gate = self.gate_current(time, state)
-        load_cap = self.stage.load_capacitance_f
-        bleeder_slope = 0.0
-        if self.clamp > 0:
-            headroom = math.tanh(max(self.stage.vin_v - bleeder_gate, 0.0) / control.headroom_v)
-            bleeder_slope = control.clamp_current_a * headroom / control.hold_capacitance_f
-        elif self.clamp < 0:
-            headroom = math.tanh(max(bleeder_gate, 0.0) / control.headroom_v)
-            bleeder_slope = -control.clamp_current_a * headroom / control.hold_capacitance_f
-
-        if control.law != "slope_branches":
-            determinant = (coupling + rest) * (coupling + load_cap) - coupling ** 2
-            gate_slope = (into_gate * (coupling + load_cap) + coupling * output) / determinant
-            vout_slope = (output * (coupling + rest) + coupling * into_gate) / determinant
-            return [vout_slope, gate_slope, bleeder_slope, 0.0, 0.0]
-
-        # The sense capacitors load VOUT and drive the mirror inputs, so all four slopes are solved together.
-        sense, node, idle = control.slope_capacitance_f, control.slope_node_f, control.slope_idle_a
-        n_ut = loop.n_ut
-        matrix = np.array([
-            [-coupling, coupling + rest, 0.0, 0.0],
-            [coupling + load_cap + 2 * sense, -coupling, sense, -sense],
-            [sense, 0.0, sense + node, 0.0],
-            [-sense, 0.0, 0.0, sense + node],
-        ])
-        right = np.array([
-            into_gate, output,
-            -idle * (math.exp(state[3] / n_ut) - 1.0),
-            -idle * (math.exp(state[4] / n_ut) - 1.0),
-        ])
-        vout_slope, gate_slope, down_slope, up_slope = np.linalg.solve(matrix, right)
-        return [vout_slope, gate_slope, bleeder_slope, down_slope, up_slope]
+        return list(kernel.derivatives(float(time), np.ascontiguousarray(state, dtype=float), *self.arguments()))
 
     # events that end an integration piece
 
@@ -417,66 +430,34 @@ class Simulation:
         control, vin = self.control, self.stage.vin_v
         functions = []
 
-        def bound(name, level, outside, falling_is_outside):
-            def crossing(time, state):
-                return state[0] - level
-            crossing.terminal = True
-            # watch for the way out while inside, and for the way back while outside
-            crossing.direction = (-1 if falling_is_outside else 1) * (-1 if outside else 1)
-            crossing.kind = (name, not outside)
-            return crossing
-
-        functions.append(bound("low", control.vref_low_v, self.below_low, True))
-        functions.append(bound("high", control.vref_high_v, self.above_high, False))
+        # watch for the way out while inside, and for the way back while outside
+        functions.append(Test(self, ("low", not self.below_low), -1 * (-1 if self.below_low else 1), kernel.LEVEL,
+                              0, control.vref_low_v))
+        functions.append(Test(self, ("high", not self.above_high), -1 if self.above_high else 1, kernel.LEVEL,
+                              0, control.vref_high_v))
 
         level = vin - control.rail_margin_v - (control.rail_hysteresis_v if self.rail_gate else 0.0)
-
-        def rail(time, state):
-            return state[1] - level
-        rail.terminal = True
-        rail.direction = -1 if self.rail_gate else 1
-        rail.kind = ("rail", ("gate", not self.rail_gate))
-        functions.append(rail)
+        functions.append(Test(self, ("rail", ("gate", not self.rail_gate)), -1 if self.rail_gate else 1,
+                              kernel.LEVEL, 1, level))
 
         if control.rail_current_a > 0:
             floor = control.rail_current_a * (2.0 if self.rail_current else 1.0)
-
-            def off(time, state):
-                return math.log(max(self.loop.m1_current(state[1], state[0]), 1e-15) / floor)
-            off.terminal = True
-            off.direction = 1 if self.rail_current else -1
-            off.kind = ("rail", ("current", not self.rail_current))
-            functions.append(off)
+            functions.append(Test(self, ("rail", ("current", not self.rail_current)), 1 if self.rail_current else -1,
+                                  kernel.CURRENT_FLOOR, floor))
 
         if self.clamp_armed:
             # for each clamp state, (multiple of the target fall speed, sense of the crossing, next state)
             moves = {1: [(2.0, 1, 0)], 0: [(1.0, -1, 1), (4.0, 1, -1)], -1: [(3.0, -1, 0)]}[self.clamp]
             for multiple, sense, following in moves:
-                def clamp(time, state, multiple=multiple, sense=sense):
-                    fall = -self.derivatives(time, state)[0]
-                    return sense * (fall - multiple * (state[0] - control.vref_v) / control.clamp_time_s)
-                clamp.terminal = True
-                clamp.direction = 1
-                clamp.kind = ("clamp", following)
-                functions.append(clamp)
+                functions.append(Test(self, ("clamp", following), 1, kernel.CLAMP_SPEED, sense, multiple))
 
         if self.small_watch is not None:
-            direction = self.small_watch[0]
-            small = self.small_function(*self.small_watch)
-            small.terminal = True
-            small.direction = 1
-            small.kind = ("small", ("small_on" if self.small_held else "small_off", direction))
-            functions.append(small)
+            direction, share = self.small_watch
+            functions.append(self.small_test(direction, share))
 
         if self.watch_slope is not None:
             sense, threshold, event = self.watch_slope
-
-            def slope(time, state):
-                return sense * (self.derivatives(time, state)[0] - threshold)
-            slope.terminal = True
-            slope.direction = 1
-            slope.kind = ("slope", event)
-            functions.append(slope)
+            functions.append(Test(self, ("slope", event), 1, kernel.SLOPE, sense, threshold))
         return functions
 
     def schedule(self, time, action):
@@ -595,19 +576,15 @@ class Simulation:
             share += eta * self.large_current(self.state[1], self.state[0], direction) / self.stage.load_capacitance_f
         self.small_watch = None
         watch = (direction, 0.0 if self.small_held else share)
-        if self.small_function(*watch)(time, self.state) > 0:
+        if self.small_test(*watch)(time, self.state) > 0:
             self.on_crossing(time, ("small", ("small_on" if self.small_held else "small_off", direction)))
         else:
             self.small_watch = watch
 
-    def small_function(self, direction, share):
-        control, held = self.control, self.small_held
-
-        def small(time, state):
-            speed = -direction * self.derivatives(time, state)[0] + share
-            target = -direction * (control.vref_v - state[0]) / control.small_time_s
-            return target - speed if held else speed - 2.0 * target
-        return small
+    def small_test(self, direction, share):
+        held = self.small_held
+        return Test(self, ("small", ("small_on" if held else "small_off", direction)), 1, kernel.SMALL_SPEED,
+                    1.0 if held else 0.0, direction, share)
 
     def watch_after_blanking(self, time, direction):
         if self.down_large if direction < 0 else self.up_large:
@@ -661,6 +638,8 @@ class Simulation:
         elif name in ("small_off", "small_on"):
             if self.low if value < 0 else self.high:
                 self.small_held = name == "small_off"
+                self.note(time, f"small {'down' if value < 0 else 'up'} branch "
+                                f"{'resting' if self.small_held else 'running'}")
                 self.watch_small(time, value)
         elif name == "watch":
             self.watch_after_blanking(time, value)
@@ -718,17 +697,17 @@ class Simulation:
                 if passed:
                     self.on_crossing(time, passed[0].kind)
                     continue
-                solution = solve_ivp(self.derivatives, (time, end), self.state, method="RK45", events=functions,
-                                     rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_TOLERANCE, max_step=MAX_STEP_S)
+                solution = self.integrate(time, end, functions)
                 if solution.status < 0:
-                    raise LoopError(f"integration failed at {time:g} s: {solution.message}")
+                    raise LoopError(f"integration failed at {time:g} s: the step fell below its least size")
                 self.pieces.append((solution.t, solution.y))
+                if solution.status == 1:
+                    acting = reached(functions, solution)
                 time = float(solution.t[-1])
                 self.state = [float(value) for value in solution.y[:, -1]]
                 if solution.status == 1:
-                    fired = [index for index, found in enumerate(solution.t_events) if len(found)]
-                    for index in fired:
-                        self.on_crossing(time, functions[index].kind)
+                    for function in acting:
+                        self.on_crossing(time, function.kind)
                     continue
             for pending in [item for item in self.pending if item[0] <= time + 1e-15]:
                 self.pending.remove(pending)
@@ -739,6 +718,14 @@ class Simulation:
                     self.on_scheduled(time, ("clock", None))
         return self.trace()
 
+    def integrate(self, start, end, functions):
+        tests = np.array([function.row for function in functions]) if functions else np.zeros((0, TEST_WIDTH))
+        times, states, status, fired = kernel.integrate(
+            float(start), float(end), np.array(self.state, dtype=float), tests, *self.arguments(),
+            RELATIVE_TOLERANCE, ABSOLUTE_TOLERANCE, MAX_STEP_S)
+        t_events = [[times[-1]] if index == fired else [] for index in range(len(functions))]
+        return Piece(times, np.ascontiguousarray(states.T), status, t_events)
+
     def trace(self):
         time = np.concatenate([piece[0] for piece in self.pieces])
         values = np.concatenate([piece[1] for piece in self.pieces], axis=1)
@@ -746,6 +733,31 @@ class Simulation:
         current = np.array([loop.m1_current(g, v) for v, g in zip(values[0], values[1])])
         return Trace(time, values[0], values[1], values[2], np.array([self.load(t) for t in time]), current,
                      self.events)
+
+
+def reached(functions, solution):
+    """Every test that reached zero in the last step of a piece that ended on an event, in the order of the list.
+
+    A test counts when it lay on its near side at the step before and lies within COINCIDENCE_S of zero, or past
+    it, at the stop, whichever test the integrator stopped on. All are taken before any acts, since acting changes
+    the slopes that some tests read.
+    """
+    fired = {index for index, found in enumerate(solution.t_events) if len(found)}
+    before_s, now_s = float(solution.t[-2]), float(solution.t[-1])
+    before, now = solution.y[:, -2], solution.y[:, -1]
+    found = []
+    for index, function in enumerate(functions):
+        if index in fired:
+            found.append(function)
+            continue
+        earlier = function.direction * function(before_s, before)
+        later = function.direction * function(now_s, now)
+        if earlier >= 0:
+            continue
+        rate = (later - earlier) / (now_s - before_s) if now_s > before_s else 0.0
+        if later >= -max(rate, 0.0) * COINCIDENCE_S:
+            found.append(function)
+    return found
 
 
 # measurements
@@ -790,6 +802,12 @@ def step_figures(trace, control, start_s, end_s, direction=-1, reversal_v=2e-3):
         recovery = 0.0
     return StepFigures(droop, float(vout[index]), float(time[index]), extreme_after, recovery, margin,
                        reversals(time, vout, reversal_v))
+
+
+def coarse_events(trace, start_s, end_s):
+    """Coarse events that start from start_s up to end_s, in either direction."""
+    return sum(1 for time, text in trace.events
+               if start_s <= time < end_s and text.startswith(("down event,", "up event,")))
 
 
 def reversals(time, vout, threshold_v):

@@ -5,16 +5,15 @@ import math
 import os
 import time
 from dataclasses import asdict, dataclass, field
-from multiprocessing import Pool
 from pathlib import Path
 
 from scipy.optimize import brentq, minimize_scalar
 
 from .. import coupling
-from ..characterise import CharacteriseError, cycle_current, measured
+from ..characterise import CharacteriseError, measured
 from ..devices import TableError, Tables
 from . import biases, loop
-from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM, STEP_START_S, mim_farad, point_name, step_edges
+from .study import CAPACITOR_CORNERS, MIM_UNIT_SIDE_UM, STEP_START_S, map_jobs, mim_farad, point_name, step_edges
 
 # the coarse law that the coarse-law study chose (Feasibility of dldo10m, section "Chosen law")
 CHOSEN_LAW = dict(law="slope_regulated", regulation_band_v_per_s=0.5e6, turn_off_delay_s=0.1e-9,
@@ -40,12 +39,15 @@ MOST_FINGERS = 400
 # the fine packet with which the coarse-law study ran the loop, used as the largest
 LARGEST_PACKET_C = 0.1e-12
 MOST_UNITS = 64
+# Each bound's comparator delays are scaled over this sweep with the other bound's held at the measured ones, and
+# each row takes the worst figure of the sweep (Sizing, section "Delay sweep").
+DELAY_SCALES = (0.8, 0.9, 1.0, 1.1, 1.25)
 
 
 # partial steps as fractions of the full load, as 1 to 2, 5 to 10 and 0.1 to 1 mA are of 10 mA
 PARTIAL_STEPS = (("tenth_to_fifth", 0.1, 0.2), ("half_to_full", 0.5, 1.0))
 
-ROWS = ("droop", "opposite_margin", "recovery", "coupling", "ripple", "gate_voltage", "quiescent",
+ROWS = ("droop", "opposite_margin", "recovery", "event_count", "coupling", "ripple", "gate_voltage", "quiescent",
         "leakage_onto_g")
 # rows that the solver cannot judge yet, with the reason
 NOT_EVALUATED = {
@@ -99,6 +101,32 @@ def valid_units(most=MOST_UNITS):
             if rows * columns <= most:
                 found.add(rows * columns)
     return sorted(found)
+
+
+def delay_settings():
+    """(VrefL scale, VrefH scale) of every run of the sweep, the measured delays first."""
+    others = [scale for scale in DELAY_SCALES if scale != 1.0]
+    return ((1.0, 1.0),) + tuple((scale, 1.0) for scale in others) + tuple((1.0, scale) for scale in others)
+
+
+def scaled(control, low, high):
+    """Control settings with each bound's comparator delays, both leaving and coming back, scaled."""
+    def pairs(name, factor):
+        return tuple((slope, delay * factor) for slope, delay in control[name])
+    return dict(control, comparator_delay_s=control["comparator_delay_s"] * low,
+                comparator_delays=pairs("comparator_delays", low), return_delays=pairs("return_delays", low),
+                high_comparator_delay_s=control["high_comparator_delay_s"] * high,
+                high_comparator_delays=pairs("high_comparator_delays", high),
+                high_return_delays=pairs("high_return_delays", high))
+
+
+def scales_text(scales):
+    low, high = scales
+    if low != 1.0:
+        return f"VrefL delays x{low:g}"
+    if high != 1.0:
+        return f"VrefH delays x{high:g}"
+    return "measured delays"
 
 
 def stage_for(point, fingers, units, length_um, load_capacitance_f):
@@ -191,10 +219,11 @@ _tables = None
 
 def _run(job):
     global _tables
-    folder, point, fingers, units, length_um, load_capacitance_f, control, steps = job
+    folder, point, fingers, units, length_um, load_capacitance_f, control, steps, scales = job
     if _tables is None:
         _tables = Tables(folder)
-    result = {"point": list(point)}
+    result = {"point": list(point), "scales": list(scales)}
+    control = scaled(control, *scales)
     try:
         model = loop.Loop(_tables, stage_for(point, fingers, units, length_um, load_capacitance_f),
                           loop.Control(**control))
@@ -283,12 +312,7 @@ class Solver:
                     high_return_delays=measured.high_return_delays)
 
     def map(self, jobs):
-        if self.workers == 1:
-            results = [_run(job) for job in jobs]
-        else:
-            with Pool(self.workers) as pool:
-                results = pool.map(_run, jobs, chunksize=1)
-        return results
+        return map_jobs(_run, jobs, self.workers)
 
     def units_for(self, fingers):
         spec = self.spec
@@ -304,9 +328,10 @@ class Solver:
         extra = dict(bleeder_width_um=bleeder_width(self.tables, self.points, fingers, units, self.length,
                                                            self.spec, CHOSEN_LAW),
                      bleeder_length_um=BLEEDER_LENGTH_UM, fine_packet_c=LARGEST_PACKET_C)
+        # the droop grows with the VrefL delay, so the search runs at the slowest of the sweep
         step = (("droop", self.spec.load_step.low_a, self.spec.load_step.high_a),)
         jobs = [(str(self.folder), point, fingers, units, self.length, self.spec.output.load_capacitance_f,
-                 self.control(point, **extra), step) for point in self.points]
+                 self.control(point, **extra), step, (max(DELAY_SCALES), 1.0)) for point in self.points]
         results = self.map(jobs)
         self.evaluations += 1
         failed = [result for result in results if "error" in result]
@@ -372,12 +397,9 @@ class Solver:
 
         # the whole evaluation at the chosen sizes
         extra = {"bleeder_width_um": bleeder, "bleeder_length_um": BLEEDER_LENGTH_UM, "fine_packet_c": packet}
-        high = spec.load_step.high_a
-        runs = [("full", spec.load_step.low_a, high)] + [(name, low * high, top * high)
-                                                        for name, low, top in PARTIAL_STEPS]
-        runs.append(("low_to_tenth", spec.load_step.low_a, 0.1 * high))
         jobs = [(str(self.folder), point, fingers, units, self.length, spec.output.load_capacitance_f,
-                 self.control(point, **extra), tuple(runs)) for point in self.points]
+                 self.control(point, **extra), (run,), scales)
+                for point in self.points for scales in delay_settings() for run in steps_of(spec)]
         results = self.map(jobs)
         self.evaluations += 1
         rows, prediction = self.rows(results, fingers, units, packet, largest_step)
@@ -416,10 +438,33 @@ class Solver:
                                         spec.output.vout_v), point) for point in self.headroom_points)
         rows.append(Row("gate_voltage", gate, GATE_HEADROOM_V, "min", f"{point_name(point)}, {spec.load.max_a * 1e3:g} mA"))
         rows.append(Row("quiescent", self.biases.quiescent_a, spec.quiescent.max_a, "max",
-                        "ff_hot VIN 1.8 V, over an interleave period"))
+                        f"{point_name(self.biases.quiescent_point)}, over an interleave period"))
         rows.append(Row("leakage_onto_g", math.nan, 0.3 * packet * CHOSEN_LAW["clock_hz"], "max", "ff_hot", False,
                         NOT_EVALUATED["leakage_onto_g"]))
         return rows, prediction
+
+
+def steps_of(spec):
+    """The full step and the partial steps that the rows judge, as (name, low load, high load)."""
+    high = spec.load_step.high_a
+    return [("full", spec.load_step.low_a, high)] + [(name, low * high, top * high) for name, low, top in
+                                                    PARTIAL_STEPS] + [("low_to_tenth", spec.load_step.low_a, 0.1 * high)]
+
+
+def judge(spec, sizes, tables_folder, comparator_table, workers=1):
+    """The loop model's rows and prediction sheet of sizes that kealdosizer size wrote, at another specification's
+    corner points and with its load steps, over the delay sweep."""
+    points = [(point.process, point.temperature_c, point.vin_v) for point in spec.corner_points]
+    biases_of = {f"{bound}_bias_a": sizes["comparators"][bound]["bias_a"] for bound in ("low", "high")}
+    jobs = []
+    for point in points:
+        control = asdict(loop.measured_control(*point, table=comparator_table, **biases_of, **sizes["control"]))
+        jobs += [(str(tables_folder), point, sizes["m1_fingers"], sizes["mim_units"],
+                  sizes["power_stage"]["m1_length_um"], spec.output.load_capacitance_f, control, (run,), scales)
+                 for scales in delay_settings() for run in steps_of(spec)]
+    results = map_jobs(_run, jobs, workers)
+    chosen = biases.Biases(biases_of["low_bias_a"], biases_of["high_bias_a"], 0.0, 0.0, 0.0, (), 0.0, (), True)
+    return model_rows(results, spec, lambda point: comparator_figures(comparator_table, chosen, point))
 
 
 def unjudged(accept):
@@ -428,39 +473,74 @@ def unjudged(accept):
 
 
 def model_rows(results, spec, comparators):
-    """The droop, opposite-bound margin and recovery rows, each at its worst point, and the prediction sheet."""
+    """The droop, opposite-bound margin, recovery and event-count rows, each the worst of the delay sweep at its
+    worst point, and the prediction sheet.
+
+    results holds one entry for each point, delay setting and step. The sheet gives each point's figures at the
+    measured delays beside the worst of the sweep.
+    """
     if not results:
         raise SolverError("no model results to judge")
+    garbled = [result for result in results if not ({"point", "scales"} <= set(result) and
+                                                    ("error" in result or "figures" in result))]
+    if garbled:
+        raise SolverError(f"a model result lacks its point, delay scales or figures: {garbled[0]}")
     failed = [result for result in results if "error" in result]
     if failed:
-        where = point_name(failed[0]["point"])
+        where = f"{point_name(failed[0]['point'])}, {scales_text(failed[0]['scales'])}"
         note = f"a model run failed: {failed[0]['error']}"
         return [Row(name, math.nan, limit, kind, where, False, note) for name, limit, kind in (
             ("droop", spec.load_step.droop_max_v, "max"), ("opposite_margin", 0.0, "min"),
-            ("recovery", spec.load_step.recovery_max_s, "max"))], []
-    prediction, droops, margins, recoveries = [], [], [], []
+            ("recovery", spec.load_step.recovery_max_s, "max"), ("event_count", 0, "max"))], []
+
+    points = {}
     for result in results:
-        name = point_name(result["point"])
-        figures = result["figures"]
-        full = figures["full"]
-        edges = [(step, edge, figures[step][edge]) for step in figures for edge in ("rise", "fall")]
-        least_margin = min(edges, key=lambda entry: entry[2]["opposite_margin_v"])
-        longest = max(edges, key=lambda entry: entry[2]["recovery_s"])
-        droops.append((full["rise"]["droop_v"], name))
-        margins.append((least_margin[2]["opposite_margin_v"], f"{name}, {least_margin[0]} {least_margin[1]}"))
-        recoveries.append((longest[2]["recovery_s"], f"{name}, {longest[0]} {longest[1]}"))
+        edges = points.setdefault(tuple(result["point"]), {})
+        for step, figures in result["figures"].items():
+            for edge in ("rise", "fall"):
+                edges.setdefault((step, edge), []).append((tuple(result["scales"]), figures[edge]))
+    missing = [point_name(point) for point, edges in points.items()
+               if not any(scales == (1.0, 1.0) for runs in edges.values() for scales, _ in runs)]
+    if missing or any(("full", "rise") not in edges for edges in points.values()):
+        raise SolverError(f"no run of the full step at the measured delays at {', '.join(missing) or 'some point'}")
+
+    prediction, droops, margins, recoveries, changes = [], [], [], [], []
+    for point, edges in points.items():
+        name = point_name(point)
+        every = [(step, edge, scales, figures) for (step, edge), runs in edges.items() for scales, figures in runs]
+        nominal = [entry for entry in every if entry[2] == (1.0, 1.0)]
+        full = {edge: figures for step, edge, scales, figures in nominal if step == "full"}
+        droop = max((entry for entry in every if entry[:2] == ("full", "rise")), key=lambda entry: entry[3]["droop_v"])
+        margin = min(every, key=lambda entry: entry[3]["opposite_margin_v"])
+        longest = max(every, key=lambda entry: entry[3]["recovery_s"])
+        droops.append((droop[3]["droop_v"], f"{name}, {scales_text(droop[2])}"))
+        margins.append((margin[3]["opposite_margin_v"], f"{name}, {margin[0]} {margin[1]}, {scales_text(margin[2])}"))
+        recoveries.append((longest[3]["recovery_s"], f"{name}, {longest[0]} {longest[1]}, {scales_text(longest[2])}"))
+        changed = []
+        for (step, edge), runs in edges.items():
+            counts = sorted({figures["coarse_events"] for _, figures in runs})
+            if len(counts) > 1:
+                changed.append(f"{name}, {step} {edge}, {counts[0]} to {counts[-1]} coarse events")
+        changes += changed
+        nominal_margin = min(figures["opposite_margin_v"] for _, _, _, figures in nominal)
+        nominal_recovery = max(figures["recovery_s"] for _, _, _, figures in nominal)
         here = [row for row, missed in (
-            ("droop", full["rise"]["droop_v"] > spec.load_step.droop_max_v),
-            ("opposite_margin", least_margin[2]["opposite_margin_v"] < 0),
-            ("recovery", longest[2]["recovery_s"] > spec.load_step.recovery_max_s)) if missed]
+            ("droop", droop[3]["droop_v"] > spec.load_step.droop_max_v),
+            ("opposite_margin", margin[3]["opposite_margin_v"] < 0),
+            ("recovery", longest[3]["recovery_s"] > spec.load_step.recovery_max_s),
+            ("event_count", bool(changed))) if missed]
         prediction.append({
             "point": name,
             "droop_mv": round(full["rise"]["droop_v"] * 1e3, 2),
             "recovery_ns": _rounded(max(full["rise"]["recovery_s"], full["fall"]["recovery_s"]) * 1e9, 1),
             "rise_after_fall_mv": round(full["fall"]["droop_v"] * 1e3, 2),
-            "least_opposite_margin_mv": round(least_margin[2]["opposite_margin_v"] * 1e3, 2),
-            "longest_recovery_ns": _rounded(longest[2]["recovery_s"] * 1e9, 1),
-            **comparators(result["point"]),
+            "least_opposite_margin_mv": round(nominal_margin * 1e3, 2),
+            "longest_recovery_ns": _rounded(nominal_recovery * 1e9, 1),
+            "sweep_droop_mv": round(droop[3]["droop_v"] * 1e3, 2),
+            "sweep_least_opposite_margin_mv": round(margin[3]["opposite_margin_v"] * 1e3, 2),
+            "sweep_longest_recovery_ns": _rounded(longest[3]["recovery_s"] * 1e9, 1),
+            "edges_changing_event_count": len(changed),
+            **comparators(list(point)),
             "unmet_rows": " ".join(here),
         })
     droop = max(droops, key=lambda entry: entry[0])
@@ -468,7 +548,8 @@ def model_rows(results, spec, comparators):
     recovery = max(recoveries, key=lambda entry: entry[0])
     return [Row("droop", droop[0], spec.load_step.droop_max_v, "max", droop[1]),
             Row("opposite_margin", margin[0], 0.0, "min", margin[1]),
-            Row("recovery", recovery[0], spec.load_step.recovery_max_s, "max", recovery[1])], prediction
+            Row("recovery", recovery[0], spec.load_step.recovery_max_s, "max", recovery[1]),
+            Row("event_count", len(changes), 0, "max", changes[0] if changes else "every edge")], prediction
 
 
 def _rounded(value, digits):
@@ -476,16 +557,11 @@ def _rounded(value, digits):
 
 
 def comparator_figures(table, chosen, point):
-    """Each bound's delay at 20 mV/ns and current at a point, and the quiescent current there.
-
-    The pairs' current is their resting current at the point plus what an interleave period adds to it at ff_hot,
-    VIN 1.8 V, where the hand-overs and auto-zero are measured.
-    """
+    """Each bound's delay at 20 mV/ns and current at a point, and the quiescent current there (biases.pair_current)."""
     figures, total = {}, biases.UNDRAWN_QUIESCENT_A
     for bound, bias in (("low", chosen.low_a), ("high", chosen.high_a)):
         here = measured(*point, biases.DECISION_SLOPE_V_PER_S, table, bound, bias)
-        hot = measured("ff", 125, 1.8, biases.DECISION_SLOPE_V_PER_S, table, bound, bias)
-        current = here.resting_current_a + cycle_current(table, bound, bias) - hot.resting_current_a
+        current = biases.pair_current(table, bound, bias, point)
         figures[f"{bound}_delay_ns"] = round(here.delay_s * 1e9, 3)
         figures[f"{bound}_current_ua"] = round(current * 1e6, 3)
         total += current
@@ -506,16 +582,73 @@ def write(result, folder):
     writer.writeheader()
     writer.writerows(result.prediction)
     (folder / "prediction.csv").write_text(out.getvalue())
+    (folder / RESULTS).write_text(results_page(result, folder.name))
+
+
+RESULTS = "sizing_results.md"
+UNITS = {"droop": (1e3, "mV"), "opposite_margin": (1e3, "mV"), "recovery": (1e9, "ns"), "quiescent": (1e6, "uA"),
+         "ripple": (1e3, "mV"), "gate_voltage": (1.0, "V"), "coupling": (1.0, ""), "event_count": (1, "edges"),
+         "leakage_onto_g": (1e6, "uA")}
+
+
+def figures(row):
+    """A row's value and limit as text, in the row's unit."""
+    scale, unit = UNITS.get(row.name, (1.0, ""))
+    suffix = f" {unit}" if unit else ""
+    if not row.evaluated:
+        value = "not evaluated"
+    elif math.isinf(row.value):
+        value = "never"
+    else:
+        value = f"{row.value * scale:.4g}{suffix}"
+    return value, f"{'at most' if row.kind == 'max' else 'at least'} {row.limit * scale:.4g}{suffix}"
 
 
 def row_line(row):
     if not row.evaluated:
         return f"{row.name}: not evaluated, {row.note}; unmet"
-    scale, unit = {"droop": (1e3, "mV"), "opposite_margin": (1e3, "mV"), "recovery": (1e9, "ns"),
-                   "quiescent": (1e6, "uA"), "ripple": (1e3, "mV"), "gate_voltage": (1.0, "V"),
-                   "coupling": (1.0, "")}.get(row.name, (1.0, ""))
-    value = "never" if math.isinf(row.value) else f"{row.value * scale:.4g}{' ' + unit if unit else ''}"
-    limit = f"{row.limit * scale:.4g}{' ' + unit if unit else ''}"
-    sense = "at most" if row.kind == "max" else "at least"
-    margin = f", margin {row.margin:+.1%}" if row.limit else ""
-    return f"{row.name}: {value} at {row.point} ({sense} {limit}{margin}); {'met' if row.met else 'unmet'}"
+    value, limit = figures(row)
+    margin = f", margin {row.margin:+.1%}" if row.limit and math.isfinite(row.margin) else ""
+    return f"{row.name}: {value} at {row.point} ({limit}{margin}); {'met' if row.met else 'unmet'}"
+
+
+def results_page(result, design):
+    """The sizes, rows and prediction sheet of one sizing as a page, with nothing that depends on the machine."""
+    sizes, spec = result.sizes, result.sizes.get("spec", {})
+    own = spec.get("path") in (None, f"specs/{design}.yaml")
+    command = f"kealdosizer size {design}" + ("" if own else f" --spec {spec['path']}")
+    if result.unmet:
+        command += " --accept-unmet " + " ".join(result.unmet)
+    comparators = sizes["comparators"]
+    lines = [f"<!-- Generated by `{command}` (kealdosizer.sizing.solver); `make results` copies it here; "
+             "do not edit. -->", "",
+             f"# Sizing results of {design}", "",
+             f"These are the figures of `{command}`, {result.evaluations} loop-model evaluations on the committed "
+             "tables. Any count of jobs gives the same figures.", "",
+             "## Sizes", "",
+             "| Size | Value |", "|---|---|",
+             f"| M1 | {sizes['m1_fingers']} fingers of {sizes['m1_finger_um']:g} um, "
+             f"{sizes['power_stage']['m1_width_um']:,.0f} um at L {sizes['power_stage']['m1_length_um']:g} um |",
+             f"| C_C | {sizes['mim_units']} units, {sizes['power_stage']['cc_farad'] * 1e12:.2f} pF nominal |",
+             f"| large branch | {sizes['control']['large_current_a'] * 1e3:g} mA |",
+             f"| fine packet | {sizes['control']['fine_packet_c'] * 1e12:.3g} pC |",
+             f"| bleeder | {sizes['control']['bleeder_width_um']:g} um at L {sizes['control']['bleeder_length_um']:g} "
+             "um |",
+             f"| VrefL bias | {comparators['low']['bias_a'] * 1e9:.4g} nA, worst falling decision "
+             f"{comparators['low']['worst_falling_delay_s'] * 1e9:.3f} ns at {comparators['low']['worst_point']}, "
+             f"{comparators['low']['cycle_current_a'] * 1e6:.2f} uA over a period |",
+             f"| VrefH bias | {comparators['high']['bias_a'] * 1e9:.4g} nA, "
+             f"{comparators['high']['cycle_current_a'] * 1e6:.2f} uA over a period |", "",
+             "## Rows", "",
+             "| Row | Value | Limit | Point | Met |", "|---|---|---|---|---|"]
+    for row in result.rows:
+        value, limit = figures(row)
+        lines.append(f"| `{row.name}` | {value} | {limit} | {row.point} | {'yes' if row.met else 'no'} |")
+    lines += ["", "## Points", "", "The prediction sheet, `build/" + design + "/prediction.csv`, "
+              "with its columns as Sizing, section \"Files\" gives them.", ""]
+    names = list(result.prediction[0])
+    lines += ["| " + " | ".join(f"`{name}`" for name in names) + " |", "|" + "---|" * len(names)]
+    for entry in result.prediction:
+        lines.append("| " + " | ".join("never" if isinstance(entry[name], float) and math.isinf(entry[name])
+                                         else str(entry[name]) for name in names) + " |")
+    return "\n".join(lines) + "\n"

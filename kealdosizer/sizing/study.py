@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from ..devices import Tables
-from . import biases, loop
+from . import biases, kernel, loop
 
 # load steps of the study, each up at STEP_START_S and back one window later
 STEPS = (
@@ -107,6 +107,7 @@ def edge_figures(trace, control, start, direction):
         "opposite_margin_v": figures.opposite_margin_v,
         "recovery_s": figures.recovery_s,
         "reversals": figures.reversals,
+        "coarse_events": loop.coarse_events(trace, start, start + WINDOW_S),
     }
 
 
@@ -142,16 +143,22 @@ def jobs_for(cases, points, folder, table):
     return [(case, tuple(point), step, str(folder), table) for case in cases for point in points for step in STEPS]
 
 
+def map_jobs(function, jobs, workers):
+    """function over the jobs in order, in one process or one job a worker at a time, with the loop model's kernel
+    compiled before the workers fork so that each inherits it."""
+    if workers == 1:
+        return [function(job) for job in jobs]
+    kernel.prepare()
+    with Pool(workers) as pool:
+        return pool.map(function, jobs, chunksize=1)
+
+
 def run(cases, points, folder, table=None, workers=None):
     """Every case at every point on every step, one model run per process at a time."""
     jobs = jobs_for(cases, points, folder, table)
     workers = workers or os.cpu_count() or 1
     started = time.monotonic()
-    if workers == 1:
-        results = [run_one(job) for job in jobs]
-    else:
-        with Pool(workers) as pool:
-            results = pool.map(run_one, jobs, chunksize=1)
+    results = map_jobs(run_one, jobs, workers)
     return {"results": results, "wall_s": time.monotonic() - started, "workers": workers,
             "cpu_s": sum(result["cpu_s"] for result in results)}
 
@@ -159,8 +166,10 @@ def run(cases, points, folder, table=None, workers=None):
 # summaries
 
 def point_name(point):
+    """tt_hot and ss_cold for the specification's 125 C and -40 C, and the temperature itself at any other."""
     process, temperature, vin = point
-    return f"{process}_{'hot' if temperature > 27 else 'cold'} VIN {vin:g} V"
+    named = {125: "hot", -40: "cold"}.get(temperature)
+    return f"{process}_{named or f'{temperature:g}C'} VIN {vin:g} V"
 
 
 def failed(result):
@@ -398,11 +407,7 @@ def study(root, workers=None, only=None):
                     replace(chosen, name=f"{chosen.name}_steady_fault_subvt_tied_off",
                             control=dict(chosen.control, subvt=False))]
     jobs = [(case, point, str(folder), table) for case in steady_cases for point in points]
-    if workers == 1:
-        steady = [_steady_one(job) for job in jobs]
-    else:
-        with Pool(workers or os.cpu_count() or 1) as pool:
-            steady = pool.map(_steady_one, jobs, chunksize=1)
+    steady = map_jobs(_steady_one, jobs, workers or os.cpu_count() or 1)
 
     limits = {"droop_max_v": design.load_step.droop_max_v, "recovery_max_s": design.load_step.recovery_max_s}
     return {

@@ -47,12 +47,12 @@ The top-level layout carries labels on G, B, VrefH, Vref, VrefL and `armed`, and
 
 | Cell | Function | Status |
 |---|---|---|
-| power stage | M1 in 10 um fingers, and C_C as a common MIM array with dummy units inside a VSS tap ring | Drawn, with its layout generated through laygo2 and passed by signoff's DRC, LVS and coupling bench. The solver gives M1 118 fingers (1,180 um at L 0.35 um) and C_C 20 units of 25 um (25.30 pF nominal), as Sizing and Power stage of dldo10m describe. |
-| CT comparators | one per bound, `ct_comparator_low` and `ct_comparator_high`, each a pair of auto-zeroed comparators (A and B) that take turns, with a push-pull first stage on two sampling capacitors, stacked reset switches of plain devices, a power gate and a bias reference matched to the stage. The VrefL pair is sized for delay and the VrefH pair for current. | Netlists, sizing and cell benches built for both bounds, no layout. The solver chooses each bound's bias from the measured tables (CT comparator, section "Characterisation"). |
-| coarse pump | large and small branches onto G in both directions, with stacked or long-L off devices and never lvt | Sized, not drawn. The solver sets its currents for law (g). |
-| slope detector | judges from the VOUT slope, less the running branch's own share, whether M1 carries the load, and switches the large branch | Not built. Its lag and band come from the coarse-law study. |
-| fine pump | up and down packets onto G, and onto the bleeder gate B while `rail` is set | Sized, not drawn. The solver sets the packet at 0.1 pC. |
-| bleeder | NMOS from VOUT to VSS whose gate B sits on a hold capacitor, with a clamp branch for overshoot | Sized, not drawn. The solver gives 6 um at L 0.5 um. |
+| power stage | M1 in 10 um fingers, and C_C as a common MIM array with dummy units inside a VSS tap ring | Drawn at the sizes of `make`, M1 of 118 fingers (1,180 um at L 0.35 um) and C_C of 20 units of 25 um (25.30 pF nominal), as Sizing results of dldo10m (section "Sizes") and Power stage of dldo10m give them. Its layout is generated through laygo2 and passed by signoff's DRC, LVS and coupling bench. |
+| CT comparators | one per bound, `ct_comparator_low` and `ct_comparator_high`, each a pair of auto-zeroed comparators (A and B) that take turns, with a push-pull first stage on two sampling capacitors, stacked reset switches of plain devices, a power gate and a bias reference matched to the stage. The VrefL pair is sized for delay and the VrefH pair for current. | Netlists, sizing and cell benches built for both bounds, no layout. The solver chooses each bound's bias from the measured tables (CT comparator, section "Sizing"). |
+| coarse pump | large and small branches onto G in both directions, with stacked or long-L off devices and never lvt | Sized for law (g), not drawn. Law (g) is withdrawn, and the branches follow the law that the new coarse-law study chooses (section "Coarse law"). |
+| slope detector | judges from the VOUT slope, less the running branch's own share, whether M1 carries the load, and switches the large branch | Not built. It is built only if the law that the new coarse-law study chooses senses the slope. |
+| fine pump | up and down packets onto G, and onto the bleeder gate B while `rail` is set | Sized, not drawn. |
+| bleeder | NMOS from VOUT to VSS whose gate B sits on a hold capacitor, with a clamp branch for overshoot | Sized, not drawn. |
 | clocked comparator | StrongARM latch with a common-centroid NMOS input pair, comparing VOUT with Vref at each clock | Not built. |
 | sub-threshold detector | senses the load current as the M1 replica less the bleeder replica, latches `subvt` at the start of each event, and sets `rail` with G near VIN or the M1 replica below 10 uA | Not built. |
 | reference ladder | `sky130_fd_pr__res_xhigh_po` ladder from VREF giving VrefH, Vref and VrefL | Not built. |
@@ -60,7 +60,7 @@ The top-level layout carries labels on G, B, VrefH, Vref, VrefL and `armed`, and
 | control | `sky130_fd_sc_hd` cells at transistor level, written as a structural netlist, for the interleave phases, event sequencing, fine packets, bleeder steering, enable and start-up | Not built. |
 | dldo10m | the top cell, with VIN and VOUT on wide upper metal | Not built. |
 
-The sizes are those of one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 7` (Sizing, section "dldo10m"). Every cell that is not built is a row of `signoff/pending`.
+The sizes of every sized cell are those of `make`, which runs `kealdosizer size dldo10m --accept-unmet opposite_margin recovery event_count leakage_onto_g`, and Sizing results of dldo10m (section "Sizes") gives them. Every cell that is not built is a row of `signoff/pending`.
 
 ## Operation
 
@@ -68,7 +68,7 @@ The sizes are those of one run of `kealdosizer size dldo10m --accept-unmet droop
 
 While VOUT lies between VrefL (0.975 V) and VrefH (1.025 V), neither CT comparator fires and the coarse pump rests. On every CLK edge the clocked comparator decides whether VOUT is above or below Vref (1.0 V), and the fine pump puts one packet of charge q onto G or takes one off. A packet shifts VOUT by roughly q/C_C through the coupling, which makes the ripple roughly 2q/C_C, so the ripple row sets the packet size. The fine loop also has to cancel the leakage of the coarse pump's off devices onto G, and that leakage is kept under 30% of the largest packet charge times f_CLK. The clock of the first cut runs at 10 MHz.
 
-A CT comparator keeps its threshold as charge on C1, which leakage slowly corrupts, so each one is auto-zeroed again at a fixed period. The control splits CLK into phases. In each, one half of a pair watches VOUT while the other half is powered down and then auto-zeroed, and at every hand-over both halves watch for at least one comparator delay. A PMOS reset switch would leak enough at ff_hot to shift the stored threshold within the refresh period, so the reset switches are NMOS or stacked (design review R12).
+A CT comparator keeps its threshold as charge on its sampling capacitors, which leakage slowly corrupts, so each one is auto-zeroed again at a fixed period. The control splits CLK into phases. In each, one half of a pair watches VOUT while the other half is powered down and then auto-zeroed, and at every hand-over both halves watch for at least one comparator delay. A PMOS reset switch would leak enough at ff_hot to shift the stored threshold within the refresh period, so the reset switches are NMOS or stacked (design review R12).
 
 ### Load steps
 
@@ -92,7 +92,7 @@ With EN low, G sits at VIN, B is parked and the four CT comparators are held in 
 
 Three facts bound every coarse law.
 
-1. G has a long way to go. From the 0.1 mA point to the 10 mA point it travels 0.6 V to 0.8 V at 125 C (design review R2). The longest travel is at ss_hot and VIN 1.2 V, where M1 is in triode at 10 mA with G near 0.18 V (Feasibility of dldo10m, section "M1 width and the gate voltage at 10 mA"). The coupling moves G by no more than eta times the droop, where eta is the coupling efficiency, and the pump has to cover the remainder while the edge lasts.
+1. G has a long way to go. From the 0.1 mA point to the 10 mA point it travels 0.6 V to 0.8 V at 125 C (design review R2). The longest travel is at ss_hot and VIN 1.2 V, where the first-cut M1 of 640 um is in triode at 10 mA with G near 0.18 V (Feasibility of dldo10m, section "M1 width and the gate voltage at 10 mA"). The coupling moves G by no more than eta times the droop, where eta is the coupling efficiency, and the pump has to cover the remainder while the edge lasts.
 2. Moving G costs VOUT. Part of any charge pulled off G comes through C_C from VOUT, and before M1 can respond VOUT drops by about C_C/(C_L + C_C) of the step on G, one sixth with C_C at 20 pF. A branch of current I takes eta I from VOUT for as long as it runs.
 3. What the branch moves after M1 has reached the load current comes back as overshoot once the branch stops. By the time VOUT bottoms out, a running branch has pushed M1 to eta I above the load. A 3 mA branch stopped exactly at the valley of a 1 to 2 mA step at tt_hot and VIN 1.8 V therefore still takes VOUT up to 1.090 V (design review S1, from `turn_off_tt_hot.sp` of the Large-branch turn-off study).
 
@@ -108,7 +108,9 @@ The laws are lettered as the loop model names them.
 | (f) | alpha times the M1 replica current, at most the large current, stopped at the turning point |
 | (g) | fixed current, switched off while the VOUT slope less the branch's own share eta I_L / C_L says that M1 carries the load, and on again while it does not |
 
-The architecture first listed laws (a) to (e) and left the choice to a coarse-law study on the loop model. The study ran every law on full and partial steps at all 12 points with the measured CT comparator, added laws (f) and (g), and chose law (g) (Feasibility of dldo10m, one run of `make study`). Laws (a), (c) and (d) fail on partial steps, law (b) crosses VrefH after partial steps at most points (case S1), and law (e) starts too late from a realistic idle current (design review N1). Law (g) with a 10 mA branch gave the least worst droop, 259.2 mV at ss_hot and VIN 1.2 V against 277 mV to 542 mV for the other laws, and kept the opposite-bound margin on 92 of the 96 edges. The four misses are falls, from 10 to 5 mA and from 1 to 0.1 mA, that undershoot VrefL by 17.5 mV to 22.1 mV, held as the pending row `plan:case:coarse_law_falls`.
+The architecture first listed laws (a) to (e) and left the choice to a coarse-law study on the loop model. The study ran every law on full and partial steps at all 12 points, added laws (f) and (g), and chose law (g) (Feasibility of dldo10m). Laws (a), (c) and (d) fail on most edges, law (b) crosses the far bound after partial steps (case S1), and law (e) starts too late from a realistic idle current (design review N1). With the second CT comparator at the solver's biases, law (g) with a 10 mA branch gives the least worst droop of the laws on the first-cut power stage, but it crosses the far bound on 12 of its 96 edges (Feasibility of dldo10m, section "Chosen law", and pending row `plan:case:coarse_law_falls`).
+
+The fourth design review withdrew law (g) (design review F2). The law needs a slope detector with a lag of about 0.1 ns and a band of about 0.5 mV/ns, the product of lag and band is bounded by the detector's offset, and a trial sensor reached neither. A new study chooses the coarse law on the loop model with actuators that cells have shown (pending row `plan:case:coarse_law_choice`). Every edge of the new law is held to one excursion budget, in which the re-entry excess, the late charge of a stopped branch, the far comparator's trip error and its drift together stay below the 50 mV to the far bound with margin (design review U3, pending row `plan:size:excursion_budget`). Until the new study chooses, the solver and the coarse-law study still apply law (g) with the parameters below, which are those of Feasibility of dldo10m, section "Chosen law".
 
 | Parameter of law (g) | Value |
 |---|---|
@@ -120,13 +122,23 @@ The architecture first listed laws (a) to (e) and left the choice to a coarse-la
 | `rail` | G within 30 mV of VIN, or the M1 replica below 10 uA |
 | clamp | 20 uA into the 2 pF hold capacitor, steering VOUT back to Vref with a 100 ns time constant |
 
-These are the parameters of Feasibility of dldo10m, section "Chosen law", and the solver takes them as they stand. Law (g) asks three things of the cells.
+Law (g) asks three things of the cells.
 
 1. The VrefL comparator must be fast, since its delay sets the droop (section "Comparator delay").
-2. The slope detector needs a short lag. Whenever the branch starts, the lag times the branch current lands on G, 1 pC for 10 mA and 0.1 ns. The study failed 29 of the 96 edges at a lag of 0.25 ns and 52 at 0.5 ns, most of them at light load. In each event the branch does not start until the detector output is valid, so the detector's power-up time is part of the VrefL decision time. The detector remains powered for the rest of the event and a hold time beyond it. Should its power-up prove too slow, it rests at a small current within the quiescent budget and is boosted when an event begins.
-3. The detector's reference has to track the branch. The branch's share eta I_L / C_L, which the detector takes out of the slope, moves with the branch current, eta and C_L from corner to corner, and a 2 mV/ns band failed 6 edges where 0.5 mV/ns failed 4.
+2. The slope detector needs a short lag. Whenever the branch starts, the lag times the branch current lands on G, 1 pC for 10 mA and 0.1 ns, and law (g) fails many more edges at a lag of 0.25 ns or 0.5 ns than at 0.1 ns (Feasibility of dldo10m, section "Detector lag, band and up current"). The branch does not start until the detector output is valid, so the detector's power-up time adds to the VrefL decision time.
+3. The detector's reference has to track the branch within the band. The branch's share eta I_L / C_L, which the detector takes out of the slope, moves with the branch current, eta and C_L from corner to corner.
 
 Law (g) leaves no active path on G between events, so the coupling bench stays a passive measurement (design review N5).
+
+## Sizing
+
+kealdosizer sizes the block from the specification, the device tables, the CT comparator's measured table and the loop model (Sizing). The solver chooses both comparator biases from the measured tables first, then the M1 fingers, the C_C units, the fine packet and the bleeder, with law (g) at the parameters of section "Coarse law". It judges droop, the opposite-bound margin and recovery on the loop model at all 12 points, on the full load step and on three partial steps, each up and back.
+
+The comparator delays of the extracted block will differ from those of the cell benches, and a model figure near a bound can jump when a small change of delay adds or removes a coarse event (design review U5). The solver therefore runs every edge with each bound's delays at 0.8, 0.9, 1.1 and 1.25 times the measured ones, one bound at a time, beside the measured delays. The droop, opposite-bound margin and recovery rows take the worst figure of that sweep. The `event_count` row counts the edges whose number of coarse events changes within the sweep, and it is met only where no edge changes (Sizing, section "Delay sweep").
+
+The loop model integrates in a kernel compiled by numba, which runs in one thread and calls no BLAS routine. When the integrator stops on one event test, every other test that reaches zero within 1 ps of that instant acts with it, whatever the sign of its residual, so that no figure depends on the sign of a residual (Loop model, section "Integration", and design review F1).
+
+`make` sizes dldo10m with the opposite-bound margin, recovery, the event count and `leakage_onto_g` accepted as unmet, and each of them is a row of `signoff/pending` with its figure. Sizing results of dldo10m gives the sizes, every row with its value, limit, point and verdict, and the prediction sheet (sections "Sizes", "Rows" and "Points").
 
 ## Budgets
 
@@ -147,7 +159,7 @@ The specification allows 30 uA at 1 mA load, and the budget below splits that fi
 | margin | 1 uA |
 | total | 30 uA |
 
-The first form of the CT comparator was characterised against a comparator share of 8 uA, at which it rested at 4 uA a cell at ff_hot and VIN 1.8 V. Its delay proved too long, so the share went up to 12 uA and the logic, ladder and detector lines came down to make room. The solver's quiescent row holds both pairs, averaged over an interleave period at ff_hot and VIN 1.8 V, with the 18 uA of the other lines (Sizing, section "Rows"). Any sensing that the coarse law adds and the clamp branch may draw current only during events, or they take a line of the table. A longer interleave period cuts the cost of hand-overs, and the clock frequency sets most of the logic line as well as the ripple.
+The first form of the CT comparator was characterised against a comparator share of 8 uA, at which it rested at 4 uA a cell at ff_hot and VIN 1.8 V. Its delay proved too long, so the share went up to 12 uA and the logic, ladder and detector lines came down to make room. The solver's quiescent row holds both pairs, averaged over an interleave period at ff_hot and VIN 1.8 V, with the 18 uA of the other lines (Sizing, section "Rows"), and the sizes of `make` meet it (Sizing results of dldo10m, section "Rows"). Any sensing that the coarse law adds and the clamp branch may draw current only during events, or they take a line of the table. A longer interleave period cuts the cost of hand-overs, and the clock frequency sets most of the logic line as well as the ripple.
 
 Over the corners from ss_cold to ff_hot the bias current may vary by no more than about 1.3 to 1. Taken as VREF over an xhigh_po resistor it would vary by 2 to 1 (design review R11), and the design would have to give up either the comparator delay at ss_cold or the quiescent row at ff_hot.
 
@@ -155,20 +167,9 @@ Over the corners from ss_cold to ff_hot the bias current may vary by no more tha
 
 The droop row depends on the VrefL comparator alone. The VrefH comparator acts on the rise after a falling load edge, and that rise is limited only indirectly, by recovery and the opposite-bound margin. The two bounds are therefore sized separately, VrefL for speed and VrefH for current, and the solver sets each bias from the measured tables of delay against current.
 
-The architecture assumed a 2 ns CT comparator before the coarse-law study. The study ran law (g) with one fixed delay on the first-cut power stage (M1 of 640 um, C_C of 16 units), and the worst point was ss_hot at VIN 1.2 V in every case.
+In the coarse-law study law (g) on the first-cut power stage meets 180 mV at every point with one fixed comparator delay up to about 1.8 ns, and 162 mV, the solver's 10% margin, up to about 1.2 ns (Feasibility of dldo10m, section "Comparator delay"). The target for the VrefL comparator is therefore at most about 1.5 ns at 20 mV/ns at every point, with the power-up of any sensing that the coarse law needs counted in it. The second form of the CT comparator decides a falling VOUT at 20 mV/ns within 1.50 ns at every point with its VrefL pair at 250 nA (CT comparator, section "Results"). With it the solver's stage meets the droop row over the whole delay sweep (Sizing results of dldo10m, section "Rows"). The VrefH pair at the solver's 56.25 nA decides a rising VOUT in 7.5 ns to 14.8 ns at 20 mV/ns, which erodes the opposite-bound margin (design review F4).
 
-| VrefL delay | Worst droop with law (g) |
-|---|---|
-| 0.5 ns | 141.1 mV |
-| 1 ns | 155.7 mV |
-| 1.5 ns | 169.3 mV |
-| 2 ns | 186.8 mV |
-| 3 ns | 223.9 mV |
-| measured, 3.18 ns to 4.04 ns at 20 mV/ns | 259.2 mV |
-
-The figures come from Feasibility of dldo10m, section "Comparator delay" (`make study`). Law (g) meets 180 mV with about 1.8 ns at every point, and 162 mV, the solver's 10% margin, with about 1.2 ns. The target for the VrefL comparator is at most about 1.5 ns at 20 mV/ns at every point, with the power-up of the slope detector counted in it. A wider M1 shortens the gate travel, but the delay that the solver's power stage needs is not yet recorded in a project document. With the measured second form of the comparator, whose VrefL pair decides in at most 1.50 ns at its chosen bias, the sized block is predicted at 154.7 mV at ss_hot and VIN 1.2 V (Sizing, section "dldo10m").
-
-The first form of the CT comparator, two class A common-source stages, decided in 3.18 ns to 4.04 ns at 20 mV/ns, and four times its bias brought only 3.17 ns, since each stage slewed on its fixed bias. Transistor-level trials of a push-pull first stage, recorded with the third revision of the architecture, decided a falling VOUT at ss_hot and 20 mV/ns in about 2.1 ns to 2.2 ns at 3.4 uA resting at ff_hot, VIN 1.8 V, and in 1.3 ns to 1.5 ns at 8.9 uA, and took 2.9 ns at ff_cold, VIN 1.2 V. These trials' decks are not in the project. The second form has a push-pull first stage that pulls harder than its resting current, and its measured delay against bias at every point is in CT comparator, section "Characterisation".
+The architecture assumed a 2 ns comparator before the study. The first form of the CT comparator, two class A common-source stages, decided in 3.18 ns to 4.04 ns at 20 mV/ns, and the push-pull first stage of the second form replaced it (CT comparator, section "How the form was found").
 
 ### Area
 
@@ -187,13 +188,14 @@ The drawn power stage replaces the first estimate of 4,000 um2 for M1 of 640 um 
 
 | Risk | Response |
 |---|---|
-| The droop exceeds 180 mV at 125 C at either VIN end. | Law (g) with a VrefL comparator of about 1.5 ns or less at every point, the detector's power-up included. The solver's levers are the least C_C that passes the coupling row and the width of M1. A row that is still unmet after three recorded attempts stays printed with its best figure. |
-| The slope detector cannot reach the lag and band that law (g) assumes. | The coarse pump's cell benches measure the detector's lag, band, offset over the corners and power-up time. The loop model takes the measured figures and the study runs again, and if law (g) then fails, a law is chosen anew with measured actuators. |
+| The droop exceeds 180 mV at 125 C at either VIN end. | A VrefL comparator of about 1.5 ns or less at every point, with the power-up of any sensing that the coarse law needs included. The second form of the CT comparator reaches it, and with law (g) the solver's stage meets the droop row over the delay sweep in the model (Sizing results of dldo10m, section "Rows"). The solver's levers are the least C_C that passes the coupling row and the width of M1. A row that is still unmet after three recorded attempts stays printed with its best figure. |
+| The slope detector cannot reach the lag and band that law (g) assumes. | A trial sensor did not reach them, and law (g) is withdrawn (design review F2). The coarse law is chosen again on the loop model with actuators that cells have shown (`plan:case:coarse_law_choice`), and a slope detector is built only if the chosen law senses the slope (`plan:cell:slope_detector`). |
 | A fast VrefL comparator does not fit the quiescent budget. | The solver weighs the VrefL bias against the measured currents of the other parts, and the VrefH pair is left slow. |
-| The droop corrupts the threshold stored on C1. | With VOUT 0.3 V under the reference for 300 ns at ff_hot, and 25 mV under it for an interleave period, the threshold may shift by 3 mV at most, and no lvt device touches the sampling node. The present form shifts by 0.35 V to 0.45 V, a listed miss (`plan:cell:ct_comparator:step`), and the loop model carries the measured shift. |
-| A coarse event leaves a charge error on the floating gate. | Law (g), judged on the partial steps of 1 to 2, 5 to 10 and 0.1 to 1 mA and back as well as the full step, a finishing branch limited by C_C times 10 mV, and the opposite-bound margin as a solver row. In the study law (g) keeps the margin on every rising edge and misses it on four falls (`plan:case:coarse_law_falls`). |
-| With G at 0.15 V to 0.18 V at ss and VIN 1.2 V, the pull-down paths run out of headroom. | A solver row holds G at 10 mA about 0.3 V or more above VSS, met at 0.3008 V with M1 of 1,180 um (Sizing, section "dldo10m"). |
-| A path on G masks the planted C_C and detector faults. | The coarse-law study judges it. The quarter C_C lowers the droop, so its droop entry stays a listed miss with its figures (Feasibility of dldo10m, section "Planted faults"), and the design is not weakened to catch it. |
+| The droop corrupts the threshold stored on the sampling capacitors. | With VOUT 0.3 V under the reference for 300 ns at ff_hot, and 25 mV under it for an interleave period, the threshold may shift by 3 mV at most, and no lvt device touches the sampling nodes. The second form stays far within it (CT comparator, section "Threshold hold"), and the loop model carries no shift. |
+| A coarse event leaves a charge error on the floating gate. | Law (g), judged on the partial steps of 1 to 2, 5 to 10 and 0.1 to 1 mA and back as well as the full step, a finishing branch limited by C_C times 10 mV, and the opposite-bound margin as a solver row. In the study law (g) on the first-cut stage crosses the far bound on 12 of the 96 edges, ten falls and two rises (`plan:case:coarse_law_falls`), and the solver's stage misses the row over the delay sweep (`plan:size:opposite_margin`). |
+| With G at 0.15 V to 0.18 V at ss and VIN 1.2 V, as with the first-cut M1 of 640 um, the pull-down paths run out of headroom. | A solver row holds G at 10 mA about 0.3 V or more above VSS, and the sizes of `make` meet it with M1 of 1,180 um (Sizing results of dldo10m, section "Rows"). |
+| A path on G masks the planted C_C and detector faults. | The coarse-law study judges it. The quarter C_C lowers the droop, so its droop entry stays a listed miss (`plan:fault:cc_quarter_droop`, Feasibility of dldo10m, section "Planted faults"), and the design is not weakened to catch it. |
+| The model's figures near a bound jump when extraction changes a comparator delay. | The solver's delay sweep and `event_count` row (section "Sizing"). The row is missed (`plan:size:event_count`). |
 | M1 leaks more than the light loads at ff, 125 C and VIN 1.8 V. | The bleeder as second actuator, with B parked below conduction and the clamp branch. |
-| Leakage at 125 C reaches G and C1. | Off devices stacked or of long L, NMOS reset switches, and leakage budgets set against the fine packet and the refresh period. |
+| Leakage at 125 C reaches G and the comparators' sampling capacitors. | Off devices stacked or of long L, NMOS reset switches, and leakage budgets set against the fine packet and the refresh period. |
 | CI takes too long on a 2-core machine. | Rows split by condition, short windows after a defined disturbance, and a timed signoff run at the first top-level landing (`plan:run:timed_signoff`). |

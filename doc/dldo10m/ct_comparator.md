@@ -45,7 +45,7 @@ The two halves' decisions are combined in one gate, OUT = NOT((ZA OR NOT ENA) AN
 
 ## Control sequence
 
-A half is powered and auto-zeroed for 150 ns, armed, enabled, and then watches alone until the other half has taken over. The other half follows half a period later. The table gives one interleave period T from the moment A is powered. The cycle bench and `make characterise` run it with T of 4 us, since the threshold drifts by only about 0.2 mV in 2 us at ff_hot (section "Threshold hold") and the longer period halves the share of the hand-overs.
+A half is powered and auto-zeroed for 150 ns, armed, enabled, and then watches alone until the other half has taken over. The other half follows half a period later. The table gives one interleave period T from the moment A is powered. The cycle bench and `make characterise` run it with T of 4 us, since the VrefL threshold drifts by only 0.246 mV in 4 us at ff_hot, VIN 1.8 V (section "Threshold hold") and the longer period halves the share of the hand-overs.
 
 | Time | A | B |
 |---|---|---|
@@ -68,6 +68,7 @@ ON and AZ rise together. AZ ends 10 ns before ARM, so that the plate is still on
 
 | Device | VrefL (`low`) | VrefH (`high`) |
 |---|---|---|
+| sized bias, IBIAS | 250 nA | 112.5 nA |
 | stage current at the sized bias | 4 uA | 0.9 uA |
 | N1, `nfet_01v8` | gm/ID 15, W 0.76 um, L 0.15 um | gm/ID 18, W 0.48 um, L 0.15 um |
 | P1, `pfet_01v8` | gm/ID 12, 4 units of W 0.46 um, L 0.15 um | gm/ID 14, 2 units of W 0.48 um, L 0.15 um |
@@ -80,9 +81,8 @@ ON and AZ rise together. AZ ends 10 ns before ARM, so that the plate is still on
 | C1, C2 | 200 fF each, one `cap_mim_m3_1` of 9.85 um | the same |
 | reset and plate switches | W 0.42 um, L 0.15 um, the plate's PMOS lvt at L 0.35 um | the same |
 | VBP capacitor | one lvt MOS capacitor, W 10 um, L 10 um | the same |
-| sized bias, IBIAS | 250 nA | 112.5 nA |
 
-The bias is an input of the benches, and the solver chooses each bound's bias from the measured tables. The stage current is four times IBIAS per unit of P1.
+The sized bias is the bias at which `comparator.size` sets the widths, and the stage current is four times IBIAS per unit of P1. IBIAS is an input of the cell and of the benches. `make characterise` measures each bound at 0.5, 0.75, 1.0 and 1.5 times its sized bias, and the solver chooses the bias that each bound runs at from those measurements (Sizing, section "What it sizes"). It chooses 250 nA for VrefL, the sized bias, and 56.25 nA for VrefH, half the sized bias of 112.5 nA, where the VrefH stage carries 0.45 uA (Sizing results of dldo10m, section "Sizes"). The loop model, the coarse-law study and the solver's rows all take the VrefH delays at 56.25 nA.
 
 ## Characterisation
 
@@ -109,71 +109,71 @@ cd build/characterise/ct_comparator/delay_low_tt_hot_1.8_250n && ngspice -b benc
 
 ## Results
 
-The figures in this section come from one run of `make characterise` on this form, 164 runs in 45 min on 8 cores, with an interleave period of 4 us. Delays are at 20 mV/ns unless named otherwise, and the resting current is taken with VOUT 25 mV inside the bound.
+The figures in this section come from one run of `make characterise` on this form, 164 runs in 45 min on 8 cores, with an interleave period of 4 us, and the delays and currents are those of `tables/ct_comparator.yaml` from that run. Delays are at 20 mV/ns unless named otherwise, and the resting current is taken with VOUT 25 mV inside the bound. The delay and cycle benches run at every bias of each bound. The hand-over, hold and step benches run at each bound's sized bias, 250 nA for VrefL and 112.5 nA for VrefH, and so not at the 56.25 nA at which the solver runs the VrefH pair.
 
 ### VrefL
 
-At the sized bias of 250 nA, a stage current of 4 uA:
+At 250 nA, the sized bias and the bias that the solver chooses, a stage current of 4 uA:
 
 | Corner | VIN | Falling, 5 mV/ns | Falling, 20 mV/ns | Falling, 50 mV/ns | Rising, 20 mV/ns | Resting current |
 |---|---|---|---|---|---|---|
 | tt_cold | 1.2 V | 2.08 ns | 1.18 ns | 0.90 ns | 1.11 ns | 6.61 uA |
 | tt_cold | 1.8 V | 1.45 ns | 0.99 ns | 0.78 ns | 1.31 ns | 7.04 uA |
 | tt_hot | 1.2 V | 1.68 ns | 1.12 ns | 0.88 ns | 1.32 ns | 7.06 uA |
-| tt_hot | 1.8 V | 1.37 ns | 0.98 ns | 0.76 ns | 1.54 ns | 7.36 uA |
-| ss_cold | 1.2 V | 2.58 ns | 1.50 ns | 1.15 ns | 1.24 ns | 6.34 uA |
+| tt_hot | 1.8 V | 1.37 ns | 0.98 ns | 0.76 ns | 1.54 ns | 7.37 uA |
+| ss_cold | 1.2 V | 2.58 ns | 1.50 ns | 1.16 ns | 1.24 ns | 6.34 uA |
 | ss_cold | 1.8 V | 2.09 ns | 1.34 ns | 1.03 ns | 1.57 ns | 6.80 uA |
 | ss_hot | 1.2 V | 2.29 ns | 1.41 ns | 1.07 ns | 1.37 ns | 6.85 uA |
 | ss_hot | 1.8 V | 1.98 ns | 1.28 ns | 0.98 ns | 1.68 ns | 7.13 uA |
 | ff_cold | 1.2 V | 1.74 ns | 0.99 ns | 0.74 ns | 0.95 ns | 6.91 uA |
 | ff_cold | 1.8 V | 0.97 ns | 0.77 ns | 0.61 ns | 1.11 ns | 7.32 uA |
-| ff_hot | 1.2 V | 1.04 ns | 0.87 ns | 0.72 ns | 1.24 ns | 7.40 uA |
+| ff_hot | 1.2 V | 1.05 ns | 0.87 ns | 0.72 ns | 1.24 ns | 7.40 uA |
 | ff_hot | 1.8 V | 0.66 ns | 0.72 ns | 0.60 ns | 1.46 ns | 7.98 uA |
 
 The falling decision, the VrefL event, takes 0.72 ns to 1.50 ns, within 1.5 ns at every point and within 1.2 ns at eight of the 12. ss_cold at VIN 1.2 V binds, at 1.496 ns, and no ss point reaches 1.2 ns.
 
 | IBIAS | Worst falling | Its point | Worst rising | Its point | Current over a period, ff_hot, VIN 1.8 V |
 |---|---|---|---|---|---|
-| 125 nA | 1.74 ns | ss_cold, VIN 1.2 V | 2.91 ns | ss_hot, VIN 1.8 V | 4.73 uA |
-| 187.5 nA | 1.58 ns | ss_cold, VIN 1.2 V | 2.09 ns | ss_hot, VIN 1.8 V | 6.76 uA |
-| 250 nA | 1.50 ns | ss_cold, VIN 1.2 V | 1.68 ns | ss_hot, VIN 1.8 V | 8.79 uA |
-| 375 nA | 1.43 ns | ss_cold, VIN 1.2 V | 1.27 ns | ss_hot, VIN 1.8 V | 12.89 uA |
+| 125 nA | 1.736 ns | ss_cold, VIN 1.2 V | 2.908 ns | ss_hot, VIN 1.8 V | 4.73 uA |
+| 187.5 nA | 1.577 ns | ss_cold, VIN 1.2 V | 2.090 ns | ss_hot, VIN 1.8 V | 6.76 uA |
+| 250 nA | 1.496 ns | ss_cold, VIN 1.2 V | 1.678 ns | ss_hot, VIN 1.8 V | 8.79 uA |
+| 375 nA | 1.435 ns | ss_cold, VIN 1.2 V | 1.265 ns | ss_hot, VIN 1.8 V | 12.89 uA |
 
 The delay falls slowly with current, since the devices' capacitance grows with their current at fixed gm/ID (section "How the form was found"). At 250 nA the VrefL pair fits its 9 uA share of the budget, and at 375 nA it does not.
 
 ### VrefH
 
-The VrefH event is the rising decision. At the sized bias of 112.5 nA, a stage current of 0.9 uA:
+The VrefH event is the rising decision. At 56.25 nA, the bias that the solver chooses and half the sized bias, a stage current of 0.45 uA:
 
 | Corner | VIN | Rising, 5 mV/ns | Rising, 20 mV/ns | Rising, 50 mV/ns | Falling, 20 mV/ns | Resting current |
 |---|---|---|---|---|---|---|
-| tt_cold | 1.2 V | 4.61 ns | 4.60 ns | 4.48 ns | 1.54 ns | 2.89 uA |
-| tt_cold | 1.8 V | 6.03 ns | 5.95 ns | 5.83 ns | 1.35 ns | 3.18 uA |
-| tt_hot | 1.2 V | 5.84 ns | 5.45 ns | 5.27 ns | 1.57 ns | 2.99 uA |
-| tt_hot | 1.8 V | 7.99 ns | 7.56 ns | 7.38 ns | 1.51 ns | 3.21 uA |
-| ss_cold | 1.2 V | 5.06 ns | 5.05 ns | 4.90 ns | 1.79 ns | 2.67 uA |
-| ss_cold | 1.8 V | 6.37 ns | 6.36 ns | 6.19 ns | 1.60 ns | 3.02 uA |
-| ss_hot | 1.2 V | 5.94 ns | 5.65 ns | 5.44 ns | 1.82 ns | 2.82 uA |
-| ss_hot | 1.8 V | 8.01 ns | 7.74 ns | 7.52 ns | 1.75 ns | 3.05 uA |
-| ff_cold | 1.2 V | 4.06 ns | 4.03 ns | 3.97 ns | 1.33 ns | 3.17 uA |
-| ff_cold | 1.8 V | 5.65 ns | 5.52 ns | 5.45 ns | 1.15 ns | 3.41 uA |
-| ff_hot | 1.2 V | 5.75 ns | 5.16 ns | 5.02 ns | 1.31 ns | 3.28 uA |
-| ff_hot | 1.8 V | 8.00 ns | 7.30 ns | 7.16 ns | 1.27 ns | 3.66 uA |
+| tt_cold | 1.2 V | 8.67 ns | 8.54 ns | 8.30 ns | 2.08 ns | 1.46 uA |
+| tt_cold | 1.8 V | 11.69 ns | 11.47 ns | 11.22 ns | 1.84 ns | 1.62 uA |
+| tt_hot | 1.2 V | 10.78 ns | 10.30 ns | 9.99 ns | 2.21 ns | 1.54 uA |
+| tt_hot | 1.8 V | 15.17 ns | 14.65 ns | 14.35 ns | 2.13 ns | 1.68 uA |
+| ss_cold | 1.2 V | 9.59 ns | 9.35 ns | 9.08 ns | 2.39 ns | 1.34 uA |
+| ss_cold | 1.8 V | 12.28 ns | 12.05 ns | 11.74 ns | 2.14 ns | 1.53 uA |
+| ss_hot | 1.2 V | 11.04 ns | 10.55 ns | 10.20 ns | 2.51 ns | 1.44 uA |
+| ss_hot | 1.8 V | 15.25 ns | 14.79 ns | 14.43 ns | 2.41 ns | 1.57 uA |
+| ff_cold | 1.2 V | 7.49 ns | 7.52 ns | 7.35 ns | 1.81 ns | 1.61 uA |
+| ff_cold | 1.8 V | 10.97 ns | 10.85 ns | 10.69 ns | 1.60 ns | 1.76 uA |
+| ff_hot | 1.2 V | 10.39 ns | 9.89 ns | 9.67 ns | 1.86 ns | 1.75 uA |
+| ff_hot | 1.8 V | 14.88 ns | 14.27 ns | 14.05 ns | 1.82 ns | 2.06 uA |
 
 | IBIAS | Worst rising | Its point | Worst falling | Its point | Current over a period, ff_hot, VIN 1.8 V |
 |---|---|---|---|---|---|
-| 56.25 nA | 14.79 ns | ss_hot, VIN 1.8 V | 2.51 ns | ss_hot, VIN 1.2 V | 2.20 uA |
-| 84.38 nA | 10.11 ns | ss_hot, VIN 1.8 V | 2.08 ns | ss_hot, VIN 1.2 V | 3.05 uA |
-| 112.5 nA | 7.74 ns | ss_hot, VIN 1.8 V | 1.82 ns | ss_hot, VIN 1.2 V | 3.89 uA |
-| 168.8 nA | 5.34 ns | ss_hot, VIN 1.8 V | 1.54 ns | ss_cold, VIN 1.2 V | 5.56 uA |
+| 56.25 nA | 14.79 ns | ss_hot, VIN 1.8 V | 2.509 ns | ss_hot, VIN 1.2 V | 2.20 uA |
+| 84.375 nA | 10.11 ns | ss_hot, VIN 1.8 V | 2.076 ns | ss_hot, VIN 1.2 V | 3.05 uA |
+| 112.5 nA, the sized bias | 7.737 ns | ss_hot, VIN 1.8 V | 1.825 ns | ss_hot, VIN 1.2 V | 3.89 uA |
+| 168.75 nA | 5.343 ns | ss_hot, VIN 1.8 V | 1.543 ns | ss_cold, VIN 1.2 V | 5.56 uA |
 
-The push-pull stage is fast on a falling input and slow on a rising one, so the VrefH cell, the same circuit as the VrefL one, decides its own event four to six times more slowly than a falling VOUT. The solver chose 250 nA for VrefL and 56.25 nA for VrefH, 11.0 uA for both pairs over a period at ff_hot, VIN 1.8 V (Sizing, section "dldo10m").
+The push-pull stage is fast on a falling input and slow on a rising one, so the VrefH cell, the same circuit as the VrefL one, decides its own event at 56.25 nA four to eight times more slowly than a falling VOUT. The solver takes the least VrefH bias that decides at every point, since only recovery and the opposite-bound margin see the VrefH delay. Both pairs at the solver's biases draw 8.79 uA and 2.20 uA over a period at ff_hot, VIN 1.8 V (Sizing results of dldo10m, section "Sizes").
 
 ### Threshold hold
 
 Design review T2 allows the stored threshold to move by at most 3 mV. Both cells stay far within it. The step bench holds VOUT 0.3 V below REF for 300 ns and the hold bench 25 mV below REF for one period of 4 us, each at ff_hot. XP's drift is the larger in each.
 
-| Bench | Point | VrefL | VrefH |
+| Bench | Point | VrefL, 250 nA | VrefH, 112.5 nA |
 |---|---|---|---|
 | step, 300 ns at 0.3 V below REF | ff_hot, VIN 1.8 V | 0.113 mV | 0.107 mV |
 | step | ff_hot, VIN 1.2 V | 0.010 mV | 0.092 mV |
@@ -184,7 +184,7 @@ Design review T2 allows the stored threshold to move by at most 3 mV. Both cells
 
 ### Hand-over
 
-The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. The VrefL cell decided rightly at all 24 runs. At ff_hot, VIN 1.8 V, 5 mV inside the bound, OUT stayed between 0.07 V and 0.30 V, low but off the rail. The hand calculation gives the stage a gain of about 9 there, which would leave Y close to the trip. The VrefH cell decided rightly with VOUT inside the bound at all 12 points, and with VOUT 5 mV above VrefH at nine. At ff_hot it held OUT high, the wrong decision, at both VIN ends (0.73 V to 1.20 V at VIN 1.2 V and 1.69 V to 1.81 V at VIN 1.8 V), and at ff_cold and tt_hot at VIN 1.8 V OUT reached 0.57 V and 0.65 V at its highest, below VIN/2. The bench reports only the extremes of OUT, not when they fell. By the hand calculation of the second stage's trip (section "A half") the likely cause is the built-in offset, which would put the VrefH threshold more than 5 mV above REF at ff_hot, but the threshold itself was not measured. This miss is a row of `signoff/pending`.
+The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. The VrefL cell decided rightly at all 24 runs. At ff_hot, VIN 1.8 V, 5 mV inside the bound, OUT stayed between 0.07 V and 0.30 V, low but off the rail. The hand calculation gives the stage a gain of about 9 there, which would leave Y close to the trip. The VrefH cell, at its sized bias of 112.5 nA, decided rightly with VOUT inside the bound at all 12 points, and with VOUT 5 mV above VrefH at nine. At ff_hot it held OUT high, the wrong decision, at both VIN ends (0.73 V to 1.20 V at VIN 1.2 V and 1.69 V to 1.81 V at VIN 1.8 V), and at ff_cold and tt_hot at VIN 1.8 V OUT reached 0.57 V and 0.65 V at its highest, below VIN/2. The bench reports only the extremes of OUT, not when they fell. By the hand calculation of the second stage's trip (section "A half") the likely cause is the built-in offset, which would put the VrefH threshold more than 5 mV above REF at ff_hot. The benches of `make characterise` do not measure the threshold. Staircase runs of the fourth design review put the VrefH trip 7.7 mV above its reference at ff_hot, VIN 1.8 V (design review F3). The miss and the trip rule are the pending rows `plan:cell:ct_comparator:high_threshold` and `plan:cell:ct_comparator:trip`.
 
 Both halves are auto-zeroed at the start of each bench, as after start-up. In an earlier bench that started B without a first auto-zero, B's first auto-zero moved VBP by about 50 mV at ss_cold, VIN 1.2 V and at ff_hot, VIN 1.8 V, B then stored XP 75 mV to 120 mV off and decided falsely with VOUT 5 mV inside the bound. The control must therefore auto-zero both halves at start-up, for longer than one auto-zero.
 
@@ -193,9 +193,9 @@ Both halves are auto-zeroed at the start of each bench, as after start-up. In an
 | Form | Falling decision at 20 mV/ns | Current at ff_hot, VIN 1.8 V | Source |
 |---|---|---|---|
 | first form, class A stages | 3.18 ns to 4.04 ns over the 12 points | 4 uA resting, one half armed | one run of `make characterise` on that form |
-| push-pull trials for Architecture of dldo10m | about 2.1 ns to 2.2 ns at ss_hot, and 2.9 ns at ff_cold, VIN 1.2 V | 3.4 uA resting | Architecture of dldo10m, section "Comparator delay" |
+| push-pull trials recorded with the third revision of the architecture | about 2.1 ns to 2.2 ns at ss_hot, and 2.9 ns at ff_cold, VIN 1.2 V | 3.4 uA resting | transistor-level trials whose decks are not in the project |
 | the same trials at a higher bias | 1.3 ns to 1.5 ns at ss_hot | 8.9 uA resting | the same |
-| this form, VrefL at 250 nA | 0.72 ns to 1.50 ns over the 12 points | 7.98 uA resting, 8.79 uA over a 4 us period | section "Results" |
+| this form, VrefL at 250 nA | 0.72 ns to 1.50 ns over the 12 points | 7.98 uA resting, 8.79 uA over a 4 us period | one run of `make characterise` on this form (section "Results") |
 
 The first form, a pair of halves each with C1 onto a class-A NMOS common-source stage with an lvt PMOS current-source load, a second class-A stage and an inverter, decided a falling VOUT at 20 mV/ns in 3.18 ns to 4.04 ns over the 12 points at a bias that held its resting current to 4 uA at ff_hot, VIN 1.8 V, and four times that bias only reached 2.94 ns to 3.17 ns, since each stage slews on its fixed current. Its stored threshold moved by 0.35 V to 0.45 V after a -0.6 V step at ff_hot through an lvt PMOS beside the NMOS reset switch (one run of `make characterise` on that form). It was replaced because neither figure could be brought to its limit.
 
@@ -220,4 +220,4 @@ Over the 12 points at the sized bias and 20 mV/ns the simulated delay lies betwe
 
 ## Not covered
 
-The cells have no layout, so nothing here is extracted. Offset from mismatch was not simulated, nor was the charge that the reset switches inject referred to a spread of devices. The benches use an ideal bias current, ideal control signals and a VOUT source of zero impedance, and REF is a source where the ladder will be a high-impedance tap that the plate's transmission gates load while switching. The bias reference was not run with IBIAS switched on while the halves are powered. Both cells were run at all 12 points, and the hand calculations cover the VrefL cell only. Start-up with the CT comparators held in reset is the control's (case S2).
+The cells have no layout, so nothing here is extracted. Offset from mismatch was not simulated, nor was the charge that the reset switches inject referred to a spread of devices. The benches use an ideal bias current, ideal control signals and a VOUT source of zero impedance, and REF is a source where the ladder will be a high-impedance tap that the plate's transmission gates load while switching. The bias reference was not run with IBIAS switched on while the halves are powered. Both cells were run at all 12 points, and the hand calculations cover the VrefL cell only. The hand-over, hold and step benches did not run the VrefH cell at the 56.25 nA that the solver chooses. Start-up with the CT comparators held in reset is the control's (case S2).

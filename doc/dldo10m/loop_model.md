@@ -1,6 +1,6 @@
 # Loop model
 
-`kealdosizer.sizing.loop` is the reduced-order model of the dldo10m loop that the coarse-law study and the sizing solver use. It integrates VOUT, the gate G of M1 and the bleeder gate B in time, with M1 and the bleeder taken from the device tables, and runs the comparators, the coarse and fine pumps and the flags as discrete logic between integration pieces. One load step of 1 us takes about 2 s of CPU.
+`kealdosizer.sizing.loop` is the reduced-order model of the dldo10m loop that the coarse-law study and the sizing solver use. It integrates VOUT, the gate G of M1 and the bleeder gate B in time, with M1 and the bleeder taken from the device tables, and runs the comparators, the coarse and fine pumps and the flags as discrete logic between integration pieces. The right-hand side, the table lookups, the event tests and the integrator are compiled (`kealdosizer.sizing.kernel`), and one load step up and back with 1 us windows takes about 0.1 s of CPU (section "Timing").
 
 ## State and equations
 
@@ -67,13 +67,17 @@ The clamp is armed by an up event with `rail` set. It charges B at `clamp_curren
 
 `Loop.simulate` starts from the operating point of the first load, or from a given G and B, with VOUT at Vref or at a given level. A start outside the deadzone is decided one comparator delay in, as a comparator that is armed with VOUT outside would. The starting VOUT must lie above 0 V and below VIN, and both ends are refused. G and B start biased, so a start far from Vref stands for a disturbance of a running block. Start-up from an unpowered output is not modelled.
 
-`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --low 1m --high 2m`. It takes the power stage and the control of the sized design from `build/dldo10m/sizes.json` where that file exists (`--sizes` names another), and the first-cut stage with law (b) otherwise or with `--first-cut`. Flags such as `--law`, `--large`, `--small` and `--turn-off` override single settings, and its messages name these flags. By default it takes the comparator delays that `make characterise` measured at that corner and VIN at 5, 20 and 50 mV/ns (`tables/ct_comparator.yaml`, the worse of the two edges at each slope), and a value such as `--delay 2n` replaces them with one fixed delay. The default point is tt, 125 C, VIN 1.8 V.
+`kealdosizer loop` runs one load step from the command line, for example `kealdosizer loop --process ss --temperature -40 --vin 1.2 --low 1m --high 2m`. It takes the power stage and the control of the sized design from `build/dldo10m/sizes.json` where that file exists (`--sizes` names another, whose recorded specification it reads), and the first-cut stage with law (b) otherwise or with `--first-cut`. Flags such as `--law`, `--large`, `--small` and `--turn-off` override single settings, and its messages name these flags. By default it takes the comparator delays that `make characterise` measured at that corner and VIN at 5, 20 and 50 mV/ns, and a value such as `--delay 2n` replaces them with one fixed delay. The default point is tt, 125 C, VIN 1.8 V, and a point that the tables do not hold is refused. It prints the point, the design and the figures of the edge that it ran: droop and valley time for a rise in load, the rise of VOUT and its peak time for a fall, and for both the opposite-bound margin, recovery and reversals. `--csv PATH` writes the waveform and `--plot PATH` a picture of VOUT and G with the coarse events marked. `--help` gives every default and unit.
 
 ## Integration
 
-The model integrates with SciPy's `solve_ivp` (RK45) at a relative tolerance of 1e-6 and an absolute tolerance of 1e-9, with steps of at most 0.2 ns. Each integration piece ends at an event (a bound crossing, the rail threshold or a turning point that a running branch waits for), at a load breakpoint, at a clock edge or at a delayed decision, and the discrete state changes there. A run that needs more than 5,000 pieces is stopped with an error, which catches a loop that chatters. The slope-regulated law with a detector lag of zero would switch without end at one instant where the branch fades near a rail, so the model refuses a lag of zero for it. Two runs of the same setting give the same figures.
+The model integrates with the Dormand-Prince 5(4) method of SciPy's `solve_ivp` (RK45) at a relative tolerance of 1e-6 and an absolute tolerance of 1e-9, with steps of at most 0.2 ns. The method runs in `kealdosizer.sizing.kernel`, compiled by numba, as SciPy writes it: the same tableau, initial step, step control, interpolant between steps and location of event roots by Brent's method to four machine epsilons. `tests/test_loop_model.py` integrates one piece with the kernel and with `solve_ivp` on the same right-hand side and tests and finds the same steps, and runs a whole load step up and back both ways and finds the same figures. Against the earlier model, which called `solve_ivp` from Python, the figures of the 72 load steps compared (the solver's four steps at all 12 points on the sized design, and six laws at two points on two steps, of which law (a) on the 1 to 2 mA step chatters past 5,000 pieces in both) agree within 2e-12 V and 2e-18 s. The kernel runs in one thread and calls no BLAS routine.
 
-A watched slope (a branch stop or start, the small branch of law (g) or the clamp) that is already past its threshold at the start of a piece was crossed at the boundary of the last one, where the solver cannot see a change of sign, so the model acts on it at once.
+Each integration piece ends at an event (a bound crossing, the rail threshold or a turning point that a running branch waits for), at a load breakpoint, at a clock edge or at a delayed decision, and the discrete state changes there. A run that needs more than 5,000 pieces is stopped with an error, which catches a loop that chatters. The slope-regulated law with a detector lag of zero would switch without end at one instant where the branch fades near a rail, so the model refuses a lag of zero for it. Two runs of the same setting give the same figures.
+
+Every event test that reaches zero within 1 ps of the one that ended a piece acts at that instant with it, in the order of the tests, whether its own residual came out just short of zero or just past it. Brent's method places a root only to about 1e-15 s, so two tests that are one function of the state stop the integrator in either order and leave the other a residual of either sign. Law (g)'s small branch and the clamp are such a pair when `small_time_s` equals `clamp_time_s`, and on the fall of the full step at tt_hot, VIN 1.8 V the residual once decided whether the small branch restarted, so that recovery read 293 ns on one CPU and 500.8 ns on another at the same sizes. `tests/test_loop_model.py` holds that case at 291.4 ns, and the same with the integrator's tolerances ten times tighter and with no tolerance on watched slopes.
+
+A watched slope (a branch stop or start, the small branch of law (g) or the clamp) that is already past its threshold at the start of a piece was crossed at the boundary of the last one, where the integrator cannot see a change of sign, so the model acts on it at once.
 
 ## Agreement with ngspice
 
@@ -110,8 +114,10 @@ On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V, with a 2 ns comparator delay a
 
 ## Timing
 
-On the 8-core development machine one model load step (`kealdosizer loop --process tt --temperature 125 --vin 1.8`, 0.1 to 10 mA with a 2 ns comparator delay, as a whole process with its imports, before the measured delay became the default) took a median of 4.16 s of CPU, and one ngspice run of the same step (`single_tt_hot.sp`) 11.64 s, a ratio of 0.354 (0.286 to 0.361 over five pairs run in turn).
+With the compiled kernel, one load step of the sized design at tt_hot, VIN 1.8 V, 0.1 to 10 mA and back with 1 us windows and the measured comparator delays, took a median of 0.111 s of CPU (0.110 s to 0.118 s) in ten runs within one process after a first run, on the 8-core development machine. A whole `kealdosizer loop` process at its defaults took 2.2 s to 2.7 s of wall time in three runs, most of it in imports and in loading the compiled kernel from numba's cache. The first run after a change of `kernel.py` compiles it, which takes about 15 s.
+
+Before the kernel, the model called `solve_ivp` and the table lookups from Python. One load step of that model (`kealdosizer loop --process tt --temperature 125 --vin 1.8`, 0.1 to 10 mA with a 2 ns comparator delay, as a whole process with its imports) took a median of 4.16 s of CPU, and one ngspice run of the same step (`single_tt_hot.sp`) 11.64 s, a ratio of 0.354 (0.286 to 0.361 over five pairs run in turn). The ratio with the kernel has not been measured.
 
 ## What the model leaves out
 
-The model has no comparator offset, noise or kickback, and the comparators have the same delay on both edges at every corner and bias. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.
+The model has no comparator offset, noise or kickback. Each bound's comparator has the delays measured at its bias for VOUT leaving the deadzone and for VOUT coming back, at three slopes, and no other dependence on the waveform. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.

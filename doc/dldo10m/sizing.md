@@ -1,10 +1,12 @@
 # Sizing
 
-`kealdosizer size` turns the specification, the device tables, the CT comparator's measured table and the loop model into the sizes of the block. It writes `build/NAME/sizes.json`, from which `make` builds the netlists and layouts, and the prediction sheet `build/NAME/prediction.csv`, which the agreement rows of the later benches read. A specification that the model cannot meet is refused, unless each unmet row is named on the command line.
+`kealdosizer size` turns the specification, the device tables, the CT comparator's measured table and the loop model into the sizes of the block. It writes `build/NAME/sizes.json`, from which `make` builds the netlists and layouts, the prediction sheet `build/NAME/prediction.csv`, which the agreement rows of the later benches read, and a page of its sizes, rows and prediction sheet, `build/NAME/sizing_results.md`. A specification that the model cannot meet is refused, unless each unmet row is named on the command line.
 
 ```
-.venv/bin/python -m kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g
+kealdosizer size dldo10m --accept-unmet opposite_margin recovery event_count leakage_onto_g
 ```
+
+`make` sizes dldo10m in the same way, with the rows that the Makefile names in `ACCEPT_UNMET`, and `make ACCEPT_UNMET="ROW ..."` names others. `make JOBS=N` sets the count of model runs at once, which changes the time and not the figures.
 
 ## What it sizes
 
@@ -12,7 +14,7 @@ The coarse law is law (g) with the parameters that the coarse-law study chose (F
 
 | Size | How it is chosen |
 |---|---|
-| M1 fingers | 10 um fingers at the specification's least length. The fewest fingers that hold G at least 0.3 V above VSS at the full load at ss and the lowest VIN (design review N3) set the least width. If the droop row, with a 10% margin, is not met there, `scipy.optimize.minimize_scalar` (bounded, at most 12 steps) searches up to three times that width for the least worst droop, and `scipy.optimize.brentq` then finds the fewest fingers that meet the row with its margin, or without it, where the least droop allows. |
+| M1 fingers | 10 um fingers at the specification's least length. The fewest fingers that hold G at least 0.3 V above VSS at the full load at ss and the lowest VIN (design review N3) set the least width. If the droop row, with a 10% margin, is not met there, `scipy.optimize.minimize_scalar` (bounded, at most 12 steps) searches up to three times that width for the least worst droop, and `scipy.optimize.brentq` then finds the fewest fingers that meet the row with its margin, or without it, where the least droop allows. The search judges the droop with the VrefL delays at 1.25 times the measured ones, the slowest of the delay sweep. |
 | C_C units | the fewest 25 um MIM units that fill a whole array and hold the coupling row at every point and at the step's low load and the full load, with the MIM at its corner and 0.002 above the limit |
 | large branch | the full load current |
 | small branches, detector, clamp | as the study chose |
@@ -26,30 +28,39 @@ The wiring allowance comes from the first-cut power stage's extraction. G to oth
 
 ## Rows
 
-Each row is judged at all 12 corner and VIN points of the specification. Droop, the opposite-bound margin and recovery come from the loop model on the full load step and on partial steps of a tenth to a fifth, half to all, and the step's low load to a tenth of the full load, each up and back with 1 us windows. The edges are run and judged by the same function as in the coarse-law study, with one window, and `tests/test_solver.py` checks that both give the same figures for the same sizes at one point.
+Each row is judged at all 12 corner and VIN points of the specification. Droop, the opposite-bound margin, recovery and the event count come from the loop model on the full load step and on partial steps of a tenth to a fifth, half to all, and the step's low load to a tenth of the full load, each up and back with 1 us windows, over the delay sweep below. The edges are run and judged by the same function as in the coarse-law study, with one window, and `tests/test_solver.py` checks that both give the same figures for the same sizes at one point.
 
 | Row | Limit | Figure |
 |---|---|---|
-| `droop` | the specification's droop | worst droop of the full step |
-| `opposite_margin` | above 0 | least distance to the far bound on every edge |
-| `recovery` | the specification's recovery | longest recovery on every edge |
+| `droop` | the specification's droop | worst droop of the full step over the sweep |
+| `opposite_margin` | above 0 | least distance to the far bound on every edge over the sweep |
+| `recovery` | the specification's recovery | longest recovery on every edge over the sweep |
+| `event_count` | none | edges whose count of coarse events changes within the sweep |
 | `coupling` | the specification's coupling efficiency | least C_C/(C_C + C_G) from the tables and the wiring allowance |
 | `ripple` | the specification's ripple | twice the VOUT step of one fine packet, at the ripple loads and the least load |
 | `gate_voltage` | 0.3 V | G at the full load at ss and the lowest VIN |
-| `quiescent` | the specification's quiescent current | both comparator pairs averaged over an interleave period at ff_hot, VIN 1.8 V, plus 18 uA, the budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets") |
+| `quiescent` | the specification's quiescent current | both comparator pairs at the worst of the specification's points, plus 18 uA, the budget of the parts not drawn yet (Architecture of dldo10m, section "Budgets"). A pair's current at a point is its resting current there plus what an interleave period adds at ff_hot, VIN 1.8 V, where the hand-overs and auto-zero are measured. |
 | `leakage_onto_g` | 30% of the packet charge times f_CLK | not evaluated, since the coarse pump's off devices are not drawn yet |
 
-A row that is not met and not named with `--accept-unmet` makes the command exit with status 1, print each row with its best figure and its point, and write no files. The refusal names `--accept-unmet` with the rows that it would take. Named rows are written into `sizes.json` as unmet. A row that cannot be evaluated counts as unmet. `leakage_onto_g` can never be evaluated until the coarse pump is drawn, so a command that does not name it is refused at once, before the loop-model runs.
+## Delay sweep
+
+The comparator delays of the tables are those of the cell benches, and the extracted block's will differ. A model figure near a bound can jump when a small change of delay adds or removes a coarse event, so the solver runs every edge with each bound's delays, both for VOUT leaving the deadzone and for VOUT coming back, scaled by 0.8, 0.9, 1.1 and 1.25, one bound at a time with the other at its measured delays, beside the measured delays themselves. That is nine runs of each step at each point. The droop, opposite-bound margin and recovery rows take the worst figure of the sweep, and the row's point names the scale that gave it. The sizes are accepted only where every edge keeps one count of coarse events over the sweep, and `event_count` counts the edges where it changes, naming the first with its least and greatest count. The sweep samples the range at five scales, so a change of count between two of them is not seen.
+
+## Refusals
+
+A row that is not met and not named with `--accept-unmet` makes the command exit with status 1, print each row with its best figure and its point, print the best sizes found, and write no files. The refusal names `--accept-unmet` with the rows that it would take. Named rows are written into `sizes.json` as unmet. A row that cannot be evaluated counts as unmet. `leakage_onto_g` can never be evaluated until the coarse pump is drawn, so a command that does not name it is refused at once, before the loop-model runs.
 
 ## Specifications of other ranges
 
-The solver sizes from the specification's own corner points, each process corner and temperature at `supply.vin_min_v` and `supply.vin_max_v`. Before it runs the loop model it checks that the device tables hold every process corner and temperature and reach the highest VIN (1.8 V), and that `tables/ct_comparator.yaml` holds a measured delay at every corner point. A point that is missing is refused with the key of the specification that asks for it. Comparator points at a new VIN or temperature are measured on request by
+The solver sizes from the specification's own corner points, each process corner and temperature at `supply.vin_min_v` and `supply.vin_max_v`. Before it runs the loop model it checks that the device tables hold every process corner and temperature and reach the highest VIN (1.8 V), and that the CT comparator table holds a measured delay at every corner point. A point that is missing is refused with the key of the specification that asks for it. Comparator points at a new VIN or temperature are measured on request by
 
 ```
-.venv/bin/python -m kealdosizer characterise --spec tests/cases/dldo10m_vin_1v4.yaml
+kealdosizer characterise --spec tests/cases/dldo10m_vin_1v4.yaml
 ```
 
-which runs the delay bench at each missing point at every bias of both bounds and adds the points to the table, after which the same specification sizes. `tests/cases/dldo10m_vin_1v4.yaml` is the locked specification with VIN from 1.4 V to 1.8 V.
+which runs the delay bench at each missing point at every bias of both bounds and writes `build/NAME/ct_comparator.yaml` for the specification's block NAME, the committed table with the new points added. `kealdosizer size NAME` then reads that table while the committed one is unchanged, and the specification sizes. The committed `tables/ct_comparator.yaml` changes only through `make characterise`. `tests/cases/dldo10m_vin_1v4.yaml` is the locked specification with VIN from 1.4 V to 1.8 V.
+
+The quiescent row is judged at the specification's own worst point, so a specification without ff_hot at VIN 1.8 V is not judged there. A point at a temperature other than -40 C or 125 C is named by its temperature, as in `tt_27C VIN 1.8 V`.
 
 ## Files
 
@@ -58,49 +69,28 @@ which runs the delay bench at each missing point at every bias of both bounds an
 | Column of `prediction.csv` | Meaning |
 |---|---|
 | `point` | corner and VIN |
-| `droop_mv` | droop of the full step |
-| `recovery_ns` | the longer recovery of the full step's two edges |
-| `rise_after_fall_mv` | rise of VOUT after the full load falls |
-| `least_opposite_margin_mv` | least opposite-bound margin over every step and edge |
-| `longest_recovery_ns` | longest recovery over every step and edge |
+| `droop_mv` | droop of the full step at the measured delays |
+| `recovery_ns` | the longer recovery of the full step's two edges at the measured delays |
+| `rise_after_fall_mv` | rise of VOUT after the full load falls, at the measured delays |
+| `least_opposite_margin_mv` | least opposite-bound margin over every step and edge at the measured delays |
+| `longest_recovery_ns` | longest recovery over every step and edge at the measured delays |
+| `sweep_droop_mv`, `sweep_least_opposite_margin_mv`, `sweep_longest_recovery_ns` | the same three figures, worst over the delay sweep |
+| `edges_changing_event_count` | edges at this point whose count of coarse events changes within the sweep |
 | `low_delay_ns`, `high_delay_ns` | each bound's measured delay at 20 mV/ns at its chosen bias, the worse of the two edges |
 | `low_current_ua`, `high_current_ua` | each pair's resting current at the point plus what an interleave period adds at ff_hot, VIN 1.8 V |
 | `quiescent_ua` | both pairs plus 18 uA, the quiescent budget of the parts not drawn yet |
-| `unmet_rows` | the rows of the loop model (`droop`, `opposite_margin`, `recovery`) that miss at this point; the verdict over every point and every row is in `sizes.json` |
+| `unmet_rows` | the rows of the loop model (`droop`, `opposite_margin`, `recovery`, `event_count`) that miss at this point; the verdict over every point and every row is in `sizes.json` |
+
+`sizing_results.md` gives the sizes, the rows and the prediction sheet as tables. It holds nothing that depends on the machine or the count of jobs, and `make results` copies that of dldo10m to Sizing results of dldo10m (`doc/dldo10m/sizing_results.md`), which a test holds equal to what `make` writes.
 
 ## dldo10m
 
-The figures below come from one run of `kealdosizer size dldo10m --accept-unmet droop opposite_margin recovery quiescent leakage_onto_g --jobs 5` with the tables of the second CT comparator (80 s, two loop-model evaluations).
-
-| Size | Value |
-|---|---|
-| M1 | 118 fingers of 10 um, 1,180 um at L 0.35 um |
-| C_C | 20 units, 25.30 pF nominal, a 4 by 5 array |
-| large branch | 10 mA |
-| fine packet | 0.1 pC |
-| bleeder | 6 um at L 0.5 um |
-| VrefL bias | 250 nA, worst falling decision 1.496 ns at ss_cold, VIN 1.2 V, 8.79 uA over a period |
-| VrefH bias | 56.25 nA, 2.20 uA over a period |
-
-| Row | Value | Point | Met |
-|---|---|---|---|
-| droop | 154.7 mV | ss_hot, VIN 1.2 V | yes |
-| opposite_margin | -34.67 mV | ff_hot, VIN 1.8 V, rise from half to all of the load | no |
-| recovery | 410.2 ns | ss_hot, VIN 1.2 V, fall of the full step | yes |
-| coupling | 0.9025 | ff_cold, VIN 1.2 V, 10 mA | yes |
-| ripple | 1.92 mV | ss_cold, VIN 1.2 V, 10 uA | yes |
-| gate_voltage | 0.3008 V | ss_cold, VIN 1.2 V, 10 mA | yes |
-| quiescent | 29.0 uA | ff_hot, VIN 1.8 V, over an interleave period | yes |
-| leakage_onto_g | not evaluated | | no |
-
-The droop row is met with its 10% margin at the fewest fingers for the gate voltage, so M1 stays at the N3 width. The opposite-bound margin is missed at six of the 12 points, and the rise after the full load falls reaches 191 mV to 350 mV above the level before it, since the VrefH pair at its least bias decides a rising VOUT in 7.5 ns to 14.8 ns (`build/dldo10m/prediction.csv`). After extraction signoff's coupling bench read 0.9032 at ff_cold, VIN 1.2 V, 10 mA on this power stage, and the coupling assertion on the same extraction 0.9035 (`make coupling`).
-
-The two unmet rows are named in the Makefile (`ACCEPT_UNMET`) and are rows of `signoff/pending` with these figures.
+The sizes, rows and prediction sheet of `make` are in Sizing results of dldo10m (`doc/dldo10m/sizing_results.md`). The droop row is met with its margin at the fewest fingers for the gate voltage, so M1 stays at the N3 width, and C_C is the fewest units that hold the coupling row. The opposite-bound margin, recovery and the event count are missed, since law (g), which the solver still applies, crosses the far bound and adds coarse events on falls and partial steps once the delays move within the sweep. These rows and `leakage_onto_g` are named in the Makefile's `ACCEPT_UNMET`, and each is a row of `signoff/pending` with its figure. After extraction signoff's coupling bench read 0.9032 at ff_cold, VIN 1.2 V, 10 mA on this power stage, and the coupling assertion on the same extraction 0.9035 (`make coupling`).
 
 ## A 2 mA variant
 
-`tests/cases/dldo2m.yaml` is the specification with a 2 mA full load, step and ripple load. The same code sizes it with M1 of 24 fingers and C_C of 4 units, with a droop of 124.0 mV at ss_hot, VIN 1.2 V, which meets the row. Its recovery (939 ns at ss_hot, VIN 1.8 V, on the fall of the full step) and opposite-bound margin (-12.68 mV) do not. The figures come from one run of `kealdosizer size dldo2m` on that file with every row accepted. `tests/test_solver.py` checks that its M1 and C_C come out smaller than those of dldo10m.
+`tests/cases/dldo2m.yaml` is the specification with a 2 mA full load, step and ripple load. `kealdosizer size dldo2m --spec tests/cases/dldo2m.yaml` with every row accepted sizes it with M1 of 24 fingers and C_C of 4 units and writes its figures to `build/dldo2m/sizing_results.md`. Its droop row is met, and its opposite-bound margin, recovery and event count are not. `tests/test_solver.py` checks that its M1 and C_C come out smaller than those of dldo10m.
 
 ## Run time
 
-The solver for dldo10m took a median of 518.6 s of wall time on one core (496 s and 541 s in two runs of `kealdosizer size dldo10m --accept-unmet droop opposite_margin leakage_onto_g --jobs 1` pinned to one processor), against the goal of 60 s. One ngspice start that loads the combined models and quits, timed in turn with it on the same processor, took a median of 12.7 s, so the solver took 41.1 such starts (38.5 to 43.7 pair by pair). Both are whole-process times. Most of the time goes into the loop-model runs, 12 points for each width that the search tries and four steps up and back at each point for the final rows. With 7 workers the same solve took 142 s in the run above. The missed goal is a row of `signoff/pending`.
+On the 8-core development machine `kealdosizer size dldo10m` with the Makefile's `ACCEPT_UNMET` reported 92 s with `--jobs 1` (94 s for the whole process) and 34 s with `--jobs 8` as `make` runs it, in single runs, for 13 loop-model evaluations, the last of them the 432 model runs of the delay sweep. The goal is 60 s on one core, and the missed goal is a row of `signoff/pending`. Before the compiled kernel of the loop model (Loop model, section "Integration") and the delay sweep, the same solve took a median of 518.6 s on one core.
