@@ -478,3 +478,12 @@ def test_kernel_runs_a_whole_step_as_solve_ivp_does(tables, monkeypatch):
         for name in ("droop_v", "extreme_v", "opposite_margin_v"):
             assert ours[name] == pytest.approx(theirs[name], abs=1e-6), name
         assert ours["recovery_s"] == pytest.approx(theirs["recovery_s"], abs=0.01e-9)
+
+
+def test_a_piece_that_fails_to_integrate_stops_the_run(tables, monkeypatch):
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control())
+    monkeypatch.setattr(loop.Simulation, "integrate",
+                        lambda simulation, start, end, functions: loop.Piece(np.array([start]), np.zeros((5, 1)), -1,
+                                                                             [[] for _ in functions]))
+    with pytest.raises(loop.LoopError, match="integration failed at 0 s"):
+        model.simulate(loop.Load.step(1e-3, 1e-3), 10e-9)

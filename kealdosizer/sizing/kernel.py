@@ -159,6 +159,7 @@ def derivatives(time, state, settings, m1_grid, m1_current_table, m1_cgg, m1_cgd
         small = 0.0
     down = (large_current(settings, m1_grid, m1_current_table, gate, vout, -1) if settings[DOWN_LARGE] > 0
             else 0.0) + (small if settings[DOWN_SMALL] > 0 else 0.0)
+    # the rail flag holds the up branches off while M1 is off (case C2)
     held = settings[RAIL_STOP] > 0 and settings[RAIL] > 0
     small_up = settings[UP_SMALL] > 0 and not held
     large_up = settings[UP_LARGE] > 0 and not held
@@ -168,6 +169,7 @@ def derivatives(time, state, settings, m1_grid, m1_current_table, m1_cgg, m1_cgd
         idle = settings[SLOPE_GAIN] * settings[SLOPE_IDLE]
         down += idle * math.exp(state[3] / settings[N_UT])
         up += idle * math.exp(state[4] / settings[N_UT])
+    # branches fade within the headroom of the rails, as MOS switches do
     headroom = settings[HEADROOM]
     into_gate = up * math.tanh(max(vin - gate, 0.0) / headroom) - down * math.tanh(max(gate, 0.0) / headroom)
 
@@ -287,7 +289,8 @@ def _test_at(test, time, stages, time_before, step, state_before, settings, m1_g
 @njit(cache=True)
 def _root(test, low, high, stages, time_before, step, state_before, settings, m1_grid, m1_current_table, m1_cgg,
           m1_cgd, bleeder_grid, bleeder_current_table, load_times, load_currents):
-    """Brent's method as scipy.optimize.brentq, with solve_ivp's tolerances of four machine epsilons."""
+    """Brent's method as scipy.optimize.brentq, with solve_ivp's tolerances of four machine epsilons. Not a number
+    where it has not converged within BRENT_ITERATIONS, where brentq would raise."""
     tolerance = 4 * EPS
     previous, current = low, high
     block, value_block, step_previous, step_current = 0.0, 0.0, 0.0, 0.0
@@ -335,7 +338,7 @@ def _root(test, low, high, stages, time_before, step, state_before, settings, m1
         value_current = _test_at(test, current, stages, time_before, step, state_before, settings, m1_grid,
                                  m1_current_table, m1_cgg, m1_cgd, bleeder_grid, bleeder_current_table, load_times,
                                  load_currents)
-    return current
+    return math.nan
 
 
 @njit(cache=True)
@@ -474,6 +477,8 @@ def integrate(start, end, initial, tests, settings, m1_grid, m1_current_table, m
             values[index] = value
             if crossed:
                 found = _root(tests[index], before_time, time, stages, before_time, step, before_state, *args)
+                if math.isnan(found):
+                    return times[:count], states[:count], FAILED, index
                 if fired < 0 or found < root:
                     fired, root = index, found
         if fired >= 0:

@@ -699,7 +699,8 @@ class Simulation:
                     continue
                 solution = self.integrate(time, end, functions)
                 if solution.status < 0:
-                    raise LoopError(f"integration failed at {time:g} s: the step fell below its least size")
+                    raise LoopError(f"integration failed at {time:g} s: the step fell below its least size, or an "
+                                    "event's root was not found")
                 self.pieces.append((solution.t, solution.y))
                 if solution.status == 1:
                     acting = reached(functions, solution)
