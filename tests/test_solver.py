@@ -503,3 +503,10 @@ def test_spec_beyond_the_device_tables_names_its_key(tmp_path, old, new, key):
     edited.write_text(text.replace(old, new))
     with pytest.raises(solver.SolverError, match=f"^{key}: "):
         solver.Solver(spec.load(edited), ROOT / "tables", TABLE, 1)
+
+
+@pytest.mark.parametrize("value, text", [(math.inf, "recovery: never at x (at most 500 ns); unmet"),
+                                         (501e-9, "recovery: 501 ns at x (at most 500 ns, margin -0.2%); unmet"),
+                                         (499e-9, "recovery: 499 ns at x (at most 500 ns, margin +0.2%); met")])
+def test_row_lines_of_a_recovery(value, text):
+    assert solver.row_line(solver.Row("recovery", value, 500e-9, "max", "x")) == text
