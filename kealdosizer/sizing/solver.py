@@ -424,8 +424,8 @@ class Solver:
 
     def rows(self, results, fingers, units, packet, largest_step):
         spec = self.spec
-        rows, prediction = model_rows(results, spec, lambda point: comparator_figures(self.comparator_table,
-                                                                                     self.biases, point))
+        rows, prediction = model_rows(results, spec, lambda point: comparator_figures(
+            self.comparator_table, self.biases.low_a, self.biases.high_a, point))
         loads = sorted({spec.load_step.low_a, spec.load.max_a})
         efficiency, point, load = coupling_points(self.tables, fingers, units, self.length, self.points, loads,
                                                   spec.output.vout_v)
@@ -463,8 +463,8 @@ def judge(spec, sizes, tables_folder, comparator_table, workers=1):
                   sizes["power_stage"]["m1_length_um"], spec.output.load_capacitance_f, control, (run,), scales)
                  for scales in delay_settings() for run in steps_of(spec)]
     results = map_jobs(_run, jobs, workers)
-    chosen = biases.Biases(biases_of["low_bias_a"], biases_of["high_bias_a"], 0.0, 0.0, 0.0, (), 0.0, (), True)
-    return model_rows(results, spec, lambda point: comparator_figures(comparator_table, chosen, point))
+    return model_rows(results, spec, lambda point: comparator_figures(
+        comparator_table, biases_of["low_bias_a"], biases_of["high_bias_a"], point))
 
 
 def unjudged(accept):
@@ -500,9 +500,10 @@ def model_rows(results, spec, comparators):
             for edge in ("rise", "fall"):
                 edges.setdefault((step, edge), []).append((tuple(result["scales"]), figures[edge]))
     missing = [point_name(point) for point, edges in points.items()
-               if not any(scales == (1.0, 1.0) for runs in edges.values() for scales, _ in runs)]
-    if missing or any(("full", "rise") not in edges for edges in points.values()):
-        raise SolverError(f"no run of the full step at the measured delays at {', '.join(missing) or 'some point'}")
+               if not all(any(scales == (1.0, 1.0) for scales, _ in edges.get(("full", edge), ()))
+                          for edge in ("rise", "fall"))]
+    if missing:
+        raise SolverError(f"no run of the full step at the measured delays at {', '.join(missing)}")
 
     prediction, droops, margins, recoveries, changes = [], [], [], [], []
     for point, edges in points.items():
@@ -556,10 +557,10 @@ def _rounded(value, digits):
     return value if math.isinf(value) else round(value, digits)
 
 
-def comparator_figures(table, chosen, point):
+def comparator_figures(table, low_bias_a, high_bias_a, point):
     """Each bound's delay at 20 mV/ns and current at a point, and the quiescent current there (biases.pair_current)."""
     figures, total = {}, biases.UNDRAWN_QUIESCENT_A
-    for bound, bias in (("low", chosen.low_a), ("high", chosen.high_a)):
+    for bound, bias in (("low", low_bias_a), ("high", high_bias_a)):
         here = measured(*point, biases.DECISION_SLOPE_V_PER_S, table, bound, bias)
         current = biases.pair_current(table, bound, bias, point)
         figures[f"{bound}_delay_ns"] = round(here.delay_s * 1e9, 3)
