@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 # Rows of the locked specification that the sizing model cannot meet, each a row of signoff/pending with its
 # best figure. The sizes of the best point are written with them marked unmet.
-ACCEPT_UNMET ?= opposite_margin recovery event_count leakage_onto_g
+ACCEPT_UNMET ?= opposite_margin event_count leakage_onto_g
 SIZES := build/$(DESIGN)/sizes.json
 
 .PHONY: all build size results test signoff lock tables coupling characterise study

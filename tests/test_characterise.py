@@ -32,6 +32,10 @@ def small_table(path, points=(("tt", -40, 1.2), ("ss", 125, 1.8)), generated=Tru
         for bias in levels:
             lines += [f"  - bound: {bound}", f"    bias_a: {bias:g}", "    process: ff", "    temperature_c: 125",
                       "    vin_v: 1.8", f"    average_current_a: {bias * 10:g}"]
+    lines.append("threshold:")
+    for bound, shift in (("low", -1e-4), ("high", 2e-4)):
+        lines += [f"  - bound: {bound}", "    bench: step", f"    bias_a: {BIASES[bound][0]:g}", "    process: ff",
+                  "    temperature_c: 125", "    vin_v: 1.8", f"    shift_v: {shift:g}"]
     lines.append("points:")
     for process, temperature, vin in points:
         for bound, levels in BIASES.items():
@@ -128,6 +132,68 @@ def test_measured_names_the_bound_and_bias(tmp_path):
     assert characterise.cycle_current(path, "low", 4e-7) == pytest.approx(4e-6)
     with pytest.raises(characterise.CharacteriseError, match="no interleave-period current"):
         characterise.cycle_current(path, "high", 2e-7)
+
+
+# shifts of the stored threshold
+
+def shifted_table(path, entries):
+    text = small_table(path).read_text()
+    head, points = text.split("threshold:\n", 1)[0], "points:\n" + text.split("\npoints:\n", 1)[1]
+    lines = ["threshold:"]
+    for bound, bench, shift in entries:
+        lines += [f"  - bound: {bound}", f"    bench: {bench}", "    bias_a: 2e-7", "    process: ff",
+                  "    temperature_c: 125", "    vin_v: 1.8", f"    shift_v: {shift}"]
+    path.write_text(head + "\n".join(lines) + "\n" + points)
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_shift_is_the_largest_magnitude_in_either_order(tmp_path, order):
+    entries = [("low", "hold", 2.5e-4), ("low", "step", -3e-4), ("high", "step", 1e-4), ("high", "hold", 0.9e-4)]
+    path = shifted_table(tmp_path / "ct_comparator.yaml", entries[::order])
+    assert characterise.threshold_shift(path, "low") == 3e-4
+    assert characterise.threshold_shift(path, "high") == 1e-4
+
+
+@pytest.mark.parametrize("entries, match", [
+    ([], "no threshold shift of the low bound"),
+    ([("high", "step", 1e-4)], "no threshold shift of the low bound"),
+    ([("low", "drift", 1e-4)], "threshold entry 1 gives no bound, bench"),
+    ([("low", "step", "small")], "threshold entry 1 gives no bound, bench"),
+])
+def test_threshold_shift_missing_or_garbled_fails(tmp_path, entries, match):
+    path = shifted_table(tmp_path / "ct_comparator.yaml", entries)
+    with pytest.raises(characterise.CharacteriseError, match=match):
+        characterise.threshold_shift(path, "low")
+
+
+def test_table_without_threshold_shifts_fails(tmp_path):
+    path = small_table(tmp_path / "ct_comparator.yaml")
+    text = path.read_text()
+    path.write_text(text.split("threshold:\n", 1)[0] + "points:\n" + text.split("\npoints:\n", 1)[1])
+    with pytest.raises(characterise.CharacteriseError, match="no threshold shifts"):
+        characterise.threshold_shift(path, "high")
+
+
+def test_written_table_gives_each_bench_its_shift(tmp_path):
+    report = {"biases": {"low": [2e-7], "high": [1e-7]}, "runs": {
+        "hold_low": {"bench": "hold", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
+                     "bias_a": 2e-7, "drift_v": 2.46e-4, "drift_xn": 1e-5},
+        "step_high": {"bench": "step", "bound": "high", "process": "ss", "temperature_c": -40, "vin": 1.2,
+                      "bias_a": 1e-7, "threshold_shift_v": -4e-6, "shift_n_v": 1e-6},
+        "delay_low": {"bench": "delay", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
+                      "bias_a": 2e-7, **standing_in(None, None, None, None)[1]},
+        "cycle_low": {"bench": "cycle", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
+                      "bias_a": 2e-7, "average_a": -8e-6}}}
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copyfile(ROOT / "signoff" / "dldo10m.limits.toml", root / "signoff" / "dldo10m.limits.toml")
+    path = tmp_path / "ct_comparator.yaml"
+    characterise.write_table(path, report, root)
+    entries = yamlfile.load(path)["threshold"]
+    assert [(entry["bound"], entry["bench"], entry["shift_v"]) for entry in entries] == [
+        ("low", "hold", 2.46e-4), ("high", "step", -4e-6)]
+    assert characterise.threshold_shift(path, "high") == 4e-6
 
 
 # adding points

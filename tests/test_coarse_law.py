@@ -43,13 +43,13 @@ def margin_runs(chosen):
     return {(tuple(result["point"]), result["step"]): result for result in runs["results"]}
 
 
-# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V and the fall from 10 to 5 mA at tt_hot, VIN 1.8 V undershoot
-# through VrefL (plan:case:coarse_law_falls).
-FALL_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall"), (TT_HOT_HIGH, "5_to_10", "fall")}
+# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V undershoots through VrefL, and the rise from 5 to 10 mA there
+# overshoots through VrefH (plan:case:coarse_law_falls).
+MARGIN_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall"), (SS_COLD_LOW, "5_to_10", "rise")}
 MARGIN_CASES = [
     pytest.param(point, step, edge, marks=pytest.mark.xfail(
         strict=True, reason="listed miss plan:case:coarse_law_falls")
-        if (point, step, edge) in FALL_MISSES else ())
+        if (point, step, edge) in MARGIN_MISSES else ())
     for point in (SS_COLD_LOW, TT_HOT_HIGH) for step, _, _ in study.STEPS for edge in ("rise", "fall")
 ]
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kealdosizer import coupling
+from kealdosizer import characterise, coupling
 from kealdosizer.devices import TableError, Tables
 from kealdosizer.sizing import loop
 
@@ -327,6 +327,34 @@ def test_each_bound_decides_with_its_own_delay(tables, low, high):
     above = model.simulate(loop.Load.step(1e-3, 1e-3), 20e-9, vout_v=1.035)
     assert next(time for time, text in below.events if "down event" in text) == pytest.approx(low)
     assert next(time for time, text in above.events if "up event" in text) == pytest.approx(high)
+
+
+@pytest.mark.parametrize("low, high", [(-4e-3, 2e-3), (2e-3, -4e-3)])
+def test_each_comparator_decides_at_its_own_threshold(tables, low, high):
+    control = loop.Control(law="valley", comparator_delay_s=1e-9, low_trip_v=low, high_trip_v=high)
+    model = loop.Loop(tables, loop.Stage("tt", 27, 1.8), control)
+    # VOUT starts just inside each bound and a fixed load moves it out at a steady slope
+    below = model.simulate(loop.Load.step(1e-3, 3e-3, 0.0, edge_s=1e-12), 200e-9)
+    above = model.simulate(loop.Load.step(1e-3, 0.1e-3, 0.0, edge_s=1e-12), 200e-9)
+    falling = next(time for time, text in below.events if "down event" in text) - 1e-9
+    rising = next(time for time, text in above.events if "up event" in text) - 1e-9
+    assert np.interp(falling, below.time, below.vout) == pytest.approx(0.975 + low, abs=0.1e-3)
+    assert np.interp(rising, above.time, above.vout) == pytest.approx(1.025 + high, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("trip", [dict(low_trip_v=0.03), dict(high_trip_v=-0.03), dict(low_trip_v=math.nan)])
+def test_thresholds_across_vref_refused(tables, trip):
+    with pytest.raises(loop.LoopError, match="thresholds"):
+        loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control(**trip))
+
+
+def test_measured_thresholds_lie_outside_the_bounds_by_the_largest_shift(tables):
+    table = ROOT / "tables" / "ct_comparator.yaml"
+    control = loop.measured_control("tt", 125, 1.8, table=table)
+    shifts = [entry["shift_v"] for entry in characterise.read_table(table)[1]["threshold"]]
+    assert control.low_trip_v == -characterise.threshold_shift(table, "low") < 0
+    assert control.high_trip_v == characterise.threshold_shift(table, "high") > 0
+    assert max(-control.low_trip_v, control.high_trip_v) == max(abs(shift) for shift in shifts)
 
 
 def test_high_delays_refused_when_garbled(tables):

@@ -87,12 +87,12 @@ def test_unmet_row_not_named_writes_no_sizes(tmp_path, monkeypatch, capsys):
     text = (CASES / "dldo10m_tt_hot.yaml").read_text().replace("droop_max_v: 0.180", "droop_max_v: 0.050")
     (project / "specs" / "dldo10m.yaml").write_text(text)
     monkeypatch.chdir(project)
-    assert cli.main(["size", "dldo10m", "--jobs", str(WORKERS), "--accept-unmet", "opposite_margin",
+    assert cli.main(["size", "dldo10m", "--jobs", str(WORKERS), "--accept-unmet", "opposite_margin", "recovery",
                      "event_count", "leakage_onto_g"]) == 1
     out, err = capsys.readouterr()
     assert "unmet" in out and "droop:" in out
     assert "unmet rows not accepted: droop;" in err
-    assert "--accept-unmet droop opposite_margin event_count leakage_onto_g" in err
+    assert "--accept-unmet droop opposite_margin recovery event_count leakage_onto_g" in err
     assert not (project / "build" / "dldo10m" / "sizes.json").exists()
 
 
@@ -419,7 +419,8 @@ def test_solver_judges_a_step_as_the_study_does(one_corner):
     chosen = solver.Solver(one_corner, ROOT / "tables", TABLE, 1).biases
     settings = {key: value for key, value in control.items()
                 if key not in ("law", "comparator_delay_s", "comparator_delays", "high_comparator_delay_s",
-                               "high_comparator_delays", "return_delays", "high_return_delays")}
+                               "high_comparator_delays", "return_delays", "high_return_delays", "low_trip_v",
+                               "high_trip_v")}
     settings.update(low_bias_a=chosen.low_a, high_bias_a=chosen.high_a)
     case = study.Case("solver", control["law"], settings, "measured", 640.0, 16)
     expected = study.run_one((case, point, study.STEPS[0], str(ROOT / "tables"), TABLE))
@@ -478,8 +479,8 @@ def test_spec_beyond_the_comparator_table_names_its_key_and_the_command(monkeypa
 def test_spec_served_once_its_points_are_in_the_table(tmp_path):
     # the 1.2 V points copied to 1.4 V stand in for a characterisation at 1.4 V
     text = TABLE.read_text()
-    points = text.split("\n  - ")
-    copies = [point.replace("vin_v: 1.2\n", "vin_v: 1.4\n") for point in points[1:] if "vin_v: 1.2\n" in point]
+    points = text.split("\npoints:\n  - ", 1)[1].split("\n  - ")
+    copies = [point.replace("vin_v: 1.2\n", "vin_v: 1.4\n") for point in points if "vin_v: 1.2\n" in point]
     table = tmp_path / "ct_comparator.yaml"
     table.write_text(text.rstrip("\n") + "".join("\n  - " + copy.rstrip("\n") for copy in copies) + "\n")
     sized = solver.Solver(spec.load(VIN_1V4), ROOT / "tables", table, 1)

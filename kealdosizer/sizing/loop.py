@@ -62,6 +62,9 @@ class Control:
     vref_v: float = 1.0
     vref_low_v: float = 0.975
     vref_high_v: float = 1.025
+    # where each CT comparator decides, less its bound; the rows are judged at the bounds themselves
+    low_trip_v: float = 0.0
+    high_trip_v: float = 0.0
     comparator_delay_s: float = 2e-9
     # (slope in V/s, delay in s) pairs; when given, the delay follows the VOUT slope at each crossing
     comparator_delays: tuple = ()
@@ -190,6 +193,9 @@ def check_inputs(stage, control, load, duration_s):
         raise LoopError(f"unknown coarse law {control.law!r}; the model has {', '.join(LAWS)}")
     if not control.vref_low_v < control.vref_v < control.vref_high_v < stage.vin_v:
         raise LoopError("the bounds must hold VrefL < Vref < VrefH < VIN")
+    if not (math.isfinite(control.low_trip_v) and math.isfinite(control.high_trip_v)
+            and control.vref_low_v + control.low_trip_v < control.vref_v < control.vref_high_v + control.high_trip_v):
+        raise LoopError("the comparator thresholds must lie on either side of Vref")
     times = load.breaks
     if any(later < earlier for earlier, later in zip(times, times[1:])) or times[0] != 0:
         raise LoopError("the load points must start at 0 s and run forward in time")
@@ -211,9 +217,10 @@ def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=No
 
     Each bound has the delays of VOUT leaving the deadzone through it (falling at VrefL, rising at VrefH) and of
     VOUT coming back, each at the three measured slopes. The model follows the slope at each crossing, and
-    comparator_delay_s and high_comparator_delay_s hold the leaving delays at slope_v_per_s for reports.
+    comparator_delay_s and high_comparator_delay_s hold the leaving delays at slope_v_per_s for reports. Each
+    threshold lies outside its bound by the largest shift that the hold and step benches measured.
     """
-    from ..characterise import TABLE, CharacteriseError, measured
+    from ..characterise import TABLE, CharacteriseError, measured, threshold_shift
 
     found = {}
     for bound, bias, leaving in (("low", low_bias_a, "falling_s"), ("high", high_bias_a, "rising_s")):
@@ -229,7 +236,12 @@ def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=No
             out.append((slope, getattr(figures, leaving)))
             back.append((slope, figures.rising_s if leaving == "falling_s" else figures.falling_s))
         found[bound] = tuple(out), tuple(back)
-    return Control(comparator_delay_s=dict(found["low"][0])[slope_v_per_s], comparator_delays=found["low"][0],
+    try:
+        trips = {"low_trip_v": -threshold_shift(table or TABLE, "low"),
+                 "high_trip_v": threshold_shift(table or TABLE, "high")}
+    except CharacteriseError as error:
+        raise LoopError(str(error)) from error
+    return Control(**trips, comparator_delay_s=dict(found["low"][0])[slope_v_per_s], comparator_delays=found["low"][0],
                    return_delays=found["low"][1], high_comparator_delay_s=dict(found["high"][0])[slope_v_per_s],
                    high_comparator_delays=found["high"][0], high_return_delays=found["high"][1], **settings)
 
@@ -361,8 +373,8 @@ class Simulation:
         self.load_times = np.array([point[0] for point in load.points], dtype=float)
         self.load_currents = np.array([point[1] for point in load.points], dtype=float)
         self.low = self.high = False
-        self.below_low = self.state[0] < self.control.vref_low_v
-        self.above_high = self.state[0] > self.control.vref_high_v
+        self.below_low = self.state[0] < self.low_threshold_v
+        self.above_high = self.state[0] > self.high_threshold_v
         self.rail_gate = gate >= self.stage.vin_v - self.control.rail_margin_v
         self.rail_current = loop.m1_current(gate, self.state[0]) < self.control.rail_current_a
         self.rail = self.rail_gate or self.rail_current
@@ -388,6 +400,14 @@ class Simulation:
         if self.subvt and control.small_subvt_current_a is not None:
             return control.small_subvt_current_a
         return control.small_current_a
+
+    @property
+    def low_threshold_v(self):
+        return self.control.vref_low_v + self.control.low_trip_v
+
+    @property
+    def high_threshold_v(self):
+        return self.control.vref_high_v + self.control.high_trip_v
 
     def comparator_delay(self, time, bound="low", leaving=True):
         """The delay of a bound's comparator at the VOUT slope now, for VOUT leaving the deadzone or coming back."""
@@ -432,9 +452,9 @@ class Simulation:
 
         # watch for the way out while inside, and for the way back while outside
         functions.append(Test(self, ("low", not self.below_low), -1 * (-1 if self.below_low else 1), kernel.LEVEL,
-                              0, control.vref_low_v))
+                              0, self.low_threshold_v))
         functions.append(Test(self, ("high", not self.above_high), -1 if self.above_high else 1, kernel.LEVEL,
-                              0, control.vref_high_v))
+                              0, self.high_threshold_v))
 
         level = vin - control.rail_margin_v - (control.rail_hysteresis_v if self.rail_gate else 0.0)
         functions.append(Test(self, ("rail", ("gate", not self.rail_gate)), -1 if self.rail_gate else 1,

@@ -309,7 +309,8 @@ class Solver:
                     comparator_delays=measured.comparator_delays,
                     high_comparator_delay_s=measured.high_comparator_delay_s,
                     high_comparator_delays=measured.high_comparator_delays, return_delays=measured.return_delays,
-                    high_return_delays=measured.high_return_delays)
+                    high_return_delays=measured.high_return_delays, low_trip_v=measured.low_trip_v,
+                    high_trip_v=measured.high_trip_v)
 
     def map(self, jobs):
         return map_jobs(_run, jobs, self.workers)

@@ -1,7 +1,7 @@
 # Written by `kealdosizer characterise --spec PATH` from the committed table named under extends, whose SHA-256 it records. The points marked added_for_spec come from the delay bench alone at every bias of both bounds. Do not edit.
 extends:
   path: tables/ct_comparator.yaml
-  sha256: "3ccaabc9e6cef79ec1e6c9d830e5032ddd4be310cc720c7c978161789ba8973e"
+  sha256: "c07d6bb198251e4c0ec210e954913c754a24567a3b650279559bba6401ba4f73"
 biases:
   low: [1.25e-07, 1.875e-07, 2.5e-07, 3.75e-07]
   high: [5.625e-08, 8.4375e-08, 1.125e-07, 1.6875e-07]
@@ -54,6 +54,91 @@ cycle:
     temperature_c: 125
     vin_v: 1.8
     average_current_a: 5.558e-06
+threshold:
+  - bound: low
+    bench: step
+    bias_a: 2.5e-07
+    process: ss
+    temperature_c: -40
+    vin_v: 1.2
+    shift_v: 4.881e-06
+  - bound: low
+    bench: step
+    bias_a: 2.5e-07
+    process: ss
+    temperature_c: -40
+    vin_v: 1.8
+    shift_v: 2.845e-06
+  - bound: low
+    bench: hold
+    bias_a: 2.5e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.2
+    shift_v: 3.534e-05
+  - bound: low
+    bench: hold
+    bias_a: 2.5e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.8
+    shift_v: 0.000246
+  - bound: low
+    bench: step
+    bias_a: 2.5e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.2
+    shift_v: 1.035e-05
+  - bound: low
+    bench: step
+    bias_a: 2.5e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.8
+    shift_v: 0.0001127
+  - bound: high
+    bench: step
+    bias_a: 1.125e-07
+    process: ss
+    temperature_c: -40
+    vin_v: 1.2
+    shift_v: -4.015e-06
+  - bound: high
+    bench: step
+    bias_a: 1.125e-07
+    process: ss
+    temperature_c: -40
+    vin_v: 1.8
+    shift_v: -1.511e-06
+  - bound: high
+    bench: hold
+    bias_a: 1.125e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.2
+    shift_v: 0.0001991
+  - bound: high
+    bench: hold
+    bias_a: 1.125e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.8
+    shift_v: 0.0002199
+  - bound: high
+    bench: step
+    bias_a: 1.125e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.2
+    shift_v: 9.214e-05
+  - bound: high
+    bench: step
+    bias_a: 1.125e-07
+    process: ff
+    temperature_c: 125
+    vin_v: 1.8
+    shift_v: 0.0001068
 points:
   - bound: low
     bias_a: 1.25e-07

@@ -182,6 +182,8 @@ Design review T2 allows the stored threshold to move by at most 3 mV. Both cells
 | hold, 4 us at 25 mV below REF | ff_hot, VIN 1.8 V | 0.246 mV | 0.220 mV |
 | hold | ff_hot, VIN 1.2 V | 0.035 mV | 0.199 mV |
 
+The table keeps these shifts under `threshold`, and the loop model puts each comparator's threshold outside its bound by the largest shift of its bound, so that VrefL decides a falling VOUT 0.246 mV below VrefL and VrefH a rising one 0.220 mV above VrefH (Loop model, section "What the model leaves out").
+
 ### Hand-over
 
 The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. The VrefL cell decided rightly at all 24 runs. At ff_hot, VIN 1.8 V, 5 mV inside the bound, OUT stayed between 0.07 V and 0.30 V, low but off the rail. The hand calculation gives the stage a gain of about 9 there, which would leave Y close to the trip. The VrefH cell, at its sized bias of 112.5 nA, decided rightly with VOUT inside the bound at all 12 points, and with VOUT 5 mV above VrefH at nine. At ff_hot it held OUT high, the wrong decision, at both VIN ends (0.73 V to 1.20 V at VIN 1.2 V and 1.69 V to 1.81 V at VIN 1.8 V), and at ff_cold and tt_hot at VIN 1.8 V OUT reached 0.57 V and 0.65 V at its highest, below VIN/2. The bench reports only the extremes of OUT, not when they fell. By the hand calculation of the second stage's trip (section "A half") the likely cause is the built-in offset, which would put the VrefH threshold more than 5 mV above REF at ff_hot. The benches of `make characterise` do not measure the threshold. Staircase runs of the fourth design review put the VrefH trip 7.7 mV above its reference at ff_hot, VIN 1.8 V (design review F3). The miss and the trip rule are the pending rows `plan:cell:ct_comparator:high_threshold` and `plan:cell:ct_comparator:trip`.

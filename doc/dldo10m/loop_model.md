@@ -26,6 +26,7 @@ M1 is the `pfet_01v8_lvt` table at the stage's corner, finger width and length, 
 | `law` | `valley` | coarse law of the large branch, below |
 | `comparator_delay_s` | 2 ns | delay of each CT comparator, on both edges |
 | `comparator_delays` | none | (slope, delay) pairs; when given, each decision is delayed by the delay at the VOUT slope of its crossing, interpolated in log slope and held at the ends of the table |
+| `low_trip_v`, `high_trip_v` | 0 | where each CT comparator decides, less its bound; the rows are still judged at the bounds |
 | `turn_off_delay_s` | 0 | delay from a stop decision to the branch turning off; for the slope-regulated law also the lag of its slope detector in both directions, and it must be above zero there |
 | `large_current_a`, `large_up_current_a`, `alpha` | 3 mA, as the large current, 1 | large branch current, the up branch's if different, or its ratio to M1's current for the replica laws |
 | `small_current_a`, `small_subvt_current_a` | 50 uA, as the small current | small branch current, on while the bound's decision is asserted, and its value while `subvt` is latched |
@@ -120,4 +121,4 @@ Before the kernel, the model called `solve_ivp` and the table lookups from Pytho
 
 ## What the model leaves out
 
-The model has no comparator offset, noise or kickback. Each bound's comparator has the delays measured at its bias for VOUT leaving the deadzone and for VOUT coming back, at three slopes, and no other dependence on the waveform. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.
+The model has no comparator noise or kickback. Each bound's comparator has the delays measured at its bias for VOUT leaving the deadzone and for VOUT coming back, at three slopes, and no other dependence on the waveform. With the measured delays (`loop.measured_control`) each comparator decides outside its bound by the largest shift of the stored threshold that the hold and step benches measured, and the threshold has no other offset. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.

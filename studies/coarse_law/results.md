@@ -2,30 +2,30 @@
 
 # Coarse-law study results
 
-2040 model runs took 294 s of CPU in all and 51 s on 6 workers.
+2040 model runs took 250 s of CPU in all and 56 s on 5 workers.
 
 ## Cases
 
 | Case | Setting | Worst droop, 0.1 to 10 mA | Least opposite-bound margin | Longest recovery | Most reversals | Failed runs |
 |---|---|---|---|---|---|---|
-| a_3m | reentry, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 392.5 mV (ss_hot VIN 1.8 V) | -540.4 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 717 | 7 |
-| a_10m | reentry, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 350.1 mV (ss_hot VIN 1.2 V) | -774.8 mV (ff_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 691 | 38 |
-| b_3m | valley, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 197.8 mV (ss_hot VIN 1.2 V) | -170.9 mV (ss_hot VIN 1.2 V, 1 to 2 mA, fall) | never | 89 | 0 |
-| b_10m | valley, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 178.3 mV (ss_hot VIN 1.2 V) | -717.2 mV (ss_hot VIN 1.8 V, 5 to 10 mA, rise) | never | 115 | 0 |
-| c_3m | slope_stop, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 284.3 mV (ss_hot VIN 1.2 V) | -239.1 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 125 | 0 |
-| c_10m | slope_stop, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 273.7 mV (tt_hot VIN 1.2 V) | -768.1 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 464 | 3 |
-| d_0.1 | replica, alpha 0.1, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 438.4 mV (ff_hot VIN 1.2 V) | -309.8 mV (ff_hot VIN 1.8 V, 0.1 to 10 mA, rise) | never | 103 | 0 |
-| d_0.3 | replica, alpha 0.3, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.8 mV (ss_hot VIN 1.2 V) | -723.8 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 113 | 0 |
+| a_3m | reentry, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 344.2 mV (tt_hot VIN 1.8 V) | -540.1 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 717 | 10 |
+| a_10m | reentry, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 286.6 mV (ss_cold VIN 1.2 V) | -774.7 mV (tt_cold VIN 1.8 V, 0.1 to 1 mA, rise) | never | 774 | 40 |
+| b_3m | valley, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 198.2 mV (ss_hot VIN 1.2 V) | -120.9 mV (ff_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 86 | 0 |
+| b_10m | valley, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 178.6 mV (ss_hot VIN 1.2 V) | -717.1 mV (ss_hot VIN 1.8 V, 5 to 10 mA, rise) | never | 115 | 0 |
+| c_3m | slope_stop, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 284.4 mV (ss_hot VIN 1.2 V) | -239.2 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 127 | 0 |
+| c_10m | slope_stop, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 273.9 mV (tt_hot VIN 1.2 V) | -768.1 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 466 | 3 |
+| d_0.1 | replica, alpha 0.1, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 438.4 mV (ff_hot VIN 1.2 V) | -309.5 mV (ff_hot VIN 1.8 V, 0.1 to 10 mA, rise) | never | 103 | 0 |
+| d_0.3 | replica, alpha 0.3, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.9 mV (ss_hot VIN 1.2 V) | -723.8 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 113 | 0 |
 | e_60p_30n | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 3e-08, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 399.9 mV (ss_hot VIN 1.2 V) | -29.9 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | never | 19 | 0 |
-| e_60p_1u | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 1e-06, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 281.0 mV (ss_hot VIN 1.2 V) | -15.4 mV (ss_cold VIN 1.8 V, 0.1 to 10 mA, fall) | never | 42 | 0 |
-| f_0.3 | replica_valley, alpha 0.3, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.9 mV (ss_hot VIN 1.2 V) | -30.4 mV (ss_hot VIN 1.2 V, 0.1 to 10 mA, fall) | never | 13 | 0 |
-| f_1 | replica_valley, alpha 1, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 294.4 mV (ss_hot VIN 1.2 V) | -438.8 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 11 | 0 |
-| g_10m | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.1 mV (ss_hot VIN 1.2 V) | -97.5 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 970 ns | 19 | 0 |
-| g_3m | slope_regulated, large_current_a 0.003, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 206.8 mV (ss_hot VIN 1.2 V) | -15.0 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 396 ns | 14 | 0 |
-| g_10m_up_1m | slope_regulated, large_current_a 0.01, large_up_current_a 0.001, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.1 mV (ss_hot VIN 1.2 V) | -90.3 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 985 ns | 19 | 0 |
-| g_10m_lag_0.25n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 2.5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 160.9 mV (ss_hot VIN 1.2 V) | -180.6 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 46 | 0 |
-| g_10m_lag_0.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 172.2 mV (ss_hot VIN 1.2 V) | -223.0 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 127 | 0 |
-| g_10m_band_2 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 2e+06, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 166.2 mV (ss_hot VIN 1.2 V) | -27.2 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | never | 16 | 0 |
+| e_60p_1u | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 1e-06, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 281.0 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_cold VIN 1.8 V, 0.1 to 10 mA, fall) | never | 42 | 0 |
+| f_0.3 | replica_valley, alpha 0.3, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.9 mV (ss_hot VIN 1.2 V) | -30.5 mV (ss_hot VIN 1.2 V, 0.1 to 10 mA, fall) | never | 11 | 0 |
+| f_1 | replica_valley, alpha 1, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 294.5 mV (ss_hot VIN 1.2 V) | -438.5 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 11 | 0 |
+| g_10m | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.4 mV (ss_hot VIN 1.2 V) | -97.6 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 946 ns | 17 | 0 |
+| g_3m | slope_regulated, large_current_a 0.003, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 207.2 mV (ss_hot VIN 1.2 V) | -15.2 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 396 ns | 14 | 0 |
+| g_10m_up_1m | slope_regulated, large_current_a 0.01, large_up_current_a 0.001, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.4 mV (ss_hot VIN 1.2 V) | -90.4 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 691 ns | 17 | 0 |
+| g_10m_lag_0.25n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 2.5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 161.2 mV (ss_hot VIN 1.2 V) | -180.6 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 251 | 0 |
+| g_10m_lag_0.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 172.5 mV (ss_hot VIN 1.2 V) | -222.8 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 127 | 0 |
+| g_10m_band_2 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 2e+06, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 166.6 mV (ss_hot VIN 1.2 V) | -42.6 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 19 | 0 |
 | b_3m_delay_0.5n | valley, large_current_a 0.003, delay 0.5 ns, M1 640 um, C_C 16 units | 175.6 mV (ss_hot VIN 1.2 V) | -82.8 mV (ff_hot VIN 1.2 V, 1 to 2 mA, fall) | never | 177 | 0 |
 | b_3m_delay_1n | valley, large_current_a 0.003, delay 1 ns, M1 640 um, C_C 16 units | 184.1 mV (ss_hot VIN 1.2 V) | -75.1 mV (ss_hot VIN 1.8 V, 1 to 2 mA, fall) | never | 154 | 0 |
 | b_3m_delay_1.5n | valley, large_current_a 0.003, delay 1.5 ns, M1 640 um, C_C 16 units | 202.6 mV (ss_hot VIN 1.2 V) | -121.1 mV (tt_hot VIN 1.8 V, 1 to 2 mA, fall) | never | 109 | 0 |
@@ -36,17 +36,17 @@
 | g_10m_delay_1.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1.5 ns, M1 640 um, C_C 16 units | 169.3 mV (ss_hot VIN 1.2 V) | -22.8 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 979 ns | 18 | 0 |
 | g_10m_delay_2n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 2 ns, M1 640 um, C_C 16 units | 186.8 mV (ss_hot VIN 1.2 V) | -23.4 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 951 ns | 17 | 0 |
 | g_10m_delay_3n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 3 ns, M1 640 um, C_C 16 units | 223.9 mV (ss_hot VIN 1.2 V) | -23.4 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 970 ns | 13 | 0 |
-| g_10m_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 11 units | 133.3 mV (ss_hot VIN 1.2 V) | -60.6 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | never | 21 | 0 |
-| g_10m_cc_24p | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 19 units | 184.2 mV (ss_hot VIN 1.2 V) | -18.0 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 515 ns | 22 | 0 |
-| g_10m_m1_800 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 800 um, C_C 16 units | 153.4 mV (ss_hot VIN 1.2 V) | -87.0 mV (tt_hot VIN 1.8 V, 0.1 to 10 mA, rise) | 682 ns | 18 | 0 |
-| g_10m_m1_1000 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 142.9 mV (ss_hot VIN 1.2 V) | -25.9 mV (ss_cold VIN 1.8 V, 5 to 10 mA, fall) | 467 ns | 17 | 0 |
+| g_10m_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 11 units | 133.6 mV (ss_hot VIN 1.2 V) | -60.7 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | never | 17 | 0 |
+| g_10m_cc_24p | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 19 units | 184.5 mV (ss_hot VIN 1.2 V) | -19.6 mV (ff_cold VIN 1.8 V, 0.1 to 1 mA, fall) | 445 ns | 14 | 0 |
+| g_10m_m1_800 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 800 um, C_C 16 units | 153.7 mV (ss_hot VIN 1.2 V) | -101.6 mV (ff_hot VIN 1.8 V, 0.1 to 10 mA, rise) | 556 ns | 19 | 0 |
+| g_10m_m1_1000 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 143.2 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 467 ns | 14 | 0 |
 | g_10m_cc_least_delay_1n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 640 um, C_C 11 units | 121.5 mV (ss_hot VIN 1.2 V) | -44.0 mV (ss_hot VIN 1.8 V, 5 to 10 mA, fall) | never | 63 | 0 |
 | g_10m_m1_1000_delay_1n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 1000 um, C_C 16 units | 131.8 mV (ss_hot VIN 1.2 V) | -36.8 mV (ff_cold VIN 1.2 V, 5 to 10 mA, fall) | 378 ns | 15 | 0 |
-| g_10m_m1_1000_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 142.9 mV (ss_hot VIN 1.2 V) | -25.9 mV (ss_cold VIN 1.8 V, 5 to 10 mA, fall) | 467 ns | 17 | 0 |
+| g_10m_m1_1000_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 143.2 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 467 ns | 14 | 0 |
 | g_10m_m1_1000_cc_least_delay_1.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1.5 ns, M1 1000 um, C_C 16 units | 146.9 mV (ss_hot VIN 1.2 V) | -30.8 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 382 ns | 15 | 0 |
-| g_10m_clean | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.1 mV (ss_hot VIN 1.2 V) | -97.5 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 970 ns | 19 | 0 |
-| g_10m_fault_m1_half_width | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 320 um, C_C 16 units | 215.8 mV (ss_hot VIN 1.2 V) | -23.1 mV (ss_cold VIN 1.8 V, 0.1 to 1 mA, fall) | never | 14 | 0 |
-| g_10m_fault_cc_quarter | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 4 units | 95.1 mV (ss_hot VIN 1.2 V) | -289.1 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 214 | 0 |
+| g_10m_clean | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.4 mV (ss_hot VIN 1.2 V) | -97.6 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 946 ns | 17 | 0 |
+| g_10m_fault_m1_half_width | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 320 um, C_C 16 units | 216.2 mV (ss_hot VIN 1.2 V) | -37.8 mV (ss_cold VIN 1.8 V, 0.1 to 1 mA, rise) | never | 18 | 0 |
+| g_10m_fault_cc_quarter | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 4 units | 95.5 mV (ss_hot VIN 1.2 V) | -288.9 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 214 | 0 |
 | g_10m_delay_1n_clean | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 640 um, C_C 16 units | 155.7 mV (ss_hot VIN 1.2 V) | -26.7 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | 947 ns | 19 | 0 |
 | g_10m_delay_1n_fault_m1_half_width | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 320 um, C_C 16 units | 207.5 mV (ss_hot VIN 1.2 V) | -38.2 mV (tt_hot VIN 1.2 V, 0.1 to 1 mA, fall) | never | 19 | 0 |
 | g_10m_delay_1n_fault_cc_quarter | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 640 um, C_C 4 units | 82.1 mV (ss_hot VIN 1.2 V) | -44.3 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 332 | 2 |
@@ -57,24 +57,24 @@ Droop of the 0.1 to 10 mA step in millivolts, for each case at each point.
 
 | Case | tt_cold VIN 1.2 V | tt_cold VIN 1.8 V | tt_hot VIN 1.2 V | tt_hot VIN 1.8 V | ss_cold VIN 1.2 V | ss_cold VIN 1.8 V | ss_hot VIN 1.2 V | ss_hot VIN 1.8 V | ff_cold VIN 1.2 V | ff_cold VIN 1.8 V | ff_hot VIN 1.2 V | ff_hot VIN 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a_3m | 196 | 304 | 185 | 344 | 204 | 325 | 198 | 392 | 190 | 282 | 176 | 272 |
-| a_10m | failed | failed | 318 | failed | 286 | failed | 350 | failed | failed | failed | 262 | failed |
+| a_3m | 196 | 305 | 185 | 344 | 204 | 325 | 198 | failed | 189 | 282 | 176 | 272 |
+| a_10m | failed | failed | failed | failed | 287 | failed | failed | failed | 237 | failed | 264 | failed |
 | b_3m | 150 | 144 | 182 | 176 | 158 | 153 | 198 | 186 | 145 | 139 | 174 | 157 |
-| b_10m | 162 | 138 | 163 | 155 | 140 | 158 | 178 | 165 | 145 | 147 | 148 | 123 |
+| b_10m | 162 | 138 | 163 | 155 | 140 | 158 | 179 | 165 | 145 | 147 | 149 | 124 |
 | c_3m | 150 | 126 | 279 | 275 | 164 | 145 | 284 | 280 | 137 | 112 | 276 | 221 |
-| c_10m | 222 | 116 | 274 | 167 | 246 | 131 | 178 | 224 | 196 | 106 | 220 | 123 |
+| c_10m | 222 | 117 | 274 | 167 | 246 | 131 | 179 | 224 | 197 | 106 | 220 | 124 |
 | d_0.1 | 302 | 297 | 436 | 433 | 301 | 297 | 435 | 432 | 305 | 299 | 438 | 388 |
 | d_0.3 | 237 | 233 | 359 | 354 | 240 | 237 | 364 | 360 | 236 | 230 | 355 | 294 |
 | e_60p_30n | 243 | 239 | 399 | 395 | 245 | 241 | 400 | 397 | 242 | 238 | 397 | 374 |
 | e_60p_1u | 165 | 161 | 275 | 266 | 168 | 165 | 281 | 275 | 162 | 157 | 262 | 241 |
 | f_0.3 | 237 | 233 | 359 | 354 | 240 | 237 | 364 | 360 | 236 | 230 | 355 | 294 |
-| f_1 | 194 | 187 | 284 | 272 | 200 | 197 | 294 | 285 | 187 | 178 | 272 | 213 |
-| g_10m | 112 | 103 | 151 | 132 | 125 | 116 | 165 | 149 | 103 | 93 | 137 | 108 |
-| g_3m | 140 | 127 | 192 | 176 | 153 | 143 | 207 | 194 | 129 | 115 | 175 | 143 |
-| g_10m_up_1m | 112 | 103 | 151 | 132 | 125 | 116 | 165 | 149 | 103 | 93 | 137 | 108 |
-| g_10m_lag_0.25n | 119 | 111 | 146 | 135 | 132 | 125 | 161 | 150 | 110 | 101 | 132 | 112 |
-| g_10m_lag_0.5n | 126 | 116 | 157 | 146 | 140 | 131 | 172 | 162 | 117 | 125 | 144 | 122 |
-| g_10m_band_2 | 113 | 103 | 153 | 134 | 126 | 117 | 166 | 151 | 104 | 93 | 139 | 110 |
+| f_1 | 194 | 187 | 284 | 272 | 200 | 197 | 295 | 286 | 187 | 179 | 272 | 213 |
+| g_10m | 112 | 103 | 151 | 133 | 125 | 117 | 165 | 150 | 104 | 93 | 137 | 108 |
+| g_3m | 140 | 127 | 192 | 177 | 153 | 143 | 207 | 194 | 130 | 115 | 176 | 143 |
+| g_10m_up_1m | 112 | 103 | 151 | 133 | 125 | 117 | 165 | 150 | 104 | 93 | 137 | 108 |
+| g_10m_lag_0.25n | 119 | 112 | 146 | 135 | 132 | 125 | 161 | 151 | 110 | 102 | 132 | 112 |
+| g_10m_lag_0.5n | 127 | 116 | 158 | 146 | 140 | 131 | 172 | 163 | 117 | 125 | 144 | 123 |
+| g_10m_band_2 | 113 | 103 | 154 | 134 | 126 | 118 | 167 | 152 | 105 | 93 | 139 | 110 |
 | b_3m_delay_0.5n | 140 | 137 | 172 | 169 | 143 | 140 | 176 | 173 | 138 | 135 | 168 | 155 |
 | b_3m_delay_1n | 147 | 145 | 180 | 176 | 150 | 147 | 184 | 181 | 146 | 142 | 177 | 161 |
 | b_3m_delay_1.5n | 156 | 153 | 195 | 187 | 159 | 156 | 203 | 195 | 154 | 151 | 188 | 169 |
@@ -85,17 +85,17 @@ Droop of the 0.1 to 10 mA step in millivolts, for each case at each point.
 | g_10m_delay_1.5n | 123 | 119 | 162 | 151 | 126 | 123 | 169 | 158 | 120 | 116 | 156 | 134 |
 | g_10m_delay_2n | 140 | 137 | 180 | 169 | 142 | 139 | 187 | 176 | 137 | 135 | 173 | 152 |
 | g_10m_delay_3n | 177 | 175 | 218 | 211 | 178 | 177 | 224 | 216 | 175 | 174 | 212 | 193 |
-| g_10m_cc_least | 97 | 90 | 120 | 109 | 109 | 103 | 133 | 123 | 89 | 81 | 107 | 89 |
-| g_10m_cc_24p | 121 | 111 | 168 | 149 | 134 | 125 | 184 | 167 | 111 | 101 | 153 | 122 |
-| g_10m_m1_800 | 107 | 98 | 138 | 125 | 119 | 112 | 153 | 140 | 98 | 89 | 124 | 98 |
-| g_10m_m1_1000 | 102 | 96 | 129 | 118 | 114 | 109 | 143 | 133 | 94 | 86 | 112 | 90 |
+| g_10m_cc_least | 97 | 90 | 120 | 109 | 109 | 103 | 134 | 123 | 89 | 81 | 108 | 89 |
+| g_10m_cc_24p | 121 | 111 | 168 | 149 | 135 | 125 | 185 | 167 | 112 | 101 | 153 | 122 |
+| g_10m_m1_800 | 107 | 99 | 139 | 125 | 119 | 112 | 154 | 141 | 99 | 89 | 124 | 99 |
+| g_10m_m1_1000 | 103 | 96 | 129 | 119 | 115 | 109 | 143 | 134 | 94 | 87 | 112 | 90 |
 | g_10m_cc_least_delay_1n | 92 | 91 | 116 | 110 | 94 | 93 | 121 | 114 | 90 | 89 | 112 | 98 |
 | g_10m_m1_1000_delay_1n | 98 | 97 | 126 | 120 | 101 | 99 | 132 | 125 | 95 | 94 | 116 | 99 |
-| g_10m_m1_1000_cc_least | 102 | 96 | 129 | 118 | 114 | 109 | 143 | 133 | 94 | 86 | 112 | 90 |
+| g_10m_m1_1000_cc_least | 103 | 96 | 129 | 119 | 115 | 109 | 143 | 134 | 94 | 87 | 112 | 90 |
 | g_10m_m1_1000_cc_least_delay_1.5n | 113 | 112 | 141 | 137 | 115 | 115 | 147 | 142 | 110 | 110 | 132 | 115 |
-| g_10m_clean | 112 | 103 | 151 | 132 | 125 | 116 | 165 | 149 | 103 | 93 | 137 | 108 |
-| g_10m_fault_m1_half_width | 141 | 122 | 198 | 170 | 157 | 139 | 216 | 192 | 129 | 110 | 180 | 151 |
-| g_10m_fault_cc_quarter | 77 | 70 | 84 | 77 | 88 | 82 | 95 | 89 | 70 | 63 | 74 | 65 |
+| g_10m_clean | 112 | 103 | 151 | 133 | 125 | 117 | 165 | 150 | 104 | 93 | 137 | 108 |
+| g_10m_fault_m1_half_width | 141 | 122 | 198 | 171 | 157 | 140 | 216 | 192 | 129 | 110 | 181 | 151 |
+| g_10m_fault_cc_quarter | 77 | 71 | 84 | 78 | 88 | 83 | 95 | 89 | 70 | 63 | 75 | 65 |
 | g_10m_delay_1n_clean | 107 | 103 | 148 | 134 | 110 | 107 | 156 | 141 | 104 | 100 | 141 | 117 |
 | g_10m_delay_1n_fault_m1_half_width | 137 | 123 | 194 | 172 | 143 | 130 | 208 | 183 | 130 | 117 | 185 | 159 |
 | g_10m_delay_1n_fault_cc_quarter | 72 | 71 | 80 | 79 | 73 | 72 | 82 | 81 | 71 | 70 | 79 | 74 |
@@ -108,26 +108,26 @@ VOUT released at 0.965 V with a 10 uA load, deadzone exits counted from 1 us to 
 |---|---|---|---|---|---|
 | g_10m_steady_clean | tt_cold VIN 1.2 V | 0 | 0.992 V | 1.011 V | yes |
 | g_10m_steady_clean | tt_cold VIN 1.8 V | 0 | 0.991 V | 1.012 V | yes |
-| g_10m_steady_clean | tt_hot VIN 1.2 V | 0 | 0.991 V | 1.020 V | yes |
-| g_10m_steady_clean | tt_hot VIN 1.8 V | 0 | 0.995 V | 1.008 V | yes |
-| g_10m_steady_clean | ss_cold VIN 1.2 V | 0 | 0.993 V | 1.010 V | yes |
-| g_10m_steady_clean | ss_cold VIN 1.8 V | 0 | 0.992 V | 1.011 V | yes |
-| g_10m_steady_clean | ss_hot VIN 1.2 V | 0 | 0.988 V | 1.020 V | yes |
-| g_10m_steady_clean | ss_hot VIN 1.8 V | 0 | 0.989 V | 1.020 V | yes |
-| g_10m_steady_clean | ff_cold VIN 1.2 V | 0 | 0.992 V | 1.013 V | yes |
-| g_10m_steady_clean | ff_cold VIN 1.8 V | 0 | 0.991 V | 1.014 V | yes |
-| g_10m_steady_clean | ff_hot VIN 1.2 V | 0 | 0.990 V | 1.009 V | yes |
+| g_10m_steady_clean | tt_hot VIN 1.2 V | 0 | 0.990 V | 1.019 V | yes |
+| g_10m_steady_clean | tt_hot VIN 1.8 V | 0 | 0.995 V | 1.007 V | yes |
+| g_10m_steady_clean | ss_cold VIN 1.2 V | 0 | 0.992 V | 1.010 V | yes |
+| g_10m_steady_clean | ss_cold VIN 1.8 V | 0 | 0.991 V | 1.010 V | yes |
+| g_10m_steady_clean | ss_hot VIN 1.2 V | 0 | 0.988 V | 1.019 V | yes |
+| g_10m_steady_clean | ss_hot VIN 1.8 V | 0 | 0.988 V | 1.019 V | yes |
+| g_10m_steady_clean | ff_cold VIN 1.2 V | 0 | 0.992 V | 1.012 V | yes |
+| g_10m_steady_clean | ff_cold VIN 1.8 V | 0 | 0.990 V | 1.014 V | yes |
+| g_10m_steady_clean | ff_hot VIN 1.2 V | 0 | 0.990 V | 1.008 V | yes |
 | g_10m_steady_clean | ff_hot VIN 1.8 V | 0 | 0.997 V | 1.007 V | yes |
 | g_10m_steady_fault_subvt_tied_off | tt_cold VIN 1.2 V | 2 | 0.990 V | 1.039 V | no |
-| g_10m_steady_fault_subvt_tied_off | tt_cold VIN 1.8 V | 0 | 0.993 V | 1.013 V | no |
-| g_10m_steady_fault_subvt_tied_off | tt_hot VIN 1.2 V | 0 | 0.978 V | 1.019 V | no |
+| g_10m_steady_fault_subvt_tied_off | tt_cold VIN 1.8 V | 0 | 0.996 V | 1.013 V | no |
+| g_10m_steady_fault_subvt_tied_off | tt_hot VIN 1.2 V | 0 | 0.994 V | 1.020 V | no |
 | g_10m_steady_fault_subvt_tied_off | tt_hot VIN 1.8 V | 0 | 0.990 V | 1.008 V | no |
-| g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.2 V | 0 | 0.994 V | 1.012 V | no |
+| g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.2 V | 0 | 0.994 V | 1.013 V | no |
 | g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.8 V | 0 | 0.995 V | 1.014 V | no |
 | g_10m_steady_fault_subvt_tied_off | ss_hot VIN 1.2 V | 20 | 0.961 V | 1.042 V | no |
 | g_10m_steady_fault_subvt_tied_off | ss_hot VIN 1.8 V | 20 | 0.960 V | 1.045 V | no |
 | g_10m_steady_fault_subvt_tied_off | ff_cold VIN 1.2 V | 0 | 0.992 V | 1.013 V | no |
-| g_10m_steady_fault_subvt_tied_off | ff_cold VIN 1.8 V | 11 | 0.964 V | 1.043 V | no |
+| g_10m_steady_fault_subvt_tied_off | ff_cold VIN 1.8 V | 0 | 0.978 V | 1.015 V | no |
 | g_10m_steady_fault_subvt_tied_off | ff_hot VIN 1.2 V | 0 | 0.987 V | 1.009 V | no |
 | g_10m_steady_fault_subvt_tied_off | ff_hot VIN 1.8 V | 0 | 0.994 V | 1.003 V | no |
 
