@@ -78,7 +78,7 @@ The rules are those of Architecture of dldo10m. One fix of the first reviews did
      - A minimum PMOS reset switch leaks 4.8 nA at ff_hot, which moves a comparator's stored threshold by about 48 mV/us on 100 fF. A false coarse event follows about 0.5 us after each reset.
      - degrades margin, can block rows
      - Reset switches are NMOS or stacked. The refresh period is set from channel leakage with a drift budget of a few millivolts.
-     - the CT comparator's hold bench at ff_hot, VOUT 5 mV inside the bound for a 2 us interleave period, with a drift of 0.02 mV to 0.04 mV; the lvt PMOS beside the NMOS reset switch still leaks into X while VOUT lies far below the bound (``plan:cell:ct_comparator:step``)
+     - the CT comparator's shift bench (``make characterise``): every reset switch is a transmission gate of plain devices in a T-switch or a stack, and the threshold moves by at most 0.082 mV over a 4 us interleave period at ff_hot (CT comparator, section "Threshold hold")
    * - R13
      - The planned runs cost about 30,000 CPU seconds (19 s per simulated microsecond at a 1 ns step and 6 s to load models, measured on a 550-transistor stand-in). That is about 62 minutes on 8 cores and 4 hours on 2 cores.
      - blocks the 60-minute CI limit
@@ -196,7 +196,7 @@ The third review worked from the requirements and the architecture after it took
      - The stored comparator threshold moves while VOUT is far below the reference. At ff_hot, VIN 1.8 V the droop of the full step holds VOUT 0.2 V below VrefL for tens of nanoseconds, and the first form's step bench moved the stored level by 0.45 V in 200 ns through the lvt PMOS beside the reset switch. A threshold moved by some 35 mV ends the small branch early and lets the VrefH half fire a false up event. In steady state the VrefH pair sits 25 mV below its reference, which a 5 mV hold bench does not cover.
      - blocks recovery and no_deadzone_crossing
      - After 300 ns at 0.3 V below the reference at ff_hot, and over one interleave period 25 mV below it, the threshold moves by at most 3 mV. No lvt device touches the sampling node, and the loop model carries the measured shift.
-     - the CT comparator's step and hold benches at those conditions for both bounds (``make characterise``), met by the second form with at most 0.113 mV after the step and 0.246 mV over a 4 us period at ff_hot, VIN 1.8 V (CT comparator, section "Threshold hold"); the loop model carries no shift, since the measured one is under a millivolt
+     - the CT comparator's step and hold benches at those conditions for both bounds (``make characterise``), met by the second form with at most 0.082 mV over a 4 us period and 0.013 mV after the step, at every bias (CT comparator, section "Threshold hold"); the loop model moves each threshold outward by its bound's largest shift
    * - T3
      - With `rail` set the fine packets go to B, which has no coupling to VOUT. At ff_hot and 50 uA the bleeder carries 100 uA to 350 uA near weak inversion, so a 0.1 pC packet on a 2 pF hold capacitor moves its current by tens to a hundred microamperes and VOUT by tens of millivolts within one 100 ns clock, and the one-bit loop around B cycles.
      - blocks ripple, min_load_ripple and no_limit_cycle_min_load at the hot corners
@@ -241,12 +241,12 @@ The fourth revision followed measurements rather than a reading of the architect
      - The VrefH comparator trips 7.7 mV above its reference at ff_hot, VIN 1.8 V, so with VOUT 5 mV above VrefH it does not fire, and the VrefL trip is 3 mV above at the same point. Under mismatch at ss_cold the VrefL trip error has a sigma of 3.2 mV and one of 40 samples at -15.3 mV.
      - blocks regulation and the limit-cycle rows, and erodes the mismatch rows
      - Each trip lies within 3 mV of its reference at every point, from the circuit, and the 40-sample spread of trip and delay is reported.
-     - pending rows ``plan:cell:ct_comparator:high_threshold`` and ``plan:cell:ct_comparator:trip``
+     - met: with both stages auto-zeroed each bound trips within 3 mV at every point and bias, VrefL from -1.62 mV to +0.98 mV and VrefH from -0.64 mV to +2.04 mV, over 40 mismatch seeds at ss_cold and ss_hot with a sigma of 0.28 mV to 0.43 mV and a worst sample of -2.25 mV, and the hand-over bench decides rightly at all 192 runs (CT comparator, sections "Trip", "Mismatch" and "Hand-over"; ``make characterise``); the hand figure of the trip is the pending row ``plan:case:ct_comparator_trip_by_hand``
    * - F4
      - At its starved bias the VrefH pair decides a rising VOUT in 7.5 ns to 14.8 ns, and the model's least opposite-bound margin is about -35 mV, against about -19 mV with a 1 ns VrefH pair.
      - erodes no_deadzone_crossing
      - The VrefH bias is raised during an event and a hold time after it and is low at rest, counted as an average.
-     - pending row ``plan:cell:ct_comparator:high_boost``
+     - pending row ``plan:cell:ct_comparator:high_boost``; with the auto-zeroed second stage the pair decides in 6.4 ns to 12.7 ns at 56.25 nA, and a trial boost of N2 and P2 together reached 5.8 ns at ss_hot, VIN 1.8 V, which in the loop model with law (g) improves the least margin by about 6 mV (CT comparator, section "How the form was found")
    * - F5
      - A specification at tt, 27 C recovers in 987.4 ns in the model, against 237 ns at -40 C and 386 ns at 125 C for the default one. Room temperature is not among the specification's corners, but every user runs there.
      - a surprise for every user
@@ -271,7 +271,7 @@ The fourth revision followed measurements rather than a reading of the architect
      - A VrefH half auto-zeroed at its starved bias and boosted 5 to 10 times after an event moves its second stage's balance point by n U_T ln k, 6 mV to 9 mV at the input.
      - breaks the 3 mV trip rule during every hold time
      - The boost scales every source of a stage together, and the trip is measured at both biases and through the switch-over.
-     - pending row ``plan:cell:ct_comparator:high_boost``
+     - pending row ``plan:cell:ct_comparator:high_boost``; the trial with N2 and P2 both eight times wider tripped 4.2 mV above VrefH at ff_hot, VIN 1.8 V, since the wider N2 loads C3, so C3 must be sized with the boosted N2 on it
    * - U5
      - Three delay points cannot bound a recovery that jumps with one extra event, and extracted delays differ from the tables by more than a few percent, so signoff could read twice the predicted recovery.
      - blocks recovery and recovery_agreement

@@ -23,8 +23,14 @@ SUPPLIES = (1.2, 1.8)
 BOUNDS = {"low": 0.975, "high": 1.025}
 # biases of the delay and current tables, as multiples of each bound's sized bias
 BIAS_FACTORS = (0.5, 0.75, 1.0, 1.5)
-# A half's threshold drifts by about 0.2 mV in 2 us at ff_hot, so the period is 4 us to halve the hand-over share.
+# A half's threshold moves by under 0.1 mV over 4 us at ff_hot, so the period is 4 us to halve the hand-over share.
 INTERLEAVE_S = 4e-6
+# the trip bench's ramp, 50 mV at 10 mV/us from 25 mV inside the bound to 25 mV outside
+RAMP_S = 5e-6
+RAMP_SPAN_V = 0.025
+# mismatch samples of the trip and of the VrefL falling delay, each with its own seed, at VIN 1.2 V
+MISMATCH_SEEDS = tuple(range(1, 41))
+MISMATCH_CORNERS = ("ss_cold", "ss_hot")
 TABLE = Path("tables") / "ct_comparator.yaml"
 # the table of a specification's own points, under build/NAME/ for the specification's block NAME
 EXTENDED_NAME = "ct_comparator.yaml"
@@ -33,7 +39,7 @@ EXTENDED = ("# Written by `kealdosizer characterise --spec PATH` from the commit
             "SHA-256 it records. The points marked added_for_spec come from the delay bench alone at every bias of "
             "both bounds. Do not edit.")
 # the figure of each bench that gives the stored threshold's shift referred to VOUT
-SHIFTS = {"hold": "drift_v", "step": "threshold_shift_v"}
+SHIFTS = {"hold": "threshold_shift_v", "step": "threshold_shift_v"}
 FIGURE = re.compile(r"^figure ([\w.+-]+) (\S+)\s*$")
 
 
@@ -59,19 +65,25 @@ class Run:
     bias: float
     values: tuple = ()
     bound: str = "low"
+    # the bench's file where it differs from its name, and a seed for the kit's mismatch section of the process
+    template: str = ""
+    seed: int = 0
 
     def deck(self, root, netlist):
-        template = (root / BENCHES / f"{self.bench}.sp").read_text()
+        template = (root / BENCHES / f"{self.template or self.bench}.sp").read_text()
         title, body = template.split("\n", 1)
         if self.bound not in BOUNDS:
             raise CharacteriseError(f"no bound {self.bound!r}; the bounds are {', '.join(BOUNDS)}")
+        # ngspice draws the mismatch again with the seed only when the circuit is reset after setseed
+        seed = f"setseed {self.seed}\nreset" if self.seed else ""
         values = {"vin": self.vin, "bias": self.bias, "ref": BOUNDS[self.bound], "cell": cell(self.bound),
-                  **dict(self.values)}
+                  "seed": seed, **dict(self.values)}
+        section = f"{self.process}_mm" if self.seed else self.process
         common = (root / BENCHES / "common.spice").read_text()
         try:
             text = "\n".join([
-                f"{title.format(**values)}, {self.process}, {self.temperature_c:g} C, VIN {self.vin:g} V",
-                f".lib {kit.model_library().resolve()} {self.process}",
+                f"{title.format(**values)}, {section}, {self.temperature_c:g} C, VIN {self.vin:g} V",
+                f".lib {kit.model_library().resolve()} {section}",
                 f".temp {self.temperature_c:g}",
                 f".include {Path(netlist).resolve()}",
                 common.format(**values),
@@ -175,46 +187,93 @@ def bias_tag(bias):
     return f"{bias * 1e9:.4g}n"
 
 
-def delay_run(name, process, temperature, vin, bias, bound="low"):
-    slopes = " ".join(f"{slope:g}" for slope in SLOPES)
-    return Run(f"delay_{bound}_{name}_{vin:g}_{bias_tag(bias)}", "delay", process, temperature, vin, bias,
-               (("slopes", slopes),), bound)
+def delay_run(name, process, temperature, vin, bias, bound="low", slopes=SLOPES, seed=0):
+    text = " ".join(f"{slope:g}" for slope in slopes)
+    tail = f"_seed{seed}" if seed else ""
+    return Run(f"delay_{bound}_{name}_{vin:g}_{bias_tag(bias)}{tail}", "delay", process, temperature, vin, bias,
+               (("slopes", text),), bound, seed=seed)
+
+
+def ramp_values(bound):
+    """The trip bench's ramp for a bound: from 25 mV inside it to 25 mV outside, and the edge of OUT that decides."""
+    reference = BOUNDS[bound]
+    outward = -1 if bound == "low" else 1
+    return (("start", f"{reference - outward * RAMP_SPAN_V:.6g}"), ("end", f"{reference + outward * RAMP_SPAN_V:.6g}"),
+            ("event", "rise" if bound == "low" else "fall"), ("event_sign", "1" if bound == "low" else "-1"))
+
+
+def trip_run(name, process, temperature, vin, bias, bound="low", seed=0):
+    tail = f"_seed{seed}" if seed else ""
+    return Run(f"trip_{bound}_{name}_{vin:g}_{bias_tag(bias)}{tail}", "trip", process, temperature, vin, bias,
+               ramp_values(bound), bound, seed=seed)
+
+
+def shift_run(kind, name, process, temperature, vin, bias, bound="low"):
+    """The trip before and after an excursion of design review T2: 300 ns at 0.3 V below REF (step), or one
+    interleave period at 25 mV below REF (hold), after which VOUT comes back 25 mV inside the bound."""
+    values = dict(ramp_values(bound))
+    start, end = float(values["start"]), float(values["end"])
+    reference = BOUNDS[bound]
+    if kind == "step":
+        below, excursion = reference - 0.3, "spent 300 ns at 0.3 V below REF"
+        points = [(0, start), (300e-9, start), (301e-9, below), (600e-9, below), (601e-9, start)]
+        ramp_start = 700e-9
+    elif kind == "hold":
+        below, excursion = reference - 0.025, "spent one interleave period at 25 mV below REF"
+        back = 221e-9 + INTERLEAVE_S
+        points = [(0, below), (back, below), (back + 1e-9, start)]
+        ramp_start = back + 100e-9
+    else:
+        raise CharacteriseError(f"no excursion {kind!r}; the excursions are step and hold")
+    points += [(ramp_start, start), (ramp_start + RAMP_S, end)]
+    after = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    values.update(excursion=excursion, after=after, ramp_start=f"{ramp_start:.6g}",
+                  stop=f"{ramp_start + RAMP_S:.6g}")
+    return Run(f"{kind}_{bound}_{name}_{vin:g}_{bias_tag(bias)}", kind, process, temperature, vin, bias,
+               tuple(values.items()), bound, template="shift")
 
 
 def plan(root, biases):
-    """Delay at every bias of each bound at every point, the interleave period's current at ff_hot, VIN 1.8 V at
-    every bias, and the hand-over, hold and step benches at each bound's sized bias."""
+    """At every point and every bias of each bound, the delay, trip and hand-over benches; at ff_hot, VIN 1.8 V
+    the interleave period's current; at every bias the threshold's shift after the excursions of design review
+    T2; and the mismatch samples of mismatch_plan."""
     jobs = []
     points = corners(root)
     for bound, levels in biases.items():
-        nominal = levels[BIAS_FACTORS.index(1.0)]
         reference = BOUNDS[bound]
+        outward = -1 if bound == "low" else 1
         for name, process, temperature in points:
             for vin in SUPPLIES:
                 for bias in levels:
                     jobs.append(delay_run(name, process, temperature, vin, bias, bound))
-                outward = -1 if bound == "low" else 1
-                for held, kind in ((reference + outward * 5e-3, "outside"), (reference - outward * 5e-3, "inside")):
-                    jobs.append(Run(f"handover_{bound}_{kind}_{name}_{vin:g}", "handover", process, temperature, vin,
-                                    nominal, (("held", held),), bound))
+                    jobs.append(trip_run(name, process, temperature, vin, bias, bound))
+                    for held, kind in ((reference + outward * 5e-3, "outside"),
+                                       (reference - outward * 5e-3, "inside")):
+                        jobs.append(Run(f"handover_{bound}_{kind}_{name}_{vin:g}_{bias_tag(bias)}", "handover",
+                                        process, temperature, vin, bias, (("held", held),), bound))
         for name, process, temperature in points:
-            if name == "ff_hot":
-                for bias in levels:
+            for bias in levels:
+                if name == "ff_hot":
                     jobs.append(Run(f"cycle_{bound}_{bias_tag(bias)}", "cycle", process, temperature, 1.8, bias,
                                     (("period", f"{INTERLEAVE_S:g}"),), bound))
-                # design review T2: one interleave period 25 mV below the reference
-                hold_end = 221e-9 + INTERLEAVE_S
-                held = (("inside", f"{reference - 25e-3:.6g}"), ("hold_end", f"{hold_end:.6g}"),
-                        ("step_start", f"{hold_end + 1e-9:.6g}"), ("step_top", f"{reference - 15e-3:.6g}"),
-                        ("stop", f"{hold_end + 50e-9:.6g}"))
-                for vin in SUPPLIES:
-                    jobs.append(Run(f"hold_{bound}_{name}_{vin:g}", "hold", process, temperature, vin, nominal,
-                                    held, bound))
-            # design review T2: 300 ns at 0.3 V below the reference
-            if name in ("ff_hot", "ss_cold"):
-                for vin in SUPPLIES:
-                    jobs.append(Run(f"step_{bound}_{name}_{vin:g}", "step", process, temperature, vin, nominal,
-                                    (("top", f"{reference - 0.3:.6g}"),), bound))
+                for kind, where in (("hold", ("ff_hot",)), ("step", ("ff_hot", "ss_cold"))):
+                    if name in where:
+                        jobs += [shift_run(kind, name, process, temperature, vin, bias, bound) for vin in SUPPLIES]
+    return jobs + mismatch_plan(root, biases)
+
+
+def mismatch_plan(root, biases):
+    """40 seeds of the kit's mismatch at ss_cold and ss_hot, VIN 1.2 V: each bound's trip, at the VrefL sized
+    bias and the least VrefH bias, the biases that the solver has chosen, and the VrefL falling delay at 20 mV/ns."""
+    jobs = []
+    chosen = {"low": biases["low"][BIAS_FACTORS.index(1.0)], "high": min(biases["high"])}
+    for name, process, temperature in corners(root):
+        if name not in MISMATCH_CORNERS:
+            continue
+        for seed in MISMATCH_SEEDS:
+            for bound, bias in chosen.items():
+                jobs.append(trip_run(name, process, temperature, 1.2, bias, bound, seed))
+            jobs.append(delay_run(name, process, temperature, 1.2, chosen["low"], "low", (20e6,), seed))
     return jobs
 
 
@@ -229,7 +288,8 @@ def characterise(root=Path("."), workers=None, progress=None):
     results = run_all(root, None, work, plan(root, biases), workers, progress)
     report = {"biases": {bound: list(levels) for bound, levels in biases.items()},
               "runs": {job.name: {"bench": job.bench, "bound": job.bound, "process": job.process,
-                                  "temperature_c": job.temperature_c, "vin": job.vin, "bias_a": job.bias, **figures}
+                                  "temperature_c": job.temperature_c, "vin": job.vin, "bias_a": job.bias,
+                                  **({"seed": job.seed} if job.seed else {}), **figures}
                        for job, figures in results}}
     out = root / "build" / "dldo10m"
     out.mkdir(parents=True, exist_ok=True)
@@ -239,30 +299,62 @@ def characterise(root=Path("."), workers=None, progress=None):
 
 
 def summary(report):
-    """Lines that give each bound's worst delays at 20 mV/ns and its interleave-period current at every bias, and
-    the figures of the hand-over, hold and step benches."""
+    """Lines that give, for each bound at every bias, the worst delays at 20 mV/ns, the trip's range, the hand-overs
+    decided rightly, the largest threshold shift and the interleave-period current, and each mismatch figure."""
     lines = []
-    runs = report["runs"]
+    runs = [(name, run_) for name, run_ in report["runs"].items() if not run_.get("seed")]
     for bound, levels in report["biases"].items():
         for bias in levels:
-            delays = [run_ for run_ in runs.values() if run_["bench"] == "delay" and run_["bound"] == bound
-                      and math.isclose(run_["bias_a"], bias, rel_tol=1e-9)]
+            here = [(name, run_) for name, run_ in runs
+                    if run_["bound"] == bound and math.isclose(run_["bias_a"], bias, rel_tol=1e-9)]
+            delays = [run_ for _, run_ in here if run_["bench"] == "delay"]
             parts = []
             for edge in ("falling", "rising"):
-                worst = max(delays, key=lambda run_: run_.get(f"delay_{edge}_2e+07", math.inf))
-                value = worst.get(f"delay_{edge}_2e+07", math.inf)
-                parts.append(f"{edge} {value * 1e9:.3f} ns at {worst['process']} {worst['temperature_c']:g} C "
-                             f"VIN {worst['vin']:g} V")
-            cycle = [run_ for run_ in runs.values() if run_["bench"] == "cycle" and run_["bound"] == bound
-                     and math.isclose(run_["bias_a"], bias, rel_tol=1e-9)]
-            current = f"{-cycle[0]['average_a'] * 1e6:.3f} uA" if cycle else "not run"
-            lines.append(f"{bound} {bias * 1e9:.4g} nA: worst {', '.join(parts)}; interleave period {current}")
-    for name, run_ in runs.items():
-        if run_["bench"] in ("handover", "hold", "step"):
-            figures = ", ".join(f"{key} {value:.4g}" for key, value in run_.items()
-                                if key not in ("bench", "bound", "process", "temperature_c", "vin", "bias_a"))
-            lines.append(f"{name}: {figures}")
+                if delays:
+                    worst = max(delays, key=lambda run_: run_.get(f"delay_{edge}_2e+07", math.inf))
+                    value = worst.get(f"delay_{edge}_2e+07", math.inf)
+                    parts.append(f"{edge} {value * 1e9:.3f} ns at {where(worst)}")
+            trips = [run_ for _, run_ in here if run_["bench"] == "trip"]
+            if trips:
+                least = min(trips, key=lambda run_: run_["trip_v"])
+                greatest = max(trips, key=lambda run_: run_["trip_v"])
+                parts.append(f"trip {least['trip_v'] * 1e3:+.2f} mV at {where(least)} to "
+                             f"{greatest['trip_v'] * 1e3:+.2f} mV at {where(greatest)}")
+            handovers = [(name, run_) for name, run_ in here if run_["bench"] == "handover"]
+            if handovers:
+                wrong = [f"{name.split('_')[2]} at {where(run_)}" for name, run_ in handovers
+                         if not handed_over(bound, name, run_)]
+                parts.append(f"{len(handovers) - len(wrong)} of {len(handovers)} hand-overs right"
+                             + (f" (wrong: {', '.join(wrong)})" if wrong else ""))
+            shifts = [run_ for _, run_ in here if run_["bench"] in SHIFTS]
+            if shifts:
+                largest = max(shifts, key=lambda run_: abs(run_["threshold_shift_v"]))
+                parts.append(f"largest shift {largest['threshold_shift_v'] * 1e3:+.3f} mV after the "
+                             f"{largest['bench']} at {where(largest)}")
+            cycle = [run_ for _, run_ in here if run_["bench"] == "cycle"]
+            parts.append(f"interleave period {-cycle[0]['average_a'] * 1e6:.3f} uA" if cycle
+                         else "interleave period not run")
+            lines.append(f"{bound} {bias * 1e9:.4g} nA: {'; '.join(parts)}")
+    entries = yamlfile.loads("mismatch:\n" + "\n".join(mismatch_lines(report)) + "\n", "mismatch")["mismatch"]
+    for entry in entries or []:
+        scale, unit = (1e3, "mV") if entry["bench"] == "trip" else (1e9, "ns")
+        lines.append(f"mismatch {entry['bound']} {entry['bias_a'] * 1e9:.4g} nA {entry['bench']} at "
+                     f"{entry['process']} {entry['temperature_c']:g} C VIN {entry['vin_v']:g} V: "
+                     f"{entry['samples']} samples, mean {entry['mean'] * scale:.3f} {unit}, sigma "
+                     f"{entry['sigma'] * scale:.3f} {unit}, worst {entry['worst'] * scale:.3f} {unit} "
+                     f"(seed {entry['worst_seed']})")
     return lines
+
+
+def where(run_):
+    return f"{run_['process']} {run_['temperature_c']:g} C VIN {run_['vin']:g} V"
+
+
+def handed_over(bound, name, run_):
+    """Whether OUT kept the one right decision through a hand-over run: high while VOUT lies below REF."""
+    half = run_["vin"] / 2
+    below = (bound == "low") == ("_outside_" in name)
+    return run_["lowest_v"] > half if below else run_["highest_v"] < half
 
 
 def write_table(path, report, root=Path(".")):
@@ -279,6 +371,8 @@ def write_table(path, report, root=Path(".")):
             lines += [f"  - bound: {run_['bound']}", f"    bias_a: {number(run_['bias_a'])}",
                       f"    process: {run_['process']}", f"    temperature_c: {number(run_['temperature_c'])}",
                       f"    vin_v: {number(run_['vin'])}", f"    average_current_a: {-run_['average_a']:.4g}"]
+    lines.append("mismatch:")
+    lines += mismatch_lines(report)
     lines.append("threshold:")
     for run_ in report["runs"].values():
         if run_["bench"] in SHIFTS:
@@ -287,10 +381,49 @@ def write_table(path, report, root=Path(".")):
                       f"    temperature_c: {number(run_['temperature_c'])}", f"    vin_v: {number(run_['vin'])}",
                       f"    shift_v: {run_[SHIFTS[run_['bench']]]:.4g}"]
     lines.append("points:")
+    trips = {run_key(run_): run_["trip_v"] for run_ in report["runs"].values()
+             if run_["bench"] == "trip" and not run_.get("seed")}
     for run_ in report["runs"].values():
-        if run_["bench"] == "delay":
-            lines += point_lines(names.get((run_["process"], run_["temperature_c"]), run_["process"]), run_)
+        if run_["bench"] == "delay" and not run_.get("seed"):
+            if run_key(run_) not in trips:
+                raise CharacteriseError(f"no trip at the point of the delay run {run_key(run_)}")
+            lines += point_lines(names.get((run_["process"], run_["temperature_c"]), run_["process"]),
+                                 {**run_, "trip_v": trips[run_key(run_)]})
     path.write_text("\n".join(lines) + "\n")
+
+
+def run_key(run_):
+    return run_["bound"], run_["bias_a"], run_["process"], run_["temperature_c"], run_["vin"]
+
+
+# the figure of each bench that the mismatch samples give, with the sense in which it is worst
+MISMATCH_FIGURES = {"trip": ("trip_v", "magnitude"), "delay": ("delay_falling_2e+07", "largest")}
+
+
+def mismatch_lines(report):
+    """Mean, sigma over the samples (n - 1) and the worst sample of each mismatch figure, in the table's layout."""
+    groups = {}
+    for run_ in report["runs"].values():
+        if run_.get("seed"):
+            name, sense = MISMATCH_FIGURES[run_["bench"]]
+            if name not in run_:
+                raise CharacteriseError(f"the mismatch run of seed {run_['seed']} at {run_key(run_)} gives no {name}")
+            groups.setdefault((run_["bench"], *run_key(run_)), []).append((run_["seed"], run_[name]))
+    lines = []
+    for (bench, bound, bias, process, temperature, vin), samples in groups.items():
+        values = [value for _, value in samples]
+        if len(values) < 2:
+            raise CharacteriseError(f"{len(values)} mismatch sample of the {bench} bench at {process}, "
+                                    f"{temperature:g} C is too few for a sigma")
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        key = (lambda pair: abs(pair[1])) if MISMATCH_FIGURES[bench][1] == "magnitude" else (lambda pair: pair[1])
+        seed, worst = max(samples, key=key)
+        lines += [f"  - bound: {bound}", f"    bench: {bench}", f"    figure: {MISMATCH_FIGURES[bench][0]}",
+                  f"    bias_a: {number(bias)}", f"    process: {process}", f"    temperature_c: {number(temperature)}",
+                  f"    vin_v: {number(vin)}", f"    samples: {len(values)}", f"    mean: {mean:.4g}",
+                  f"    sigma: {sigma:.4g}", f"    worst: {worst:.4g}", f"    worst_seed: {seed}"]
+    return lines
 
 
 def number(value):
@@ -309,6 +442,8 @@ def point_lines(corner, run_):
              f"    temperature_c: {number(run_['temperature_c'])}",
              f"    vin_v: {number(run_['vin'])}",
              f"    resting_current_a: {-run_['resting_a']:.4g}"]
+    if "trip_v" in run_:
+        lines.append(f"    trip_v: {run_['trip_v']:.4g}")
     for slope in SLOPES:
         for edge in ("falling", "rising"):
             delay = delays.get(f"delay_{edge}_{slope:g}", math.inf)
@@ -356,6 +491,13 @@ def _read_table(path, modified, size):
         if not (isinstance(entry, dict) and entry.get("bound") in BOUNDS
                 and all(is_number(entry.get(key)) for key in ("bias_a", "average_current_a"))):
             raise CharacteriseError(f"{path}: cycle entry {index + 1} gives no bound, bias_a and average_current_a")
+    mismatch = data.get("mismatch") or []
+    if not isinstance(mismatch, list) or not all(
+            isinstance(entry, dict) and entry.get("bound") in BOUNDS and entry.get("bench") in MISMATCH_FIGURES
+            and all(is_number(entry.get(key)) for key in ("bias_a", "samples", "mean", "sigma", "worst"))
+            for entry in mismatch):
+        raise CharacteriseError(f"{path}: a mismatch entry gives no bound, bench, bias_a, samples, mean, sigma "
+                                "and worst")
     # an empty section reads as nothing
     threshold = data.get("threshold") or []
     if not isinstance(threshold, list):
@@ -445,7 +587,8 @@ def table_for(root, block, spec_path="PATH"):
 
 
 def characterise_points(root, points, out, workers=None, base=None, progress=None):
-    """Run the delay bench at each bias of each bound where neither the committed table nor out holds a point, and
+    """Run the delay and trip benches at each bias of each bound where neither the committed table nor out holds a
+    point, and
     write out as the committed table with the points that out held and the new ones.
 
     base is the committed table, root/tables/ct_comparator.yaml unless given, and it is never written. The points
@@ -497,16 +640,16 @@ def characterise_points(root, points, out, workers=None, base=None, progress=Non
     names = {(process, temperature): name for name, process, temperature in corners(root)}
     labels = [names.get((process, temperature), f"{process} {temperature:g} C") for _, _, process, temperature, _
               in missing]
-    jobs = [delay_run(f"{process}_{temperature:g}C", process, temperature, vin, bias, bound)
-            for bound, bias, process, temperature, vin in missing]
+    jobs = [make(f"{process}_{temperature:g}C", process, temperature, vin, bias, bound)
+            for bound, bias, process, temperature, vin in missing for make in (delay_run, trip_run)]
     work = root / "build" / "characterise" / "ct_comparator"
     results = run_all(root, None, work, jobs, workers or min(len(jobs), os.cpu_count() or 1), progress)
 
     # merge
     lines = (prefix + kept).rstrip("\n").split("\n")
-    for label, (job, figures) in zip(labels, results):
+    for label, (job, figures), (_, trip) in zip(labels, results[::2], results[1::2]):
         run_ = {"bound": job.bound, "bias_a": job.bias, "process": job.process, "temperature_c": job.temperature_c,
-                "vin": job.vin, **figures}
+                "vin": job.vin, **figures, "trip_v": trip["trip_v"]}
         lines += point_lines(label, run_) + ["    added_for_spec: true"]
     merged = "\n".join(lines) + "\n"
 
@@ -537,6 +680,8 @@ class MeasuredComparator:
     resting_current_a: float
     falling_s: float = math.inf
     rising_s: float = math.inf
+    # where the comparator decides on a slow ramp, less its bound
+    trip_v: float = math.nan
 
 
 def biases(path=TABLE, bound="low"):
@@ -574,7 +719,8 @@ def measured(process, temperature_c, vin_v, slope_v_per_s=20e6, path=TABLE, boun
             if any(key not in point for key in edges) or "resting_current_a" not in point:
                 raise CharacteriseError(f"{path}: no delay at {slope_v_per_s:g} V/s or no resting current")
             falling, rising = (float(point[key]) for key in edges)
-            return MeasuredComparator(max(falling, rising), float(point["resting_current_a"]), falling, rising)
+            trip = float(point["trip_v"]) if is_number(point.get("trip_v")) else math.nan
+            return MeasuredComparator(max(falling, rising), float(point["resting_current_a"]), falling, rising, trip)
     raise CharacteriseError(f"{path}: no point of the {bound} bound at "
                             f"{point_label(process, temperature_c, vin_v)}, bias {bias:g} A")
 
@@ -600,3 +746,79 @@ def threshold_shift(path=TABLE, bound="low"):
     if not shifts:
         raise CharacteriseError(f"{path}: no threshold shift of the {bound} bound")
     return max(shifts)
+
+
+def result_tables(path, bound, bias_a):
+    """The CT comparator page's tables of one bound from the measured table: its figures at every point at one bias,
+    and its worst figures at every bias."""
+    _, data = read_table(path)
+    event, back = ("falling", "rising") if bound == "low" else ("rising", "falling")
+    points = [point for point in data["points"] if point["bound"] == bound and not point.get("added_for_spec")]
+    here = [point for point in points if math.isclose(point["bias_a"], bias_a, rel_tol=1e-9)]
+    if not here:
+        raise CharacteriseError(f"{path}: no point of the {bound} bound at {bias_a:g} A")
+    title = event.capitalize()
+    lines = [f"| Corner | VIN | {title}, 5 mV/ns | {title}, 20 mV/ns | {title}, 50 mV/ns | {back.capitalize()}, "
+             "20 mV/ns | Resting current | Trip |", "|---|---|---|---|---|---|---|---|"]
+    for point in here:
+        delays = [point[f"{event}_s_at_{slope / 1e6:g}_mv_per_ns"] for slope in SLOPES]
+        lines.append(f"| {point['corner']} | {point['vin_v']:g} V | "
+                     + " | ".join(f"{delay * 1e9:.2f} ns" for delay in delays)
+                     + f" | {point[f'{back}_s_at_20_mv_per_ns'] * 1e9:.2f} ns"
+                     f" | {point['resting_current_a'] * 1e6:.2f} uA | {point['trip_v'] * 1e3:+.2f} mV |")
+    lines += ["", f"| IBIAS | Worst {event} | Its point | Worst {back} | Its point | Trip | Current over a period, "
+              "ff_hot, VIN 1.8 V |", "|---|---|---|---|---|---|---|"]
+    for bias in data["biases"][bound]:
+        level = [point for point in points if math.isclose(point["bias_a"], bias, rel_tol=1e-9)]
+        if not level:
+            raise CharacteriseError(f"{path}: no point of the {bound} bound at {bias:g} A")
+        worst = {edge: max(level, key=lambda point: point[f"{edge}_s_at_20_mv_per_ns"]) for edge in (event, back)}
+        trips = [point["trip_v"] for point in level]
+        lines.append(f"| {bias * 1e9:.4g} nA | {worst[event][f'{event}_s_at_20_mv_per_ns'] * 1e9:.3f} ns | "
+                     f"{worst[event]['corner']}, VIN {worst[event]['vin_v']:g} V | "
+                     f"{worst[back][f'{back}_s_at_20_mv_per_ns'] * 1e9:.3f} ns | "
+                     f"{worst[back]['corner']}, VIN {worst[back]['vin_v']:g} V | "
+                     f"{min(trips) * 1e3:+.2f} mV to {max(trips) * 1e3:+.2f} mV | "
+                     f"{cycle_current(path, bound, bias) * 1e6:.2f} uA |")
+    return "\n".join(lines)
+
+
+def shift_table(path):
+    """The CT comparator page's table of the threshold's shifts after the excursions of design review T2, at the
+    biases that the solver runs each bound at, VrefL's sized one and VrefH's least."""
+    _, data = read_table(path)
+    chosen = {"low": data["biases"]["low"][BIAS_FACTORS.index(1.0)], "high": min(data["biases"]["high"])}
+    excursions = {"step": "300 ns at 0.3 V below REF", "hold": "4 us at 25 mV below REF"}
+    rows = {}
+    for entry in data.get("threshold") or []:
+        if math.isclose(entry["bias_a"], chosen[entry["bound"]], rel_tol=1e-9):
+            key = (entry["bench"], entry["process"], entry["temperature_c"], entry["vin_v"])
+            rows.setdefault(key, {})[entry["bound"]] = entry["shift_v"]
+    names = {(point["process"], point["temperature_c"]): point.get("corner") for point in data["points"]}
+    lines = [f"| Bench | Point | VrefL, {chosen['low'] * 1e9:.4g} nA | VrefH, {chosen['high'] * 1e9:.4g} nA |",
+             "|---|---|---|---|"]
+    for (bench, process, temperature, vin), shifts in rows.items():
+        if set(shifts) != set(BOUNDS):
+            raise CharacteriseError(f"{path}: the {bench} bench holds one bound only at {process} {temperature:g} C")
+        lines.append(f"| {bench}, {excursions[bench]} | {names.get((process, temperature), process)}, VIN {vin:g} V | "
+                     f"{shifts['low'] * 1e3:+.3f} mV | {shifts['high'] * 1e3:+.3f} mV |")
+    return "\n".join(lines)
+
+
+def mismatch_table(path):
+    """The CT comparator page's table of the mismatch samples."""
+    _, data = read_table(path)
+    entries = data.get("mismatch") or []
+    if not entries:
+        raise CharacteriseError(f"{path}: no mismatch samples; run make characterise")
+    names = {(point["process"], point["temperature_c"]): point.get("corner") for point in data["points"]}
+    lines = ["| Bound | Figure | Point | Samples | Mean | Sigma | Worst sample |", "|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        scale, unit = (1e3, "mV") if entry["bench"] == "trip" else (1e9, "ns")
+        figure = "trip" if entry["bench"] == "trip" else "falling delay, 20 mV/ns"
+        lines.append(f"| {'VrefL' if entry['bound'] == 'low' else 'VrefH'}, {entry['bias_a'] * 1e9:.4g} nA | {figure} | "
+                     f"{names.get((entry['process'], entry['temperature_c']), entry['process'])}, "
+                     f"VIN {entry['vin_v']:g} V | {entry['samples']} | {entry['mean'] * scale:+.3f} {unit} | "
+                     f"{entry['sigma'] * scale:.3f} {unit} | {entry['worst'] * scale:+.3f} {unit} "
+                     f"(seed {entry['worst_seed']}) |")
+    return "\n".join(lines)

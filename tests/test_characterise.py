@@ -49,7 +49,7 @@ def small_table(path, points=(("tt", -40, 1.2), ("ss", 125, 1.8)), generated=Tru
 
 def standing_in(root, netlist, work, job):
     figures = {f"delay_{edge}_{slope:g}": 4e-9 for edge in ("falling", "rising") for slope in characterise.SLOPES}
-    return job, {"resting_a": -3e-6, "off_a": -4e-7, **figures}
+    return job, {"resting_a": -3e-6, "off_a": -4e-7, "trip_v": 1e-3, **figures}
 
 
 def forbidden(*args, **kwargs):
@@ -178,13 +178,15 @@ def test_table_without_threshold_shifts_fails(tmp_path):
 def test_written_table_gives_each_bench_its_shift(tmp_path):
     report = {"biases": {"low": [2e-7], "high": [1e-7]}, "runs": {
         "hold_low": {"bench": "hold", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
-                     "bias_a": 2e-7, "drift_v": 2.46e-4, "drift_xn": 1e-5},
+                     "bias_a": 2e-7, "trip_v": 1e-3, "threshold_shift_v": 2.46e-4},
         "step_high": {"bench": "step", "bound": "high", "process": "ss", "temperature_c": -40, "vin": 1.2,
                       "bias_a": 1e-7, "threshold_shift_v": -4e-6, "shift_n_v": 1e-6},
         "delay_low": {"bench": "delay", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
                       "bias_a": 2e-7, **standing_in(None, None, None, None)[1]},
         "cycle_low": {"bench": "cycle", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
-                      "bias_a": 2e-7, "average_a": -8e-6}}}
+                      "bias_a": 2e-7, "average_a": -8e-6},
+        "trip_low": {"bench": "trip", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
+                     "bias_a": 2e-7, "trip_v": -1.5e-3}}}
     root = tmp_path / "project"
     (root / "signoff").mkdir(parents=True)
     shutil.copyfile(ROOT / "signoff" / "dldo10m.limits.toml", root / "signoff" / "dldo10m.limits.toml")
@@ -194,6 +196,82 @@ def test_written_table_gives_each_bench_its_shift(tmp_path):
     assert [(entry["bound"], entry["bench"], entry["shift_v"]) for entry in entries] == [
         ("low", "hold", 2.46e-4), ("high", "step", -4e-6)]
     assert characterise.threshold_shift(path, "high") == 4e-6
+    assert characterise.measured("ff", 125, 1.8, 20e6, path, "low", 2e-7).trip_v == -1.5e-3
+
+
+def test_delay_without_its_trip_is_refused(tmp_path):
+    report = {"biases": {"low": [2e-7], "high": [1e-7]}, "runs": {
+        "delay_low": {"bench": "delay", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
+                      "bias_a": 2e-7, **standing_in(None, None, None, None)[1]},
+        "trip_low": {"bench": "trip", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.2,
+                     "bias_a": 2e-7, "trip_v": -1.5e-3}}}
+    with pytest.raises(characterise.CharacteriseError, match="no trip at the point"):
+        characterise.write_table(tmp_path / "ct_comparator.yaml", report, ROOT)
+
+
+# mismatch samples
+
+def seeded(bench, values, bound="low"):
+    name = characterise.MISMATCH_FIGURES[bench][0]
+    return {f"{bench}_{seed}": {"bench": bench, "bound": bound, "process": "ss", "temperature_c": -40, "vin": 1.2,
+                                "bias_a": 2.5e-7, "seed": seed, name: value}
+            for seed, value in enumerate(values, start=1)}
+
+
+def mismatch_of(runs):
+    return yamlfile.loads("mismatch:\n" + "\n".join(characterise.mismatch_lines({"runs": runs})) + "\n",
+                          "mismatch")["mismatch"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_worst_trip_is_the_largest_magnitude_in_either_order(order):
+    values = [1e-3, -4e-3, 3e-3][::order]
+    (entry,) = mismatch_of(seeded("trip", values))
+    assert (entry["worst"], entry["samples"]) == (-4e-3, 3)
+    assert entry["worst_seed"] == values.index(-4e-3) + 1
+    assert entry["mean"] == pytest.approx(0.0, abs=1e-12)
+    # the sample sigma of 1, -4 and 3 mV, by hand: sqrt((1 + 16 + 9) / 2) mV
+    assert entry["sigma"] == pytest.approx(math.sqrt(13) * 1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_worst_delay_is_the_longest_in_either_order(order):
+    (entry,) = mismatch_of(seeded("delay", [1.2e-9, 1.6e-9, 1.4e-9][::order]))
+    assert entry["worst"] == 1.6e-9 and entry["bench"] == "delay"
+
+
+def test_mismatch_of_one_sample_or_without_its_figure_fails():
+    with pytest.raises(characterise.CharacteriseError, match="too few for a sigma"):
+        characterise.mismatch_lines({"runs": seeded("trip", [1e-3])})
+    runs = seeded("trip", [1e-3, 2e-3])
+    del runs["trip_2"]["trip_v"]
+    with pytest.raises(characterise.CharacteriseError, match="gives no trip_v"):
+        characterise.mismatch_lines({"runs": runs})
+
+
+def test_mismatch_runs_load_the_mismatch_section_with_their_seed():
+    job = characterise.trip_run("ss_cold", "ss", -40, 1.2, 2.5e-7, "low", 7)
+    deck = job.deck(ROOT, "x.spice")
+    assert re.search(r"^\.lib \S+ ss_mm$", deck, re.M) and "setseed 7\nreset\n" in deck
+    plain = characterise.trip_run("ss_cold", "ss", -40, 1.2, 2.5e-7, "low").deck(ROOT, "x.spice")
+    assert re.search(r"^\.lib \S+ ss$", plain, re.M) and "setseed" not in plain
+
+
+# hand-overs
+
+@pytest.mark.parametrize("bound, name, lowest, highest, right", [
+    ("low", "handover_low_outside_ff_hot_1.8_250n", 1.0, 1.8, True),
+    ("low", "handover_low_outside_ff_hot_1.8_250n", 0.85, 1.8, False),
+    ("low", "handover_low_inside_ff_hot_1.8_250n", 0.0, 0.85, True),
+    ("low", "handover_low_inside_ff_hot_1.8_250n", 0.0, 0.95, False),
+    ("high", "handover_high_outside_ff_hot_1.8_56.25n", 0.0, 0.85, True),
+    ("high", "handover_high_outside_ff_hot_1.8_56.25n", 0.0, 0.95, False),
+    ("high", "handover_high_inside_ff_hot_1.8_56.25n", 0.95, 1.8, True),
+    ("high", "handover_high_inside_ff_hot_1.8_56.25n", 0.85, 1.8, False),
+])
+def test_hand_over_is_right_only_on_its_own_side(bound, name, lowest, highest, right):
+    run_ = {"vin": 1.8, "lowest_v": lowest, "highest_v": highest}
+    assert characterise.handed_over(bound, name, run_) is right
 
 
 # adding points
@@ -405,9 +483,10 @@ def test_each_run_is_reported_and_flushed_as_it_ends(project, monkeypatch):
     monkeypatch.setattr(characterise, "run", standing_in)
     characterise.characterise_points(project, [("tt", 27, 1.8), NEW], out_of(project), 2, path, stream)
     lines = stream.lines()
-    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of 6" for count in range(1, 7)]
-    assert sum("tt 27 C VIN 1.8 V" in line for line in lines) == 3
-    assert sum("tt 125 C VIN 1.4 V" in line for line in lines) == 3
+    # the delay and trip benches at each of three biases at two points
+    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of 12" for count in range(1, 13)]
+    assert sum("tt 27 C VIN 1.8 V" in line for line in lines) == 6
+    assert sum("tt 125 C VIN 1.4 V" in line for line in lines) == 6
     # a flush follows each line
     assert [index for index, part in enumerate(stream.parts) if part is None] == \
         [index + 1 for index, part in enumerate(stream.parts) if part is not None and part.endswith("\n")]
@@ -426,12 +505,12 @@ def test_make_characterise_reports_each_run(tmp_path, monkeypatch, capsys):
         path.write_text("* stands in for the built netlist\n")
     whole = characterise.plan
     monkeypatch.setattr(characterise, "plan", lambda root, biases: [job for job in whole(root, biases)
-                                                                     if job.bench == "delay"][:5])
+                                                                     if job.bench in ("delay", "trip")][:10])
     monkeypatch.setattr(characterise, "run", standing_in)
     report = characterise.characterise(root, 2)
-    assert len(report["runs"]) == 5 and (root / characterise.TABLE).is_file()
+    assert len(report["runs"]) == 10 and (root / characterise.TABLE).is_file()
     lines = capsys.readouterr().err.split("\n")[:-1]
-    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of 5" for count in range(1, 6)]
+    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of 10" for count in range(1, 11)]
 
 
 def test_characterise_spec_through_the_command_line(project, monkeypatch, capsys):
@@ -451,8 +530,9 @@ def test_characterise_spec_through_the_command_line(project, monkeypatch, capsys
     assert out == (f"2 points added to build/dldo10m/ct_comparator.yaml, tt 27 C VIN 1.2 V, tt 27 C VIN 1.8 V; "
                    f"kealdosizer size dldo10m reads it, and tables/ct_comparator.yaml is unchanged\n")
     lines = err.split("\n")[:-1]
-    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of {2 * levels}"
-                                                               for count in range(1, 2 * levels + 1)]
+    # the delay and trip benches at every bias at two points
+    assert [line.split(" runs done")[0] for line in lines] == [f"characterise: {count} of {4 * levels}"
+                                                               for count in range(1, 4 * levels + 1)]
     assert all(line.endswith(("tt 27 C VIN 1.2 V", "tt 27 C VIN 1.8 V")) for line in lines)
     assert committed.read_bytes() == before
     table = project / "build" / "dldo10m" / "ct_comparator.yaml"
@@ -467,7 +547,7 @@ def test_characterise_spec_through_the_command_line(project, monkeypatch, capsys
 
 # the plan of make characterise
 
-def test_plan_runs_handover_hold_and_step_at_the_nominal_bias():
+def test_plan_runs_every_bench_at_every_bias():
     tables = Tables(ROOT / "tables")
     biases = characterise.sized_biases(ROOT)
     jobs = characterise.plan(ROOT, biases)
@@ -476,10 +556,15 @@ def test_plan_runs_handover_hold_and_step_at_the_nominal_bias():
         # the table calls this level nominal, and every factor gives its own level
         assert characterise.biases(TABLE, bound)[characterise.BIAS_FACTORS.index(1.0)] == pytest.approx(nominal)
         assert len(set(biases[bound])) == len(characterise.BIAS_FACTORS) and nominal in biases[bound]
-        for bench in ("handover", "hold", "step"):
-            runs = [job for job in jobs if job.bench == bench and job.bound == bound]
-            assert runs, (bench, bound)
-            assert {job.bias for job in runs} == {nominal}, (bench, bound)
+        for bench in ("delay", "trip", "handover", "hold", "step"):
+            runs = [job for job in jobs if job.bench == bench and job.bound == bound and not job.seed]
+            assert {job.bias for job in runs} == set(biases[bound]), (bench, bound)
+    # 40 seeds at two points, at the VrefL sized bias and the least VrefH bias
+    seeded = [job for job in jobs if job.seed]
+    assert {(job.bench, job.bound, job.bias) for job in seeded} == {
+        ("trip", "low", biases["low"][2]), ("delay", "low", biases["low"][2]), ("trip", "high", min(biases["high"]))}
+    assert len(seeded) == 3 * 2 * len(characterise.MISMATCH_SEEDS) == 240
+    assert {(job.process, job.temperature_c, job.vin) for job in seeded} == {("ss", -40, 1.2), ("ss", 125, 1.2)}
 
 
 @pytest.fixture(scope="module")
@@ -539,8 +624,6 @@ def test_added_point_is_merged(benches, added):
     hand.check(found.falling_s, comparator.hand_delay_s(tables, sizes, *NEW, 20e6, bias))
 
 
-# At tt_hot the VrefL cell's worse-edge delay at 250 nA and 5 mV/ns lies below both VIN ends at 1.4 V.
-@pytest.mark.xfail(strict=True, reason="listed miss plan:case:comparator_delay_between_vin_ends")
 def test_added_delay_lies_between_the_supplies(benches, added):
     path, _ = added
     outside = []
@@ -593,11 +676,24 @@ def test_summary_gives_the_worst_delay_in_either_order(order):
     report["runs"]["cycle"] = {"bench": "cycle", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8,
                                "bias_a": 3e-7, "average_a": -8.5e-6}
     report["runs"]["step_low_ff_hot_1.8"] = {"bench": "step", "bound": "low", "process": "ff", "temperature_c": 125,
-                                             "vin": 1.8, "bias_a": 3e-7, "shift_v": 2e-3}
+                                             "vin": 1.8, "bias_a": 3e-7, "threshold_shift_v": -2e-3}
+    trips = [("ss", 125, 1.2, -1.5e-3), ("ff", 125, 1.8, 2.5e-3)][::order]
+    for index, (process, temperature, vin, trip) in enumerate(trips):
+        report["runs"][f"trip_point_{index}"] = {"bench": "trip", "bound": "low", "process": process,
+                                                 "temperature_c": temperature, "vin": vin, "bias_a": 3e-7,
+                                                 "trip_v": trip}
+    for kind, lowest in (("outside", 1.7), ("inside", 0.0)):
+        report["runs"][f"handover_low_{kind}_ff_hot_1.8_300n"] = {
+            "bench": "handover", "bound": "low", "process": "ff", "temperature_c": 125, "vin": 1.8, "bias_a": 3e-7,
+            "lowest_v": lowest, "highest_v": 1.0 if kind == "inside" else 1.8}
+    report["runs"].update(seeded("trip", [1e-3, -2e-3]))
     lines = characterise.summary(report)
-    assert lines[0] == ("low 300 nA: worst falling 1.600 ns at ff -40 C VIN 1.2 V, rising 1.000 ns at "
-                        f"{runs[0][0]} {runs[0][1]:g} C VIN 1.2 V; interleave period 8.500 uA")
-    assert lines[1] == "step_low_ff_hot_1.8: shift_v 0.002"
+    assert lines[0] == ("low 300 nA: falling 1.600 ns at ff -40 C VIN 1.2 V; rising 1.000 ns at "
+                        f"{runs[0][0]} {runs[0][1]:g} C VIN 1.2 V; trip -1.50 mV at ss 125 C VIN 1.2 V to +2.50 mV at "
+                        "ff 125 C VIN 1.8 V; 1 of 2 hand-overs right (wrong: inside at ff 125 C VIN 1.8 V); largest "
+                        "shift -2.000 mV after the step at ff 125 C VIN 1.8 V; interleave period 8.500 uA")
+    assert lines[1] == ("mismatch low 250 nA trip at ss -40 C VIN 1.2 V: 2 samples, mean -0.500 mV, sigma 2.121 mV, "
+                        "worst -2.000 mV (seed 2)")
 
 
 def test_summary_counts_a_missed_decision_as_the_worst():
@@ -608,3 +704,25 @@ def test_summary_counts_a_missed_decision_as_the_worst():
               "missed_falling_2e+07": 1, "delay_rising_2e+07": 1e-9}}}
     assert "falling inf ns at tt 125 C VIN 1.8 V" in characterise.summary(report)[0]
     assert "interleave period not run" in characterise.summary(report)[0]
+
+
+# the CT comparator page's tables
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_result_tables_pick_the_worst_point_in_either_order(tmp_path, order):
+    points = [("tt", -40, 1.2), ("ss", 125, 1.8)][::order]
+    path = small_table(tmp_path / "ct_comparator.yaml", points=points)
+    data = yamlfile.load(path)
+    # the ss_hot point of the low bound at 2e-07 A decides later and trips lower than the tt_cold one
+    text = path.read_text()
+    blocks = text.split("\n  - bound: ")
+    for index, block in enumerate(blocks):
+        if block.startswith("low\n    bias_a: 2e-07") and "process: ss" in block:
+            blocks[index] = block.replace("falling_s_at_20_mv_per_ns: 4e-09", "falling_s_at_20_mv_per_ns: 5e-09") \
+                .replace("trip_v: 0.001", "trip_v: -0.002")
+    path.write_text("\n  - bound: ".join(blocks))
+    assert data["points"]
+    table = characterise.result_tables(path, "low", 2e-7)
+    summary = [line for line in table.split("\n") if line.startswith("| 200 nA")][0]
+    assert summary.startswith("| 200 nA | 5.000 ns | ss, VIN 1.8 V | 4.000 ns |")
+    assert "| -2.00 mV to +1.00 mV |" in summary

@@ -43,9 +43,8 @@ def margin_runs(chosen):
     return {(tuple(result["point"]), result["step"]): result for result in runs["results"]}
 
 
-# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V undershoots through VrefL, and the rise from 5 to 10 mA there
-# overshoots through VrefH (plan:case:coarse_law_falls).
-MARGIN_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall"), (SS_COLD_LOW, "5_to_10", "rise")}
+# The fall from 1 to 0.1 mA at ss_cold, VIN 1.2 V undershoots through VrefL (plan:case:coarse_law_falls).
+MARGIN_MISSES = {(SS_COLD_LOW, "0.1_to_1", "fall")}
 MARGIN_CASES = [
     pytest.param(point, step, edge, marks=pytest.mark.xfail(
         strict=True, reason="listed miss plan:case:coarse_law_falls")

@@ -91,10 +91,11 @@ def test_comparator_netlist(tables, bound):
     for plate in ("XC1 P XN", "XC2 P XP"):
         assert f"{plate} sky130_fd_pr__cap_mim_m3_1 W={sizes.sampling_side_um:g}" in half
     assert text.count(f"{cell}_half") == 4
-    # no lvt device has a terminal on either sampling node
+    assert f"XC3 Y WN sky130_fd_pr__cap_mim_m3_1 W={sizes.coupling_side_um:g}" in half
+    # no lvt device has a terminal on a sampling node or on N2's gate
     for line in half.split("\n"):
         if "lvt" in line:
-            assert not {"XN", "XP"} & set(line.split()[1:5]), line
+            assert not {"XN", "XP", "WN"} & set(line.split()[1:5]), line
 
 
 @pytest.mark.parametrize("bound", comparator.BOUNDS)
@@ -104,11 +105,15 @@ def test_reset_switches_are_stacked(tables, bound):
     devices = [line.split() for line in half.split("\n") if line.startswith("X")]
     # Each device whose drain or source is a sampling node switches to a middle node, never straight to Y or
     # VBP, and the middle node of XN's T-switch rests on R while the switch is open.
-    for node, middle, far in (("XN", "M", "Y"), ("XP", "MP", "VBP")):
+    for node, middle, far in (("XN", "M", "Y"), ("XP", "MP", "VBP"), ("WN", "UN", "Z")):
         touching = [words for words in devices if node in (words[1], words[3])]
         assert touching and all({words[1], words[3]} == {node, middle} for words in touching)
         assert any({words[1], words[3]} == {middle, far} for words in devices)
-    assert any({words[1], words[3]} == {"M", "R"} and words[2] == "AZN" for words in devices)
+    for middle in ("M", "UN"):
+        assert any({words[1], words[3]} == {middle, "R"} and words[2] == "AZN" for words in devices)
+    # the second stage is auto-zeroed too, N2 from gate to Z through long devices next to its gate
+    assert all(f"L={sizes.hold_switch_length_um:g}" in " ".join(words) for words in devices if "WN" in words[1::2])
+    assert any(words[1:4] == ["Z", "WN", "FS"] for words in devices)
 
 
 def test_bounds_have_distinct_cells(sizes, high):
@@ -186,6 +191,8 @@ def test_measured_table_refuses(tmp_path, text, match):
 # against hand calculations and the limits of design review T2 and the budget
 
 T2_SHIFT_V = 3e-3
+# each bound's trip within 3 mV of its reference (design review F3)
+TRIP_V = 3e-3
 LOW_BUDGET_A = 9e-6
 
 
@@ -196,16 +203,12 @@ def benches(sizes):
     built = work / "ct_comparator_low.spice"
     built.write_text(netlist.ct_comparator(sizes, source="tests/test_ct_comparator.py"))
     bias = sizes.bias_current_a
-    hold_end = 221e-9 + characterise.INTERLEAVE_S
-    reference = characterise.BOUNDS["low"]
     cell = ("cell", sizes.cell)
     jobs = [characterise.Run("hand_delay", "delay", "ss", 125, 1.2, bias, (cell, ("slopes", "2e+07"))),
             characterise.Run("hand_current", "current", "ff", 125, 1.8, bias, (cell,)),
-            characterise.Run("step_t2", "step", "ff", 125, 1.8, bias, (cell, ("top", reference - 0.3))),
-            characterise.Run("hold_t2", "hold", "ff", 125, 1.8, bias,
-                             (cell, ("inside", reference - 0.025), ("hold_end", f"{hold_end:.6g}"),
-                              ("step_start", f"{hold_end + 1e-9:.6g}"), ("step_top", reference - 0.015),
-                              ("stop", f"{hold_end + 50e-9:.6g}"))),
+            dataclasses.replace(characterise.trip_run("ss_cold", "ss", -40, 1.2, bias), name="hand_trip"),
+            dataclasses.replace(characterise.shift_run("step", "ff_hot", "ff", 125, 1.8, bias), name="step_t2"),
+            dataclasses.replace(characterise.shift_run("hold", "ff_hot", "ff", 125, 1.8, bias), name="hold_t2"),
             characterise.Run("cycle_t4", "cycle", "ff", 125, 1.8, bias,
                              (cell, ("period", f"{characterise.INTERLEAVE_S:g}")))]
     return bias, dict((job.name, figures) for job, figures in characterise.run_all(ROOT, built.resolve(), work, jobs, 3))
@@ -237,13 +240,24 @@ def test_halved_or_doubled_figures_fail_at_the_real_point(tables, sizes, benches
 def test_threshold_holds_through_a_droop(benches):
     _, found = benches
     assert abs(found["step_t2"]["threshold_shift_v"]) <= T2_SHIFT_V
-    assert min(found["step_t2"]["attenuation_n"], found["step_t2"]["attenuation_p"]) > 0.9
 
 
 def test_threshold_holds_over_an_interleave_period(benches):
     _, found = benches
-    assert abs(found["hold_t2"]["drift_v"]) <= T2_SHIFT_V
-    assert found["hold_t2"]["drift_v"] in (found["hold_t2"]["drift_xn"], found["hold_t2"]["drift_xp"])
+    assert abs(found["hold_t2"]["threshold_shift_v"]) <= T2_SHIFT_V
+
+
+def test_trip_lies_within_its_limit(benches):
+    _, found = benches
+    for name in ("hand_trip", "step_t2", "hold_t2"):
+        assert abs(found[name]["trip_v"]) <= TRIP_V, name
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case:ct_comparator_trip_by_hand")
+def test_trip_at_ss_cold_by_hand(tables, sizes, benches):
+    bias, found = benches
+    figure = comparator.hand_trip_v(tables, sizes, "ss", -40, 1.2, bias)
+    hand.check(found["hand_trip"]["trip_v"], figure, "trip at ss_cold, VIN 1.2 V")
 
 
 def test_low_pair_fits_its_budget_over_a_period(benches):
@@ -359,7 +373,7 @@ def test_resting_current_at_ss_hot_is_pinned(tables, sizes):
     # the figure of the low bound at its sized bias of 250 nA and VOUT 25 mV inside VrefL is held to 0.2 %.
     assert sizes.bias_current_a == pytest.approx(250e-9)
     figure = comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2)
-    assert figure == pytest.approx(7.2725e-6, rel=2e-3)
+    assert figure == pytest.approx(7.4211e-6, rel=2e-3)
     assert figure == comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2, 250e-9, inside_v=0.025)
     assert figure != pytest.approx(comparator.hand_resting_current_a(tables, sizes, "ss", 125, 1.2,
                                                                       inside_v=0.0125), rel=2e-3)
@@ -373,22 +387,13 @@ def test_delay_falls_with_slope_and_current(tables, sizes):
         comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6, 2 * sizes.bias_current_a)
 
 
-def test_hand_delay_refuses_a_second_stage_that_rests_tripped(tables, sizes):
-    # An N2 of 1 mm outdraws P2 below where Y rests, so that Z would never rest high. 0.3 mm does not, as N2's
-    # trip moves only by its subthreshold slope for each decade of width.
-    assert comparator.hand_delay_s(tables, dataclasses.replace(sizes, second_width_um=300.0), "ss", 125, 1.2, 20e6) > 0
-    wide = dataclasses.replace(sizes, second_width_um=1000.0)
-    with pytest.raises(comparator.ComparatorError, match="below Y's rest"):
-        comparator.hand_delay_s(tables, wide, "ss", 125, 1.2, 20e6)
-    assert comparator.hand_delay_s(tables, sizes, "ss", 125, 1.2, 20e6) > 0
-
-
 @pytest.mark.parametrize("call", [
     lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, 0.0),
     lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, -20e6, 3e-7),
     lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "ss", -40, 1.2, 20e6, 3e-7, start_v=0.0),
     lambda tables, sizes: comparator.hand_resting_current_a(tables, sizes, "ff", 125, 1.8, -3e-7),
     lambda tables, sizes: comparator.hand_resting_current_a(tables, sizes, "ff", 125, 0.0, 3e-7),
+    lambda tables, sizes: comparator.hand_trip_v(tables, sizes, "ff", 125, 0.0, 3e-7),
 ])
 def test_hand_figures_refuse_nonsense(tables, sizes, call):
     with pytest.raises(comparator.ComparatorError, match="positive"):
@@ -398,6 +403,7 @@ def test_hand_figures_refuse_nonsense(tables, sizes, call):
 @pytest.mark.parametrize("call", [
     lambda tables, sizes: comparator.hand_delay_s(tables, sizes, "nokit", -40, 1.2, 20e6),
     lambda tables, sizes: comparator.hand_resting_current_a(tables, sizes, "ff", 85, 1.8),
+    lambda tables, sizes: comparator.hand_trip_v(tables, sizes, "ff", 85, 1.8),
 ])
 def test_hand_figures_refuse_a_corner_without_tables(tables, sizes, call):
     with pytest.raises(TableError):

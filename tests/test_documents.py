@@ -102,3 +102,27 @@ def test_row_figures_read_as_the_results_page_prints_them():
     assert solver.figures(row)[0] == "-40.58 mV"
     assert solver.figures(solver.Row("recovery", float("inf"), 500e-9, "max", "x"))[0] == "never"
     assert solver.figures(solver.Row("event_count", 10, 0, "max", "x"))[0] == "10 edges"
+
+
+# the CT comparator page's tables, generated from the measured table
+
+def comparator_tables():
+    from kealdosizer import characterise
+    table = ROOT / characterise.TABLE
+    biases = {bound: characterise.biases(table, bound) for bound in characterise.BOUNDS}
+    return [characterise.result_tables(table, "low", biases["low"][characterise.BIAS_FACTORS.index(1.0)]),
+            characterise.result_tables(table, "high", min(biases["high"])),
+            characterise.shift_table(table), characterise.mismatch_table(table)]
+
+
+def test_comparator_page_gives_the_tables_of_the_measured_table():
+    page = (ROOT / "doc" / "dldo10m" / "ct_comparator.md").read_text()
+    for generated in comparator_tables():
+        for block in generated.split("\n\n"):
+            assert block in page, block.split("\n")[0]
+
+
+def test_comparator_tables_refuse_a_bias_the_table_lacks():
+    from kealdosizer import characterise
+    with pytest.raises(characterise.CharacteriseError, match="no point of the low bound"):
+        characterise.result_tables(ROOT / characterise.TABLE, "low", 1e-9)

@@ -348,13 +348,23 @@ def test_thresholds_across_vref_refused(tables, trip):
         loop.Loop(tables, loop.Stage("tt", 27, 1.8), loop.Control(**trip))
 
 
-def test_measured_thresholds_lie_outside_the_bounds_by_the_largest_shift(tables):
+def test_measured_thresholds_lie_at_the_trip_moved_out_by_the_largest_shift(tables):
     table = ROOT / "tables" / "ct_comparator.yaml"
-    control = loop.measured_control("tt", 125, 1.8, table=table)
+    control = loop.measured_control("tt", 125, 1.8, table=table, low_bias_a=250e-9, high_bias_a=56.25e-9)
+    low = characterise.measured("tt", 125, 1.8, 20e6, table, "low", 250e-9).trip_v
+    high = characterise.measured("tt", 125, 1.8, 20e6, table, "high", 56.25e-9).trip_v
+    assert control.low_trip_v == low - characterise.threshold_shift(table, "low")
+    assert control.high_trip_v == high + characterise.threshold_shift(table, "high")
     shifts = [entry["shift_v"] for entry in characterise.read_table(table)[1]["threshold"]]
-    assert control.low_trip_v == -characterise.threshold_shift(table, "low") < 0
-    assert control.high_trip_v == characterise.threshold_shift(table, "high") > 0
-    assert max(-control.low_trip_v, control.high_trip_v) == max(abs(shift) for shift in shifts)
+    assert max(characterise.threshold_shift(table, bound) for bound in characterise.BOUNDS) == \
+        max(abs(shift) for shift in shifts)
+
+
+def test_a_point_without_a_trip_is_refused(tmp_path):
+    table = tmp_path / "ct_comparator.yaml"
+    table.write_text(re.sub(r"\n    trip_v: \S+", "", (ROOT / "tables" / "ct_comparator.yaml").read_text()))
+    with pytest.raises(loop.LoopError, match="no trip of each bound"):
+        loop.measured_control("tt", 125, 1.8, table=table, low_bias_a=250e-9, high_bias_a=56.25e-9)
 
 
 def test_high_delays_refused_when_garbled(tables):
@@ -420,14 +430,25 @@ def test_a_test_already_past_zero_before_the_last_step_does_not_act_again():
         ["stopping"]
 
 
+# The CT comparator at tt_hot, VIN 1.8 V as the fourth review traced it, VrefL at 250 nA and VrefH at 56.25 nA
+# before the second stage was auto-zeroed: (slope, delay) of VOUT leaving the deadzone and coming back through
+# each bound, and the thresholds moved outward by that table's largest shifts. The trace does not follow the
+# table, so that it keeps the coincident events it was chosen for.
+FOURTH_REVIEW_COMPARATORS = dict(
+    comparator_delay_s=0.978e-9, comparator_delays=((5e6, 1.367e-9), (20e6, 0.978e-9), (50e6, 0.7648e-9)),
+    return_delays=((5e6, 1.76e-9), (20e6, 1.542e-9), (50e6, 1.491e-9)),
+    high_comparator_delay_s=14.65e-9, high_comparator_delays=((5e6, 15.17e-9), (20e6, 14.65e-9), (50e6, 14.35e-9)),
+    high_return_delays=((5e6, 3.171e-9), (20e6, 2.128e-9), (50e6, 1.566e-9)),
+    low_trip_v=-0.246e-3, high_trip_v=0.2199e-3)
+
+
 def traced_fall(tables):
     """The fall of the full step at tt_hot, VIN 1.8 V, on the sizes of the fourth review's trace."""
     from kealdosizer.sizing import solver, study
     point = ("tt", 125, 1.8)
-    control = loop.measured_control(*point, table=ROOT / "tables" / "ct_comparator.yaml", low_bias_a=250e-9,
-                                    high_bias_a=56.25e-9, **dict(solver.CHOSEN_LAW, large_current_a=10e-3,
-                                                                 bleeder_width_um=6.0, bleeder_length_um=0.5,
-                                                                 fine_packet_c=0.1e-12))
+    control = loop.Control(**FOURTH_REVIEW_COMPARATORS, **dict(solver.CHOSEN_LAW, large_current_a=10e-3,
+                                                               bleeder_width_um=6.0, bleeder_length_um=0.5,
+                                                               fine_packet_c=0.1e-12))
     model = loop.Loop(tables, solver.stage_for(point, 118, 20, 0.35, 100e-12), control)
     back = study.STEP_START_S + study.WINDOW_S
     trace = model.simulate(loop.Load.step(0.1e-3, 10e-3, study.STEP_START_S, back_s=back), back + study.WINDOW_S)

@@ -269,13 +269,13 @@ def test_scaled_delays_move_only_their_own_bound(low, high):
 
 
 def test_a_point_whose_event_count_changes_inside_the_sweep_is_refused(one_corner):
-    # at ff, 125 C the half-to-full rise at VIN 1.8 V takes one coarse event at the measured delays and four with
-    # some delays of the sweep
+    # at ff, 125 C the fall from a fifth to a tenth of the load at VIN 1.2 V takes from one to four coarse events
+    # over the delay sweep
     hot = dataclasses.replace(one_corner, corners=dataclasses.replace(one_corner.corners, process=("ff",)))
     accept = tuple(name for name in solver.ROWS if name != "event_count")
     result = solve(hot, accept=accept)
     row = next(row for row in result.rows if row.name == "event_count")
-    assert not row.met and row.point.startswith("ff_hot VIN 1.8 V, half_to_full rise")
+    assert not row.met and row.point.startswith("ff_hot VIN 1.2 V, tenth_to_fifth fall, 1 to 4 coarse events")
     assert result.refused == ["event_count"]
     assert solve(hot).refused == []
 
@@ -485,10 +485,11 @@ def test_spec_served_once_its_points_are_in_the_table(tmp_path):
     table.write_text(text.rstrip("\n") + "".join("\n  - " + copy.rstrip("\n") for copy in copies) + "\n")
     sized = solver.Solver(spec.load(VIN_1V4), ROOT / "tables", table, 1)
     control = sized.control(("ss", 125, 1.4))
+    # the delays of VOUT leaving the deadzone, falling through VrefL and rising through VrefH
     assert control["comparator_delay_s"] == characterise.measured("ss", 125, 1.2, 20e6, TABLE, "low",
-                                                                   sized.biases.low_a).delay_s
+                                                                   sized.biases.low_a).falling_s
     assert control["high_comparator_delay_s"] == characterise.measured("ss", 125, 1.2, 20e6, TABLE, "high",
-                                                                        sized.biases.high_a).delay_s
+                                                                        sized.biases.high_a).rising_s
 
 
 @pytest.mark.parametrize("old, new, key", [

@@ -17,9 +17,9 @@ def _inverter(name, output, input_, sizes):
             f"X{name}P {output} {input_} VIN VIN {PFET} {_size(sizes.logic_width_um, sizes.logic_length_um)}"]
 
 
-def _gate(name, first, second, on, off, sizes):
+def _gate(name, first, second, on, off, sizes, length_um=None):
     """A transmission gate of plain devices between first and second, closed while on is high and off low."""
-    switch = _size(sizes.switch_width_um, sizes.switch_length_um)
+    switch = _size(sizes.switch_width_um, length_um or sizes.switch_length_um)
     return [f"X{name}N {first} {on} {second} VSS {NFET} {switch}",
             f"X{name}P {first} {off} {second} VIN {PFET} {switch}"]
 
@@ -32,11 +32,13 @@ def _series(name, drain, gate, source, device, size, count=2):
 
 
 def half(sizes, cell):
-    """One auto-zeroed comparator: C1 and C2 onto a push-pull stage, then an inverter starved on its PMOS side.
+    """One auto-zeroed comparator: C1 and C2 onto a push-pull stage, then C3 and C4 onto a second push-pull stage.
 
     Z is high while IN lies above the REF level stored at the last auto-zero. During auto-zero the NMOS N1 is
     shorted from gate to drain through a T-switch and the gate of the PMOS P1 takes VBP, so that the stage
-    rests at the reference's operating point. ON low opens the footer under both stages.
+    rests at the reference's operating point, and the second stage is held the same way, N2 from gate to Z and
+    P2's gate on VBP. Both stages then trip where Y and Z stood at auto-zero. ON low opens the footer under
+    both stages.
     """
     lines = [f".subckt {cell} {' '.join(HALF_PORTS)}"]
     lines += _inverter("IZ", "AZN", "AZ", sizes)
@@ -65,7 +67,19 @@ def half(sizes, cell):
         f"XF FS ON VSS VSS {NFET} {_size(4 * sizes.input_width_um, FOOTER_LENGTH_UM)}",
         f"XN1 Y XN FS VSS {NFET} {_size(sizes.input_width_um, sizes.input_length_um)}",
         f"XP1 Y XP VIN VIN {PFET} {_size(sizes.pull_up_unit_um, sizes.pull_up_length_um)} m={sizes.units}",
-        f"XN2 Z Y FS VSS {NFET} {_size(sizes.second_width_um, sizes.input_length_um)}",
+    ]
+
+    # second stage, Y onto N2 through C3
+    coupling = f"W={sizes.coupling_side_um:g} L={sizes.coupling_side_um:g}"
+    lines.append(f"XC3 Y WN {MIM} {coupling}")
+
+    # T-switch from WN to Z, its middle on R while open, with long devices next to WN
+    lines += _gate("U1", "WN", "UN", "AZ", "AZN", sizes, sizes.hold_switch_length_um)
+    lines += _gate("U2", "UN", "Z", "AZ", "AZN", sizes)
+    lines += _gate("U3", "UN", "R", "AZN", "AZ", sizes)
+
+    lines += [
+        f"XN2 Z WN FS VSS {NFET} {_size(sizes.second_width_um, sizes.input_length_um)}",
         f"XP2 Z VBP VIN VIN {PFET} {_size(sizes.pull_up_unit_um, sizes.pull_up_length_um)} m={sizes.starved_units}",
         f".ends {cell}",
     ]
@@ -108,7 +122,7 @@ def ct_comparator(sizes, cell=None, source="sizes"):
     lines += _inverter("IEA", "ENAN", "ENA", sizes)
     lines += _inverter("IEB", "ENBN", "ENB", sizes)
     # OUT = not ((ZA or not ENA) and (ZB or not ENB)), with Z next to OUT in each stack
-    logic = _size(sizes.logic_width_um, sizes.logic_length_um)
+    logic = _size(sizes.decision_nmos_um, sizes.logic_length_um)
     pull_up = _size(sizes.decision_width_um, sizes.logic_length_um)
     lines += [
         f"XO1 OUT ZA OM VSS {NFET} {logic}",

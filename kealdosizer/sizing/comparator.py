@@ -26,6 +26,9 @@ BOUNDS = ("low", "high")
 MAXIMUM_STACK = 4
 FOOTER_LENGTH_UM = 0.15
 LONGEST_S = 100e-9
+# share of Y's swing that C3 carries onto the gate of N2
+SECOND_COUPLING = 0.97
+MIM_LEAST_SIDE_UM = 1.0
 
 
 class ComparatorError(ValueError):
@@ -54,9 +57,12 @@ class ComparatorSizes:
     mirror_length_um: float = MIRROR_LENGTH_UM
     compare_width_um: float = MINIMUM_WIDTH_UM
     compare_stack: int = 4
-    decision_width_um: float = 1.68
+    coupling_side_um: float = 3.0
+    decision_width_um: float = 1.26
+    decision_nmos_um: float = 0.42
     switch_width_um: float = 0.42
     switch_length_um: float = 0.15
+    hold_switch_length_um: float = 0.5
     second_width_um: float = 0.42
     logic_width_um: float = 0.84
     logic_length_um: float = 0.15
@@ -94,13 +100,25 @@ def width_for(tables, device, length_um, gm_id, current_a, vds):
     return snap(current_a / float(np.interp(-gm_id, -falling, density)))
 
 
-# VrefL is sized for delay and VrefH for current, which leaves its rising decision slow.
+# VrefL is sized for delay and VrefH for current.
 DEFAULTS = {
-    "low": dict(stage_current_a=4e-6, input_gm_id=15.0, pull_up_gm_id=12.0, starved_units=3, decoupling_units=1,
+    "low": dict(stage_current_a=4e-6, input_gm_id=14.0, pull_up_gm_id=12.0, starved_units=1, decoupling_units=1,
                 second_width_um=0.42),
     "high": dict(stage_current_a=0.9e-6, input_gm_id=18.0, pull_up_gm_id=14.0, starved_units=1, decoupling_units=1,
                  second_width_um=0.42),
 }
+
+
+def coupling_side(tables, second_width_um, level_v, switch_width_um, switch_length_um, length_um, vin_v=1.8):
+    """Side of C3, which carries SECOND_COUPLING of Y's swing onto the gate of N2 and its switch."""
+    corner = SIZING_CORNER
+    node = (_per_um(tables, INPUT_DEVICE, corner, "CGG", length_um, level_v, vin_v / 2) * second_width_um
+            + (_per_um(tables, INPUT_DEVICE, corner, "CGD", switch_length_um, 0, level_v)
+               + _per_um(tables, PULL_UP_DEVICE, corner, "CGD", switch_length_um, 0, vin_v - level_v))
+            * switch_width_um)
+    needed = node * SECOND_COUPLING / (1 - SECOND_COUPLING)
+    area, offset = kit.mim_parameters("nom")
+    return max(snap(math.sqrt(needed / area) - offset), MIM_LEAST_SIDE_UM)
 
 
 def size(tables, bound="low", stage_current_a=None, input_gm_id=None, pull_up_gm_id=None, starved_units=None,
@@ -143,10 +161,15 @@ def size(tables, bound="low", stage_current_a=None, input_gm_id=None, pull_up_gm
     replica_width = max(snap(needed * stack), MINIMUM_WIDTH_UM)
     area, offset = kit.mim_parameters("nom")
     side = snap(math.sqrt(sampling_f / area) - offset)
+    try:
+        coupling = coupling_side(tables, settings["second_width_um"], level, MINIMUM_WIDTH_UM,
+                                 ComparatorSizes.hold_switch_length_um, input_length_um)
+    except TableError as error:
+        raise ComparatorError(str(error)) from error
     return ComparatorSizes(bound, current, units, input_width, input_length_um, settings["input_gm_id"],
                            pull_up_width, pull_up_length_um, settings["pull_up_gm_id"], settings["starved_units"],
                            side, settings["decoupling_units"], replica_width, replica_length_um, stack,
-                           second_width_um=settings["second_width_um"])
+                           second_width_um=settings["second_width_um"], coupling_side_um=coupling)
 
 
 # hand calculations
@@ -313,32 +336,128 @@ def operating_point(tables, sizes, corner, vin_v, bias_a):
         pull_up_coupling=sampling / (sampling + pull_up["cgg_per_um"] * sizes.pull_up_width_um))
 
 
+@dataclass(frozen=True)
+class SecondStage:
+    """The second stage at the end of auto-zero: N2 as a diode at the current of P2, and C3's share onto its gate."""
+    current_a: float
+    level_v: float
+    gm_s: float
+    gds_s: float
+    coupling: float
+    gate_f: float
+
+
+def second_stage(tables, sizes, corner, vin_v, point):
+    """N2 carries P2's current with its gate shorted to Z, and P2 is starved_units units of P1 on VBP with VIN
+    less Z across it."""
+    length, second = sizes.input_length_um, sizes.second_width_um
+    unit = point.current_a / sizes.units
+
+    def pull_up(level):
+        scale = (_per_um(tables, PULL_UP_DEVICE, corner, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v,
+                         vin_v - level)
+                 / _per_um(tables, PULL_UP_DEVICE, corner, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v,
+                           vin_v - point.level_v))
+        return sizes.starved_units * unit * scale
+
+    level = point.level_v
+    for _ in range(6):
+        level = tables.vgs_for_current(INPUT_DEVICE, *corner, length, pull_up(level) / second, level)
+    current = pull_up(level)
+    here = tables.point(INPUT_DEVICE, *corner, length, level, level)
+    source = tables.point(PULL_UP_DEVICE, *corner, sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v - level)
+    gate = (here["cgg_per_um"] + _per_um(tables, INPUT_DEVICE, corner, "CGD", length, level, level)) * second \
+        + (_per_um(tables, INPUT_DEVICE, corner, "CGD", sizes.hold_switch_length_um, 0, level)
+           + _per_um(tables, PULL_UP_DEVICE, corner, "CGD", sizes.hold_switch_length_um, 0, vin_v - level)) \
+        * sizes.switch_width_um
+    area, offset = kit.mim_parameters("nom")
+    coupling_f = area * (sizes.coupling_side_um + offset) ** 2
+    return SecondStage(current, level, here["gm_id"] * current, (here["gds_id"] + source["gds_id"]) * current,
+                       coupling_f / (coupling_f + gate), gate * coupling_f / (coupling_f + gate))
+
+
+def decision_threshold_v(tables, sizes, corner, vin_v):
+    """Z where the OUT gate's NMOS on Z and its PMOS on Z carry the same current, each in series with an enabled
+    device of its own kind, with OUT at VIN/2."""
+    length = sizes.logic_length_um
+
+    def balance(z):
+        nmos = _per_um(tables, INPUT_DEVICE, corner, "ID", length, z, vin_v / 4) * sizes.decision_nmos_um
+        pmos = _per_um(tables, LOGIC_PMOS, corner, "ID", length, vin_v - z, vin_v / 4) * sizes.decision_width_um
+        return nmos - pmos
+
+    return brentq(balance, 0.05, vin_v - 0.05, xtol=1e-6)
+
+
+def channel_charge_c(tables, corner, device, width_um, length_um, node_v, vin_v):
+    """Charge that a switch's channel holds while on, with its gate at the rail and the node at node_v: the gate
+    capacitance above its off value, integrated over the gate's swing."""
+    swing = np.linspace(0.0, vin_v - node_v if device == INPUT_DEVICE else node_v, 40)
+    if swing[-1] <= 0:
+        return 0.0
+    # the tables start at 50 mV of VDS, near enough to a closed switch
+    per_um = np.array([_per_um(tables, device, corner, "CGG", length_um, vgs, 0.05) for vgs in swing])
+    return float(np.trapezoid(per_um - per_um[0], swing)) * width_um
+
+
+def hand_trip_v(tables, sizes, process, temperature_c, vin_v, bias_a=None):
+    """Where the comparator decides on a slow ramp, less REF.
+
+    Z stood at the second stage's auto-zero level, and the OUT gate switches where Z reaches its own threshold,
+    which N2 reaches once its gate has moved by that difference over the stage's gain. When auto-zero ends, the
+    switch next to N2's gate leaves half its channel charge there, the NMOS's electrons against the PMOS's
+    holes. C3's share and the first stage's gain refer both to VOUT. The same sign holds at both bounds, since
+    VOUT moves Z the same way through both inverting stages. The drift over the ramp and the first stage's own
+    injection are left out.
+    """
+    bias = sizes.bias_current_a if bias_a is None else bias_a
+    if not (vin_v > 0):
+        raise ComparatorError("the hand trip needs a positive VIN")
+    corner = (process, temperature_c)
+    point = operating_point(tables, sizes, corner, vin_v, bias)
+    stage = second_stage(tables, sizes, corner, vin_v, point)
+    area, offset = kit.mim_parameters("nom")
+    node = area * (sizes.coupling_side_um + offset) ** 2 / stage.coupling
+    electrons = channel_charge_c(tables, corner, INPUT_DEVICE, sizes.switch_width_um, sizes.hold_switch_length_um,
+                                 stage.level_v, vin_v)
+    holes = channel_charge_c(tables, corner, PULL_UP_DEVICE, sizes.switch_width_um, sizes.hold_switch_length_um,
+                             stage.level_v, vin_v)
+    injected = (holes - electrons) / node
+    # N2's gate where it carries P2's current with Z at the OUT gate's threshold, on the devices' own curves
+    threshold = decision_threshold_v(tables, sizes, corner, vin_v)
+    pull_up = _per_um(tables, PULL_UP_DEVICE, corner, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v,
+                      vin_v - threshold) * sizes.pull_up_unit_um * sizes.starved_units
+    gate = tables.vgs_for_current(INPUT_DEVICE, *corner, sizes.input_length_um, pull_up / sizes.second_width_um,
+                                  threshold)
+    return (stage.level_v + injected - gate) / (stage.coupling * point.gm_s / point.gds_s)
+
+
 def hand_delay_s(tables, sizes, process, temperature_c, vin_v, slope_v_per_s, bias_a=None, start_v=0.025):
     """Delay from VOUT falling through REF at slope_v_per_s to OUT rising through VIN/2, with IBIAS sinking bias_a.
 
     VOUT ramps from start_v above REF, as in the delay bench. Y follows the linear first stage, whose
     transconductance pulls it up as the ramp moves both gates and whose output conductance pulls it back to
     its auto-zero level, from where the stage held it while VOUT lay above REF. The phases then follow one
-    another: Y reaching the level where N2 outdraws the starved P2, Z falling to VIN/2 while N2's current
-    grows with Y, and the OUT gate.
+    another: Y reaching its auto-zero level, where N2 balances P2 as it did at auto-zero, Z falling to VIN/2
+    while N2's current grows with C3's share of Y, and the OUT gate.
     """
     bias = sizes.bias_current_a if bias_a is None else bias_a
     if not (slope_v_per_s > 0 and start_v > 0):
         raise ComparatorError("the hand delay needs a positive slope and start")
     corner = (process, temperature_c)
     point = operating_point(tables, sizes, corner, vin_v, bias)
+    stage = second_stage(tables, sizes, corner, vin_v, point)
     length, second = sizes.input_length_um, sizes.second_width_um
     switch = sizes.switch_width_um
 
     def per_um(device, quantity, length_um, vgs, vds):
         return _per_um(tables, device, corner, quantity, length_um, vgs, vds)
 
-    # Y: the gate of N2 with its overlap doubled against Z, the overlaps of N1 and P1 against gates that move the
-    # other way, the middle switch of the T-switch, and the drains' junctions over Y's swing
+    # Y: N2's gate through C3, the overlaps of N1 and P1 against gates that move the other way, the middle switch
+    # of the T-switch, and the drains' junctions over Y's swing
     level = point.level_v
     swing = (0.05, level + 0.1)
-    capacitance = (per_um(INPUT_DEVICE, "CGG", length, level, vin_v / 2) * second
-                   + per_um(INPUT_DEVICE, "CGD", length, level, vin_v / 2) * second
+    capacitance = (stage.gate_f
                    + 2 * per_um(INPUT_DEVICE, "CGD", length, level, level) * sizes.input_width_um
                    + 2 * per_um(PULL_UP_DEVICE, "CGD", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v - level)
                    * sizes.pull_up_width_um
@@ -347,12 +466,6 @@ def hand_delay_s(tables, sizes, process, temperature_c, vin_v, slope_v_per_s, bi
                    + junction_capacitance(INPUT_DEVICE, process, sizes.input_width_um + switch, *swing)
                    + junction_capacitance(PULL_UP_DEVICE, process, sizes.pull_up_width_um + switch,
                                           vin_v - swing[1], vin_v - swing[0]))
-
-    # where N2 outdraws P2, whose units mirror P1's with VIN/2 across them
-    starved = sizes.starved_units * point.current_a / sizes.units * (
-        per_um(PULL_UP_DEVICE, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v / 2)
-        / per_um(PULL_UP_DEVICE, "ID", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v - level))
-    trip = tables.vgs_for_current(INPUT_DEVICE, *corner, length, starved / second, vin_v / 2)
 
     # Y from rest through the ramp, t from the ramp's start and the crossing at start / slope
     tau = capacitance / point.gds_s
@@ -364,25 +477,27 @@ def hand_delay_s(tables, sizes, process, temperature_c, vin_v, slope_v_per_s, bi
         return level + (rest - level) * fade + gain * (slope_v_per_s * (t - tau * (1 - fade)) - start_v * (1 - fade))
 
     crossing = start_v / slope_v_per_s
-    if trip <= rest:
-        raise ComparatorError(f"N2 outdraws P2 at {trip:.3f} V, below Y's rest at {rest:.3f} V")
-    reached = brentq(lambda t: y(t) - trip, 0, crossing + 1e3 * tau + 1e-6)
+    reached = brentq(lambda t: y(t) - level, 0, crossing + 1e3 * tau + 1e-6)
     total = reached - crossing
 
-    # Z: N2's current grows exponentially with Y along Y's course, up to its full drive, over the starved current
-    growth = tables.point(INPUT_DEVICE, *corner, length, trip, vin_v / 2)["gm_id"]
+    # Z: N2's current grows exponentially with C3's share of Y along Y's course, up to its full drive, over P2's
+    growth = stage.gm_s / stage.current_a * stage.coupling
+    starved = stage.current_a
     full = per_um(INPUT_DEVICE, "ID", length, vin_v, vin_v / 2) * second
 
     def pulled(t):
-        return quad(lambda u: min(starved * math.exp(min(growth * (y(reached + u) - trip), 50.0)), full) - starved,
+        return quad(lambda u: min(starved * math.exp(min(growth * (y(reached + u) - level), 50.0)), full) - starved,
                     0, t, limit=200)[0]
 
-    gate = _gate_load(tables, corner, vin_v, sizes.logic_length_um, sizes.logic_width_um, sizes.decision_width_um)
-    node = (gate + per_um(INPUT_DEVICE, "CGD", length, trip, vin_v / 2) * second
+    gate = _gate_load(tables, corner, vin_v, sizes.logic_length_um, sizes.decision_nmos_um, sizes.decision_width_um)
+    node = (gate + per_um(INPUT_DEVICE, "CGD", length, stage.level_v, vin_v / 2) * second
             + per_um(PULL_UP_DEVICE, "CGD", sizes.pull_up_length_um, point.pull_up_vsg_v, vin_v / 2)
             * sizes.pull_up_unit_um * sizes.starved_units
-            + junction_capacitance(INPUT_DEVICE, process, second, vin_v / 2, vin_v)
-            + junction_capacitance(PULL_UP_DEVICE, process, sizes.pull_up_unit_um * sizes.starved_units, 0, vin_v / 2))
+            + per_um(INPUT_DEVICE, "CGD", sizes.switch_length_um, 0, vin_v / 2) * switch
+            + per_um(PULL_UP_DEVICE, "CGD", sizes.switch_length_um, 0, vin_v / 2) * switch
+            + junction_capacitance(INPUT_DEVICE, process, second + switch, vin_v / 2, vin_v)
+            + junction_capacitance(PULL_UP_DEVICE, process, sizes.pull_up_unit_um * sizes.starved_units + switch,
+                                   0, vin_v / 2))
     charge = node * vin_v / 2
     if pulled(LONGEST_S) < charge:
         raise ComparatorError(f"N2 does not pull Z to VIN/2 within {LONGEST_S * 1e9:g} ns")
@@ -391,7 +506,7 @@ def hand_delay_s(tables, sizes, process, temperature_c, vin_v, slope_v_per_s, bi
 
     # OUT through the two PMOS in series of the OUT gate, loaded by its own drains and the OUTB inverter
     load = (_gate_load(tables, corner, vin_v, sizes.logic_length_um, sizes.logic_width_um / 2, sizes.logic_width_um)
-            + _drain_load(tables, corner, vin_v, sizes.logic_length_um, 2 * sizes.logic_width_um,
+            + _drain_load(tables, corner, vin_v, sizes.logic_length_um, 2 * sizes.decision_nmos_um,
                           2 * sizes.decision_width_um))
     delay, _ = _gate_delay(tables, corner, vin_v, load, LOGIC_PMOS, sizes.decision_width_um, sizes.logic_length_um,
                            2, falling)

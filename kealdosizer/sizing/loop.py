@@ -218,7 +218,8 @@ def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=No
     Each bound has the delays of VOUT leaving the deadzone through it (falling at VrefL, rising at VrefH) and of
     VOUT coming back, each at the three measured slopes. The model follows the slope at each crossing, and
     comparator_delay_s and high_comparator_delay_s hold the leaving delays at slope_v_per_s for reports. Each
-    threshold lies outside its bound by the largest shift that the hold and step benches measured.
+    threshold lies at the measured trip, moved outside its bound by the largest shift that the step and hold
+    benches measured.
     """
     from ..characterise import TABLE, CharacteriseError, measured, threshold_shift
 
@@ -235,12 +236,15 @@ def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=No
                                 f"VIN {vin_v:g} V")
             out.append((slope, getattr(figures, leaving)))
             back.append((slope, figures.rising_s if leaving == "falling_s" else figures.falling_s))
-        found[bound] = tuple(out), tuple(back)
+        found[bound] = tuple(out), tuple(back), figures.trip_v
     try:
-        trips = {"low_trip_v": -threshold_shift(table or TABLE, "low"),
-                 "high_trip_v": threshold_shift(table or TABLE, "high")}
+        trips = {"low_trip_v": found["low"][2] - threshold_shift(table or TABLE, "low"),
+                 "high_trip_v": found["high"][2] + threshold_shift(table or TABLE, "high")}
     except CharacteriseError as error:
         raise LoopError(str(error)) from error
+    if not all(math.isfinite(trip) for trip in trips.values()):
+        raise LoopError(f"{table or TABLE} gives no trip of each bound at {process}, {temperature_c:g} C, "
+                        f"VIN {vin_v:g} V")
     return Control(**trips, comparator_delay_s=dict(found["low"][0])[slope_v_per_s], comparator_delays=found["low"][0],
                    return_delays=found["low"][1], high_comparator_delay_s=dict(found["high"][0])[slope_v_per_s],
                    high_comparator_delays=found["high"][0], high_return_delays=found["high"][1], **settings)

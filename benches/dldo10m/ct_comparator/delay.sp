@@ -13,6 +13,7 @@ vout vout 0 pwl(0 1.0 300n 1.0 400n 0.9)
 
 .control
 set num_threads=1
+{seed}
 let half = supply / 2
 let unset = -1
 

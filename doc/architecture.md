@@ -167,7 +167,7 @@ Over the corners from ss_cold to ff_hot the bias current may vary by no more tha
 
 The droop row depends on the VrefL comparator alone. The VrefH comparator acts on the rise after a falling load edge, and that rise is limited only indirectly, by recovery and the opposite-bound margin. The two bounds are therefore sized separately, VrefL for speed and VrefH for current, and the solver sets each bias from the measured tables of delay against current.
 
-In the coarse-law study law (g) on the first-cut power stage meets 180 mV at every point with one fixed comparator delay up to about 1.8 ns, and 162 mV, the solver's 10% margin, up to about 1.2 ns (Feasibility of dldo10m, section "Comparator delay"). The target for the VrefL comparator is therefore at most about 1.5 ns at 20 mV/ns at every point, with the power-up of any sensing that the coarse law needs counted in it. The second form of the CT comparator decides a falling VOUT at 20 mV/ns within 1.50 ns at every point with its VrefL pair at 250 nA (CT comparator, section "Results"). With it the solver's stage meets the droop row over the whole delay sweep (Sizing results of dldo10m, section "Rows"). The VrefH pair at the solver's 56.25 nA decides a rising VOUT in 7.5 ns to 14.8 ns at 20 mV/ns, which erodes the opposite-bound margin (design review F4).
+In the coarse-law study law (g) on the first-cut power stage meets 180 mV at every point with one fixed comparator delay up to about 1.8 ns, and 162 mV, the solver's 10% margin, up to about 1.2 ns (Feasibility of dldo10m, section "Comparator delay"). The target for the VrefL comparator is therefore at most about 1.5 ns at 20 mV/ns at every point, with the power-up of any sensing that the coarse law needs counted in it. The second form of the CT comparator decides a falling VOUT at 20 mV/ns within 1.37 ns at every point with its VrefL pair at 250 nA, and each bound trips within 3 mV of its reference, since both stages are auto-zeroed (CT comparator, section "Results"). With it the solver's stage meets the droop row over the whole delay sweep (Sizing results of dldo10m, section "Rows"). The VrefH pair at the solver's 56.25 nA decides a rising VOUT in 6.4 ns to 12.7 ns at 20 mV/ns, which erodes the opposite-bound margin (design review F4).
 
 The architecture assumed a 2 ns comparator before the study. The first form of the CT comparator, two class A common-source stages, decided in 3.18 ns to 4.04 ns at 20 mV/ns, and the push-pull first stage of the second form replaced it (CT comparator, section "How the form was found").
 

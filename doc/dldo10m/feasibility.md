@@ -2,7 +2,7 @@
 
 This page records the coarse-law study of `dldo10m` on the loop model and what it says about the binding rows of the specification. The study compares the coarse laws on full and partial load steps at every corner and VIN. This page gives the levers of the droop row and the parameters of the law that the study chose, law (g). The fourth design review withdrew law (g) (design review F2), and a new study chooses the law again (pending row `plan:case:coarse_law_choice`). Until it does, the solver and this study still apply law (g) with the parameters of section "Chosen law".
 
-`make study` runs `kealdosizer study dldo10m --jobs N`. It writes the tables to the coarse-law study's results page, `studies/coarse_law/results.md`, and the figures of every case, point, step and edge, with the disturbed starts, to `build/dldo10m/coarse_law_study.json`. The figures on this page come from the run of `kealdosizer study dldo10m --jobs 5` that the results page records, 2,040 model runs. Counts of edges that the results page does not show are counted from that run's `coarse_law_study.json`. Figures of the solver come from Sizing results of dldo10m, which `make` writes.
+`make study` runs `kealdosizer study dldo10m --jobs N`. It writes the tables to the coarse-law study's results page, `studies/coarse_law/results.md`, and the figures of every case, point, step and edge, with the disturbed starts, to `build/dldo10m/coarse_law_study.json`. The figures on this page come from the run of `kealdosizer study dldo10m --jobs 6` that the results page records, 2,040 model runs. Counts of edges that the results page does not show are counted from that run's `coarse_law_study.json`. Figures of the solver come from Sizing results of dldo10m, which `make` writes.
 
 ## Summary
 
@@ -11,8 +11,8 @@ This page records the coarse-law study of `dldo10m` on the loop model and what i
 | Coarse law | law (g), a fixed large branch of 10 mA in each direction, switched off while the load-compensated VOUT slope says that M1 carries the load and on again while it does not. Chosen by the study and withdrawn by design review F2. |
 | Droop, 0.1 to 10 mA | met in the model with the second CT comparator, on the first-cut power stage (results page, section "Cases") and on the solver's stage over its delay sweep (Sizing results of dldo10m, section "Rows") |
 | Comparator delay that the droop row needs | about 1.8 ns at every point for 180 mV on the first-cut stage, and about 1.2 ns for the solver's 10% margin |
-| Opposite-bound margin | missed. Law (g) on the first-cut stage crosses the far bound on 11 of the 96 edges, and the solver's stage misses the row at 8 of the 12 points over the delay sweep (Sizing results of dldo10m, section "Points"). |
-| Recovery | missed. On the first-cut stage 3 of the 96 edges recover later than 500 ns. |
+| Opposite-bound margin | missed. Law (g) on the first-cut stage crosses the far bound on 9 of the 96 edges, and the solver's stage misses the row at 9 of the 12 points over the delay sweep (Sizing results of dldo10m, section "Points"). |
+| Recovery | missed. On the first-cut stage 1 of the 96 edges recovers later than 500 ns. |
 | Limit cycle at 10 uA | no deadzone exit at any of the 12 points after a disturbed start |
 
 ## Method
@@ -62,19 +62,19 @@ The study added laws (f) and (g). Law (g) follows from fact 3 of Architecture of
 
 ### Comparator delay
 
-The delay cases `b_3m_delay_*` and `g_10m_delay_*` of the results page run laws (b) and (g) with one fixed delay from 0.5 ns to 3 ns, and their worst droop is at ss_hot, VIN 1.2 V in every case. Interpolated between these cases, law (g) meets 180 mV up to about 1.8 ns, and 162 mV, the limit less the solver's 10% margin, up to about 1.2 ns. Law (b) at 3 mA needs about 0.75 ns. The second form's VrefL pair decides a falling VOUT at 20 mV/ns in 0.72 ns to 1.50 ns over the 12 points at 250 nA (CT comparator, section "Results"), and law (g) with the measured delays droops 165.4 mV at worst, at ss_hot, VIN 1.2 V.
+The delay cases `b_3m_delay_*` and `g_10m_delay_*` of the results page run laws (b) and (g) with one fixed delay from 0.5 ns to 3 ns, and their worst droop is at ss_hot, VIN 1.2 V in every case. Interpolated between these cases, law (g) meets 180 mV up to about 1.8 ns, and 162 mV, the limit less the solver's 10% margin, up to about 1.2 ns. Law (b) at 3 mA needs about 0.75 ns. The second form's VrefL pair decides a falling VOUT at 20 mV/ns in 0.90 ns to 1.37 ns over the 12 points at 250 nA (CT comparator, section "Results"), and law (g) with the measured delays droops 164.7 mV at worst, at ss_hot, VIN 1.2 V.
 
 ### C_C
 
-The coupling row needs at least 11 MIM units at 10 mA and VIN 1.8 V with the MIM at its corner (results page, section "Coupling and gate voltage"). These are the model's figures from the tables and the first cut's extracted wiring, without the solver's wiring allowance. The case `g_10m_cc_least` runs law (g) with 11 units and `g_10m_cc_24p` with 19. With 11 units the worst droop falls from 165.4 mV to 133.6 mV, and the case fails 11 edges, as many as with 16. A smaller C_C lowers the tax that moving G takes from VOUT (fact 2 of Architecture of dldo10m, section "Coarse law") and is the strongest lever after the comparator delay.
+The coupling row needs at least 11 MIM units at 10 mA and VIN 1.8 V with the MIM at its corner (results page, section "Coupling and gate voltage"). These are the model's figures from the tables and the first cut's extracted wiring, without the solver's wiring allowance. The case `g_10m_cc_least` runs law (g) with 11 units and `g_10m_cc_24p` with 19. With 11 units the worst droop falls from 164.7 mV to 131.0 mV, and the case fails 10 edges against 9 with 16. A smaller C_C lowers the tax that moving G takes from VOUT (fact 2 of Architecture of dldo10m, section "Coarse law") and is the strongest lever after the comparator delay.
 
 ### M1 width and the gate voltage at 10 mA
 
-The results page gives G at 10 mA with VOUT at 1.0 V at ss and VIN 1.2 V for M1 of 640 um, 800 um and 1,000 um (section "Coupling and gate voltage"). Design review N3 asks for at least about 0.3 V there, which 1,000 um gives at 125 C but not at -40 C. The solver's M1 of 1,180 um gives it at both (Sizing results of dldo10m, section "Rows"). A wider M1 also shortens the gate travel and lowers the droop. With M1 at 1,000 um (`g_10m_m1_1000`) the worst droop is 143.2 mV, 6 edges fail against 11, and none recovers later than 500 ns. The coupling row then needs 16 units, so the two levers pull against each other.
+The results page gives G at 10 mA with VOUT at 1.0 V at ss and VIN 1.2 V for M1 of 640 um, 800 um and 1,000 um (section "Coupling and gate voltage"). Design review N3 asks for at least about 0.3 V there, which 1,000 um gives at 125 C but not at -40 C. The solver's M1 of 1,180 um gives it at both (Sizing results of dldo10m, section "Rows"). A wider M1 also shortens the gate travel and lowers the droop. With M1 at 1,000 um (`g_10m_m1_1000`) the worst droop is 140.7 mV, 8 edges fail against 9, and none recovers later than 500 ns. The coupling row then needs 16 units, so the two levers pull against each other.
 
 ### Detector lag, band and up current
 
-Each start of a law (g) branch moves at least its current times the detector lag onto G, 1 pC at 10 mA and 0.1 ns. With a lag of 0.25 ns the 10 mA case fails 37 edges and with 0.5 ns 51, against 11 at 0.1 ns, most of them on the steps from 1 to 2 mA and from 0.1 to 1 mA. A 2 mV/ns band fails 8 edges against 11 at 0.5 mV/ns, but 7 edges recover later than 500 ns and 3 never, against 3 at 0.5 mV/ns. A 1 mA up branch fails 10 edges with the same worst droop. The 3 mA branch fails 8 edges, all falls from 1 to 0.1 mA, but droops 207.2 mV.
+Each start of a law (g) branch moves at least its current times the detector lag onto G, 1 pC at 10 mA and 0.1 ns. With a lag of 0.25 ns the 10 mA case fails 39 edges and with 0.5 ns 53, against 9 at 0.1 ns, most of them on the steps from 1 to 2 mA and from 0.1 to 1 mA. A 2 mV/ns band fails 8 edges against 9 at 0.5 mV/ns, but 6 edges recover later than 500 ns and 1 never, against 1 at 0.5 mV/ns. A 1 mA up branch fails 8 edges with the same worst droop. The 3 mA branch fails 6 edges, all falls from 1 to 0.1 mA, but droops 204.3 mV.
 
 ## Chosen law
 
@@ -91,7 +91,7 @@ Each start of a law (g) branch moves at least its current times the detector lag
 
 Design review F2 withdrew this law, since a slope detector with a lag near 0.1 ns and a band of 0.5 mV/ns was not reached. The solver and the study apply it until the study of `plan:case:coarse_law_choice` chooses another.
 
-With the measured comparator delays, law (g) on the first-cut stage droops 165.4 mV at worst, at ss_hot, VIN 1.2 V. At each corner and VIN the droop is larger at 125 C than at -40 C (results page, section "Droop at every point"), as Architecture of dldo10m expects (section "Known risks") and as design review R2 found. Law (g) crosses the far bound on 11 of the 96 edges. Eight of them are falls from 1 to 0.1 mA, and they cross VrefL. The rises from 5 to 10 mA at ff_hot, VIN 1.8 V, from 0.1 to 10 mA at ss_hot, VIN 1.8 V and from 5 to 10 mA at ss_cold, VIN 1.2 V cross VrefH, the first by -97.6 mV, the least margin of the case. Three falls from 1 to 0.1 mA recover later than 500 ns, the slowest in 946 ns. The pending row `plan:case:coarse_law_falls` lists the edges.
+With the measured comparator delays, law (g) on the first-cut stage droops 164.7 mV at worst, at ss_hot, VIN 1.2 V. At each corner and VIN the droop is larger at 125 C than at -40 C (results page, section "Droop at every point"), as Architecture of dldo10m expects (section "Known risks") and as design review R2 found. Law (g) crosses the far bound on 9 of the 96 edges. Seven of them are falls from 1 to 0.1 mA, and they cross VrefL. The rises from 5 to 10 mA at ff_cold cross VrefH, by -81.3 mV at VIN 1.8 V, the least margin of the case, and by -25.1 mV at VIN 1.2 V. One fall from 1 to 0.1 mA, at tt_cold, VIN 1.8 V, recovers later than 500 ns, in 595 ns. The pending row `plan:case:coarse_law_falls` lists the edges.
 
 ## Planted faults
 
@@ -101,15 +101,15 @@ With the measured comparator delays, law (g) on the first-cut stage droops 165.4
 | C_C at a quarter | droop | `g_10m_fault_cc_quarter` and `g_10m_delay_1n_fault_cc_quarter` | no. The fault lowers the droop, as design review R8 found. |
 | `subvt` tied off | no_limit_cycle_min_load | `g_10m_steady_fault_subvt_tied_off` against `g_10m_steady_clean` (section "Disturbed start at 10 uA") | yes. The fault leaves the deadzone at 10 uA at three points, tt_cold, VIN 1.2 V and ss_hot at both VIN, and the clean design at none. |
 
-The quarter C_C also crosses the far bound on 50 edges and is caught by the coupling_efficiency entry that signoff already runs. Its droop entry stays a listed miss (`plan:fault:cc_quarter_droop`), and the design is not weakened to catch it.
+The quarter C_C also crosses the far bound on 45 edges and is caught by the coupling_efficiency entry that signoff already runs. Its droop entry stays a listed miss (`plan:fault:cc_quarter_droop`), and the design is not weakened to catch it.
 
 ## Binding rows
 
 | Row | Reachable with this architecture | Figures |
 |---|---|---|
-| droop | Yes, in the model, with the second CT comparator, whose VrefL pair decides within 1.50 ns at every point. | results page, section "Cases", for the first-cut stage. Sizing results of dldo10m, section "Rows", for the solver's stage over the delay sweep. |
-| no_deadzone_crossing and the partial-step rows | Not yet. Law (g) keeps the margin on 85 of the 96 edges on the first-cut stage and on 90 with M1 of 1,000 um. | Sizing results of dldo10m, sections "Rows" and "Points", for the solver's stage |
-| recovery | Not yet. On the first-cut stage 3 edges recover later than 500 ns, and with M1 of 1,000 um none. | results page, section "Cases". Sizing results of dldo10m, section "Rows". |
+| droop | Yes, in the model, with the second CT comparator, whose VrefL pair decides within 1.37 ns at every point. | results page, section "Cases", for the first-cut stage. Sizing results of dldo10m, section "Rows", for the solver's stage over the delay sweep. |
+| no_deadzone_crossing and the partial-step rows | Not yet. Law (g) keeps the margin on 87 of the 96 edges on the first-cut stage and on 88 with M1 of 1,000 um. | Sizing results of dldo10m, sections "Rows" and "Points", for the solver's stage |
+| recovery | Not yet. On the first-cut stage 1 edge recovers later than 500 ns, and with M1 of 1,000 um none. | results page, section "Cases". Sizing results of dldo10m, section "Rows". |
 | no_limit_cycle_min_load | Yes, in the model, with the latched `subvt` and a 5 uA small branch at light load. | results page, section "Disturbed start at 10 uA" |
 | coupling_efficiency | Yes, from 11 MIM units with M1 at 640 um and from 16 with M1 at 1,000 um. | results page, section "Coupling and gate voltage". Sizing results of dldo10m, section "Rows". |
 | gate voltage at 10 mA (N3) | Yes, with the solver's M1 of 1,180 um, which it weighs against C_G and the coupling row. | Sizing results of dldo10m, section "Rows" |

@@ -121,4 +121,4 @@ Before the kernel, the model called `solve_ivp` and the table lookups from Pytho
 
 ## What the model leaves out
 
-The model has no comparator noise or kickback. Each bound's comparator has the delays measured at its bias for VOUT leaving the deadzone and for VOUT coming back, at three slopes, and no other dependence on the waveform. With the measured delays (`loop.measured_control`) each comparator decides outside its bound by the largest shift of the stored threshold that the hold and step benches measured, and the threshold has no other offset. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.
+The model has no comparator noise or kickback. Each bound's comparator has the delays measured at its bias for VOUT leaving the deadzone and for VOUT coming back, at three slopes, and no other dependence on the waveform. With the measured delays (`loop.measured_control`) each comparator decides at the trip that the trip bench measured at that point and bias, moved outward by the largest shift that the hold and step excursions gave its bound, and the threshold has no other offset. The branches are ideal current sources that fade near the rails, with no switch charge injection, and the slope mirrors have one pole. The bleeder's gate coupling to VOUT, junction capacitance on VOUT and G, the input supply's impedance and mismatch are not modelled. The interleave hand-over, the auto-zero phases and start-up are not modelled, and the `subvt` latch reads the load current directly, as an ideal replica would. The ngspice deck shares these simplifications, so the agreement shows that the model integrates the same loop as ngspice with the kit's devices, not that the loop is the transistor-level one.

@@ -2,7 +2,7 @@
 
 # Sizing results of dldo10m
 
-These are the figures of `kealdosizer size dldo10m --accept-unmet opposite_margin event_count leakage_onto_g`, 8 loop-model evaluations on the committed tables. Any count of jobs gives the same figures.
+These are the figures of `kealdosizer size dldo10m --accept-unmet opposite_margin event_count leakage_onto_g`, 14 loop-model evaluations on the committed tables. Any count of jobs gives the same figures.
 
 ## Sizes
 
@@ -13,21 +13,21 @@ These are the figures of `kealdosizer size dldo10m --accept-unmet opposite_margi
 | large branch | 10 mA |
 | fine packet | 0.1 pC |
 | bleeder | 6 um at L 0.5 um |
-| VrefL bias | 250 nA, worst falling decision 1.496 ns at ss_cold VIN 1.2 V, 8.79 uA over a period |
-| VrefH bias | 56.25 nA, 2.20 uA over a period |
+| VrefL bias | 250 nA, worst falling decision 1.372 ns at ss_cold VIN 1.2 V, 8.62 uA over a period |
+| VrefH bias | 56.25 nA, 2.16 uA over a period |
 
 ## Rows
 
 | Row | Value | Limit | Point | Met |
 |---|---|---|---|---|
-| `droop` | 165.7 mV | at most 180 mV | ss_hot VIN 1.2 V, VrefL delays x1.25 | yes |
-| `opposite_margin` | -52.72 mV | at least 0 mV | ss_hot VIN 1.8 V, full rise, VrefL delays x0.8 | no |
-| `recovery` | 432.2 ns | at most 500 ns | ff_cold VIN 1.8 V, full fall, VrefL delays x0.8 | yes |
-| `event_count` | 9 edges | at most 0 edges | tt_cold VIN 1.8 V, half_to_full rise, 1 to 3 coarse events | no |
+| `droop` | 162.7 mV | at most 180 mV | ss_hot VIN 1.2 V, VrefL delays x1.25 | yes |
+| `opposite_margin` | -73.29 mV | at least 0 mV | ff_hot VIN 1.8 V, half_to_full rise, VrefL delays x0.8 | no |
+| `recovery` | 474.5 ns | at most 500 ns | tt_hot VIN 1.8 V, full fall, VrefL delays x1.25 | yes |
+| `event_count` | 9 edges | at most 0 edges | tt_cold VIN 1.8 V, half_to_full rise, 1 to 4 coarse events | no |
 | `coupling` | 0.9025 | at least 0.9 | ff_cold VIN 1.2 V, 10 mA | yes |
 | `ripple` | 1.92 mV | at most 20 mV | ss_cold VIN 1.2 V, 10 uA | yes |
 | `gate_voltage` | 0.3008 V | at least 0.3 V | ss_cold VIN 1.2 V, 10 mA | yes |
-| `quiescent` | 29 uA | at most 30 uA | ff_hot VIN 1.8 V, over an interleave period | yes |
+| `quiescent` | 28.78 uA | at most 30 uA | ff_hot VIN 1.8 V, over an interleave period | yes |
 | `leakage_onto_g` | not evaluated | at most 0.3 uA | ff_hot | no |
 
 ## Points
@@ -36,15 +36,15 @@ The prediction sheet, `build/dldo10m/prediction.csv`, with its columns as Sizing
 
 | `point` | `droop_mv` | `recovery_ns` | `rise_after_fall_mv` | `least_opposite_margin_mv` | `longest_recovery_ns` | `sweep_droop_mv` | `sweep_least_opposite_margin_mv` | `sweep_longest_recovery_ns` | `edges_changing_event_count` | `low_delay_ns` | `low_current_ua` | `high_delay_ns` | `high_current_ua` | `quiescent_ua` | `unmet_rows` |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold VIN 1.2 V | 108.81 | 237.3 | 191.1 | 10.99 | 237.3 | 117.42 | 7.24 | 260.2 | 0 | 1.182 | 7.424 | 8.543 | 1.602 | 27.026 |  |
-| tt_cold VIN 1.8 V | 101.23 | 215.6 | 262.38 | 16.23 | 215.6 | 108.66 | -13.24 | 231.8 | 2 | 1.314 | 7.856 | 11.47 | 1.763 | 27.619 | opposite_margin event_count |
-| tt_hot VIN 1.2 V | 140.48 | 386.0 | 205.83 | 15.41 | 386.0 | 148.63 | 14.15 | 394.6 | 0 | 1.315 | 7.872 | 10.3 | 1.683 | 27.555 |  |
-| tt_hot VIN 1.8 V | 129.34 | 291.4 | 350.28 | 20.68 | 291.4 | 136.76 | 20.56 | 306.5 | 0 | 1.542 | 8.179 | 14.65 | 1.822 | 28.001 |  |
-| ss_cold VIN 1.2 V | 120.78 | 253.0 | 196.5 | 14.48 | 253.0 | 132.03 | -10.94 | 277.7 | 1 | 1.496 | 7.152 | 9.354 | 1.485 | 26.637 | opposite_margin event_count |
-| ss_cold VIN 1.8 V | 114.39 | 219.1 | 266.9 | -13.11 | 219.1 | 124.67 | -13.66 | 238.8 | 0 | 1.567 | 7.615 | 12.05 | 1.675 | 27.29 | opposite_margin |
-| ss_hot VIN 1.2 V | 155.03 | 409.7 | 208.83 | -15.56 | 409.7 | 165.71 | -16.69 | 417.8 | 1 | 1.406 | 7.664 | 10.55 | 1.585 | 27.249 | opposite_margin event_count |
-| ss_hot VIN 1.8 V | 145.09 | 318.7 | 350.01 | -21.53 | 318.7 | 155.03 | -52.72 | 339.3 | 1 | 1.678 | 7.946 | 14.79 | 1.715 | 27.661 | opposite_margin event_count |
-| ff_cold VIN 1.2 V | 100.58 | 207.5 | 184.38 | 1.04 | 207.5 | 107.63 | -10.82 | 289.8 | 1 | 0.989 | 7.723 | 7.522 | 1.753 | 27.476 | opposite_margin event_count |
-| ff_cold VIN 1.8 V | 91.74 | 210.4 | 260.51 | 14.85 | 210.4 | 97.33 | -21.95 | 432.2 | 2 | 1.111 | 8.138 | 10.85 | 1.897 | 28.035 | opposite_margin event_count |
-| ff_hot VIN 1.2 V | 120.08 | 380.0 | 205.09 | 22.18 | 380.0 | 125.98 | 21.72 | 399.4 | 0 | 1.237 | 8.218 | 9.886 | 1.893 | 28.111 |  |
-| ff_hot VIN 1.8 V | 94.75 | 327.5 | 387.51 | -34.69 | 327.5 | 99.7 | -34.72 | 341.1 | 1 | 1.46 | 8.794 | 14.27 | 2.203 | 28.997 | opposite_margin event_count |
+| tt_cold VIN 1.2 V | 109.16 | 218.1 | 188.55 | 8.47 | 218.1 | 117.55 | 4.94 | 246.2 | 0 | 2.0 | 7.295 | 7.634 | 1.592 | 26.887 |  |
+| tt_cold VIN 1.8 V | 102.09 | 199.6 | 245.79 | 12.27 | 199.6 | 109.83 | -47.79 | 219.9 | 1 | 2.375 | 7.755 | 9.559 | 1.752 | 27.507 | opposite_margin event_count |
+| tt_hot VIN 1.2 V | 140.75 | 368.6 | 204.86 | 14.51 | 368.6 | 149.13 | 13.38 | 392.8 | 0 | 2.251 | 7.787 | 8.812 | 1.669 | 27.456 |  |
+| tt_hot VIN 1.8 V | 132.31 | 474.2 | 330.16 | -12.3 | 474.2 | 140.85 | -13.12 | 474.5 | 1 | 2.838 | 8.097 | 12.19 | 1.803 | 27.9 | opposite_margin event_count |
+| ss_cold VIN 1.2 V | 118.75 | 244.2 | 196.41 | 12.95 | 244.2 | 128.94 | 12.93 | 271.0 | 0 | 2.37 | 7.025 | 8.773 | 1.474 | 26.499 |  |
+| ss_cold VIN 1.8 V | 112.05 | 208.8 | 255.75 | -13.38 | 208.8 | 121.47 | -13.56 | 225.8 | 1 | 2.838 | 7.521 | 10.43 | 1.665 | 27.186 | opposite_margin event_count |
+| ss_hot VIN 1.2 V | 152.66 | 400.0 | 208.02 | -15.72 | 400.0 | 162.69 | -16.79 | 420.4 | 0 | 2.526 | 7.558 | 9.519 | 1.575 | 27.133 | opposite_margin |
+| ss_hot VIN 1.8 V | 144.32 | 300.5 | 334.74 | -13.13 | 300.5 | 154.11 | -13.66 | 327.2 | 0 | 3.157 | 7.856 | 12.69 | 1.702 | 27.558 | opposite_margin |
+| ff_cold VIN 1.2 V | 102.37 | 188.4 | 173.06 | -11.45 | 284.3 | 109.69 | -12.08 | 321.8 | 1 | 1.621 | 7.532 | 6.441 | 1.743 | 27.275 | opposite_margin event_count |
+| ff_cold VIN 1.8 V | 95.32 | 185.1 | 233.86 | -21.9 | 185.1 | 101.97 | -36.87 | 210.6 | 2 | 1.954 | 7.96 | 8.758 | 1.881 | 27.841 | opposite_margin event_count |
+| ff_hot VIN 1.2 V | 122.43 | 353.6 | 202.88 | -22.09 | 353.6 | 129.31 | -23.05 | 382.8 | 1 | 1.934 | 8.092 | 8.09 | 1.867 | 27.959 | opposite_margin event_count |
+| ff_hot VIN 1.8 V | 100.9 | 320.9 | 369.21 | 11.0 | 320.9 | 107.89 | -73.29 | 327.4 | 2 | 2.492 | 8.615 | 11.65 | 2.161 | 28.776 | opposite_margin event_count |

@@ -2,30 +2,30 @@
 
 # Coarse-law study results
 
-2040 model runs took 250 s of CPU in all and 56 s on 5 workers.
+2040 model runs took 267 s of CPU in all and 46 s on 6 workers.
 
 ## Cases
 
 | Case | Setting | Worst droop, 0.1 to 10 mA | Least opposite-bound margin | Longest recovery | Most reversals | Failed runs |
 |---|---|---|---|---|---|---|
-| a_3m | reentry, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 344.2 mV (tt_hot VIN 1.8 V) | -540.1 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 717 | 10 |
-| a_10m | reentry, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 286.6 mV (ss_cold VIN 1.2 V) | -774.7 mV (tt_cold VIN 1.8 V, 0.1 to 1 mA, rise) | never | 774 | 40 |
-| b_3m | valley, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 198.2 mV (ss_hot VIN 1.2 V) | -120.9 mV (ff_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 86 | 0 |
-| b_10m | valley, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 178.6 mV (ss_hot VIN 1.2 V) | -717.1 mV (ss_hot VIN 1.8 V, 5 to 10 mA, rise) | never | 115 | 0 |
-| c_3m | slope_stop, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 284.4 mV (ss_hot VIN 1.2 V) | -239.2 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 127 | 0 |
-| c_10m | slope_stop, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 273.9 mV (tt_hot VIN 1.2 V) | -768.1 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 466 | 3 |
-| d_0.1 | replica, alpha 0.1, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 438.4 mV (ff_hot VIN 1.2 V) | -309.5 mV (ff_hot VIN 1.8 V, 0.1 to 10 mA, rise) | never | 103 | 0 |
-| d_0.3 | replica, alpha 0.3, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.9 mV (ss_hot VIN 1.2 V) | -723.8 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 113 | 0 |
-| e_60p_30n | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 3e-08, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 399.9 mV (ss_hot VIN 1.2 V) | -29.9 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | never | 19 | 0 |
-| e_60p_1u | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 1e-06, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 281.0 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_cold VIN 1.8 V, 0.1 to 10 mA, fall) | never | 42 | 0 |
-| f_0.3 | replica_valley, alpha 0.3, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.9 mV (ss_hot VIN 1.2 V) | -30.5 mV (ss_hot VIN 1.2 V, 0.1 to 10 mA, fall) | never | 11 | 0 |
-| f_1 | replica_valley, alpha 1, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 294.5 mV (ss_hot VIN 1.2 V) | -438.5 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 11 | 0 |
-| g_10m | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.4 mV (ss_hot VIN 1.2 V) | -97.6 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 946 ns | 17 | 0 |
-| g_3m | slope_regulated, large_current_a 0.003, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 207.2 mV (ss_hot VIN 1.2 V) | -15.2 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 396 ns | 14 | 0 |
-| g_10m_up_1m | slope_regulated, large_current_a 0.01, large_up_current_a 0.001, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.4 mV (ss_hot VIN 1.2 V) | -90.4 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 691 ns | 17 | 0 |
-| g_10m_lag_0.25n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 2.5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 161.2 mV (ss_hot VIN 1.2 V) | -180.6 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 251 | 0 |
-| g_10m_lag_0.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 172.5 mV (ss_hot VIN 1.2 V) | -222.8 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 127 | 0 |
-| g_10m_band_2 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 2e+06, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 166.6 mV (ss_hot VIN 1.2 V) | -42.6 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 19 | 0 |
+| a_3m | reentry, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 418.4 mV (ss_hot VIN 1.8 V) | -2396.9 mV (ff_hot VIN 1.8 V, 0.1 to 1 mA, fall) | never | 816 | 10 |
+| a_10m | reentry, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 266.7 mV (ff_hot VIN 1.2 V) | -174.9 mV (tt_cold VIN 1.2 V, 0.1 to 1 mA, rise) | never | 114 | 44 |
+| b_3m | valley, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 195.2 mV (ss_hot VIN 1.2 V) | -116.0 mV (ff_hot VIN 1.8 V, 0.1 to 1 mA, rise) | never | 85 | 0 |
+| b_10m | valley, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 176.0 mV (ss_hot VIN 1.2 V) | -759.1 mV (tt_cold VIN 1.8 V, 5 to 10 mA, rise) | never | 141 | 1 |
+| c_3m | slope_stop, large_current_a 0.003, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 283.6 mV (ss_hot VIN 1.2 V) | -229.8 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 140 | 0 |
+| c_10m | slope_stop, large_current_a 0.01, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 276.1 mV (tt_hot VIN 1.2 V) | -766.0 mV (ff_cold VIN 1.8 V, 1 to 2 mA, rise) | never | 380 | 4 |
+| d_0.1 | replica, alpha 0.1, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 438.7 mV (ff_hot VIN 1.2 V) | -405.9 mV (ff_hot VIN 1.8 V, 0.1 to 10 mA, rise) | never | 102 | 0 |
+| d_0.3 | replica, alpha 0.3, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.4 mV (ss_hot VIN 1.2 V) | -731.2 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 117 | 0 |
+| e_60p_30n | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 3e-08, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 399.9 mV (ss_hot VIN 1.2 V) | -33.2 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, fall) | never | 19 | 0 |
+| e_60p_1u | slope_branches, slope_capacitance_f 1.2e-12, slope_idle_a 1e-06, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 281.0 mV (ss_hot VIN 1.2 V) | -16.3 mV (ss_cold VIN 1.8 V, 0.1 to 10 mA, fall) | never | 40 | 0 |
+| f_0.3 | replica_valley, alpha 0.3, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 363.5 mV (ss_hot VIN 1.2 V) | -29.8 mV (ss_hot VIN 1.2 V, 0.1 to 10 mA, fall) | never | 11 | 0 |
+| f_1 | replica_valley, alpha 1, large_current_a 0.02, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 293.5 mV (ss_hot VIN 1.2 V) | -425.4 mV (ff_hot VIN 1.8 V, 1 to 2 mA, rise) | never | 11 | 0 |
+| g_10m | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 164.7 mV (ss_hot VIN 1.2 V) | -81.3 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 595 ns | 14 | 0 |
+| g_3m | slope_regulated, large_current_a 0.003, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 204.3 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 387 ns | 14 | 0 |
+| g_10m_up_1m | slope_regulated, large_current_a 0.01, large_up_current_a 0.001, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 164.7 mV (ss_hot VIN 1.2 V) | -74.4 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 981 ns | 14 | 0 |
+| g_10m_lag_0.25n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 2.5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 158.7 mV (ss_hot VIN 1.2 V) | -180.5 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 96 | 0 |
+| g_10m_lag_0.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 5e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 169.7 mV (ss_hot VIN 1.2 V) | -334.6 mV (ss_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 134 | 0 |
+| g_10m_band_2 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 2e+06, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 166.7 mV (ss_hot VIN 1.2 V) | -42.3 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | never | 13 | 0 |
 | b_3m_delay_0.5n | valley, large_current_a 0.003, delay 0.5 ns, M1 640 um, C_C 16 units | 175.6 mV (ss_hot VIN 1.2 V) | -82.8 mV (ff_hot VIN 1.2 V, 1 to 2 mA, fall) | never | 177 | 0 |
 | b_3m_delay_1n | valley, large_current_a 0.003, delay 1 ns, M1 640 um, C_C 16 units | 184.1 mV (ss_hot VIN 1.2 V) | -75.1 mV (ss_hot VIN 1.8 V, 1 to 2 mA, fall) | never | 154 | 0 |
 | b_3m_delay_1.5n | valley, large_current_a 0.003, delay 1.5 ns, M1 640 um, C_C 16 units | 202.6 mV (ss_hot VIN 1.2 V) | -121.1 mV (tt_hot VIN 1.8 V, 1 to 2 mA, fall) | never | 109 | 0 |
@@ -36,17 +36,17 @@
 | g_10m_delay_1.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1.5 ns, M1 640 um, C_C 16 units | 169.3 mV (ss_hot VIN 1.2 V) | -22.8 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 979 ns | 18 | 0 |
 | g_10m_delay_2n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 2 ns, M1 640 um, C_C 16 units | 186.8 mV (ss_hot VIN 1.2 V) | -23.4 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 951 ns | 17 | 0 |
 | g_10m_delay_3n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 3 ns, M1 640 um, C_C 16 units | 223.9 mV (ss_hot VIN 1.2 V) | -23.4 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 970 ns | 13 | 0 |
-| g_10m_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 11 units | 133.6 mV (ss_hot VIN 1.2 V) | -60.7 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | never | 17 | 0 |
-| g_10m_cc_24p | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 19 units | 184.5 mV (ss_hot VIN 1.2 V) | -19.6 mV (ff_cold VIN 1.8 V, 0.1 to 1 mA, fall) | 445 ns | 14 | 0 |
-| g_10m_m1_800 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 800 um, C_C 16 units | 153.7 mV (ss_hot VIN 1.2 V) | -101.6 mV (ff_hot VIN 1.8 V, 0.1 to 10 mA, rise) | 556 ns | 19 | 0 |
-| g_10m_m1_1000 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 143.2 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 467 ns | 14 | 0 |
+| g_10m_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 11 units | 131.0 mV (ss_hot VIN 1.2 V) | -98.6 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 957 ns | 28 | 0 |
+| g_10m_cc_24p | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 19 units | 181.9 mV (ss_hot VIN 1.2 V) | -18.1 mV (ss_hot VIN 1.8 V, 0.1 to 1 mA, fall) | 436 ns | 19 | 0 |
+| g_10m_m1_800 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 800 um, C_C 16 units | 151.2 mV (ss_hot VIN 1.2 V) | -39.4 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 393 ns | 17 | 0 |
+| g_10m_m1_1000 | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 140.7 mV (ss_hot VIN 1.2 V) | -44.9 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 457 ns | 14 | 0 |
 | g_10m_cc_least_delay_1n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 640 um, C_C 11 units | 121.5 mV (ss_hot VIN 1.2 V) | -44.0 mV (ss_hot VIN 1.8 V, 5 to 10 mA, fall) | never | 63 | 0 |
 | g_10m_m1_1000_delay_1n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 1000 um, C_C 16 units | 131.8 mV (ss_hot VIN 1.2 V) | -36.8 mV (ff_cold VIN 1.2 V, 5 to 10 mA, fall) | 378 ns | 15 | 0 |
-| g_10m_m1_1000_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 143.2 mV (ss_hot VIN 1.2 V) | -15.3 mV (ss_hot VIN 1.2 V, 0.1 to 1 mA, fall) | 467 ns | 14 | 0 |
+| g_10m_m1_1000_cc_least | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 1000 um, C_C 16 units | 140.7 mV (ss_hot VIN 1.2 V) | -44.9 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 457 ns | 14 | 0 |
 | g_10m_m1_1000_cc_least_delay_1.5n | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1.5 ns, M1 1000 um, C_C 16 units | 146.9 mV (ss_hot VIN 1.2 V) | -30.8 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 382 ns | 15 | 0 |
-| g_10m_clean | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 165.4 mV (ss_hot VIN 1.2 V) | -97.6 mV (ff_hot VIN 1.8 V, 5 to 10 mA, rise) | 946 ns | 17 | 0 |
-| g_10m_fault_m1_half_width | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 320 um, C_C 16 units | 216.2 mV (ss_hot VIN 1.2 V) | -37.8 mV (ss_cold VIN 1.8 V, 0.1 to 1 mA, rise) | never | 18 | 0 |
-| g_10m_fault_cc_quarter | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 4 units | 95.5 mV (ss_hot VIN 1.2 V) | -288.9 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 214 | 0 |
+| g_10m_clean | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 16 units | 164.7 mV (ss_hot VIN 1.2 V) | -81.3 mV (ff_cold VIN 1.8 V, 5 to 10 mA, rise) | 595 ns | 14 | 0 |
+| g_10m_fault_m1_half_width | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 320 um, C_C 16 units | 213.3 mV (ss_hot VIN 1.2 V) | -23.1 mV (ss_cold VIN 1.8 V, 0.1 to 1 mA, fall) | never | 14 | 0 |
+| g_10m_fault_cc_quarter | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay measured at biases of 250 nA (VrefL) and 56.25 nA (VrefH), M1 640 um, C_C 4 units | 92.6 mV (ss_hot VIN 1.2 V) | -246.1 mV (tt_hot VIN 1.8 V, 0.1 to 10 mA, rise) | never | 121 | 0 |
 | g_10m_delay_1n_clean | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 640 um, C_C 16 units | 155.7 mV (ss_hot VIN 1.2 V) | -26.7 mV (tt_cold VIN 1.8 V, 0.1 to 10 mA, rise) | 947 ns | 19 | 0 |
 | g_10m_delay_1n_fault_m1_half_width | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 320 um, C_C 16 units | 207.5 mV (ss_hot VIN 1.2 V) | -38.2 mV (tt_hot VIN 1.2 V, 0.1 to 1 mA, fall) | never | 19 | 0 |
 | g_10m_delay_1n_fault_cc_quarter | slope_regulated, large_current_a 0.01, regulation_band_v_per_s 500000, turn_off_delay_s 1e-10, delay 1 ns, M1 640 um, C_C 4 units | 82.1 mV (ss_hot VIN 1.2 V) | -44.3 mV (ff_cold VIN 1.8 V, 0.1 to 10 mA, rise) | never | 332 | 2 |
@@ -57,24 +57,24 @@ Droop of the 0.1 to 10 mA step in millivolts, for each case at each point.
 
 | Case | tt_cold VIN 1.2 V | tt_cold VIN 1.8 V | tt_hot VIN 1.2 V | tt_hot VIN 1.8 V | ss_cold VIN 1.2 V | ss_cold VIN 1.8 V | ss_hot VIN 1.2 V | ss_hot VIN 1.8 V | ff_cold VIN 1.2 V | ff_cold VIN 1.8 V | ff_hot VIN 1.2 V | ff_hot VIN 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a_3m | 196 | 305 | 185 | 344 | 204 | 325 | 198 | failed | 189 | 282 | 176 | 272 |
-| a_10m | failed | failed | failed | failed | 287 | failed | failed | failed | 237 | failed | 264 | failed |
-| b_3m | 150 | 144 | 182 | 176 | 158 | 153 | 198 | 186 | 145 | 139 | 174 | 157 |
-| b_10m | 162 | 138 | 163 | 155 | 140 | 158 | 179 | 165 | 145 | 147 | 149 | 124 |
-| c_3m | 150 | 126 | 279 | 275 | 164 | 145 | 284 | 280 | 137 | 112 | 276 | 221 |
-| c_10m | 222 | 117 | 274 | 167 | 246 | 131 | 179 | 224 | 197 | 106 | 220 | 124 |
-| d_0.1 | 302 | 297 | 436 | 433 | 301 | 297 | 435 | 432 | 305 | 299 | 438 | 388 |
-| d_0.3 | 237 | 233 | 359 | 354 | 240 | 237 | 364 | 360 | 236 | 230 | 355 | 294 |
-| e_60p_30n | 243 | 239 | 399 | 395 | 245 | 241 | 400 | 397 | 242 | 238 | 397 | 374 |
-| e_60p_1u | 165 | 161 | 275 | 266 | 168 | 165 | 281 | 275 | 162 | 157 | 262 | 241 |
-| f_0.3 | 237 | 233 | 359 | 354 | 240 | 237 | 364 | 360 | 236 | 230 | 355 | 294 |
-| f_1 | 194 | 187 | 284 | 272 | 200 | 197 | 295 | 286 | 187 | 179 | 272 | 213 |
-| g_10m | 112 | 103 | 151 | 133 | 125 | 117 | 165 | 150 | 104 | 93 | 137 | 108 |
-| g_3m | 140 | 127 | 192 | 177 | 153 | 143 | 207 | 194 | 130 | 115 | 176 | 143 |
-| g_10m_up_1m | 112 | 103 | 151 | 133 | 125 | 117 | 165 | 150 | 104 | 93 | 137 | 108 |
-| g_10m_lag_0.25n | 119 | 112 | 146 | 135 | 132 | 125 | 161 | 151 | 110 | 102 | 132 | 112 |
-| g_10m_lag_0.5n | 127 | 116 | 158 | 146 | 140 | 131 | 172 | 163 | 117 | 125 | 144 | 123 |
-| g_10m_band_2 | 113 | 103 | 154 | 134 | 126 | 118 | 167 | 152 | 105 | 93 | 139 | 110 |
+| a_3m | 204 | 307 | 195 | 355 | 210 | 332 | 200 | 418 | 199 | 290 | 188 | 286 |
+| a_10m | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | 267 | failed |
+| b_3m | 150 | 145 | 183 | 177 | 157 | 152 | 195 | 185 | 146 | 141 | 176 | 160 |
+| b_10m | 162 | 136 | 163 | 157 | 138 | 153 | 176 | 164 | 148 | 125 | 151 | 131 |
+| c_3m | 150 | 127 | 279 | 276 | 164 | 145 | 284 | 279 | 137 | 116 | 276 | 222 |
+| c_10m | 222 | 117 | 276 | 170 | 242 | 128 | 176 | 223 | 197 | 109 | 222 | 131 |
+| d_0.1 | 302 | 297 | 436 | 434 | 301 | 297 | 434 | 432 | 306 | 300 | 439 | 389 |
+| d_0.3 | 237 | 233 | 359 | 355 | 240 | 237 | 363 | 359 | 236 | 231 | 355 | 296 |
+| e_60p_30n | 243 | 239 | 399 | 395 | 245 | 241 | 400 | 397 | 242 | 238 | 397 | 375 |
+| e_60p_1u | 165 | 161 | 275 | 266 | 168 | 164 | 281 | 275 | 162 | 157 | 262 | 241 |
+| f_0.3 | 237 | 233 | 359 | 355 | 240 | 237 | 363 | 360 | 236 | 231 | 355 | 296 |
+| f_1 | 194 | 187 | 284 | 274 | 199 | 196 | 294 | 285 | 188 | 180 | 273 | 217 |
+| g_10m | 112 | 104 | 152 | 136 | 123 | 114 | 165 | 149 | 105 | 96 | 139 | 115 |
+| g_3m | 140 | 128 | 192 | 178 | 151 | 141 | 204 | 193 | 132 | 119 | 179 | 151 |
+| g_10m_up_1m | 112 | 104 | 152 | 136 | 123 | 114 | 165 | 149 | 105 | 96 | 139 | 115 |
+| g_10m_lag_0.25n | 120 | 112 | 146 | 139 | 130 | 123 | 159 | 150 | 112 | 105 | 135 | 119 |
+| g_10m_lag_0.5n | 127 | 117 | 158 | 150 | 138 | 129 | 170 | 162 | 119 | 126 | 147 | 130 |
+| g_10m_band_2 | 114 | 104 | 154 | 137 | 124 | 115 | 167 | 151 | 106 | 97 | 141 | 117 |
 | b_3m_delay_0.5n | 140 | 137 | 172 | 169 | 143 | 140 | 176 | 173 | 138 | 135 | 168 | 155 |
 | b_3m_delay_1n | 147 | 145 | 180 | 176 | 150 | 147 | 184 | 181 | 146 | 142 | 177 | 161 |
 | b_3m_delay_1.5n | 156 | 153 | 195 | 187 | 159 | 156 | 203 | 195 | 154 | 151 | 188 | 169 |
@@ -85,17 +85,17 @@ Droop of the 0.1 to 10 mA step in millivolts, for each case at each point.
 | g_10m_delay_1.5n | 123 | 119 | 162 | 151 | 126 | 123 | 169 | 158 | 120 | 116 | 156 | 134 |
 | g_10m_delay_2n | 140 | 137 | 180 | 169 | 142 | 139 | 187 | 176 | 137 | 135 | 173 | 152 |
 | g_10m_delay_3n | 177 | 175 | 218 | 211 | 178 | 177 | 224 | 216 | 175 | 174 | 212 | 193 |
-| g_10m_cc_least | 97 | 90 | 120 | 109 | 109 | 103 | 134 | 123 | 89 | 81 | 108 | 89 |
-| g_10m_cc_24p | 121 | 111 | 168 | 149 | 135 | 125 | 185 | 167 | 112 | 101 | 153 | 122 |
-| g_10m_m1_800 | 107 | 99 | 139 | 125 | 119 | 112 | 154 | 141 | 99 | 89 | 124 | 99 |
-| g_10m_m1_1000 | 103 | 96 | 129 | 119 | 115 | 109 | 143 | 134 | 94 | 87 | 112 | 90 |
+| g_10m_cc_least | 97 | 91 | 120 | 112 | 107 | 101 | 131 | 122 | 91 | 85 | 110 | 96 |
+| g_10m_cc_24p | 121 | 112 | 168 | 152 | 133 | 123 | 182 | 166 | 114 | 105 | 156 | 129 |
+| g_10m_m1_800 | 107 | 100 | 139 | 128 | 117 | 110 | 151 | 140 | 101 | 93 | 127 | 105 |
+| g_10m_m1_1000 | 103 | 97 | 129 | 122 | 113 | 107 | 141 | 133 | 96 | 90 | 115 | 97 |
 | g_10m_cc_least_delay_1n | 92 | 91 | 116 | 110 | 94 | 93 | 121 | 114 | 90 | 89 | 112 | 98 |
 | g_10m_m1_1000_delay_1n | 98 | 97 | 126 | 120 | 101 | 99 | 132 | 125 | 95 | 94 | 116 | 99 |
-| g_10m_m1_1000_cc_least | 103 | 96 | 129 | 119 | 115 | 109 | 143 | 134 | 94 | 87 | 112 | 90 |
+| g_10m_m1_1000_cc_least | 103 | 97 | 129 | 122 | 113 | 107 | 141 | 133 | 96 | 90 | 115 | 97 |
 | g_10m_m1_1000_cc_least_delay_1.5n | 113 | 112 | 141 | 137 | 115 | 115 | 147 | 142 | 110 | 110 | 132 | 115 |
-| g_10m_clean | 112 | 103 | 151 | 133 | 125 | 117 | 165 | 150 | 104 | 93 | 137 | 108 |
-| g_10m_fault_m1_half_width | 141 | 122 | 198 | 171 | 157 | 140 | 216 | 192 | 129 | 110 | 181 | 151 |
-| g_10m_fault_cc_quarter | 77 | 71 | 84 | 78 | 88 | 83 | 95 | 89 | 70 | 63 | 75 | 65 |
+| g_10m_clean | 112 | 104 | 152 | 136 | 123 | 114 | 165 | 149 | 105 | 96 | 139 | 115 |
+| g_10m_fault_m1_half_width | 142 | 123 | 198 | 173 | 155 | 137 | 213 | 191 | 131 | 114 | 184 | 157 |
+| g_10m_fault_cc_quarter | 77 | 72 | 85 | 81 | 86 | 80 | 93 | 89 | 72 | 66 | 77 | 72 |
 | g_10m_delay_1n_clean | 107 | 103 | 148 | 134 | 110 | 107 | 156 | 141 | 104 | 100 | 141 | 117 |
 | g_10m_delay_1n_fault_m1_half_width | 137 | 123 | 194 | 172 | 143 | 130 | 208 | 183 | 130 | 117 | 185 | 159 |
 | g_10m_delay_1n_fault_cc_quarter | 72 | 71 | 80 | 79 | 73 | 72 | 82 | 81 | 71 | 70 | 79 | 74 |
@@ -106,27 +106,27 @@ VOUT released at 0.965 V with a 10 uA load, deadzone exits counted from 1 us to 
 
 | Case | Point | Exits | Lowest VOUT | Highest VOUT | subvt set in every event |
 |---|---|---|---|---|---|
-| g_10m_steady_clean | tt_cold VIN 1.2 V | 0 | 0.992 V | 1.011 V | yes |
+| g_10m_steady_clean | tt_cold VIN 1.2 V | 0 | 0.991 V | 1.010 V | yes |
 | g_10m_steady_clean | tt_cold VIN 1.8 V | 0 | 0.991 V | 1.012 V | yes |
-| g_10m_steady_clean | tt_hot VIN 1.2 V | 0 | 0.990 V | 1.019 V | yes |
-| g_10m_steady_clean | tt_hot VIN 1.8 V | 0 | 0.995 V | 1.007 V | yes |
-| g_10m_steady_clean | ss_cold VIN 1.2 V | 0 | 0.992 V | 1.010 V | yes |
-| g_10m_steady_clean | ss_cold VIN 1.8 V | 0 | 0.991 V | 1.010 V | yes |
-| g_10m_steady_clean | ss_hot VIN 1.2 V | 0 | 0.988 V | 1.019 V | yes |
-| g_10m_steady_clean | ss_hot VIN 1.8 V | 0 | 0.988 V | 1.019 V | yes |
-| g_10m_steady_clean | ff_cold VIN 1.2 V | 0 | 0.992 V | 1.012 V | yes |
-| g_10m_steady_clean | ff_cold VIN 1.8 V | 0 | 0.990 V | 1.014 V | yes |
-| g_10m_steady_clean | ff_hot VIN 1.2 V | 0 | 0.990 V | 1.008 V | yes |
-| g_10m_steady_clean | ff_hot VIN 1.8 V | 0 | 0.997 V | 1.007 V | yes |
+| g_10m_steady_clean | tt_hot VIN 1.2 V | 0 | 0.991 V | 1.020 V | yes |
+| g_10m_steady_clean | tt_hot VIN 1.8 V | 0 | 0.995 V | 1.008 V | yes |
+| g_10m_steady_clean | ss_cold VIN 1.2 V | 0 | 0.991 V | 1.013 V | yes |
+| g_10m_steady_clean | ss_cold VIN 1.8 V | 0 | 0.992 V | 1.011 V | yes |
+| g_10m_steady_clean | ss_hot VIN 1.2 V | 0 | 0.988 V | 1.020 V | yes |
+| g_10m_steady_clean | ss_hot VIN 1.8 V | 0 | 0.989 V | 1.020 V | yes |
+| g_10m_steady_clean | ff_cold VIN 1.2 V | 0 | 0.990 V | 1.011 V | yes |
+| g_10m_steady_clean | ff_cold VIN 1.8 V | 0 | 0.991 V | 1.014 V | yes |
+| g_10m_steady_clean | ff_hot VIN 1.2 V | 0 | 0.989 V | 1.008 V | yes |
+| g_10m_steady_clean | ff_hot VIN 1.8 V | 0 | 0.997 V | 1.008 V | yes |
 | g_10m_steady_fault_subvt_tied_off | tt_cold VIN 1.2 V | 2 | 0.990 V | 1.039 V | no |
 | g_10m_steady_fault_subvt_tied_off | tt_cold VIN 1.8 V | 0 | 0.996 V | 1.013 V | no |
 | g_10m_steady_fault_subvt_tied_off | tt_hot VIN 1.2 V | 0 | 0.994 V | 1.020 V | no |
 | g_10m_steady_fault_subvt_tied_off | tt_hot VIN 1.8 V | 0 | 0.990 V | 1.008 V | no |
-| g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.2 V | 0 | 0.994 V | 1.013 V | no |
-| g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.8 V | 0 | 0.995 V | 1.014 V | no |
+| g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.2 V | 0 | 0.994 V | 1.012 V | no |
+| g_10m_steady_fault_subvt_tied_off | ss_cold VIN 1.8 V | 0 | 0.992 V | 1.014 V | no |
 | g_10m_steady_fault_subvt_tied_off | ss_hot VIN 1.2 V | 20 | 0.961 V | 1.042 V | no |
 | g_10m_steady_fault_subvt_tied_off | ss_hot VIN 1.8 V | 20 | 0.960 V | 1.045 V | no |
-| g_10m_steady_fault_subvt_tied_off | ff_cold VIN 1.2 V | 0 | 0.992 V | 1.013 V | no |
+| g_10m_steady_fault_subvt_tied_off | ff_cold VIN 1.2 V | 0 | 0.991 V | 1.013 V | no |
 | g_10m_steady_fault_subvt_tied_off | ff_cold VIN 1.8 V | 0 | 0.978 V | 1.015 V | no |
 | g_10m_steady_fault_subvt_tied_off | ff_hot VIN 1.2 V | 0 | 0.987 V | 1.009 V | no |
 | g_10m_steady_fault_subvt_tied_off | ff_hot VIN 1.8 V | 0 | 0.994 V | 1.003 V | no |
