@@ -13,7 +13,7 @@ Both cells have the same ports.
 | REF | input | the bound, VrefL or VrefH |
 | IBIAS | input | bias current sunk from a diode-connected lvt PMOS of the bias reference, which scales it up by four |
 | ONA, ONB | input | powers the half up |
-| AZA, AZB | input | auto-zero: the input plate on REF, N1 shorted from gate to drain and P1's gate on VBP |
+| AZA, AZB | input | auto-zero: the input plate on REF, N1 shorted from gate to drain, P1's gate on VBP and N2's gate on Z |
 | ARMA, ARMB | input | puts VOUT on the input plate |
 | ENA, ENB | input | lets the half's decision through |
 | OUT | output | high while VOUT lies below REF, as the enabled halves decide |
@@ -41,7 +41,7 @@ With IBIAS at zero the reference has no defined operating point, VBP may fall an
 
 ### Decision
 
-The two halves' decisions are combined in one gate, OUT = NOT((ZA OR NOT ENA) AND (ZB OR NOT ENB)), so that a half counts only while it is enabled, and an inverter makes OUTB. In each branch of the gate the Z input is next to OUT. A falling Z lifts OUT through two PMOS in series, drawn three times as wide as the gate's NMOS, which load Z less than the first form's gate did.
+The two halves' decisions are combined in one gate, OUT = NOT((ZA OR NOT ENA) AND (ZB OR NOT ENB)), so that a half counts only while it is enabled, and an inverter makes OUTB. In each branch of the gate the Z input is next to OUT. A falling Z lifts OUT through two PMOS in series, drawn three times as wide as the gate's NMOS of 0.42 um. They load Z less than the 0.84 um and 1.68 um that the gate had before the second stage was auto-zeroed.
 
 ## Control sequence
 
