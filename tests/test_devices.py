@@ -355,3 +355,16 @@ def test_generator_rewrites_a_committed_table(tmp_path):
     plan = read_plan(ROOT / "tables" / "sweep.yaml")
     written = sweep.run_job(plan, plan.device(NFET), 1, "tt", 27, tmp_path / "tables", tmp_path / "work")
     assert written.read_bytes() == (ROOT / "tables" / written.name).read_bytes()
+
+
+def test_kept_figures_match_a_fresh_lookup_and_are_copies():
+    from kealdosizer.devices import Tables
+    kept = Tables(ROOT / "tables")
+    first = kept.point("sky130_fd_pr__nfet_01v8", "tt", 27, 0.15, 0.6, 0.9)
+    first["gm_id"] = -1.0
+    again = kept.point("sky130_fd_pr__nfet_01v8", "tt", 27, 0.15, 0.6, 0.9)
+    fresh = Tables(ROOT / "tables").point("sky130_fd_pr__nfet_01v8", "tt", 27, 0.15, 0.6, 0.9)
+    assert again == fresh and again["gm_id"] > 0
+    assert kept.point("sky130_fd_pr__nfet_01v8", "tt", 27, 0.15, 0.7, 0.9) != again
+    assert kept.vgs_for_current("sky130_fd_pr__nfet_01v8", "tt", 27, 0.15, 1e-6, 0.9) == \
+        Tables(ROOT / "tables").vgs_for_current("sky130_fd_pr__nfet_01v8", "tt", 27, 0.15, 1e-6, 0.9)

@@ -536,3 +536,14 @@ def test_a_piece_that_fails_to_integrate_stops_the_run(tables, monkeypatch):
                                                                              [[] for _ in functions]))
     with pytest.raises(loop.LoopError, match="integration failed at 0 s"):
         model.simulate(loop.Load.step(1e-3, 1e-3), 10e-9)
+
+
+def test_device_models_are_kept_for_each_table_and_size(tables):
+    table = tables.table(loop.POWER_DEVICE, "tt", 27, 10)
+    first = loop.device_model(table, 0.35, 1180.0)
+    assert loop.device_model(table, 0.35, 1180.0) is first
+    assert loop.device_model(table, 0.35, 1170.0) is not first
+    other = tables.table(loop.POWER_DEVICE, "ss", 27, 10)
+    assert loop.device_model(other, 0.35, 1180.0) is not first
+    assert loop.device_model(table, 0.35, 1180.0).current(1.0, 0.8) == loop.DeviceModel(table, 0.35, 1180.0).current(
+        1.0, 0.8)

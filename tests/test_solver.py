@@ -316,16 +316,35 @@ def test_sized_design_at_room_temperature_keeps_the_margin_and_its_events(room, 
 # the droop search's margin
 
 class Search(solver.Solver):
-    """The width search alone, on a droop that falls with the width."""
+    """The width search alone, on a droop that falls with the width at one point."""
 
     def __init__(self, droop_at_least, least=10):
         self.spec = spec.load(CASES / "dldo10m_tt_hot.yaml")
         self.droops, self.evaluations, self.least = {}, 0, least
         self.droop_at_least = droop_at_least
+        self.points = [("ss", 125, 1.2)]
+        self.asked = []
 
-    def droop(self, fingers):
-        self.droops[fingers] = (self.droop_at_least - 1e-3 * (fingers - self.least), "x")
-        return self.droops[fingers]
+    def droop_at(self, fingers, point):
+        return self.droop_at_least - 1e-3 * (fingers - self.least)
+
+    def droop(self, fingers, points=None):
+        points = tuple(points or self.points)
+        self.asked.append((fingers, points))
+        return max((self.droop_at(fingers, point), solver.point_name(point)) for point in points)
+
+
+class TwoPoints(Search):
+    """ss_hot droops most at the least width, and tt_hot, whose droop falls half as fast, binds from 14 fingers."""
+
+    def __init__(self, droop_at_least, least=10):
+        super().__init__(droop_at_least, least)
+        self.points = [("ss", 125, 1.2), ("tt", 125, 1.8)]
+
+    def droop_at(self, fingers, point):
+        if point[0] == "tt":
+            return self.droop_at_least - 2e-3 - 0.5e-3 * (fingers - self.least)
+        return self.droop_at_least - 1e-3 * (fingers - self.least)
 
 
 @pytest.mark.parametrize("step, moves", [(-1e-6, False), (1e-6, True)])
@@ -337,6 +356,25 @@ def test_width_search_keeps_the_least_width_just_inside_its_margin(step, moves):
     assert (fingers > search.least) == moves
     if moves:
         assert search.droop(fingers)[0] <= goal < search.droop(fingers - 1)[0]
+
+
+def test_width_search_screens_at_the_binding_point_and_confirms_at_every_point():
+    goal = 0.162
+    search = Search(goal + 5.5e-3)
+    fingers = search.choose_fingers(search.least)
+    assert fingers == search.least + 6
+    assert search.droop(fingers)[0] <= goal < search.droop(fingers - 1)[0]
+
+
+def test_width_search_falls_back_to_every_point_where_another_one_binds():
+    goal = 0.162
+    search = TwoPoints(goal + 5.25e-3)
+    # at ss_hot alone 16 fingers would do; tt_hot needs 17
+    assert search.droop_at(16, ("ss", 125, 1.2)) <= goal < search.droop_at(16, ("tt", 125, 1.8))
+    fingers = search.choose_fingers(search.least)
+    assert fingers == 17
+    assert search.droop(fingers)[0] <= goal < search.droop(fingers - 1)[0]
+    assert any(len(points) == 1 for _, points in search.asked) and any(len(points) == 2 for _, points in search.asked)
 
 
 def test_row_margins_just_past_each_limit():

@@ -119,6 +119,9 @@ class Tables:
         self.folder = Path(folder)
         self.plan = read_plan(self.folder / "sweep.yaml")
         self._tables = {}
+        # The lookups interpolate a fixed table, so a figure is kept for each set of arguments. The solver asks for
+        # the same operating points for every C_C it tries.
+        self._figures = {}
 
     def table(self, device, corner, temperature_c, width_um=None):
         entry = self.plan.device(device)
@@ -139,8 +142,23 @@ class Tables:
             self._tables[key] = Table(path, corner, temperature_c, width_um)
         return self._tables[key]
 
+    def _kept(self, name, arguments, compute):
+        try:
+            key = (name, *(float(value) if isinstance(value, (int, float)) else value for value in arguments))
+            hash(key)
+        except TypeError:
+            return compute()
+        if key not in self._figures:
+            self._figures[key] = compute()
+        return self._figures[key]
+
     def point(self, device, corner, temperature_c, length_um, vgs, vds, vsb=0.0, width_um=None):
         """Figures per micrometre of width and the ratios of the starter kit at one bias point."""
+        return dict(self._kept("point", (device, corner, temperature_c, length_um, vgs, vds, vsb, width_um),
+                               lambda: self._point(device, corner, temperature_c, length_um, vgs, vds, vsb,
+                                                   width_um)))
+
+    def _point(self, device, corner, temperature_c, length_um, vgs, vds, vsb, width_um):
         table = self.table(device, corner, temperature_c, width_um)
         width = table.width_um
         found = {name: float(table.look_up(name, length_um, vgs, vds, vsb)) for name in QUANTITIES}
@@ -157,11 +175,19 @@ class Tables:
         }
 
     def off_current_per_um(self, device, corner, temperature_c, length_um, vds, vsb=0.0, width_um=None):
-        table = self.table(device, corner, temperature_c, width_um)
-        return float(table.look_up("ID", length_um, 0.0, vds, vsb)) / table.width_um
+        def compute():
+            table = self.table(device, corner, temperature_c, width_um)
+            return float(table.look_up("ID", length_um, 0.0, vds, vsb)) / table.width_um
+
+        return self._kept("off", (device, corner, temperature_c, length_um, vds, vsb, width_um), compute)
 
     def vgs_for_current(self, device, corner, temperature_c, length_um, id_per_um, vds, vsb=0.0, width_um=None):
         """The gate-source voltage at which the device carries id_per_um, interpolated in log current."""
+        return self._kept("vgs", (device, corner, temperature_c, length_um, id_per_um, vds, vsb, width_um),
+                          lambda: self._vgs_for_current(device, corner, temperature_c, length_um, id_per_um, vds,
+                                                        vsb, width_um))
+
+    def _vgs_for_current(self, device, corner, temperature_c, length_um, id_per_um, vds, vsb, width_um):
         table = self.table(device, corner, temperature_c, width_um)
         vgs = table.axes["VGS"]
         current = table.look_up("ID", length_um, vgs, vds, vsb) / table.width_um

@@ -117,6 +117,17 @@ def load_current(times, currents, time):
 
 
 @njit(cache=True)
+def trace_columns(vin, m1_grid, m1_current_table, vout, gate, times, load_times, load_currents):
+    """M1's current and the load at every sample of a trace, each as its scalar function gives it."""
+    current = np.empty(len(times))
+    load = np.empty(len(times))
+    for index in range(len(times)):
+        current[index] = device_current(m1_grid, m1_current_table, vin - gate[index], vin - vout[index])
+        load[index] = load_current(load_times, load_currents, times[index])
+    return current, load
+
+
+@njit(cache=True)
 def m1_current(settings, m1_grid, m1_current_table, gate, vout):
     vin = settings[VIN]
     return device_current(m1_grid, m1_current_table, vin - gate, vin - vout)
@@ -506,3 +517,4 @@ def prepare():
               np.zeros(1), np.zeros(1), 1e-6, 1e-9, 1e-9)
     device_current(grid, table, 0.0, 0.0)
     device_capacitances(grid, table, table, 0.0, 0.0)
+    trace_columns(1.0, grid, table, np.zeros(1), np.zeros(1), np.zeros(1), np.zeros(1), np.zeros(1))

@@ -250,6 +250,18 @@ def measured_control(process, temperature_c, vin_v, slope_v_per_s=20e6, table=No
                    high_comparator_delays=found["high"][0], high_return_delays=found["high"][1], **settings)
 
 
+# A device model is read only after it is built, so one is kept for each table file and size. The solver builds
+# the same M1 and bleeder for every run at a point.
+_device_models = {}
+
+
+def device_model(table, length_um, width_um):
+    key = (str(table.path), float(length_um), float(width_um))
+    if key not in _device_models:
+        _device_models[key] = DeviceModel(table, length_um, width_um)
+    return _device_models[key]
+
+
 class Loop:
     """Reduced-order model of dldo10m: VOUT, G and B, with the coarse and fine paths around M1."""
 
@@ -257,11 +269,11 @@ class Loop:
         self.stage, self.control = stage, control
         check_inputs(stage, control, Load.step(1e-4, 1e-4), 1.0)
         table = tables.table(POWER_DEVICE, stage.process, stage.temperature_c, stage.m1_finger_um)
-        self.m1 = DeviceModel(table, stage.m1_length_um, stage.m1_width_um)
+        self.m1 = device_model(table, stage.m1_length_um, stage.m1_width_um)
         self.bleeder = None
         if control.bleeder_width_um > 0:
             table = tables.table(BLEEDER_DEVICE, stage.process, stage.temperature_c)
-            self.bleeder = DeviceModel(table, control.bleeder_length_um, control.bleeder_width_um)
+            self.bleeder = device_model(table, control.bleeder_length_um, control.bleeder_width_um)
         self.n_ut = control.slope_factor * thermal_voltage(stage.temperature_c)
 
     # currents and capacitances
@@ -754,10 +766,11 @@ class Simulation:
     def trace(self):
         time = np.concatenate([piece[0] for piece in self.pieces])
         values = np.concatenate([piece[1] for piece in self.pieces], axis=1)
-        loop = self.loop
-        current = np.array([loop.m1_current(g, v) for v, g in zip(values[0], values[1])])
-        return Trace(time, values[0], values[1], values[2], np.array([self.load(t) for t in time]), current,
-                     self.events)
+        m1 = self.loop.m1
+        current, load = kernel.trace_columns(self.loop.stage.vin_v, m1.grid, m1.log_current,
+                                             np.ascontiguousarray(values[0]), np.ascontiguousarray(values[1]), time,
+                                             self.load_times, self.load_currents)
+        return Trace(time, values[0], values[1], values[2], load, current, self.events)
 
 
 def reached(functions, solution):

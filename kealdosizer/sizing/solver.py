@@ -321,10 +321,12 @@ class Solver:
         return least_units(self.tables, fingers, self.length, self.points, loads, spec.output.vout_v,
                            spec.coupling.efficiency_min + COUPLING_ALLOWANCE)
 
-    def droop(self, fingers):
-        """Worst droop of the full load step over every point, and its point."""
-        if fingers in self.droops:
-            return self.droops[fingers]
+    def droop(self, fingers, points=None):
+        """Worst droop of the full load step over the given points, every point unless given, and its point."""
+        points = tuple(points or self.points)
+        key = (fingers, points)
+        if key in self.droops:
+            return self.droops[key]
         units = self.units_for(fingers)
         extra = dict(bleeder_width_um=bleeder_width(self.tables, self.points, fingers, units, self.length,
                                                            self.spec, CHOSEN_LAW),
@@ -332,7 +334,7 @@ class Solver:
         # the droop grows with the VrefL delay, so the search runs at the slowest of the sweep
         step = (("droop", self.spec.load_step.low_a, self.spec.load_step.high_a),)
         jobs = [(str(self.folder), point, fingers, units, self.length, self.spec.output.load_capacitance_f,
-                 self.control(point, **extra), step, (max(DELAY_SCALES), 1.0)) for point in self.points]
+                 self.control(point, **extra), step, (max(DELAY_SCALES), 1.0)) for point in points]
         results = self.map(jobs)
         self.evaluations += 1
         failed = [result for result in results if "error" in result]
@@ -341,30 +343,61 @@ class Solver:
         else:
             worst = max(results, key=lambda result: result["figures"]["droop"]["rise"]["droop_v"])
             found = (worst["figures"]["droop"]["rise"]["droop_v"], point_name(worst["point"]))
-        self.droops[fingers] = found
+        self.droops[key] = found
         return found
 
     def choose_fingers(self, least):
-        """Fewest fingers that meet the droop row with margin, else without it, else the fingers of the least droop."""
+        """Fewest fingers that meet the droop row with margin, else without it, else the fingers of the least droop.
+
+        The search runs at the point where the least width droops most, and the fingers it finds, with one fewer,
+        are then judged at every point. Where that point no longer binds there, or the choice does not hold, the
+        search runs again at every point.
+        """
+        first = self.droop(least)
+        screen = [point for point in self.points if point_name(point) == first[1]]
+        if screen and math.isfinite(first[0]):
+            fingers, goal = self.search(least, lambda width: self.droop(width, screen))
+            if goal is not None and self.holds(fingers, least, goal, first[1]):
+                return fingers
+        return self.search(least, self.droop)[0]
+
+    def holds(self, fingers, least, goal, binding):
+        """Whether the fingers meet the goal at every point, where the screened point binds, and one fewer does not."""
+        droop, point = self.droop(fingers)
+        if droop > goal or point != binding:
+            return False
+        if fingers == least:
+            return True
+        fewer, point = self.droop(fingers - 1)
+        return fewer > goal and point == binding
+
+    def search(self, least, droop):
+        """Fingers and the goal that they meet, or the fingers of the least droop and no goal."""
         spec = self.spec
         goals = (spec.load_step.droop_max_v * (1 - MARGIN), spec.load_step.droop_max_v)
-        if self.droop(least)[0] <= goals[0]:
-            return least
-        minimize_scalar(lambda value: self.droop(int(round(value)))[0], bounds=(least, max(3 * least, least + 8)),
-                        method="bounded", options={"xatol": 1.0, "maxiter": WIDTH_STEPS})
-        best = min(self.droops, key=lambda fingers: (self.droops[fingers][0], fingers))
+        if droop(least)[0] <= goals[0]:
+            return least, goals[0]
+        seen = {least: droop(least)[0]}
+
+        def at(value):
+            fingers = int(round(value))
+            seen[fingers] = droop(fingers)[0]
+            return seen[fingers]
+
+        minimize_scalar(at, bounds=(least, max(3 * least, least + 8)), method="bounded",
+                        options={"xatol": 1.0, "maxiter": WIDTH_STEPS})
+        best = min(seen, key=lambda fingers: (seen[fingers], fingers))
         for goal in goals:
-            if self.droops[best][0] > goal:
+            if seen[best] > goal:
                 continue
-            if self.droop(least)[0] <= goal:
-                return least
-            edge = brentq(lambda value: self.droop(int(round(value)))[0] - goal, least, best, xtol=1.0,
-                          maxiter=WIDTH_STEPS)
+            if droop(least)[0] <= goal:
+                return least, goal
+            edge = brentq(lambda value: at(value) - goal, least, best, xtol=1.0, maxiter=WIDTH_STEPS)
             fingers = int(math.ceil(edge))
-            while self.droop(fingers)[0] > goal and fingers < best:
+            while droop(fingers)[0] > goal and fingers < best:
                 fingers += 1
-            return fingers
-        return best
+            return fingers, goal
+        return best, None
 
     def solve(self, accept=()):
         started = time.monotonic()

@@ -115,9 +115,18 @@ On the 0.1 to 10 mA step at tt_hot and VIN 1.8 V, with a 2 ns comparator delay a
 
 ## Timing
 
-With the compiled kernel, one load step of the sized design at tt_hot, VIN 1.8 V, 0.1 to 10 mA and back with 1 us windows and the measured comparator delays, took a median of 0.111 s of CPU (0.110 s to 0.118 s) in ten runs within one process after a first run, on the 8-core development machine. A whole `kealdosizer loop` process at its defaults took 2.2 s to 2.7 s of wall time in three runs, most of it in imports and in loading the compiled kernel from numba's cache. The first run after a change of `kernel.py` compiles it, which takes about 15 s.
+The figures of this section were measured on the 8-core development machine (AMD EPYC). CPU times within a process come from Python's process clock after a first run that loads the compiled kernel, and whole-process figures are the medians of five runs, each paired in turn with the ngspice run it is compared with, on one processor.
 
-Before the kernel, the model called `solve_ivp` and the table lookups from Python. One load step of that model (`kealdosizer loop --process tt --temperature 125 --vin 1.8`, 0.1 to 10 mA with a 2 ns comparator delay, as a whole process with its imports) took a median of 4.16 s of CPU, and one ngspice run of the same step (`single_tt_hot.sp`) 11.64 s, a ratio of 0.354 (0.286 to 0.361 over five pairs run in turn). The ratio with the kernel has not been measured.
+| Figure | Model | ngspice | Model over ngspice |
+|---|---|---|---|
+| One load step, first-cut stage, law (b), 0.1 to 10 mA, 2 ns comparator delay, tt_hot, VIN 1.8 V, within a process | 0.0264 s of CPU, median of 21 runs (0.0258 s to 0.0307 s) | 6.465 s of CPU for `single_tt_hot.sp` as a whole process | 0.0041 |
+| The same step as whole processes, `kealdosizer loop --first-cut --delay 2n` against `single_tt_hot.sp` | 1.858 s of CPU (1.788 s to 1.894 s) | 6.465 s (6.322 s to 6.577 s) | 0.2845 (0.2792 to 0.2995) |
+
+Within a process one load step costs about a 245th of the ngspice run, inside the goal of a hundredth and short of the thousandth that the project aims at. As a whole process the model's step costs 0.28 of ngspice's, since the Python start, the imports and loading the kernel from numba's cache take most of its 1.86 s. The first run after a change of `kernel.py` compiles the kernel, which takes about 15 s.
+
+A profile of one step up and back of the sized design at tt_hot, VIN 1.8 V, 0.1 to 10 mA with 1 us windows and the measured comparator delays, at 0.099 s of CPU a run (median of ten), puts 69% of the time in the compiled integrator over 360 integration pieces, about 25% in the Python event handling between pieces (building the tests of each piece, checking which tests reached zero, the comparator and branch actions), and 3% in counting VOUT's reversals. The table interpolation runs inside the kernel and no longer shows. Each piece ends at an event or a scheduled action, most of them the small branch's starts and stops around the load-compensated slope and the fine clock, so the restarts are set by the law, not by the integrator.
+
+Before the kernel, the model called `solve_ivp` and the table lookups from Python, and one load step as a whole process took a median of 4.16 s of CPU against 11.64 s for the ngspice run of the same step, a ratio of 0.354. The same ngspice deck took 6.465 s in the runs above, and the cause of the difference was not traced.
 
 ## What the model leaves out
 

@@ -93,4 +93,6 @@ The sizes, rows and prediction sheet of `make` are in Sizing results of dldo10m 
 
 ## Run time
 
-On the 8-core development machine `kealdosizer size dldo10m` with the Makefile's `ACCEPT_UNMET` reported 92 s with `--jobs 1` (94 s for the whole process) and 34 s with `--jobs 8` as `make` runs it, in single runs, for 13 loop-model evaluations, the last of them the 432 model runs of the delay sweep. The goal is 60 s on one core, and the missed goal is a row of `signoff/pending`. Before the compiled kernel of the loop model (Loop model, section "Integration") and the delay sweep, the same solve took a median of 518.6 s on one core.
+`kealdosizer size dldo10m` with the Makefile's `ACCEPT_UNMET` and `--jobs 1` took a median of 46.3 s of CPU as a whole process on one processor of the 8-core development machine (45.7 s to 47.0 s over five runs), against the 60 s goal, and one ngspice start with the combined models and one operating point (`studies/loop_model/start_tt.sp`) took 4.15 s, a ratio of 11.31 (10.62 to 11.72, the runs paired in turn). `make` runs it with `--jobs 8` in about 15 s of wall time. The solve makes 15 loop-model evaluations, and the last of them, the 432 model runs of the delay sweep at the chosen sizes, takes about 43 s of the 46 s.
+
+Four changes keep it there without changing what it computes. The width search runs at the point where the least width droops most, ss_hot at VIN 1.2 V for dldo10m, and then judges the fingers it chose, and one fewer, at every point; where that point does not bind there, or the choice does not hold, the search runs again at every point (`tests/test_solver.py`). The device tables keep each operating point that they interpolate, since the C_C search asks for the same ones at every count of units, The loop model keeps each device model it builds, which every run at a point shares, and its compiled kernel fills in a trace's M1 current and load. Before the compiled kernel of the loop model (Loop model, section "Integration") and the delay sweep, the same solve took a median of 518.6 s on one core, and with the kernel but before these changes 92 s.

@@ -2,7 +2,7 @@
 
 # Sizing results of dldo10m
 
-These are the figures of `kealdosizer size dldo10m --accept-unmet opposite_margin event_count leakage_onto_g`, 14 loop-model evaluations on the committed tables. Any count of jobs gives the same figures.
+These are the figures of `kealdosizer size dldo10m --accept-unmet opposite_margin event_count leakage_onto_g`, 15 loop-model evaluations on the committed tables. Any count of jobs gives the same figures.
 
 ## Sizes
 

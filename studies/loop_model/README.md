@@ -8,6 +8,7 @@ These decks simulate the same idealised loop as the reduced-order loop model (th
 | `agreement_tt_hot.sp` | tt, 125 C, VIN 1.8 V, four cases |
 | `agreement_ss_cold.sp` | ss, -40 C, VIN 1.2 V, four cases |
 | `single_tt_hot.sp` | the first case at tt, 125 C, VIN 1.8 V alone, for timing |
+| `start_tt.sp` | one ngspice start with the combined models and one operating point at tt, 27 C, the yardstick of the solver's run time |
 
 The four cases are law (b) and law (d) of Architecture of dldo10m, section "Coarse law", each on the 0.1 to 10 mA and the 1 to 2 mA step with a 10 ns edge starting at 20 ns.
 
