@@ -4,7 +4,7 @@ kealdosizer sizes and builds capless digital LDOs on SKY130. It reads a specific
 
 ## State of the block
 
-The block is built cell by cell, and it does not yet meet its specification. The power stage (the power PMOS M1 and the coupling capacitor C_C) is sized by the tool's solver, laid out through laygo2 and taken through sign-off. The CT comparators of the two deadzone bounds are drawn in transistors and characterised. The other cells are not built. The solver judges the sized block on its loop model over a sweep of the comparator delays. It meets the droop row, and misses the opposite-bound margin, recovery and the count of coarse events, since law (g), which it still applies and which the fourth design review withdrew, crosses the far bound after partial steps and falls. Sizing results of dldo10m (`doc/dldo10m/sizing_results.md`) gives every row with its figure and point. Every row that is not met, and every cell, bench and check that is not built yet, is a row of `signoff/pending`, which CI prints.
+The block is built cell by cell, and it does not yet meet its specification. The power stage (the power PMOS M1 and the coupling capacitor C_C) is sized by the tool's solver, laid out through laygo2 and taken through sign-off. The CT comparators of the two deadzone bounds are drawn in transistors and characterised. The other cells are not built. The solver judges the sized block on its loop model over a sweep of the comparator delays. It meets the droop and recovery rows, and misses the opposite-bound margin and the count of coarse events, since law (g), which it still applies and which the fourth design review withdrew, crosses the far bound after partial steps and falls. Sizing results of dldo10m (`doc/dldo10m/sizing_results.md`) gives every row with its figure and point. Every row that is not met, and every cell, bench and check that is not built yet, is a row of `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -17,7 +17,7 @@ make test
 
 `make` creates `.venv`, installs the package with its pinned dependencies, sizes `dldo10m` from `specs/dldo10m.yaml` (34 s on 8 cores in a local run on the development machine) and builds every netlist and layout of it into `build/dldo10m/`. `make test` runs the tests, most of which drive ngspice or the loop model (724 tests in 459 s on 8 cores in a local run on the same machine). The loop model is compiled by numba on its first use after an install or a change, which adds about 15 s once.
 
-Two variables of the Makefile change what `make` does. `ACCEPT_UNMET` lists the rows of the solver that the sizing may leave unmet (`make ACCEPT_UNMET="opposite_margin recovery event_count leakage_onto_g"` is the default), and each of them is a row of `signoff/pending`. `JOBS` sets the count of model runs and ngspice runs at once (default: the count of cores), which changes the run time and not the figures.
+Two variables of the Makefile change what `make` does. `ACCEPT_UNMET` lists the rows of the solver that the sizing may leave unmet (`make ACCEPT_UNMET="opposite_margin event_count leakage_onto_g"` is the default), and each of them is a row of `signoff/pending`. `JOBS` sets the count of model runs and ngspice runs at once (default: the count of cores), which changes the run time and not the figures.
 
 | Command | Does |
 |---|---|
