@@ -32,13 +32,13 @@ def _series(name, drain, gate, source, device, size, count=2):
 
 
 def half(sizes, cell):
-    """One auto-zeroed comparator: C1 and C2 onto a push-pull stage, then C3 and C4 onto a second push-pull stage.
+    """One auto-zeroed comparator: C1 and C2 onto a push-pull stage, then C3 onto N2 of a second stage starved on
+    its PMOS side.
 
     Z is high while IN lies above the REF level stored at the last auto-zero. During auto-zero the NMOS N1 is
     shorted from gate to drain through a T-switch and the gate of the PMOS P1 takes VBP, so that the stage
-    rests at the reference's operating point, and the second stage is held the same way, N2 from gate to Z and
-    P2's gate on VBP. Both stages then trip where Y and Z stood at auto-zero. ON low opens the footer under
-    both stages.
+    rests at the reference's operating point, and N2 is shorted from gate to Z against P2 on VBP. Both stages
+    then trip where Y and Z stood at auto-zero. ON low opens the footer under both stages.
     """
     lines = [f".subckt {cell} {' '.join(HALF_PORTS)}"]
     lines += _inverter("IZ", "AZN", "AZ", sizes)
