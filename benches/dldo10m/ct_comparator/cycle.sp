@@ -1,5 +1,5 @@
 ct_comparator supply current over one interleave period of {period} s
-* Both halves are auto-zeroed from 0 ns, as they are after start-up, and A is then powered down while B
+* Both halves are auto-zeroed from 0 ns, as after a long enough start-up, and A is then powered down while B
 * watches from 170 ns. A is powered and auto-zeroed again half a period in, at TA, armed 160 ns later and
 * enabled 10 ns after that, and B is disabled 200 ns after TA, disarmed 5 ns later and powered down 5 ns
 * after that. B comes back the same way from TB, one period in, and A leaves. VOUT stays at 1.0 V, inside

@@ -1,5 +1,5 @@
 ct_comparator hand-over from A to B and back with VOUT held at {held}
-* Both halves are auto-zeroed from 0 ns, as they are after start-up, and B is then powered down. A is
+* Both halves are auto-zeroed from 0 ns, as after a long enough start-up, and B is then powered down. A is
 * auto-zeroed until 400 ns and runs first. B is powered and auto-zeroed again from 500 ns, armed at 611 ns
 * and enabled at 631 ns, and A is disabled at 700 ns, disarmed and powered down. A comes back the same way
 * from 1100 ns, and B leaves at 1300 ns. The check starts at 480 ns, once A's first decision has been made,

@@ -167,7 +167,7 @@ Over the corners from ss_cold to ff_hot the bias current may vary by no more tha
 
 The droop row depends on the VrefL comparator alone. The VrefH comparator acts on the rise after a falling load edge, and that rise is limited only indirectly, by recovery and the opposite-bound margin. The two bounds are therefore sized separately, VrefL for speed and VrefH for current, and the solver sets each bias from the measured tables of delay against current.
 
-In the coarse-law study law (g) on the first-cut power stage meets 180 mV at every point with one fixed comparator delay up to about 1.8 ns, and 162 mV, the solver's 10% margin, up to about 1.2 ns (Feasibility of dldo10m, section "Comparator delay"). The target for the VrefL comparator is therefore at most about 1.5 ns at 20 mV/ns at every point, with the power-up of any sensing that the coarse law needs counted in it. The second form of the CT comparator decides a falling VOUT at 20 mV/ns within 1.37 ns at every point with its VrefL pair at 250 nA, and each bound trips within 3 mV of its reference, since both stages are auto-zeroed (CT comparator, section "Results"). With it the solver's stage meets the droop row over the whole delay sweep (Sizing results of dldo10m, section "Rows"). The VrefH pair at the solver's 56.25 nA decides a rising VOUT in 6.4 ns to 12.7 ns at 20 mV/ns, which erodes the opposite-bound margin (design review F4).
+In the coarse-law study law (g) on the first-cut power stage meets 180 mV at every point with one fixed comparator delay up to about 1.8 ns, and 162 mV, the solver's 10% margin, up to about 1.2 ns (Feasibility of dldo10m, section "Comparator delay"). The target for the VrefL comparator is therefore at most about 1.5 ns at 20 mV/ns at every point, with the power-up of any sensing that the coarse law needs counted in it. With OUT unloaded, the second form of the CT comparator decides a falling VOUT at 20 mV/ns within 1.37 ns at every point with its VrefL pair at 250 nA, and each bound trips within 3 mV of its reference, since both stages are auto-zeroed (CT comparator, section "Results"). With the input of one standard-cell inverter on OUT, the ss_cold, VIN 1.2 V point decides later than 1.5 ns. At the unloaded delays the solver's stage meets the droop row over the whole delay sweep (Sizing results of dldo10m, section "Rows"). The VrefH pair at the solver's 56.25 nA decides a rising VOUT in 6.4 ns to 12.7 ns at 20 mV/ns, which erodes the opposite-bound margin (design review F4).
 
 The architecture assumed a 2 ns comparator before the study. The first form of the CT comparator, two class A common-source stages, decided in 3.18 ns to 4.04 ns at 20 mV/ns, and the push-pull first stage of the second form replaced it (CT comparator, section "How the form was found").
 
@@ -188,7 +188,7 @@ The drawn power stage replaces the first estimate of 4,000 um2 for M1 of 640 um 
 
 | Risk | Response |
 |---|---|
-| The droop exceeds 180 mV at 125 C at either VIN end. | A VrefL comparator of about 1.5 ns or less at every point, with the power-up of any sensing that the coarse law needs included. The second form of the CT comparator reaches it, and with law (g) the solver's stage meets the droop row over the delay sweep in the model (Sizing results of dldo10m, section "Rows"). The solver's levers are the least C_C that passes the coupling row and the width of M1. A row that is still unmet after three recorded attempts stays printed with its best figure. |
+| The droop exceeds 180 mV at 125 C at either VIN end. | A VrefL comparator of about 1.5 ns or less at every point, with the power-up of any sensing that the coarse law needs included. The second form of the CT comparator reaches it with OUT unloaded, but not at ss_cold, VIN 1.2 V with one standard-cell inverter input on OUT. With law (g) and the unloaded delays the solver's stage meets the droop row over the delay sweep in the model (Sizing results of dldo10m, section "Rows"). The solver's levers are the least C_C that passes the coupling row and the width of M1. A row that is still unmet after three recorded attempts stays printed with its best figure. |
 | The slope detector cannot reach the lag and band that law (g) assumes. | A trial sensor did not reach them, and law (g) is withdrawn (design review F2). The coarse law is chosen again on the loop model with actuators that cells have shown (`plan:case:coarse_law_choice`), and a slope detector is built only if the chosen law senses the slope (`plan:cell:slope_detector`). |
 | A fast VrefL comparator does not fit the quiescent budget. | The solver weighs the VrefL bias against the measured currents of the other parts, and the VrefH pair is left slow. |
 | The droop corrupts the threshold stored on the sampling capacitors. | With VOUT 0.3 V under the reference for 300 ns at ff_hot, and 25 mV under it for an interleave period, the threshold may shift by 3 mV at most, and no lvt device touches the sampling nodes. The second form stays far within it (CT comparator, section "Threshold hold"), and the loop model carries no shift. |

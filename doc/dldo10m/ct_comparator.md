@@ -99,7 +99,7 @@ The sized bias is the bias at which `comparator.size` sets the widths, and the s
 | `trip.sp` | A auto-zeroed and armed with VOUT 25 mV inside the bound, VOUT then ramping out through REF at 10 mV/us to 25 mV outside | `trip_v`, VOUT less REF where OUT crosses VIN/2 |
 | `shift.sp`, as `step` and `hold` | the trip ramp twice, at once and after an excursion of design review T2: 300 ns at 0.3 V below REF (`step`), or one interleave period at 25 mV below REF (`hold`), each followed by VOUT back 25 mV inside | `trip_v`, `threshold_shift_v`, the second trip less the first |
 
-The delay runs from VOUT crossing REF to OUT crossing VIN/2. The resting current is taken with VOUT 25 mV inside the bound. The trip ramp takes about 2.5 us to reach REF, so its figure includes the drift of a half over most of its watch, and the decision's delay at 10 mV/us adds at most about 0.1 mV. `make characterise` runs the delay, trip and hand-over benches at every point and every bias of both bounds, the cycle bench at ff_hot, VIN 1.8 V, the hold excursion at ff_hot and the step excursion at ff_hot and ss_cold, both VIN ends, at every bias. It then runs the trip bench and the VrefL delay bench at 20 mV/ns under the kit's mismatch, 40 seeds each at ss_cold and ss_hot, VIN 1.2 V, at the biases that the solver has chosen, VrefL's sized bias and VrefH's least (section "Mismatch"). A mismatch deck loads the process's `_mm` section of the model library and sets its seed with `setseed` followed by `reset`, since ngspice draws the mismatch again with the seed only then. The figures are in `tables/ct_comparator.yaml` and `build/dldo10m/ct_comparator.json`, and section "Results" gives them.
+The delay runs from VOUT crossing REF to OUT crossing VIN/2. OUT and OUTB drive no load in any bench, and the netlist draws no drain areas, so OUT carries only the cell's own OUTB inverter. The VrefH delays are taken at OUT as well, one inverter ahead of OUTB, the VrefH event output. The resting current is taken with VOUT 25 mV inside the bound. The trip ramp takes about 2.5 us to reach REF, so its figure includes the drift of a half over most of its watch, and the decision's delay at 10 mV/us adds at most about 0.1 mV. `make characterise` runs the delay, trip and hand-over benches at every point and every bias of both bounds, the cycle bench at ff_hot, VIN 1.8 V, the hold excursion at ff_hot and the step excursion at ff_hot and ss_cold, both VIN ends, at every bias. It then runs the trip bench and the VrefL delay bench at 20 mV/ns under the kit's mismatch, 40 seeds each at ss_cold and ss_hot, VIN 1.2 V, at the biases that the solver has chosen, VrefL's sized bias and VrefH's least (section "Mismatch"). A mismatch deck loads the process's `_mm` section of the model library and sets its seed with `setseed` followed by `reset`, since ngspice draws the mismatch again with the seed only then. The figures are in `tables/ct_comparator.yaml` and `build/dldo10m/ct_comparator.json`, and section "Results" gives them.
 
 Each run leaves its folder under `build/characterise/ct_comparator/`, named after the run, such as `delay_low_tt_hot_1.8_250n`. The folder holds the rendered deck `bench.sp`, its `.spiceinit` and the ngspice output `bench.out`. The deck names the PDK's model library and the built comparator netlist by absolute path and carries the bias and supply values, and the `.spiceinit` selects ngspice's HSPICE compatibility mode, which a deck cannot set for itself. A deck therefore runs as it stands, against the netlist that is built at the time.
 
@@ -132,7 +132,7 @@ At 250 nA, the sized bias and the bias that the solver chooses, a stage current 
 | ff_hot | 1.2 V | 1.39 ns | 1.00 ns | 0.77 ns | 1.93 ns | 7.50 uA | +0.67 mV |
 | ff_hot | 1.8 V | 1.51 ns | 0.97 ns | 0.71 ns | 2.49 ns | 8.02 uA | +0.32 mV |
 
-The falling decision, the VrefL event, takes 0.90 ns to 1.37 ns, within 1.5 ns at every point and within 1.2 ns at eight of the 12. ss_cold at VIN 1.2 V binds, at 1.372 ns, and no ss point reaches 1.2 ns. Coming back, with P2 one unit against N2, Z rises in 1.62 ns to 3.16 ns.
+With OUT unloaded, the falling decision, the VrefL event, takes 0.90 ns to 1.37 ns, within 1.5 ns at every point and within 1.2 ns at eight of the 12. ss_cold at VIN 1.2 V binds, at 1.372 ns, and no ss point reaches 1.2 ns. With the input of one standard-cell inverter on OUT, as any control must add, the ss_cold, VIN 1.2 V point decides later than 1.5 ns (a run of the delay deck with that load, not kept in the project). Coming back, with P2 one unit against N2, Z rises in 1.62 ns to 3.16 ns.
 
 | IBIAS | Worst falling | Its point | Worst rising | Its point | Trip | Current over a period, ff_hot, VIN 1.8 V |
 |---|---|---|---|---|---|---|
@@ -205,13 +205,13 @@ The trip and the VrefL falling delay under the kit's mismatch, 40 seeds each at 
 | VrefH, 56.25 nA | trip | ss_hot, VIN 1.2 V | 40 | +0.593 mV | 0.280 mV | +1.241 mV (seed 36) |
 | VrefL, 250 nA | falling delay, 20 mV/ns | ss_hot, VIN 1.2 V | 40 | +1.350 ns | 0.129 ns | +1.694 ns (seed 24) |
 
-Both bounds keep their trips within 3 mV in every sample. Auto-zero removes the offset of both stages, and what remains is the spread of the charge that the switches leave behind and of the OUT gate's threshold over the stages' gain. The falling delay spreads more, and 14 of the 80 samples decide later than 1.5 ns (`build/dldo10m/ct_comparator.json`), the slowest in 1.925 ns at ss_cold. The clocked comparator's offset is not simulated.
+Both bounds keep their trips within 3 mV in every sample. Auto-zero removes the offset of both stages, and what remains is the spread of the charge that the switches leave behind and of the OUT gate's threshold over the stages' gain. The falling delay spreads more, and with OUT unloaded 14 of the 80 samples decide later than 1.5 ns (`build/dldo10m/ct_comparator.json`), the slowest in 1.925 ns at ss_cold. With the input of one standard-cell inverter on OUT, every sample at ss_cold, VIN 1.2 V decided later than 1.5 ns in a mismatch run of that loaded deck, not kept in the project. The clocked comparator's offset is not simulated.
 
 ### Hand-over
 
 The hand-over bench runs A, then B, then A again, with VOUT held 5 mV outside or inside the bound, and OUT must keep the one decision through both hand-overs. Both cells decided rightly at all 24 runs of each bias, 192 runs in all.
 
-Both halves are auto-zeroed at the start of each bench, as after start-up. In an earlier bench that started B without a first auto-zero, B's first auto-zero moved VBP by about 50 mV at ss_cold, VIN 1.2 V and at ff_hot, VIN 1.8 V, B then stored XP 75 mV to 120 mV off and decided falsely with VOUT 5 mV inside the bound. The control must therefore auto-zero both halves at start-up, for longer than one auto-zero.
+The hand-over and cycle benches start from the operating point with both halves auto-zeroed, as after a start-up long enough to settle them, and no bench follows a start-up from power-up. In an earlier bench that started B without a first auto-zero, B's first auto-zero moved VBP by about 50 mV at ss_cold, VIN 1.2 V and at ff_hot, VIN 1.8 V, B then stored XP 75 mV to 120 mV off and decided falsely with VOUT 5 mV inside the bound. The control must therefore auto-zero both halves at start-up until XP has settled on VBP, which takes longer than one auto-zero. In runs not kept in the project, a start-up auto-zero of 300 ns after a VIN ramp failed at VIN 1.2 V and -40 C, where the VrefH cell's VBP sits so low that XP's reset switch to it barely conducts and XP is still far from VBP when auto-zero ends. The length that suffices at every point is not measured.
 
 ## How the form was found
 
@@ -255,4 +255,4 @@ The simulated figures at the three test points come from the benches that `tests
 
 ## Not covered
 
-The cells have no layout, so nothing here is extracted. Mismatch was run at two ss points at VIN 1.2 V and at one bias of each bound. The benches use an ideal bias current, ideal control signals and a VOUT source of zero impedance, and REF is a source where the ladder will be a high-impedance tap that the plate's transmission gates load while switching. The bias reference was not run with IBIAS switched on while the halves are powered. The hand calculations of the delay cover the VrefL cell only. Start-up with the CT comparators held in reset is the control's (case S2).
+The cells have no layout, so nothing here is extracted. Mismatch was run at two ss points at VIN 1.2 V and at one bias of each bound. The benches use an ideal bias current, ideal control signals and a VOUT source of zero impedance, REF is a source where the ladder will be a high-impedance tap that the plate's transmission gates load while switching, and OUT and OUTB drive no load (section "Characterisation"). VIN is held constant in every bench. P1's gate is held on C2 against the input plate, not against VIN, so a change of VIN after auto-zero acts on the first stage like an input and moves the trip by a large share of the change. In runs not kept in the project, a VIN step of 100 mV in 10 ns with VOUT resting inside the bound fired a false event, and with IBIAS switched on while the halves are powered both cells decided wrongly in their first watch. The hand calculations of the delay cover the VrefL cell only. Start-up with the CT comparators held in reset is the control's (case S2).

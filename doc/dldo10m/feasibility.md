@@ -62,7 +62,7 @@ The study added laws (f) and (g). Law (g) follows from fact 3 of Architecture of
 
 ### Comparator delay
 
-The delay cases `b_3m_delay_*` and `g_10m_delay_*` of the results page run laws (b) and (g) with one fixed delay from 0.5 ns to 3 ns, and their worst droop is at ss_hot, VIN 1.2 V in every case. Interpolated between these cases, law (g) meets 180 mV up to about 1.8 ns, and 162 mV, the limit less the solver's 10% margin, up to about 1.2 ns. Law (b) at 3 mA needs about 0.75 ns. The second form's VrefL pair decides a falling VOUT at 20 mV/ns in 0.90 ns to 1.37 ns over the 12 points at 250 nA (CT comparator, section "Results"), and law (g) with the measured delays droops 164.7 mV at worst, at ss_hot, VIN 1.2 V.
+The delay cases `b_3m_delay_*` and `g_10m_delay_*` of the results page run laws (b) and (g) with one fixed delay from 0.5 ns to 3 ns, and their worst droop is at ss_hot, VIN 1.2 V in every case. Interpolated between these cases, law (g) meets 180 mV up to about 1.8 ns, and 162 mV, the limit less the solver's 10% margin, up to about 1.2 ns. Law (b) at 3 mA needs about 0.75 ns. The second form's VrefL pair decides a falling VOUT at 20 mV/ns in 0.90 ns to 1.37 ns over the 12 points at 250 nA with OUT unloaded (CT comparator, section "Results"), and law (g) with the measured delays droops 164.7 mV at worst, at ss_hot, VIN 1.2 V.
 
 ### C_C
 
@@ -107,7 +107,7 @@ The quarter C_C also crosses the far bound on 45 edges and is caught by the coup
 
 | Row | Reachable with this architecture | Figures |
 |---|---|---|
-| droop | Yes, in the model, with the second CT comparator, whose VrefL pair decides within 1.37 ns at every point. | results page, section "Cases", for the first-cut stage. Sizing results of dldo10m, section "Rows", for the solver's stage over the delay sweep. |
+| droop | Yes, in the model at the delays of the second CT comparator with OUT unloaded, where its VrefL pair decides within 1.37 ns at every point. With one standard-cell inverter input on OUT it decides later than 1.5 ns at ss_cold, VIN 1.2 V. | results page, section "Cases", for the first-cut stage. Sizing results of dldo10m, section "Rows", for the solver's stage over the delay sweep. |
 | no_deadzone_crossing and the partial-step rows | Not yet. Law (g) keeps the margin on 87 of the 96 edges on the first-cut stage and on 88 with M1 of 1,000 um. | Sizing results of dldo10m, sections "Rows" and "Points", for the solver's stage |
 | recovery | Not yet. On the first-cut stage 1 edge recovers later than 500 ns, and with M1 of 1,000 um none. | results page, section "Cases". Sizing results of dldo10m, section "Rows". |
 | no_limit_cycle_min_load | Yes, in the model, with the latched `subvt` and a 5 uA small branch at light load. | results page, section "Disturbed start at 10 uA" |
