@@ -132,7 +132,7 @@ At 250 nA, the sized bias and the bias that the solver chooses, a stage current 
 | ff_hot | 1.2 V | 1.39 ns | 1.00 ns | 0.77 ns | 1.93 ns | 7.50 uA | +0.67 mV |
 | ff_hot | 1.8 V | 1.51 ns | 0.97 ns | 0.71 ns | 2.49 ns | 8.02 uA | +0.32 mV |
 
-With OUT unloaded, the falling decision, the VrefL event, takes 0.90 ns to 1.37 ns, within 1.5 ns at every point and within 1.2 ns at eight of the 12. ss_cold at VIN 1.2 V binds, at 1.372 ns, and no ss point reaches 1.2 ns. With the input of one standard-cell inverter on OUT, as any control must add, the ss_cold, VIN 1.2 V point decides later than 1.5 ns (a run of the delay deck with that load, not kept in the project). Coming back, with P2 one unit against N2, Z rises in 1.62 ns to 3.16 ns.
+With OUT unloaded, the falling decision, the VrefL event, takes 0.90 ns to 1.37 ns, within 1.5 ns at every point and within 1.2 ns at eight of the 12. ss_cold at VIN 1.2 V binds, at 1.372 ns, and no ss point reaches 1.2 ns. With the input of one standard-cell inverter on OUT, the ss_cold, VIN 1.2 V point decides later than 1.5 ns (a run of the delay deck with that load, not kept in the project). Coming back, with P2 one unit against N2, Z rises in 1.62 ns to 3.16 ns.
 
 | IBIAS | Worst falling | Its point | Worst rising | Its point | Trip | Current over a period, ff_hot, VIN 1.8 V |
 |---|---|---|---|---|---|---|
